@@ -1,0 +1,57 @@
+# wake33 flow: size, emit, netlist, draw and sign off
+
+THRSIZE := tclsh thrsize/cli.tcl
+PYTHON_EXE ?= python3
+CELLS := pnp_array ptat_core
+PACKAGE := $(wildcard thrsize/*.tcl thrsize/cells/*.tcl)
+
+SIZING := build/sizing/wake33.tcl
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+
+.PHONY: all install size design emit netlist layout check-layout signoff test clean
+
+all: install signoff
+
+install:
+	@sh scripts/install.sh
+
+size: $(SIZING)
+
+$(SIZING): specs/wake33.tcl $(PACKAGE)
+	$(THRSIZE) size -spec specs/wake33.tcl -out $@
+
+# committed schematics, rewritten only on request
+design: $(SIZING)
+	$(THRSIZE) emit xschem -out design -sizing $(SIZING)
+
+emit: build/design/ptat_core.sch
+
+build/design/ptat_core.sch: $(SIZING)
+	$(THRSIZE) emit xschem -out build/design -sizing $(SIZING)
+
+netlist: $(NETLISTS)
+
+$(NETLISTS) &: $(CELLS:%=design/%.sch) $(CELLS:%=design/%.sym) thrsize/emit.tcl
+	$(THRSIZE) emit netlist -in design -out build/netlist
+
+layout: $(LAYOUTS)
+
+build/layout/pnp_array.gds: $(SIZING) $(PACKAGE)
+	$(THRSIZE) layout -cell pnp_array -sizing $(SIZING) -out build/layout
+
+# ptat_core draws pnp_array again in the same Magic run
+build/layout/ptat_core.gds: $(SIZING) $(PACKAGE) build/layout/pnp_array.gds
+	$(THRSIZE) layout -cell ptat_core -sizing $(SIZING) -out build/layout
+
+check-layout: build/layout/pnp_array.gds
+	$(PYTHON_EXE) thrsize/check_guard_ring.py build/layout/pnp_array.gds --cell pnp_array
+
+signoff: emit netlist layout
+	signoff run signoff/wake33.toml
+
+test: $(SIZING)
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

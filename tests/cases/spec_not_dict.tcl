@@ -1,0 +1,3 @@
+# A list of odd length in place of the dict
+
+list name wake33 supply

@@ -1,0 +1,205 @@
+package require tcltest 2.5
+namespace import tcltest::*
+file mkdir build/test
+configure -tmpdir build/test {*}$argv
+
+lappend auto_path thrsize
+package require thrsize
+
+proc within {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc error_of {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+set sizing_file [file join [temporaryDirectory] wake33.tcl]
+thrsize::size::save [dict get [thrsize::size::solve [thrsize spec load specs/wake33.tcl]] sizing] \
+    $sizing_file specs/wake33.tcl
+set sizing [thrsize::size::load $sizing_file]
+
+# dVBE and VBE
+test size-1.1 {dVBE at 27 C is 53.78 mV within 0.1 %} -body {
+    # k T / q = 1.380649e-23 x 300.15 / 1.602176634e-19 = 25.865 mV, times ln 8 = 2.0794
+    set value [dict get [thrsize::eq::dvbe [thrsize::size::kelvin 27 -40 125]] value]
+    within $value 53.78e-3 [expr {53.78e-3 * 1e-3}]
+} -result 1
+
+test size-1.2 {kT/q takes any number without a range check} -body {
+    list [thrsize::eq::thermal_voltage 0] [expr {[thrsize::eq::thermal_voltage -40] < 0}]
+} -result {0.0 1}
+
+test size-1.3 {dVBE line} -body {
+    dict get [thrsize::eq::dvbe 300.15] line
+} -result {dVBE = (kT/q) ln(8) = 25.865 mV x 2.0794 = 53.78 mV at 300.15 K}
+
+# one sky130_fd_pr__pnp_05v5_W3p40L3p40 at 1 uA in an ngspice 45 operating point at tt
+foreach {number celsius simulated} {1 -40 0.804123 2 30 0.673813 3 125 0.484611} {
+    test size-2.$number "VBE at 1 uA and $celsius C within 0.5 mV of ngspice" -body {
+        set value [dict get [thrsize::eq::vbe 1e-6 [thrsize::size::kelvin $celsius -40 125]] value]
+        within $value $simulated 0.5e-3
+    } -result 1
+}
+
+test size-2.4 {VBE is zero without forward current} -body {
+    list [dict get [thrsize::eq::vbe 0 300.15] value] [dict get [thrsize::eq::vbe -1e-6 233.15] value]
+} -result {0.0 0.0}
+
+# branch current
+test size-3.1 {I_PTAT without CTAT legs against a hand calculation} -body {
+    # ctat_ratio 0, R1 = 27 kOhm, I = 53.78 mV / 27 kOhm = 1.992 uA
+    set value [dict get [thrsize::eq::branch_current 300.15 27e3 0] value]
+    within $value 1.992e-6 [expr {1.992e-6 * 1e-3}]
+} -result 1
+
+test size-3.2 {CTAT legs add VBE / R3} -body {
+    set result [thrsize::eq::branch_current 300.15 45e3 837e3]
+    set expected [expr {53.7846e-3 / 45e3 + [dict get $result vbe] / 837e3}]
+    within [dict get $result value] $expected 1e-12
+} -result 1
+
+test size-3.3 {R1 solved for 2 uA gives 2 uA back} -body {
+    set r1 [dict get [thrsize::eq::r1_for_current 2e-6 300.15 18.6] value]
+    set value [dict get [thrsize::eq::branch_current 300.15 $r1 [expr {18.6 * $r1}]] value]
+    within $value 2e-6 1e-9
+} -result 1
+
+# unit resistor
+test size-4.1 {unit strip of 10 um at 25 C against a hand calculation} -body {
+    # weff - 0.0672 (0.69 - 0.35) = 0.35 - 0.056 - 0.022848 = 0.271152 um
+    # body = 2000 x (10 - 0.0592) / 0.271152 = 73322.7 Ohm
+    # head = 188.2 / (0.271152 + 1.41) = 111.95 Ohm at each end, 73546.6 Ohm in all
+    set value [dict get [thrsize::eq::unit_resistor 10 298.15] value]
+    within $value 73546.6 0.5
+} -result 1
+
+test size-4.2 {card TC body at 125 C is R25 (1 + tc1 100 + tc2 100^2)} -body {
+    # tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3, tc2 = 2.7e-6, factor 0.78, 73322.7 x 0.78 = 57191.7 Ohm
+    set body [dict get [thrsize::eq::unit_resistor 10 398.15 card] body]
+    within $body 57191.7 0.5
+} -result 1
+
+test size-4.3 {sign-off body stays flat from -40 to 125 C} -body {
+    list [dict get [thrsize::eq::unit_resistor 10 233.15 signoff] body] \
+        [dict get [thrsize::eq::unit_resistor 10 398.15 signoff] body]
+} -match glob -result {73322.7* 73322.7*}
+
+test size-4.4 {head follows its own TC in both models} -body {
+    # 111.95 x (1 - 4.3e-4 x 100 - 1.3e-5 x 100^2) = 92.58 Ohm
+    list [within [dict get [thrsize::eq::unit_resistor 10 398.15 signoff] head] 92.58 0.01] \
+        [within [dict get [thrsize::eq::unit_resistor 10 398.15 card] head] 92.58 0.01]
+} -result {1 1}
+
+test size-4.5 {unit length lands on the 0.005 um grid and gives the resistance back} -body {
+    set length [dict get [thrsize::eq::unit_length R1 45.3e3 2 300.15] value]
+    set unit [dict get [thrsize::eq::unit_resistor $length 300.15] value]
+    list [expr {abs($length / 0.005 - round($length / 0.005)) < 1e-9}] \
+        [within [expr {2 * $unit}] 45.3e3 [expr {2 * 0.0025 * 2000 / 0.271152}]]
+} -result {1 1}
+
+# temperature interface
+test size-5.1 {temperatures just past the range and its 5 C margin are refused} -body {
+    list [error_of {thrsize::size::kelvin -45.01 -40 125}] [error_of {thrsize::size::kelvin 130.01 -40 125}]
+} -match glob -result {{temperature -45.01 C is outside -45.0 C to 130.0 C*} {temperature 130.01 C is outside*}}
+
+test size-5.2 {the ends of the margin are accepted in kelvin} -body {
+    list [thrsize::size::kelvin -45 -40 125] [thrsize::size::kelvin 130 -40 125]
+} -result {228.14999999999998 403.15}
+
+test size-5.3 {the prediction refuses a temperature past the range} -body {
+    list [error_of {thrsize::size::predict_current tt 3.3 -45.01 typical $sizing_file}] \
+        [error_of {thrsize::size::predict_current tt 3.3 130.01 typical $sizing_file}]
+} -match glob -result {{temperature -45.01 C is outside*} {temperature 130.01 C is outside*}}
+
+test size-5.4 {the prediction refuses an unknown corner and a supply past the range} -body {
+    list [error_of {thrsize::size::predict_current nokit 3.3 27 typical $sizing_file}] \
+        [error_of {thrsize::size::predict_current tt 3.3 27 nominal $sizing_file}] \
+        [error_of {thrsize::size::predict_current tt 3.61 27 typical $sizing_file}]
+} -match glob -result {{unknown corner 'nokit'*} {unknown corner 'nominal'*} {supply '3.61' is outside 3.0 V to 3.6 V}}
+
+# sizing file
+test size-6.1 {missing sizing file fails to load} -body {
+    error_of {thrsize::size::load tests/cases/no_such_sizing.tcl}
+} -result {sizing tests/cases/no_such_sizing.tcl: no such file}
+
+test size-6.2 {garbled sizing file fails to load} -body {
+    error_of {thrsize::size::load tests/cases/sizing_garbled.tcl}
+} -match glob -result {sizing tests/cases/sizing_garbled.tcl: garbled Tcl*}
+
+test size-6.3 {sizing file without a cell key fails to load} -body {
+    error_of {thrsize::size::load tests/cases/sizing_missing_key.tcl}
+} -result {sizing tests/cases/sizing_missing_key.tcl: missing key r1_l}
+
+test size-6.4 {the written sizing names its writer and holds every cell key} -body {
+    set channel [open $sizing_file]
+    set first [gets $channel]
+    close $channel
+    set missing {}
+    foreach key $thrsize::size::cell_keys {
+        if {![dict exists $sizing $key]} {
+            lappend missing $key
+        }
+    }
+    list $first $missing
+} -result {{# Written by thrsize size from specs/wake33.tcl} {}}
+
+test size-6.5 {the cell takes the sizing} -body {
+    llength [dict get [thrsize::cells::ptat_core $sizing] devices]
+} -match regexp -result {^[1-9][0-9]*$}
+
+test size-6.6 {stored branch current meets the target within 1 %} -body {
+    within [dict get $sizing iptat_ua] 2.0 0.02
+} -result 1
+
+# command line
+test size-7.0 {thrsize size prints each equation beside its number and writes the sizing} -body {
+    set out [file join [temporaryDirectory] printed.tcl]
+    list [thrsize size -spec specs/wake33.tcl -out $out] [expr {[thrsize::size::load $out] eq $sizing}]
+} -match glob -output {(1) dVBE = (kT/q) ln(8) = 25.865 mV x 2.0794 = 53.78 mV at 300.15 K
+(2) VBE = *
+(19) I (card TC on the body) = *} -result {*/build/test/printed.tcl 1} -cleanup {
+    file delete $out
+}
+
+test size-7.1 {-reference is not written yet} -body {
+    error_of {thrsize size -reference}
+} -result {thrsize size -reference: not written yet}
+
+test size-7.2 {unknown option} -body {
+    error_of {thrsize size -colour blue}
+} -result {thrsize size: unknown option '-colour', expected -spec, -out or -reference}
+
+test size-7.3 {bench and report are not written yet} -body {
+    list [error_of {thrsize bench run}] [error_of {thrsize report}]
+} -result {{thrsize bench: not written yet} {thrsize report: not written yet}}
+
+test size-7.4 {a CTAT ratio of 0 leaves the legs out} -body {
+    set spec [thrsize spec load specs/wake33.tcl]
+    dict set spec targets ctat_ratio 0
+    set result [thrsize::size::solve $spec]
+    set zero [dict get $result sizing]
+    list [dict get $zero r3_units] [expr {[dict get $zero r3_l] == [dict get $zero r1_l]}] \
+        [within [dict get $zero iptat_ua] 2.0 0.02]
+} -result {0 1 1}
+
+# prediction
+test size-8.1 {prediction at tt and 27 C equals the stored branch current} -body {
+    within [thrsize::size::predict_current tt 3.3 27 typical $sizing_file] [dict get $sizing iptat_ua] 1e-4
+} -result 1
+
+test size-8.2 {high sheet resistance predicts less current than low} -body {
+    set high [thrsize::size::predict_current tt 3.3 27 high $sizing_file]
+    set low [thrsize::size::predict_current tt 3.3 27 low $sizing_file]
+    list [expr {$high < $low}] [expr {$high < [dict get $sizing iptat_ua]}]
+} -result {1 1}
+
+test size-8.3 {the card TC spans more than the sign-off model} -body {
+    expr {[dict get $sizing ratio_card] > [dict get $sizing ratio_signoff]}
+} -result 1
+
+file delete $sizing_file
+cleanupTests

@@ -1,0 +1,83 @@
+# PTAT core: PNP pair, R1 and the optional CTAT legs, two-stage OTA, PMOS mirror,
+# start-up and power-down
+
+proc thrsize::cells::ptat_core {sizing} {
+    set devices {}
+    dict with sizing {}
+
+    # PMOS mirror, ABCBA with a dummy at each end
+    set mirror {d VDD g VDD s VDD b VDD}
+    lappend devices [pmos MPX1 $mirror $mirror_w $mirror_l dummy 1]
+    lappend devices [pmos MP1A {d EA g PG s VDD b VDD} $mirror_w $mirror_l]
+    lappend devices [pmos MP2A {d EB g PG s VDD b VDD} $mirror_w $mirror_l]
+    lappend devices [pmos MP3 {d VS g PG s VDD b VDD} $mirror_w $mirror_l]
+    lappend devices [pmos MP2B {d EB g PG s VDD b VDD} $mirror_w $mirror_l]
+    lappend devices [pmos MP1B {d EA g PG s VDD b VDD} $mirror_w $mirror_l]
+    lappend devices [pmos MPX2 $mirror $mirror_w $mirror_l dummy 1]
+
+    # OTA first stage, input pair as ABBA
+    lappend devices [pmos MTAIL {d T g PDB s VDD b VDD} $tail_w $tail_l]
+    lappend devices [pmos MIN1A {d Y g EA s T b VDD} $pair_w $pair_l]
+    lappend devices [pmos MIN2A {d X g EB s T b VDD} $pair_w $pair_l]
+    lappend devices [pmos MIN2B {d X g EB s T b VDD} $pair_w $pair_l]
+    lappend devices [pmos MIN1B {d Y g EA s T b VDD} $pair_w $pair_l]
+    lappend devices [nmos MNL1 {d Y g Y s VSS b VSS} $load_w $load_l]
+    lappend devices [nmos MNL2 {d X g Y s VSS b VSS} $load_w $load_l]
+
+    # OTA second stage into the mirror diode, compensation
+    lappend devices [nmos MN2 {d PG g X s VSS b VSS} $stage2_w $stage2_l]
+    lappend devices [pmos MPDA {d PG g PG s VDD b VDD} $mirror_w $mirror_l]
+    lappend devices [pmos MPDB {d PG g PG s VDD b VDD} $mirror_w $mirror_l]
+    lappend devices [pmos MCC {d VDD g X s VDD b VDD} $comp_w $comp_l]
+
+    # start-up: the kick pulls the OTA diode low until the sense copy clears the threshold
+    lappend devices [nmos MS {d SU g VS s VSS b VSS} $sense_w $sense_l]
+    lappend devices [pmos MPU {d SU g PDB s VDD b VDD} $pullup_w $pullup_l]
+    lappend devices [nmos MNK {d Y g SU s VSS b VSS} $kick_w $kick_l]
+
+    # power-down
+    lappend devices [pmos MPI {d PDB g PWRUP s VDD b VDD} $switch_w $switch_l]
+    lappend devices [nmos MNI {d PDB g PWRUP s VSS b VSS} $switch_w $switch_l]
+    lappend devices [pmos MPG {d PG g PWRUP s VDD b VDD} $switch_w $switch_l]
+    lappend devices [nmos MNX {d X g PDB s VSS b VSS} $switch_w $switch_l]
+    lappend devices [nmos MNS {d SU g PDB s VSS b VSS} $switch_w $switch_l]
+
+    # resistors as unit strips, dummies at the ends of each string
+    set rdummy {p VSS m VSS b VSS}
+    set strings {}
+    foreach {string from to units length} [list \
+            r1 EB EC $r1_units $r1_l \
+            r3a EA VSS $r3_units $r3_l \
+            r3b EB VSS $r3_units $r3_l \
+            rs VS VSS $rs_units $r3_l] {
+        if {$units == 0} {
+            continue
+        }
+        set prefix [string toupper $string]
+        set members [list ${prefix}_X1]
+        lappend devices [resistor ${prefix}_X1 $rdummy $length dummy 1]
+        set net $from
+        for {set i 1} {$i <= $units} {incr i} {
+            set next [expr {$i == $units ? $to : "${prefix}_n$i"}]
+            lappend devices [resistor ${prefix}_$i [list p $net m $next b VSS] $length]
+            lappend members ${prefix}_$i
+            set net $next
+        }
+        lappend devices [resistor ${prefix}_X2 $rdummy $length dummy 1]
+        lappend members ${prefix}_X2
+        lappend strings [list string $string $members]
+    }
+
+    lappend devices [dict create name XARR kind cell cell pnp_array pins {E1 EA E8 EC VSS VSS}]
+
+    dict create \
+        name ptat_core \
+        ports {VDD VSS PWRUP PG} \
+        devices $devices \
+        placement [list \
+            {block pnp XARR} \
+            {*}$strings \
+            {row nmos {MNL1 MNL2 MN2 MS MNK MNI MNX MNS}} \
+            {row ota {MTAIL MIN1A MIN2A MIN2B MIN1B MPDA MPDB MCC MPU MPI MPG}} \
+            {row mirror {MPX1 MP1A MP2A MP3 MP2B MP1B MPX2}}]
+}

@@ -1,0 +1,354 @@
+# Sizing equations. Each returns a dict with its value and the line that size prints.
+# Temperatures are in kelvin here.
+
+namespace eval thrsize::eq {}
+
+# Number with an SI prefix
+proc thrsize::eq::si {value unit {significant 4}} {
+    if {$value == 0} {
+        return "0 $unit"
+    }
+    set magnitude [expr {abs($value)}]
+    if {!($magnitude < 1e300)} {
+        return "$value $unit"
+    }
+    set exponent [expr {3 * int(floor(log10($magnitude) / 3.0))}]
+    set exponent [expr {max(-18, min(9, $exponent))}]
+    set mantissa [expr {$value / pow(10, $exponent)}]
+
+    # a mantissa that rounds up to 1000 moves to the next prefix
+    if {abs($mantissa) >= 1000 - 0.5 * 10.0 ** (3 - $significant) && $exponent < 9} {
+        incr exponent 3
+        set mantissa [expr {$value / pow(10, $exponent)}]
+    }
+    set size [expr {abs($mantissa)}]
+    set whole [expr {$size >= 100 ? 3 : $size >= 10 ? 2 : 1}]
+    set digits [expr {max(0, $significant - $whole)}]
+    set prefix [dict get {-18 a -15 f -12 p -9 n -6 u -3 m 0 {} 3 k 6 M 9 G} $exponent]
+    return "[format %.${digits}f $mantissa] $prefix$unit"
+}
+
+proc thrsize::eq::kelvin_text {kelvin} {
+    format "%.2f K" $kelvin
+}
+
+proc thrsize::eq::thermal_voltage {kelvin} {
+    expr {$::thrsize::kit::boltzmann_over_charge * $kelvin}
+}
+
+proc thrsize::eq::corner {table name} {
+    set corners [set ::thrsize::kit::$table]
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name', expected one of [join [dict keys $corners] {, }]"
+    }
+    dict get $corners $name
+}
+
+proc thrsize::eq::dvbe {kelvin} {
+    set vt [thermal_voltage $kelvin]
+    set ratio [expr {log(8)}]
+    set value [expr {$vt * $ratio}]
+    dict create value $value line \
+        "dVBE = (kT/q) ln(8) = [si $vt V 5] x [format %.4f $ratio] = [si $value V] at [kelvin_text $kelvin]"
+}
+
+# VBE of one PNP at emitter current IE, from the model card. The reverse Early voltage
+# divides the collector current by 1 - VBE/VAR (about 16 %), so it stays in.
+proc thrsize::eq::vbe {current kelvin {process tt} {res typical}} {
+    set card $::thrsize::kit::pnp
+    set beta_mult [dict get [corner process_corners $process] nw_rs_mult]
+    set rdp [dict get [corner res_corners $res] rdp]
+    dict with card {}
+
+    set ratio [expr {$kelvin / $tnom_k}]
+    set delta [expr {$kelvin - $tnom_k}]
+    set emission [expr {$nf * $nf_scale * (1 + $tnf1 * $delta + $tnf2 * $delta * $delta)}]
+    set saturation [expr {$is * $is_scale / ($rdp / $rdp_nominal)}]
+    set beta [expr {$bf * $bf_scale * pow($beta_mult, $bf_exponent) * pow($ratio, $xtb)}]
+    set vt [thermal_voltage $kelvin]
+
+    # A PNP carries no reverse emitter current, so VBE is zero at or below zero current.
+    if {$current <= 0} {
+        return [dict create value 0.0 line \
+            "VBE = 0 V at IE = [si $current A], [kelvin_text $kelvin] (no forward current)"]
+    }
+
+    set value 0.7
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set gain [expr {1 - $value / $var + 1 / $beta}]
+        set value [expr {$emission * ($vt * (log($current / ($saturation * $gain)) - $xti * log($ratio))
+                                      - $eg * ($ratio - 1))}]
+    }
+    dict create value $value line [join [list \
+        "VBE = nF \[(kT/q) ln(IE / (IS g)) - XTI (kT/q) ln(T/Tnom) - EG (T/Tnom - 1)\]" \
+        "= [si $value V] at IE = [si $current A], [kelvin_text $kelvin]" \
+        "with nF = [format %.4f $emission], IS = [format %.4g $saturation] A," \
+        "g = 1 - VBE/VAR + 1/BF = [format %.4f $gain]"]]
+}
+
+# Branch current for given R1 and R3 (R3 of 0 leaves the CTAT legs out)
+proc thrsize::eq::branch_current {kelvin r1 r3 {process tt} {res typical}} {
+    set dvbe [dict get [dvbe $kelvin] value]
+    set pnp [expr {$dvbe / $r1}]
+    set vbe [dict get [vbe $pnp $kelvin $process $res] value]
+    set ctat [expr {$r3 > 0 ? $vbe / $r3 : 0.0}]
+    set value [expr {$pnp + $ctat}]
+    if {$r3 > 0} {
+        set line "I = dVBE/R1 + VBE/R3 = [si $dvbe V] / [si $r1 Ohm] + [si $vbe V] / [si $r3 Ohm]\
+            = [si $pnp A] + [si $ctat A] = [si $value A] at [kelvin_text $kelvin]"
+    } else {
+        set line "I = dVBE/R1 = [si $dvbe V] / [si $r1 Ohm] = [si $value A] at [kelvin_text $kelvin]"
+    }
+    dict create value $value pnp $pnp vbe $vbe line $line
+}
+
+# R1 for a target branch current, with R3 = ratio R1. The PNP current is dVBE/R1, so
+# VBE and R1 are solved together over a fixed number of passes.
+proc thrsize::eq::r1_for_current {current kelvin ratio {passes 5}} {
+    set dvbe [dict get [dvbe $kelvin] value]
+    set pnp $current
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        set vbe [dict get [vbe $pnp $kelvin] value]
+        set value [expr {$ratio > 0 ? ($dvbe + $vbe / $ratio) / $current : $dvbe / $current}]
+        set pnp [expr {$dvbe / $value}]
+    }
+    if {$ratio > 0} {
+        set line "R1 = (dVBE + VBE / $ratio) / I = ([si $dvbe V] + [si $vbe V] / $ratio) / [si $current A]\
+            = [si $value Ohm] after $passes passes, PNP current [si $pnp A]"
+    } else {
+        set line "R1 = dVBE / I = [si $dvbe V] / [si $current A] = [si $value Ohm]"
+    }
+    dict create value $value vbe $vbe pnp $pnp line $line
+}
+
+proc thrsize::eq::resistor_geometry {res process} {
+    set card $::thrsize::kit::xhigh_po
+    set sheet [dict get [corner res_corners $res] sheet]
+    set polycd [dict get [corner process_corners $process] polycd]
+    dict with card {}
+    set weff [expr {$width - $width_offset + 2 * $polycd}]
+    set narrow [expr {$weff - $crowding * max($crowding_width - $width, 0)}]
+    dict create sheet $sheet narrow $narrow
+}
+
+# Head resistance at one end, with its TC, which ngspice applies
+proc thrsize::eq::resistor_head {kelvin res process} {
+    set card $::thrsize::kit::xhigh_po
+    set narrow [dict get [resistor_geometry $res $process] narrow]
+    set scale [dict get [corner res_corners $res] head]
+    set delta [expr {$kelvin - [dict get $card tnom_k]}]
+    expr {[dict get $card head] / ($narrow + [dict get $card head_width]) * $scale
+          * (1 + [dict get $card head_tc1] * $delta + [dict get $card head_tc2] * $delta * $delta)}
+}
+
+# One res_xhigh_po unit strip of length L. Model signoff keeps the body flat as ngspice
+# does, model card applies the card's body TC from tnom.
+proc thrsize::eq::unit_resistor {length kelvin {model signoff} {res typical} {process tt}} {
+    set card $::thrsize::kit::xhigh_po
+    set geometry [resistor_geometry $res $process]
+    set sheet [dict get $geometry sheet]
+    set narrow [dict get $geometry narrow]
+    set head [resistor_head $kelvin $res $process]
+    set effective [expr {$length - [dict get $card length_offset]}]
+    set body [expr {$sheet * $effective / $narrow}]
+
+    switch -- $model {
+        signoff {
+            set factor 1.0
+        }
+        card {
+            set tc1 [expr {[dict get $card body_tc1] + [dict get $card body_tc1_sheet] * $sheet}]
+            set tc2 [dict get $card body_tc2]
+            set delta [expr {$kelvin - [dict get $card tnom_k]}]
+            set factor [expr {1 + $tc1 * $delta + $tc2 * $delta * $delta}]
+        }
+        default {
+            error "unknown resistor model '$model', expected signoff or card"
+        }
+    }
+    set body [expr {$body * $factor}]
+    set value [expr {$body + 2 * $head}]
+
+    set line "R([format %.3f $length] um) = rs (l - 0.0592) / (weff - 0.0672 (0.69 - w))"
+    if {$model eq "card"} {
+        append line " (1 + tc1 dT + tc2 dT^2)"
+    }
+    append line " + 2 rhead = [format %.0f $sheet] x [format %.4f $effective] / [format %.4f $narrow]"
+    if {$model eq "card"} {
+        append line " x [format %.4f $factor]"
+    }
+    append line " + 2 x [si $head Ohm] = [si $value Ohm] at [kelvin_text $kelvin] ($model)"
+    dict create value $value body $body head $head line $line
+}
+
+# Unit strip length for a string of UNITS strips of total R, in the sign-off model,
+# rounded to the grid
+proc thrsize::eq::unit_length {name resistance units kelvin {res typical} {process tt}} {
+    set card $::thrsize::kit::xhigh_po
+    set geometry [resistor_geometry $res $process]
+    set sheet [dict get $geometry sheet]
+    set narrow [dict get $geometry narrow]
+    set head [resistor_head $kelvin $res $process]
+    set unit [expr {$resistance / $units}]
+    set exact [expr {[dict get $card length_offset] + ($unit - 2 * $head) * $narrow / $sheet}]
+    set grid $::thrsize::kit::grid
+    set value [expr {round($exact / $grid) * $grid}]
+    dict create value $value unit $unit line \
+        "l($name) = 0.0592 + ($name / $units - 2 rhead) (weff - 0.0672 (0.69 - w)) / rs\
+        = 0.0592 + ([si $unit Ohm] - 2 x [si $head Ohm]) x [format %.4f $narrow] / [format %.0f $sheet]\
+        = [format %.4f $exact] um, [format %.3f $value] um on the $grid um grid"
+}
+
+# Overdrive of a MOS in saturation with the card's mobility reduction, over fixed passes
+proc thrsize::eq::overdrive {kind current width length} {
+    set card [dict get $::thrsize::kit::mos $kind]
+    set tox [dict get $card toxe]
+    set cox [expr {$::thrsize::kit::epsrox * $::thrsize::kit::epsilon_0 / $tox}]
+    set threshold [expr {abs([dict get $card vth0])}]
+    set vov 0.2
+    for {set pass 0} {$pass < 5} {incr pass} {
+        set field [expr {($vov + 2 * $threshold) / $tox}]
+        set mobility [expr {[dict get $card u0]
+                            / (1 + [dict get $card ua] * $field + [dict get $card ub] * $field * $field)}]
+        set kp [expr {$mobility * $cox}]
+        set vov [expr {sqrt(2 * $current / ($kp * $width / $length))}]
+    }
+    dict create vov $vov kp $kp threshold $threshold cox $cox
+}
+
+# Drain current in saturation at a given overdrive
+proc thrsize::eq::saturation_current {kind vov width length} {
+    set card [dict get $::thrsize::kit::mos $kind]
+    set tox [dict get $card toxe]
+    set cox [expr {$::thrsize::kit::epsrox * $::thrsize::kit::epsilon_0 / $tox}]
+    set field [expr {($vov + 2 * abs([dict get $card vth0])) / $tox}]
+    set mobility [expr {[dict get $card u0]
+                        / (1 + [dict get $card ua] * $field + [dict get $card ub] * $field * $field)}]
+    expr {$mobility * $cox / 2 * $width / $length * $vov * $vov}
+}
+
+proc thrsize::eq::ratio_text {width length} {
+    format "%.2f/%.2f um" $width $length
+}
+
+proc thrsize::eq::mirror {branch width length} {
+    set unit [expr {$branch / 2.0}]
+    set mos [overdrive pfet $unit $width $length]
+    dict with mos {}
+    set vgs [expr {$threshold + $vov}]
+    dict create value $unit vov $vov vgs $vgs line \
+        "mirror unit = I / 2 = [si $unit A] in [ratio_text $width $length]:\
+        Vov = sqrt(2 Iu / (KP W/L)) = [si $vov V] with KP = [si $kp A/V2],\
+        |VGS| = [si $threshold V] + [si $vov V] = [si $vgs V]"
+}
+
+# The tail's gate sits at PDB, which is low while powered up
+proc thrsize::eq::tail {vdd width length} {
+    set card [dict get $::thrsize::kit::mos pfet]
+    set vov [expr {$vdd - abs([dict get $card vth0])}]
+    set value [saturation_current pfet $vov $width $length]
+    dict create value $value line \
+        "tail [ratio_text $width $length] with VGS = VDD = [format %.2f $vdd] V:\
+        Itail = KP/2 W/L (VDD - |Vth|)^2 = [si $value A]"
+}
+
+proc thrsize::eq::ota_pair {tail width length} {
+    set drain [expr {$tail / 2.0}]
+    set mos [overdrive pfet $drain $width $length]
+    set vov [dict get $mos vov]
+    set gm [expr {2 * $drain / $vov}]
+    dict create value $gm vov $vov line \
+        "OTA pair [ratio_text $width $length] at Itail / 2 = [si $drain A] each:\
+        Vov = [si $vov V], gm = 2 ID / Vov = [si $gm S]"
+}
+
+# The second stage carries two mirror units and each load half the tail, so equal VGS
+# needs (W/L)2 = (W/L)load x 2 Iu / (Itail / 2), four times the load's with a tail of one unit
+proc thrsize::eq::second_stage {unit tail load_width load_length length} {
+    set stage_current [expr {2.0 * $unit}]
+    set load_current [expr {$tail / 2.0}]
+    set scale [expr {$stage_current / $load_current}]
+    set ratio [expr {$scale * $load_width / $load_length}]
+    set grid $::thrsize::kit::grid
+    set width [expr {round($ratio * $length / $grid) * $grid}]
+    set load [overdrive nfet $load_current $load_width $load_length]
+    set stage [overdrive nfet $stage_current $width $length]
+    dict create value $width vov [dict get $stage vov] line \
+        "(W/L)2 = (W/L)load x 2 Iu / (Itail / 2) = [ratio_text $load_width $load_length] x [format %.3f $scale]\
+        = [format %.3f $ratio], W = [format %.3f $width] um at L = [format %.2f $length] um:\
+        Vov = [si [dict get $stage vov] V] at [si $stage_current A] against the load's\
+        [si [dict get $load vov] V] at [si $load_current A]"
+}
+
+proc thrsize::eq::compensation {gm width length} {
+    set card [dict get $::thrsize::kit::mos pfet]
+    set cox [expr {$::thrsize::kit::epsrox * $::thrsize::kit::epsilon_0 / [dict get $card toxe]}]
+    set value [expr {$cox * $width * $length * 1e-12}]
+    set bandwidth [expr {$gm / (2 * acos(-1) * $value)}]
+    dict create value $value bandwidth $bandwidth line \
+        "Cc = Cox W L = [si [expr {$cox * 1e-12}] F/um2] x [format %.2f $width] x [format %.2f $length]\
+        = [si $value F], GBW = gm / (2 pi Cc) = [si $bandwidth Hz]"
+}
+
+proc thrsize::eq::sense_string {target unit resistor} {
+    set units [expr {max(1, round($target / ($unit * $resistor)))}]
+    set value [expr {$units * $unit * $resistor}]
+    dict create value $value units $units line \
+        "sense string = round([si $target V] / ([si $unit A] x [si $resistor Ohm])) = $units units,\
+        VS = [si $value V] at one mirror unit"
+}
+
+# The kick stops once the sense device sinks the pull-up's current
+proc thrsize::eq::release {sense vdd pullup_width pullup_length sense_width sense_length} {
+    set pfet [dict get $::thrsize::kit::mos pfet]
+    set pullup_vov [expr {$vdd - abs([dict get $pfet vth0])}]
+    set pullup [saturation_current pfet $pullup_vov $pullup_width $pullup_length]
+    set mos [overdrive nfet $pullup $sense_width $sense_length]
+    set vgs [expr {[dict get $mos threshold] + [dict get $mos vov]}]
+    set value [expr {$vgs / $sense}]
+    dict create value $value pullup $pullup line \
+        "pull-up [ratio_text $pullup_width $pullup_length] at VDD = [format %.2f $vdd] V gives\
+        [si $pullup A], MS sinks it at VGS = [si [dict get $mos threshold] V] + [si [dict get $mos vov] V]\
+        = [si $vgs V], so the kick stops at [si $vgs V] / [si $sense V] = [format %.2f $value] of the final current"
+}
+
+proc thrsize::eq::power_down {} {
+    set value {
+        MPG PG VDD
+        MPI PDB VDD
+        MNX X VSS
+        MNS SU VSS
+    }
+    dict create value $value line \
+        "power-down: MPG holds PG at VDD (mirror and diode off), MPI raises PDB (tail and pull-up off),\
+        MNX holds X at VSS (MN2 off), MNS holds SU at VSS (kick off),\
+        Y and VS fall to VSS through MNL1 and the sense string"
+}
+
+proc thrsize::eq::budget {branch unit tail pullup} {
+    set stage [expr {2 * $unit}]
+    set value [expr {2 * $branch + $unit + $tail + $stage + $pullup}]
+    dict create value $value line \
+        "I(VDD) = 2 x [si $branch A] + [si $unit A] (sense) + [si $tail A] (tail)\
+        + [si $stage A] (second stage) + [si $pullup A] (pull-up) = [si $value A]"
+}
+
+# Branch current at each temperature for strings of drawn unit strips
+proc thrsize::eq::temperature_table {kelvins sizing model {process tt} {res typical}} {
+    set values {}
+    set parts {}
+    foreach kelvin $kelvins {
+        set r1 [expr {[dict get $sizing r1_units]
+                      * [dict get [unit_resistor [dict get $sizing r1_l] $kelvin $model $res $process] value]}]
+        set r3 [expr {[dict get $sizing r3_units]
+                      * [dict get [unit_resistor [dict get $sizing r3_l] $kelvin $model $res $process] value]}]
+        set current [dict get [branch_current $kelvin $r1 $r3 $process $res] value]
+        lappend values $current
+        lappend parts "[si $current A] at [kelvin_text $kelvin]"
+    }
+    set ratio [expr {[lindex $values end] / [lindex $values 0]}]
+    set title [dict get {signoff {sign-off model, flat body} card {card TC on the body}} $model]
+    dict create value $values ratio $ratio line \
+        "I ($title) = [join $parts {, }], I([kelvin_text [lindex $kelvins end]]) / I([kelvin_text [lindex $kelvins 0]])\
+        = [format %.3f $ratio]"
+}

@@ -1,0 +1,143 @@
+# SKY130 kit facts, each with the part of the kit that it comes from
+
+namespace eval thrsize::kit {
+    variable pdk sky130A
+
+    # Devices of sky130_fd_pr (models in libs.tech/combined, symbols in libs.tech/xschem,
+    # generators in libs.tech/magic/sky130A.tcl)
+    variable devices {
+        pfet {
+            model   sky130_fd_pr__pfet_g5v0d10v5
+            symbol  sky130_fd_pr/pfet_g5v0d10v5.sym
+            pins    {d g s b}
+            gencell sky130_fd_pr__pfet_g5v0d10v5
+        }
+        nfet {
+            model   sky130_fd_pr__nfet_g5v0d10v5
+            symbol  sky130_fd_pr/nfet_g5v0d10v5.sym
+            pins    {d g s b}
+            gencell sky130_fd_pr__nfet_g5v0d10v5
+        }
+        res {
+            model   sky130_fd_pr__res_xhigh_po_0p35
+            symbol  sky130_fd_pr/res_xhigh_po_0p35.sym
+            pins    {p m b}
+            gencell sky130_fd_pr__res_xhigh_po_0p35
+            width   0.35
+        }
+        pnp {
+            model   sky130_fd_pr__pnp_05v5_W3p40L3p40
+            symbol  sky130_fd_pr/pnp_05v5.sym
+            pins    {c b e}
+            gencell sky130_fd_pr__pnp_05v5_W3p40L3p40
+        }
+        cap {
+            model   sky130_fd_pr__cap_mim_m3_1
+            symbol  sky130_fd_pr/cap_mim_m3_1.sym
+            pins    {c0 c1}
+            gencell sky130_fd_pr__cap_mim_m3_1
+        }
+    }
+}
+
+proc thrsize::kit::device {kind key} {
+    variable devices
+    if {![dict exists $devices $kind]} {
+        error "unknown device kind '$kind'"
+    }
+    if {![dict exists $devices $kind $key]} {
+        error "device kind '$kind' has no '$key'"
+    }
+    dict get $devices $kind $key
+}
+
+# Numeric facts. The package never reads the kit, so a kit update means editing these.
+
+namespace eval thrsize::kit {
+    # Physical constants (SI 2019)
+    variable boltzmann_over_charge 8.617333262e-5
+    variable epsilon_0 8.8541878128e-12
+    variable zero_celsius 273.15
+
+    # Drawing grid, um
+    variable grid 0.005
+
+    # PNP sky130_fd_pr__pnp_05v5_W3p40L3p40 in libs.tech/combined/continuous/models_bjt.spice,
+    # model card sky130_fd_pr__pnp_05v5_W0p68L0p68par5x_model. The subcircuit has no area
+    # parameter: IS is that of one whole 3.4 x 3.4 um device and mult scales only the
+    # mismatch, so a device of N emitters is N instances with N times IS.
+    variable pnp {
+        is          7.1190e-18
+        is_scale    1.0046
+        nf          1.000
+        nf_scale    1.0009
+        tnf1        5.972e-6
+        tnf2        -3.0e-8
+        eg          1.125
+        xti         5.0
+        bf          16.603
+        bf_scale    1.1288
+        bf_exponent 0.95
+        xtb         1.692
+        var         4.3
+        tnom_k      303.15
+        rdp_nominal 197.0
+    }
+
+    # res_xhigh_po body and heads, models_resistors.spice in the same folder, subcircuit
+    # sky130_fd_pr__res_xhigh_po. Lengths and widths in um, tnom 25 C. ngspice applies the
+    # head's TC but not the body's, because the body's value is an expression in v().
+    variable xhigh_po {
+        width          0.35
+        length_offset  0.0592
+        width_offset   0.056
+        crowding       0.0672
+        crowding_width 0.69
+        head           188.2
+        head_width     1.41
+        body_tc1       -1.47e-3
+        body_tc1_sheet -5e-7
+        body_tc2       2.7e-6
+        head_tc1       -4.3e-4
+        head_tc2       -1.3e-5
+        tnom_k         298.15
+    }
+
+    # Passive corners from parameters_res_{nom,high,low}.spice: sheet resistance
+    # (sw_sky130_fd_pr__res_xhigh_po_rs, ohm/sq), head factor (sw_poly_head_res) and
+    # sw_rdp, which also divides the PNP's IS
+    variable res_corners {
+        typical {sheet 2000.0 head 1.0   rdp 197.0}
+        high    {sheet 2300.0 head 1.125 rdp 228.0}
+        low     {sheet 1700.0 head 0.875 rdp 166.0}
+    }
+
+    # Transistor corners from parameters_fet_{tt,ss,ff,sf,fs}.spice: sw_nw_rs_mult (PNP beta)
+    # and sw_polycd. The resistor adds polycd to widths in um, so it moves nothing there.
+    variable process_corners {
+        tt {nw_rs_mult 1.0  polycd 0.0}
+        ss {nw_rs_mult 1.3  polycd 5.5e-9}
+        ff {nw_rs_mult 0.8  polycd -5.5e-9}
+        sf {nw_rs_mult 0.42 polycd 0.0}
+        fs {nw_rs_mult 1.9  polycd 0.0}
+    }
+
+    # Mobility and oxide of the 5 V devices, models_fet.spice, bins nhv_model.15 and
+    # phv_model.15 (L 8 to 20.2 um, W 7 to 15 um). u0 in m2/Vs, toxe in m, ua in m/V,
+    # ub in (m/V)^2, with mobmod 0 and epsrox 3.9. Limits in um span every bin of the model.
+    variable mos {
+        nfet {u0 4.21082e-2 toxe 1.16e-8  vth0 0.78882   ua -5.92431e-11 ub 1.71671e-18
+              wmin 0.42 lmin 0.5 lmax 20.2}
+        pfet {u0 2.09856e-2 toxe 1.175e-8 vth0 -1.011028 ua 2.704411e-9  ub -1.7524e-19
+              wmin 0.42 lmin 0.5 lmax 20.2}
+    }
+    variable epsrox 3.9
+
+    # cap_mim_m3_1, models_capacitors.spice with parameters_cap_{nom,high,low}.spice:
+    # C = ca (w + dw) (l + dw), ca in fF/um2 and dw in um
+    variable mim_corners {
+        typical {ca 2.0  dw 0.15}
+        high    {ca 2.23 dw 0.245}
+        low     {ca 1.78 dw 0.055}
+    }
+}

@@ -1,0 +1,242 @@
+# Sizing of the PTAT core from a spec
+
+namespace eval thrsize::size {
+    # Temperatures given in Celsius are refused beyond the spec's range plus this margin
+    variable margin 5.0
+
+    # Keys that the cells read
+    variable cell_keys {
+        mirror_w mirror_l tail_w tail_l pair_w pair_l load_w load_l stage2_w stage2_l
+        comp_w comp_l sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l
+        r1_units r1_l r3_units r3_l rs_units
+    }
+
+    # Geometry that the spec chooses and the sizing passes on
+    variable geometry_keys {
+        mirror_w mirror_l tail_w tail_l pair_w pair_l load_w load_l stage2_l comp_w comp_l
+        sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l
+    }
+}
+
+# The one place where Celsius becomes kelvin
+proc thrsize::size::kelvin {celsius low high} {
+    variable margin
+    if {![thrsize::spec::is_number $celsius]} {
+        error "temperature '$celsius' is not a number in C"
+    }
+    set coldest [expr {$low - $margin}]
+    set hottest [expr {$high + $margin}]
+    if {$celsius < $coldest || $celsius > $hottest} {
+        error "temperature $celsius C is outside $coldest C to $hottest C\
+            (the spec's $low C to $high C with a margin of $margin C)"
+    }
+    expr {$celsius + $::thrsize::kit::zero_celsius}
+}
+
+proc thrsize::size::run {args} {
+    set options {-spec specs/wake33.tcl -out build/sizing/wake33.tcl}
+    set reference 0
+    while {[llength $args]} {
+        set args [lassign $args option]
+        switch -- $option {
+            -spec - -out {
+                if {![llength $args]} {
+                    error "thrsize size: $option needs a file"
+                }
+                set args [lassign $args file]
+                dict set options $option $file
+            }
+            -reference {
+                set reference 1
+            }
+            default {
+                error "thrsize size: unknown option '$option', expected -spec, -out or -reference"
+            }
+        }
+    }
+    if {$reference} {
+        error "thrsize size -reference: not written yet"
+    }
+
+    set spec_file [dict get $options -spec]
+    set result [solve [thrsize::spec::load $spec_file]]
+    set number 0
+    foreach line [dict get $result lines] {
+        puts "([incr number]) $line"
+    }
+    save [dict get $result sizing] [dict get $options -out] $spec_file
+    return [dict get $options -out]
+}
+
+# Solve the equations for a loaded spec. Returns the sizing and the printed lines.
+proc thrsize::size::solve {spec} {
+    variable geometry_keys
+    set targets [dict get $spec targets]
+
+    # temperatures
+    set cold [thrsize::spec::value $spec temperature min]
+    set hot [thrsize::spec::value $spec temperature max]
+    set at [number $targets temperature]
+    set kelvin [kelvin $at $cold $hot]
+    set kelvins [list [kelvin $cold $cold $hot] $kelvin [kelvin $hot $cold $hot]]
+    set vdd [thrsize::spec::value $spec supply typ]
+
+    set sizing [dict create spec [dict get $spec name] temp_min_c $cold temp_max_c $hot \
+        supply_min [thrsize::spec::value $spec supply min] supply_typ $vdd \
+        supply_max [thrsize::spec::value $spec supply max]]
+    foreach key $geometry_keys {
+        dict set sizing $key [number $targets $key]
+    }
+    set lines {}
+
+    # PTAT core
+    set current [expr {[number $targets branch_current] * 1e-6}]
+    set ratio [number $targets ctat_ratio]
+    set dvbe [thrsize::eq::dvbe $kelvin]
+    set solved [thrsize::eq::r1_for_current $current $kelvin $ratio]
+    set vbe [thrsize::eq::vbe [dict get $solved pnp] $kelvin]
+    lappend lines [dict get $dvbe line] [dict get $vbe line] [dict get $solved line]
+    set r1 [dict get $solved value]
+
+    # unit strips
+    set r1_units [number $targets r1_units]
+    set r1_length [thrsize::eq::unit_length R1 $r1 $r1_units $kelvin]
+    lappend lines [dict get $r1_length line]
+    set r1_l [dict get $r1_length value]
+    if {$ratio > 0} {
+        set r3_units [number $targets r3_units]
+        set r3_length [thrsize::eq::unit_length R3 [expr {$ratio * $r1}] $r3_units $kelvin]
+        lappend lines [dict get $r3_length line]
+        set r3_l [dict get $r3_length value]
+    } else {
+        # no CTAT legs, so the sense string takes R1's strip
+        set r3_units 0
+        set r3_l $r1_l
+    }
+    dict set sizing r1_units $r1_units
+    dict set sizing r1_l [format %.3f $r1_l]
+    dict set sizing r3_units $r3_units
+    dict set sizing r3_l [format %.3f $r3_l]
+
+    # drawn values
+    set r1_unit [thrsize::eq::unit_resistor $r1_l $kelvin]
+    set r3_unit [thrsize::eq::unit_resistor $r3_l $kelvin]
+    lappend lines [dict get $r1_unit line]
+    if {$r3_units > 0} {
+        lappend lines [dict get $r3_unit line]
+    }
+    set r1_ohm [expr {$r1_units * [dict get $r1_unit value]}]
+    set r3_ohm [expr {$r3_units * [dict get $r3_unit value]}]
+    set branch [thrsize::eq::branch_current $kelvin $r1_ohm $r3_ohm]
+    lappend lines [dict get $branch line]
+    set iptat [dict get $branch value]
+
+    # mirror and OTA
+    set mirror [thrsize::eq::mirror $iptat [number $targets mirror_w] [number $targets mirror_l]]
+    set unit [dict get $mirror value]
+    set tail [thrsize::eq::tail $vdd [number $targets tail_w] [number $targets tail_l]]
+    set tail_current [dict get $tail value]
+    set pair [thrsize::eq::ota_pair $tail_current [number $targets pair_w] [number $targets pair_l]]
+    set stage [thrsize::eq::second_stage $unit $tail_current \
+        [number $targets load_w] [number $targets load_l] [number $targets stage2_l]]
+    set cc [thrsize::eq::compensation [dict get $pair value] \
+        [number $targets comp_w] [number $targets comp_l]]
+    lappend lines [dict get $mirror line] [dict get $tail line] [dict get $pair line] \
+        [dict get $stage line] [dict get $cc line]
+    dict set sizing stage2_w [format %.3f [dict get $stage value]]
+
+    # start-up
+    set sense [thrsize::eq::sense_string [number $targets sense_voltage] $unit [dict get $r3_unit value]]
+    set release [thrsize::eq::release [dict get $sense value] $vdd \
+        [number $targets pullup_w] [number $targets pullup_l] [number $targets sense_w] [number $targets sense_l]]
+    lappend lines [dict get $sense line] [dict get $release line]
+    dict set sizing rs_units [dict get $sense units]
+
+    # power-down and budget
+    set power [thrsize::eq::power_down]
+    set budget [thrsize::eq::budget $iptat $unit $tail_current [dict get $release pullup]]
+    lappend lines [dict get $power line] [dict get $budget line]
+
+    # both resistor models over temperature
+    set signoff [thrsize::eq::temperature_table $kelvins $sizing signoff]
+    set card [thrsize::eq::temperature_table $kelvins $sizing card]
+    lappend lines [dict get $signoff line] [dict get $card line]
+
+    # computed figures
+    foreach {key value} [list \
+            ctat_ratio $ratio \
+            dvbe_mv [expr {1e3 * [dict get $dvbe value]}] \
+            vbe_mv [expr {1e3 * [dict get $branch vbe]}] \
+            r1_ohm $r1_ohm \
+            r3_ohm $r3_ohm \
+            r1_unit_ohm [dict get $r1_unit value] \
+            r3_unit_ohm [dict get $r3_unit value] \
+            iptat_ua [expr {1e6 * $iptat}] \
+            unit_ua [expr {1e6 * $unit}] \
+            tail_ua [expr {1e6 * $tail_current}] \
+            gm_pair_us [expr {1e6 * [dict get $pair value]}] \
+            cc_ff [expr {1e15 * [dict get $cc value]}] \
+            sense_v [dict get $sense value] \
+            release_fraction [dict get $release value] \
+            pullup_ua [expr {1e6 * [dict get $release pullup]}] \
+            budget_ua [expr {1e6 * [dict get $budget value]}] \
+            ratio_signoff [dict get $signoff ratio] \
+            ratio_card [dict get $card ratio]] {
+        dict set sizing $key [format %.6g $value]
+    }
+    dict set sizing i_signoff_ua [lmap value [dict get $signoff value] {format %.6g [expr {1e6 * $value}]}]
+    dict set sizing i_card_ua [lmap value [dict get $card value] {format %.6g [expr {1e6 * $value}]}]
+
+    dict create sizing $sizing lines $lines
+}
+
+# Number of an entry, without its unit
+proc thrsize::size::number {entries key} {
+    lindex [dict get $entries $key] 0
+}
+
+proc thrsize::size::save {sizing file spec_file} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts $channel "# Written by thrsize size from $spec_file"
+    puts $channel "dict create \\"
+    set keys [dict keys $sizing]
+    foreach key $keys {
+        set tail [expr {$key eq [lindex $keys end] ? "" : " \\"}]
+        puts $channel "    [list $key [dict get $sizing $key]]$tail"
+    }
+    close $channel
+}
+
+proc thrsize::size::load {file} {
+    variable cell_keys
+    set sizing [thrsize::spec::read_dict sizing $file]
+    foreach key $cell_keys {
+        if {![dict exists $sizing $key]} {
+            error "sizing $file: missing key $key"
+        }
+        if {![thrsize::spec::is_number [dict get $sizing $key]]} {
+            error "sizing $file: $key is '[dict get $sizing $key]', expected a number"
+        }
+    }
+    return $sizing
+}
+
+# Branch current in uA at one corner, in the sign-off model, for the benches' post scripts
+proc thrsize::size::predict_current {process vdd temp_c res {file build/sizing/wake33.tcl}} {
+    set sizing [load $file]
+    thrsize::eq::corner process_corners $process
+    thrsize::eq::corner res_corners $res
+    set low [dict get $sizing supply_min]
+    set high [dict get $sizing supply_max]
+    if {![thrsize::spec::is_number $vdd] || $vdd < $low || $vdd > $high} {
+        error "supply '$vdd' is outside $low V to $high V"
+    }
+    set kelvin [kelvin $temp_c [dict get $sizing temp_min_c] [dict get $sizing temp_max_c]]
+
+    set r1 [expr {[dict get $sizing r1_units] * [dict get [thrsize::eq::unit_resistor \
+        [dict get $sizing r1_l] $kelvin signoff $res $process] value]}]
+    set r3 [expr {[dict get $sizing r3_units] * [dict get [thrsize::eq::unit_resistor \
+        [dict get $sizing r3_l] $kelvin signoff $res $process] value]}]
+    expr {1e6 * [dict get [thrsize::eq::branch_current $kelvin $r1 $r3 $process $res] value]}
+}

@@ -1,0 +1,27 @@
+# thrsize and wake33
+
+thrsize is a Tcl package that sizes, draws and characterises a duty-cycled temperature sensor on the SKY130 thick-oxide devices. wake33 is its first sensor, for the always-on 3.3 V domain of a microcontroller.
+
+    make          # install what is missing, size, emit, draw and run signoff on wake33
+    make test     # run the tests, ending with a line "N passed, N failed"
+
+## Tools
+
+The flow needs the machine's EDA tools on PATH (Magic, ngspice, xschem, netgen, KLayout with its Python module in `$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `make install` adds the Debian packages it can (Tcl, make) and stops with a message for anything else that is missing.
+
+`signoff run signoff/wake33.toml` judges the build. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| thrsize/ | the package, one file per command, with the kit facts and the equations |
+| thrsize/cells/ | one file per cell with its devices, nets and placement |
+| specs/ | sensor specifications |
+| design/ | schematics and symbols written by `thrsize emit` (`make design` rewrites them) |
+| signoff/ | the signoff configuration, the locked limits and the open items |
+| tests/ | tcltest files, their inputs (cases), planted faults (faults) |
+| doc/ | design notes and the design review |
+| build/ | everything that make generates, never committed |
+
+From tclsh, `lappend auto_path thrsize; package require thrsize` gives the `thrsize` command; `tclsh thrsize/cli.tcl SUBCOMMAND ...` does the same from the shell.
