@@ -140,8 +140,26 @@ test emit-2.4 {no m= on a subcircuit instance of our own} -body {
     set found
 } -result {}
 
+# HOME may be unset in CI
+proc save_home {} {
+    global env
+    if {[info exists env(HOME)]} {
+        return [list $env(HOME)]
+    }
+    return {}
+}
+
+proc restore_home {saved} {
+    global env
+    if {[llength $saved]} {
+        set env(HOME) [lindex $saved 0]
+    } else {
+        unset -nocomplain env(HOME)
+    }
+}
+
 test emit-2.5 {netlisting works with a fresh HOME} -setup {
-    set saved $env(HOME)
+    set saved [save_home]
     set env(HOME) [file join $work home]
     file delete -force $env(HOME)
     file mkdir $env(HOME)
@@ -149,18 +167,28 @@ test emit-2.5 {netlisting works with a fresh HOME} -setup {
     set files [thrsize::emit::run netlist -in [views] -out [file join $work fresh] -cells pnp_array]
     list [file isdirectory [file join $env(HOME) .xschem]] [expr {[file size [lindex $files 0]] > 0}]
 } -cleanup {
-    set env(HOME) $saved
+    restore_home $saved
 } -result {1 1}
 
 test emit-2.6 {netlisting works with an empty HOME} -setup {
-    set saved $env(HOME)
+    set saved [save_home]
     set env(HOME) ""
 } -body {
     set files [thrsize::emit::run netlist -in [views] -out [file join $work nohome] -cells pnp_array]
     list [file isdirectory [file join $work nohome .home .xschem]] [expr {[file size [lindex $files 0]] > 0}]
 } -cleanup {
-    set env(HOME) $saved
+    restore_home $saved
 } -result {1 1}
+
+test emit-2.7 {netlisting works with HOME unset} -setup {
+    set saved [save_home]
+    unset -nocomplain env(HOME)
+} -body {
+    set files [thrsize::emit::run netlist -in [views] -out [file join $work unset] -cells pnp_array]
+    expr {[file size [lindex $files 0]] > 0}
+} -cleanup {
+    restore_home $saved
+} -result 1
 
 # The comparison on damaged netlists
 

@@ -1,0 +1,115 @@
+Design review of the wake33 plan
+================================
+
+The plan was reviewed for ordinary operation, for limits and mode changes, and for the
+budgets. A second reading of the plan added three cases (S1 to S3). Each finding is kept
+here with the case that fails, its severity, what the design now does about it, and the
+test or run that covers it. "Not yet covered" names the part of the work that will cover it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ngspice applies no temperature coefficient to the body of res_xhigh_po. With the
+       card's TC, a plain PTAT core trimmed at 27 C leaves the 1.7 to 3.1 MHz window
+       on silicon while every row passes in the sign-off model.
+     - high
+     - The core adds a CTAT leg, R3 = 18.6 R1 from each OTA input to VSS (see S1), so the
+       current spans 1.16 times from -40 to 125 C in the sign-off model and 1.75 times
+       with the card's TC, both inside the window's 1.82. Sign-off still simulates the kit
+       as ngspice evaluates it, and the sizer prints both resistor models.
+     - ``thrsize size`` equations (18) and (19); tests/size.test checks the card-TC
+       column at one point against a hand calculation. The study with the osc and cal
+       benches in the card model is not yet covered (release1:study:resistor_tc).
+   * - R2
+     - CI would not fit in 60 minutes on two cores with a bit-by-bit trim search and
+       twelve cal temperatures.
+     - high
+     - The trim is solved from two codes and confirmed with a third, the cal bench sweeps
+       nine temperatures in one run, and each transient stops after start-up and four
+       periods.
+     - The wall time of .ci/run on all cores and on two is recorded with each issue that
+       adds benches. With drc, lvs and pex of two cells and no bench yet, CI takes a few
+       minutes. The bench budget is not yet covered (the osc and cal benches).
+   * - R3
+     - Signed error figures meet a lone maximum by being negative, so a correct count
+       prints -0.97 about half the time.
+     - medium
+     - Every error and current is printed as a magnitude, and the count rows take f from
+       the mean period between the first and last edges in the window.
+     - Not yet covered: the post script tests of the core bench, and the count bench.
+   * - R4
+     - A code chosen from one gate window can leave the frequency 1.45 % off.
+     - low
+     - The reader counts over at least 8 windows and the trim has six bits.
+     - Not yet covered: the trim bank comes with the ramp cell, the procedure with the
+       datasheet.
+   * - R5
+     - With Celsius in kT/q, a rebuild meets the log of a negative number and crashes,
+       which is no catch for the celsius_kt fault.
+     - medium
+     - Temperatures are converted to kelvin once, at the interface, and refused there out
+       of range. kT/q itself takes kelvin and checks nothing. The fault has no rebuild.
+     - tests/size.test refuses a temperature just past each end of the range at the
+       interface. The fault entry is not yet covered (the core bench).
+   * - R6
+     - With Q8 wired as one device, the start-up path sets the current and the trim pulls
+       the frequency back into its window.
+     - medium
+     - The fault pnp_ratio_1to1 fails the untrimmed iptat_prediction row.
+     - Not yet covered: the fault comes with the core bench.
+   * - R7
+     - A dead oscillator voids the run instead of failing a row on a number.
+     - medium
+     - Measures that may find no edge go in may_fail, the frequency is counted from edges
+       over a fixed window, and a start-up that never settles prints the transient length.
+     - Not yet covered: the osc and startup benches.
+   * - R8
+     - The locked corners (ss with high passives, ff with low) are not a section of the
+       kit's library, and loading two sections stops ngspice.
+     - medium
+     - The bench runner writes one model file per corner from the kit's parameter and
+       model files.
+     - Not yet covered: ``thrsize bench run``.
+   * - S1
+     - The frequency window is given up on silicon, though the client's devices can hold
+       it: a charging current of dVBE/R1 + VBE/(18.6 R1) with a flat VREF spans 1.15
+       times in the sign-off model and 1.72 times with the card's TC.
+     - high
+     - Taken into ptat_core. With an ideal OTA and the kit's PNPs, the current spans 1.17
+       and 1.74 times (plain PTAT core 1.71 and 2.54). The frequency target moves to
+       2.2 MHz, which centres the card-TC span in the window. The cost is the full-range
+       error in the sign-off model, about 2.3 C against 0.15 C for a plain PTAT core
+       before any delay or mismatch, so the 1.5 C stretch row is not expected to hold.
+       The 0 to 70 C error is 0.38 C in the sign-off model and 1.9 C with the card's TC.
+       The start-up releases at about 0.47 of the final current, above the 0.41 that the
+       CTAT legs can carry while the PNPs are off.
+     - ``thrsize size`` (18), (19) and (15). The window itself is not yet covered (the
+       vref, ramp and osc bench, and the resistor TC study).
+   * - S2
+     - The frequency row runs no mismatch, and an OTA offset of -8 mV would bend a
+       trimmed plain PTAT core below 1.7 MHz at -40 C, which no cal sample shows.
+     - medium
+     - With the CTAT leg the core is far less sensitive. An 8 mV offset of either sign
+       moves f(-40)/f(27) from 0.939 to 0.933 or 0.945 (ngspice, drawn core at tt), so a
+       part trimmed to 2.2 MHz runs at about 2.06 MHz at -40 C. The OTA offset budget is
+       10 mV, over which the start-up and settling runs were made. An own check that
+       holds the -40 and 125 C frequencies of every cal mismatch sample to the window
+       comes with the cal bench.
+     - Not yet covered: the cal bench and its own check.
+   * - S3
+     - A start-up bench that stops four periods after start-up cannot see a slow tail,
+       and a start-up that never settles prints a length below 10 us.
+     - medium
+     - The startup bench runs to at least 10 us plus one gate window, takes the settled
+       period from its end, and prints that full length when the period never settles.
+     - Not yet covered: the startup bench.
