@@ -90,12 +90,13 @@ them on the extracted netlist.
 
    * - Run
      - Result
-   * - Start-up from the power-down state, tt 3.3 V, ss 3.0 V, ff 3.6 V at -40, 27 and 125 C,
-       OTA offset 0, +-5 and +-10 mV
+   * - Start-up from the power-down state, tt 3.3 V at -40, 27 and 125 C, ss 3.0 V and
+       ff 3.6 V at -40 and 125 C, OTA offset 0, +-5 and +-10 mV in series with the EB input
      - R1's current within 1 % of its final value 0.9 to 2.3 us after PWRUP rises, in all
        35 runs
    * - A 0.3 uA, 1 us current pulse out of PG after settling, same runs
-     - recovers without a second start-up
+     - R1's voltage is steady to 0.2 uV from 3 us after the pulse, at tt 27 and 125 C and at
+       ss -40 and 125 C (offset 0)
    * - Operating point with PWRUP low
      - 54 pA at tt, 27 C, 3.3 V. 1.23 nA at ff, 125 C, 3.6 V, which is over the 1 nA of the
        stretch row leakage_fast_hot for the core alone
@@ -105,5 +106,5 @@ them on the extracted netlist.
      - f(-40)/f(27), taken as I(-40)/I(27), is 0.939, moving to 0.933 and 0.945 with the
        offset
 
-Not run yet: mismatch samples, the extracted netlist, and the slow and fast corners with
-other supplies than those listed.
+The ss runs used high passives and the ff runs low ones, as the locked corners do. Not run
+yet: mismatch samples, the extracted netlist, and ss and ff at 27 C.
