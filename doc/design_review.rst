@@ -1,8 +1,9 @@
 Design review of the wake33 plan
 ================================
 
-The plan was reviewed for ordinary operation, for limits and mode changes, and for the
-budgets. A second reading of the plan added three cases (S1 to S3). Each finding is kept
+The design review of the plan looked for failures in ordinary operation, at limits and mode
+changes, and in the budgets (R1 to R8). A second reading of the plan added three cases
+(S1 to S3). Each finding is kept
 here with the case that fails, its severity, what the design now does about it, and the
 test or run that covers it. "Not yet covered" names the part of the work that will cover it.
 
