@@ -38,9 +38,10 @@ Findings
      - The trim is solved from two codes and confirmed with a third, the cal bench sweeps
        nine temperatures in one run, and each transient stops after start-up and four
        periods.
-     - The wall time of .ci/run on all cores and on two is recorded with each issue that
-       adds benches. With drc, lvs and pex of two cells and no bench yet, CI takes a few
-       minutes. The bench budget is not yet covered (the osc and cal benches).
+     - The wall time of .ci/run on a clean clone is recorded with each issue that adds
+       benches. With the tests, two drawn cells and no bench (the run that brought
+       pnp_array and ptat_core), it took 21 s on eight cores and 22 s pinned to two. The
+       bench budget is not yet covered (the osc and cal benches).
    * - R3
      - Signed error figures meet a lone maximum by being negative, so a correct count
        prints -0.97 about half the time.
