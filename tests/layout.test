@@ -1,0 +1,188 @@
+# thrsize layout: cells drawn in Magic
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root thrsize]
+package require thrsize
+
+set sizing [file join $root build sizing wake33.tcl]
+set work [file join $root build tests layout]
+file delete -force $work
+file mkdir $work
+
+proc slurp {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spill {file text} {
+    set handle [open $file w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Exit status and output of a command, without the Tcl note on a failed child
+proc status {args} {
+    set failed [catch {exec {*}$args 2>@1} output options]
+    if {!$failed} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "CHILDSTATUS"} {
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list [lindex $code 2] $output]
+    }
+    return [list error $output]
+}
+
+# ptat_core drawn once, shared by the tests below
+proc core {} {
+    set directory [file join $::work core]
+    if {![file isfile [file join $directory ptat_core.gds]]} {
+        thrsize::layout::run -cell ptat_core -sizing $::sizing -out $directory
+    }
+    file join $directory ptat_core.gds
+}
+
+# Cell names, top cells and the texts of the top cell, one list a line
+proc gds_contents {file} {
+    set script {
+import sys
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(sys.argv[1])
+print(" ".join(sorted(cell.name for cell in layout.each_cell())))
+print(" ".join(cell.name for cell in layout.top_cells()))
+top = layout.top_cell()
+texts = set()
+for index in layout.layer_indexes():
+    for shape in top.shapes(index).each(db.Shapes.STexts):
+        texts.add(shape.text_string)
+print(" ".join(sorted(texts)))
+}
+    split [exec $::env(PYTHON_EXE) - $file << $script] \n
+}
+
+proc gds_files {directory} {
+    lsort [lmap file [glob -nocomplain -directory $directory *.gds] {file tail $file}]
+}
+
+# HOME may be unset in CI
+proc save_home {} {
+    global env
+    if {[info exists env(HOME)]} {
+        return [list $env(HOME)]
+    }
+    return {}
+}
+
+proc restore_home {saved} {
+    global env
+    if {[llength $saved]} {
+        set env(HOME) [lindex $saved 0]
+    } else {
+        unset -nocomplain env(HOME)
+    }
+}
+
+# Drawn cells
+
+test layout-1.1 {pnp_array has a closed guard ring} -body {
+    set directory [file join $work pnp]
+    thrsize::layout::run -cell pnp_array -sizing $sizing -out $directory
+    status $env(PYTHON_EXE) [file join $root thrsize check_guard_ring.py] \
+        [file join $directory pnp_array.gds] --cell pnp_array
+} -result {0 {guard ring: closed around 9 devices}}
+
+test layout-1.2 {ptat_core GDS holds ptat_core over pnp_array} -body {
+    lassign [gds_contents [core]] cells tops
+    list [expr {"ptat_core" in $cells}] [expr {"pnp_array" in $cells}] $tops
+} -result {1 1 ptat_core}
+
+test layout-1.3 {every port of ptat_core is a label in its top cell} -body {
+    set texts [lindex [gds_contents [core]] 2]
+    set ports [dict get [thrsize::cells::ptat_core [thrsize::size::load $sizing]] ports]
+    set missing {}
+    foreach port $ports {
+        if {$port ni $texts} {
+            lappend missing $port
+        }
+    }
+    list $ports $missing
+} -result {{VDD VSS PWRUP PG} {}}
+
+# Magic stops silently without a usable HOME
+
+test layout-2.1 {drawing works with HOME unset} -setup {
+    set saved [save_home]
+    unset -nocomplain env(HOME)
+} -body {
+    set directory [file join $work unset]
+    thrsize::layout::run -cell pnp_array -sizing $sizing -out $directory
+    list [expr {[file size [file join $directory pnp_array.gds]] > 0}] [info exists env(HOME)]
+} -cleanup {
+    restore_home $saved
+} -result {1 0}
+
+test layout-2.2 {drawing works with an empty HOME} -setup {
+    set saved [save_home]
+    set env(HOME) ""
+} -body {
+    set directory [file join $work empty]
+    thrsize::layout::run -cell pnp_array -sizing $sizing -out $directory
+    list [expr {[file size [file join $directory pnp_array.gds]] > 0}] $env(HOME)
+} -cleanup {
+    restore_home $saved
+} -result {1 {}}
+
+# Bad input
+
+test layout-3.1 {an unknown cell fails} -body {
+    thrsize::layout::run -cell nocell -sizing $sizing -out [file join $work nocell]
+} -returnCodes error -result {thrsize layout: no cell 'nocell' in thrsize/cells}
+
+test layout-3.2 {an unknown cell leaves no GDS} -body {
+    catch {thrsize::layout::run -cell nocell -sizing $sizing -out [file join $work nocell]}
+    gds_files [file join $work nocell]
+} -result {}
+
+test layout-3.3 {a missing sizing file fails} -body {
+    thrsize::layout::run -cell pnp_array -sizing [file join $work nofile.tcl] -out [file join $work nosizing]
+} -returnCodes error -match glob -result {thrsize layout: cannot read sizing '*nofile.tcl'}
+
+test layout-3.4 {a missing sizing file leaves no GDS} -body {
+    catch {thrsize::layout::run -cell pnp_array -sizing [file join $work nofile.tcl] -out [file join $work nosizing]}
+    gds_files [file join $work nosizing]
+} -result {}
+
+test layout-3.5 {a missing -cell fails} -body {
+    thrsize::layout::run -sizing $sizing -out [file join $work nocellname]
+} -returnCodes error -result {thrsize layout: -cell is required}
+
+test layout-3.6 {a missing -cell leaves no GDS} -body {
+    catch {thrsize::layout::run -sizing $sizing -out [file join $work nocellname]}
+    gds_files [file join $work nocellname]
+} -result {}
+
+# The kit's generator raises a width below its minimum, so the writer must
+# refuse the size rather than draw a wider switch than the sizing asked for
+test layout-3.7 {a size that the generator would clamp fails} -setup {
+    set narrow [file join $work narrow.tcl]
+    set text [slurp $sizing]
+    if {[regsub -line {^(\s*switch_w )\S+} $text {\10.2} text] != 1} {
+        error "no single switch_w line in $sizing"
+    }
+    spill $narrow $text
+} -body {
+    set directory [file join $work narrow]
+    set failed [catch {thrsize::layout::run -cell ptat_core -sizing $narrow -out $directory} message]
+    list $failed [string match {*generator turns w 0.2 into 0.42*} $message] \
+        [expr {"ptat_core.gds" in [gds_files $directory]}]
+} -result {1 1 0}
+
+cleanupTests
