@@ -40,7 +40,7 @@ Findings
        periods.
      - The wall time of .ci/run on a clean clone is recorded with each issue that adds
        benches. With the tests, two drawn cells and no bench (the run that brought
-       pnp_array and ptat_core), it took 21 s on eight cores and 22 s pinned to two. The
+       pnp_array and ptat_core), it took 25 s on eight cores and 24 s pinned to two. The
        bench budget is not yet covered (the osc and cal benches).
    * - R3
      - Signed error figures meet a lone maximum by being negative, so a correct count
