@@ -484,20 +484,6 @@ proc thrsize::emit::schematics {args} {
 
 # Netlisting in batch xschem
 
-proc thrsize::emit::xschem_home {scratch} {
-    global env
-
-    # xschem exits 1 without a netlist when HOME has no .xschem folder, so one is made
-    # first, in a scratch home when HOME is unset or not writable.
-    if {[info exists env(HOME)] && $env(HOME) ne ""} {
-        if {![catch {file mkdir [file join $env(HOME) .xschem]}] && [file writable [file join $env(HOME) .xschem]]} {
-            return $env(HOME)
-        }
-    }
-    file mkdir [file join $scratch .xschem]
-    return $scratch
-}
-
 proc thrsize::emit::netlist_one {directory name output} {
     set schematic [file normalize [file join $directory $name.sch]]
     if {![file isfile $schematic]} {
@@ -516,7 +502,8 @@ proc thrsize::emit::netlist_one {directory name output} {
     # a batch run does not need.
     set settings [list "set undo_type memory" "set lvs_netlist 1" "set bespice_listen_port {}" \
         "set XSCHEM_LIBRARY_PATH [file dirname $schematic]:\$XSCHEM_LIBRARY_PATH"]
-    set home [xschem_home [file join [file normalize $output] .home]]
+    # xschem exits 1 without a netlist when HOME has no .xschem folder
+    set home [thrsize::tool_home [file join [file normalize $output] .home] .xschem]
     set command [list xschem -n -s -q -x -r --rcfile $rcfile --tcl [join $settings "; "] \
         -o [file normalize $output] -N $name.spice $schematic]
     if {[catch {exec env HOME=$home {*}$command < /dev/null 2>@1} messages]} {

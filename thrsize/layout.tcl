@@ -70,11 +70,8 @@ exit 0
 }
     close $handle
 
-    # Magic stops silently when HOME is unset, so the batch run gets the out folder instead
-    set command [list magic -dnull -noconsole -rcfile $magicrc $script]
-    if {![info exists ::env(HOME)] || $::env(HOME) eq ""} {
-        set command [list env HOME=$out {*}$command]
-    }
+    set home [thrsize::tool_home [file join $out .home]]
+    set command [list env HOME=$home magic -dnull -noconsole -rcfile $magicrc $script]
     set log [file join $out $cell.layout.log]
     set previous [pwd]
     cd $out

@@ -8,6 +8,20 @@ namespace eval thrsize {
 
 namespace eval thrsize::cells {}
 
+# HOME for a batch tool: the user's, or a scratch one when it is unset, empty or not
+# writable, because Magic stops and xschem writes no netlist without a usable one
+proc thrsize::tool_home {scratch {folder {}}} {
+    global env
+    if {[info exists env(HOME)] && $env(HOME) ne ""} {
+        set path [file join $env(HOME) $folder]
+        if {![catch {file mkdir $path}] && [file writable $path]} {
+            return $env(HOME)
+        }
+    }
+    file mkdir [file join $scratch $folder]
+    return $scratch
+}
+
 proc thrsize::not_written {command args} {
     error "thrsize $command: not written yet"
 }
