@@ -9,7 +9,7 @@ SIZING := build/sizing/wake33.tcl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all install size design emit netlist layout check-layout signoff test clean
+.PHONY: all install size design emit netlist layout check-layout bench bench-cost signoff test clean
 
 all: install signoff
 
@@ -47,10 +47,18 @@ build/layout/ptat_core.gds: $(SIZING) $(PACKAGE) build/layout/pnp_array.gds
 check-layout: build/layout/pnp_array.gds
 	$(PYTHON_EXE) thrsize/check_guard_ring.py build/layout/pnp_array.gds --cell pnp_array
 
+# the core bench over the corners on the schematic, while designing
+bench: $(SIZING) $(NETLISTS)
+	$(THRSIZE) bench run -bench core -corner "tt slow_cold fast_hot" -vdd "3.0 3.3 3.6" -temp "-40 27 125"
+
+# sweep inside one ngspice run against a run a point (a benchmark, not a test)
+bench-cost: $(SIZING) $(NETLISTS)
+	tclsh scripts/bench_cost.tcl
+
 signoff: emit netlist layout
 	signoff run signoff/wake33.toml
 
-test: $(SIZING)
+test: $(SIZING) $(NETLISTS)
 	tclsh tests/all.tcl
 
 clean:

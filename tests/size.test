@@ -161,21 +161,28 @@ test size-7.0 {thrsize size prints each equation beside its number and writes th
     list [thrsize size -spec specs/wake33.tcl -out $out] [expr {[thrsize::size::load $out] eq $sizing}]
 } -match glob -output {(1) dVBE = (kT/q) ln(8) = 25.865 mV x 2.0794 = 53.78 mV at 300.15 K
 (2) VBE = *
-(19) I (card TC on the body) = *} -result {*/build/test/printed.tcl 1} -cleanup {
+(19) I (card TC on the body) = *
+(20) I at the corners, sign-off model and card TC: tt (tt, typical passives, 27 C) * fast_hot (ff, low passives, 125 C) *} -result {*/build/test/printed.tcl 1} -cleanup {
     file delete $out
 }
 
-test size-7.1 {-reference is not written yet} -body {
-    error_of {thrsize size -reference}
-} -result {thrsize size -reference: not written yet}
+test size-7.1 {-reference prints the Group 1 sizing beside its published figures} -body {
+    thrsize size -reference
+} -match glob -output {(1) dVBE = *
+(2) R1 = 12 x 7.535 kOhm = 90.42 kOhm, R_ref = 70.667 x 7.535 kOhm = 532.5 kOhm
+(3) I = dVBE/R1 = *
+(4) VREF = I R_A + VBE3 = *
+(5) I predicted * against 1.100 uA published (* %)
+(6) VREF predicted * against 1.227 V published (* %)
+(7) the published current needs *} -result {}
 
 test size-7.2 {unknown option} -body {
     error_of {thrsize size -colour blue}
 } -result {thrsize size: unknown option '-colour', expected -spec, -out or -reference}
 
-test size-7.3 {bench and report are not written yet} -body {
-    list [error_of {thrsize bench run}] [error_of {thrsize report}]
-} -result {{thrsize bench: not written yet} {thrsize report: not written yet}}
+test size-7.3 {report is not written yet} -body {
+    error_of {thrsize report}
+} -result {thrsize report: not written yet}
 
 test size-7.4 {a CTAT ratio of 0 leaves the legs out} -body {
     set spec [thrsize spec load specs/wake33.tcl]
@@ -200,6 +207,64 @@ test size-8.2 {high sheet resistance predicts less current than low} -body {
 test size-8.3 {the card TC spans more than the sign-off model} -body {
     expr {[dict get $sizing ratio_card] > [dict get $sizing ratio_signoff]}
 } -result 1
+
+# branch current at the corners of the specification
+test size-9.1 {card TC column at slow_cold against a hand calculation} -body {
+    # ss, high passives, 233.15 K. narrow width 0.35 - 0.056 + 2 x 5.5e-9 - 0.0672 x 0.34 = 0.271152 um,
+    # tc1 = -1.47e-3 - 5e-7 x 2300 = -2.62e-3, body factor 1 + 0.1703 + 2.7e-6 x 65^2 = 1.181708,
+    # head 188.2 / 1.681152 x 1.125 x (1 + 4.3e-4 x 65 - 1.3e-5 x 65^2) = 122.543 Ohm.
+    # R1 unit = 2300 x 3.0408 / 0.271152 x 1.181708 + 2 x 122.543 = 30724.94 Ohm, R1 = 61449.9 Ohm
+    # R3 unit = 2300 x 22.8058 / 0.271152 x 1.181708 + 2 x 122.543 = 228841.97 Ohm, R3 = 1144209.9 Ohm
+    # dVBE = 8.617333e-5 x 233.15 x ln 8 = 41.7787 mV, PNP current 41.7787 mV / 61449.9 Ohm = 0.679883 uA
+    set index [lsearch [dict get $sizing corner_names] slow_cold]
+    set card [lindex [dict get $sizing i_corner_card_ua] $index]
+    set vbe [dict get [thrsize::eq::vbe 0.679883e-6 233.15 ss high] value]
+    within $card [expr {0.679883 + 1e6 * $vbe / 1144209.9}] 1e-4
+} -result 1
+
+test size-9.2 {sign-off column at each corner against the extracted core in ngspice} -body {
+    # signoff sim signoff/wake33.toml core on the extracted ptat_core (the core bench's own run)
+    set simulated {tt 1.9997 slow_cold 1.6312 fast_hot 2.548}
+    set result {}
+    foreach name [dict get $sizing corner_names] value [dict get $sizing i_corner_signoff_ua] {
+        lappend result $name [within $value [dict get $simulated $name] [expr {0.005 * $value}]]
+    }
+    set result
+} -result {tt 1 slow_cold 1 fast_hot 1}
+
+test size-9.3 {the prediction of the post script is the sign-off column} -body {
+    set index [lsearch [dict get $sizing corner_names] fast_hot]
+    within [thrsize::size::predict_current ff 3.6 125 low $sizing_file] \
+        [lindex [dict get $sizing i_corner_signoff_ua] $index] 1e-4
+} -result 1
+
+# VREF
+test size-10.1 {VREF with R_B left out is I R_A + VBE3} -body {
+    # 1 uA x 500 kOhm = 0.5 V, plus VBE at 1 uA and 300.15 K
+    set vbe [dict get [thrsize::eq::vbe 1e-6 300.15] value]
+    within [dict get [thrsize::eq::vref 1e-6 500e3 {} 300.15] value] [expr {0.5 + $vbe}] 1e-9
+} -result 1
+
+test size-10.2 {R_B scales the sum by R_B / (R_A + R_B)} -body {
+    # R_A = 600 kOhm, R_B = 200 kOhm: alpha = 0.25, VREF = 0.25 (0.6 V + VBE)
+    set vbe [dict get [thrsize::eq::vbe 1e-6 300.15] value]
+    set result [thrsize::eq::vref 1e-6 600e3 200e3 300.15]
+    list [dict get $result alpha] [within [dict get $result value] [expr {0.25 * (0.6 + $vbe)}] 1e-9]
+} -result {0.25 1}
+
+# reference sizing
+test size-11.1 {the Group 1 current and VREF by hand} -body {
+    # I = 53.7846 mV / (12 x 7535 Ohm) = 0.594833 uA, VREF = I x 70.667 x 7535 Ohm + VBE(I)
+    set result [thrsize::size::reference]
+    set vbe [dict get [thrsize::eq::vbe 0.594833e-6 300.15] value]
+    list [within [dict get $result current] 0.594833e-6 1e-11] \
+        [within [dict get $result vref] [expr {0.594833e-6 * 70.667 * 7535 + $vbe}] 1e-5]
+} -result {1 1}
+
+test size-11.2 {the emitter ratio that the published current would need} -body {
+    # 1.10 uA x 90.42 kOhm = 99.462 mV, exp(99.462 mV / 25.8654 mV) = 46.8
+    format %.1f [dict get [thrsize::size::reference] ratio]
+} -result 46.8
 
 file delete $sizing_file
 cleanupTests

@@ -121,6 +121,21 @@ proc thrsize::eq::r1_for_current {current kelvin ratio {passes 5}} {
     dict create value $value vbe $vbe pnp $pnp line $line
 }
 
+# VREF = alpha (I R_A + VBE3) with alpha = R_B / (R_A + R_B), or 1 where R_B is left out
+proc thrsize::eq::vref {current r_a r_b kelvin {process tt} {res typical}} {
+    set vbe [dict get [vbe $current $kelvin $process $res] value]
+    set drop [expr {$current * $r_a}]
+    if {$r_b eq ""} {
+        set alpha 1.0
+        set text "VREF = I R_A + VBE3 = [si $current A] x [si $r_a Ohm] + [si $vbe V]"
+    } else {
+        set alpha [expr {$r_b / ($r_a + $r_b)}]
+        set text "VREF = alpha (I R_A + VBE3) = [format %.4f $alpha] x ([si $current A] x [si $r_a Ohm] + [si $vbe V])"
+    }
+    set value [expr {$alpha * ($drop + $vbe)}]
+    dict create value $value vbe $vbe alpha $alpha line "$text = [si $value V] at [kelvin_text $kelvin]"
+}
+
 proc thrsize::eq::resistor_geometry {res process} {
     set card $::thrsize::kit::xhigh_po
     set sheet [dict get [corner res_corners $res] sheet]
@@ -331,6 +346,15 @@ proc thrsize::eq::budget {branch unit tail pullup} {
     dict create value $value line \
         "I(VDD) = 2 x [si $branch A] + [si $unit A] (sense) + [si $tail A] (tail)\
         + [si $stage A] (second stage) + [si $pullup A] (pull-up) = [si $value A]"
+}
+
+# Branch current of the drawn strings at one corner and temperature
+proc thrsize::eq::corner_current {kelvin sizing model {process tt} {res typical}} {
+    set r1 [expr {[dict get $sizing r1_units]
+                  * [dict get [unit_resistor [dict get $sizing r1_l] $kelvin $model $res $process] value]}]
+    set r3 [expr {[dict get $sizing r3_units]
+                  * [dict get [unit_resistor [dict get $sizing r3_l] $kelvin $model $res $process] value]}]
+    branch_current $kelvin $r1 $r3 $process $res
 }
 
 # Branch current at each temperature for strings of drawn unit strips

@@ -4,6 +4,25 @@ namespace eval thrsize::size {
     # Temperatures given in Celsius are refused beyond the spec's range plus this margin
     variable margin 5.0
 
+    # Corners of the locked specification, with their passives
+    variable corners {
+        tt        {process tt vdd 3.3 temp 27  res typical cap typical}
+        slow_cold {process ss vdd 3.0 temp -40 res high    cap high}
+        fast_hot  {process ff vdd 3.6 temp 125 res low     cap low}
+    }
+
+    # The Group 1 write-up's sizing (SkyWater 130nm Temperature Sensor, section How,
+    # Bandgap module, and the TB_NCM table). It gives neither the emitter ratio nor the
+    # PNP, so ours (1:8, pnp_05v5_W3p40L3p40) stand in.
+    variable reference {
+        unit_ohm  7535.0
+        r1_units  12
+        ref_units 70.667
+        temp_c    27
+        iptat_ua  1.10
+        vref_v    1.227
+    }
+
     # Keys that the cells read
     variable cell_keys {
         mirror_w mirror_l tail_w tail_l pair_w pair_l load_w load_l stage2_w stage2_l
@@ -55,7 +74,11 @@ proc thrsize::size::run {args} {
         }
     }
     if {$reference} {
-        error "thrsize size -reference: not written yet"
+        set number 0
+        foreach line [dict get [reference] lines] {
+            puts "([incr number]) $line"
+        }
+        return
     }
 
     set spec_file [dict get $options -spec]
@@ -162,6 +185,10 @@ proc thrsize::size::solve {spec} {
     set card [thrsize::eq::temperature_table $kelvins $sizing card]
     lappend lines [dict get $signoff line] [dict get $card line]
 
+    # branch current at each corner of the specification
+    set at_corners [corner_table $sizing]
+    lappend lines [dict get $at_corners line]
+
     # computed figures
     foreach {key value} [list \
             ctat_ratio $ratio \
@@ -186,6 +213,9 @@ proc thrsize::size::solve {spec} {
     }
     dict set sizing i_signoff_ua [lmap value [dict get $signoff value] {format %.6g [expr {1e6 * $value}]}]
     dict set sizing i_card_ua [lmap value [dict get $card value] {format %.6g [expr {1e6 * $value}]}]
+    dict set sizing corner_names [dict get $at_corners names]
+    dict set sizing i_corner_signoff_ua [lmap value [dict get $at_corners signoff] {format %.6g [expr {1e6 * $value}]}]
+    dict set sizing i_corner_card_ua [lmap value [dict get $at_corners card] {format %.6g [expr {1e6 * $value}]}]
 
     dict create sizing $sizing lines $lines
 }
@@ -222,6 +252,28 @@ proc thrsize::size::load {file} {
     return $sizing
 }
 
+# Branch current at every corner of the specification, in both resistor models
+proc thrsize::size::corner_table {sizing} {
+    variable corners
+    set names {}
+    set signoff {}
+    set card {}
+    set parts {}
+    dict for {name corner} $corners {
+        dict with corner {}
+        set kelvin [kelvin $temp [dict get $sizing temp_min_c] [dict get $sizing temp_max_c]]
+        set flat [dict get [thrsize::eq::corner_current $kelvin $sizing signoff $process $res] value]
+        set tilted [dict get [thrsize::eq::corner_current $kelvin $sizing card $process $res] value]
+        lappend names $name
+        lappend signoff $flat
+        lappend card $tilted
+        lappend parts "$name ($process, $res passives, $temp C)\
+            [thrsize::eq::si $flat A] and [thrsize::eq::si $tilted A]"
+    }
+    dict create names $names signoff $signoff card $card line \
+        "I at the corners, sign-off model and card TC: [join $parts {, }]"
+}
+
 # Branch current in uA at one corner, in the sign-off model, for the benches' post scripts
 proc thrsize::size::predict_current {process vdd temp_c res {file build/sizing/wake33.tcl}} {
     set sizing [load $file]
@@ -233,10 +285,38 @@ proc thrsize::size::predict_current {process vdd temp_c res {file build/sizing/w
         error "supply '$vdd' is outside $low V to $high V"
     }
     set kelvin [kelvin $temp_c [dict get $sizing temp_min_c] [dict get $sizing temp_max_c]]
+    expr {1e6 * [dict get [thrsize::eq::corner_current $kelvin $sizing signoff $process $res] value]}
+}
 
-    set r1 [expr {[dict get $sizing r1_units] * [dict get [thrsize::eq::unit_resistor \
-        [dict get $sizing r1_l] $kelvin signoff $res $process] value]}]
-    set r3 [expr {[dict get $sizing r3_units] * [dict get [thrsize::eq::unit_resistor \
-        [dict get $sizing r3_l] $kelvin signoff $res $process] value]}]
-    expr {1e6 * [dict get [thrsize::eq::branch_current $kelvin $r1 $r3 $process $res] value]}
+# The Group 1 reference sizing through the same equations, beside its published figures
+proc thrsize::size::reference {} {
+    variable reference
+    dict with reference {}
+    set kelvin [expr {$temp_c + $::thrsize::kit::zero_celsius}]
+    set r1 [expr {$r1_units * $unit_ohm}]
+    set r_ref [expr {$ref_units * $unit_ohm}]
+
+    set dvbe [thrsize::eq::dvbe $kelvin]
+    set branch [thrsize::eq::branch_current $kelvin $r1 0]
+    set current [dict get $branch value]
+    set vref [thrsize::eq::vref $current $r_ref {} $kelvin]
+    set lines [list [dict get $dvbe line] \
+        "R1 = $r1_units x [thrsize::eq::si $unit_ohm Ohm] = [thrsize::eq::si $r1 Ohm],\
+        R_ref = $ref_units x [thrsize::eq::si $unit_ohm Ohm] = [thrsize::eq::si $r_ref Ohm]" \
+        [dict get $branch line] [dict get $vref line]]
+
+    # what the published current asks of the equations
+    set published [expr {$iptat_ua * 1e-6}]
+    set needed [expr {$published * $r1}]
+    set ratio [expr {exp($needed / [thrsize::eq::thermal_voltage $kelvin])}]
+    set published_vref [thrsize::eq::vref $published $r_ref {} $kelvin]
+    lappend lines \
+        "I predicted [thrsize::eq::si $current A] against [thrsize::eq::si $published A] published\
+        ([format %+.1f [expr {100 * ($current - $published) / $published}]] %)" \
+        "VREF predicted [thrsize::eq::si [dict get $vref value] V] against [thrsize::eq::si $vref_v V] published\
+        ([format %+.1f [expr {100 * ([dict get $vref value] - $vref_v) / $vref_v}]] %)" \
+        "the published current needs dVBE = [thrsize::eq::si $needed V] across R1, an emitter ratio of\
+        [format %.1f $ratio] at unit mirror gain, and gives VREF = [thrsize::eq::si [dict get $published_vref value] V]"
+    dict create lines $lines current $current vref [dict get $vref value] ratio $ratio \
+        published_vref [dict get $published_vref value]
 }

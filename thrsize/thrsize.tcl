@@ -47,9 +47,8 @@ proc thrsize::load_files {} {
     set map [dict create \
         spec ::thrsize::spec \
         size ::thrsize::size::run \
-        bench {::thrsize::not_written bench} \
         report {::thrsize::not_written report}]
-    foreach command {emit layout} {
+    foreach command {emit layout bench} {
         set file [file join $home $command.tcl]
         if {[file isfile $file]} {
             uplevel #0 [list source $file]

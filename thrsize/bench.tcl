@@ -1,0 +1,456 @@
+# thrsize bench: the benches in ngspice over corners, supplies and temperatures, and the
+# post scripts that signoff runs after them
+
+namespace eval thrsize::bench {
+    # rescap file names of the kit for each passive corner
+    variable rescap_names {typical typical high high low low}
+
+    # a post script's error when the simulation reads no current at all
+    variable worst_error 1000.0
+}
+
+proc thrsize::bench::run {args} {
+    set usage "usage: thrsize bench run ?-bench NAME? ?-corner LIST? ?-vdd LIST? ?-temp LIST?\
+        ?-samples N? ?-netlist DIR? ?-sizing FILE? ?-out DIR? ?-jobs N?"
+    set args [lassign $args action]
+    if {$action ne "run"} {
+        error $usage
+    }
+    if {[llength $args] % 2} {
+        error $usage
+    }
+    set options [dict create -bench core -corner {tt slow_cold fast_hot} -vdd {} -temp {} \
+        -samples 0 -netlist build/netlist -sizing build/sizing/wake33.tcl -out build/bench -jobs 0]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "thrsize bench run: unknown option '$key'\n$usage"
+        }
+        dict set options $key $value
+    }
+    dict with options {}
+
+    set deck [file join benches ${-bench}.sp]
+    if {![file isfile $deck]} {
+        error "thrsize bench run: no deck $deck"
+    }
+    if {![regexp {^[0-9]+$} ${-samples}]} {
+        error "thrsize bench run: -samples '${-samples}' is not a whole number"
+    }
+    if {![regexp {^[0-9]+$} ${-jobs}]} {
+        error "thrsize bench run: -jobs '${-jobs}' is not a whole number"
+    }
+    set jobs [expr {${-jobs} > 0 ? ${-jobs} : [cores]}]
+    set sizing [thrsize::size::load ${-sizing}]
+    set body [read_deck $deck]
+
+    # one run a corner, or a corner and sample
+    set runs {}
+    foreach name ${-corner} {
+        set corner [corner $name $sizing]
+        set points [points $corner ${-vdd} ${-temp} $sizing]
+        if {${-samples} == 0} {
+            lappend runs [dict create name $name corner $corner seed 1 mismatch 0 points $points]
+        } else {
+            for {set sample 1} {$sample <= ${-samples}} {incr sample} {
+                lappend runs [dict create name $name/$sample corner $corner seed $sample mismatch 1 points $points]
+            }
+        }
+    }
+    if {![llength $runs]} {
+        error "thrsize bench run: no corner given"
+    }
+
+    set cells [cells $body ${-netlist}]
+    set folder [file normalize [file join ${-out} ${-bench}]]
+    file delete -force $folder
+    set results [simulate ${-bench} $body $cells $runs $folder $jobs]
+
+    # table of figures, a line a point
+    set lines {}
+    foreach run $runs {
+        set name [dict get $run name]
+        foreach point [dict get $run points] figures [dict get $results $name] {
+            lassign $point vdd temp
+            set text [lmap {key value} $figures {string cat $key = $value}]
+            lappend lines "${-bench} $name vdd=$vdd temp=$temp [join $text { }]"
+        }
+    }
+    set table [file join $folder figures.txt]
+    set handle [open $table w]
+    puts $handle [join $lines \n]
+    close $handle
+    puts [join $lines \n]
+    return $results
+}
+
+proc thrsize::bench::cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+# A locked corner, or a kit process with typical passives at the sizing's supply and 27 C
+proc thrsize::bench::corner {name sizing} {
+    set corners $::thrsize::size::corners
+    if {[dict exists $corners $name]} {
+        return [dict get $corners $name]
+    }
+    if {[dict exists $::thrsize::kit::process_corners $name]} {
+        return [dict create process $name vdd [dict get $sizing supply_typ] temp 27 \
+            res typical cap typical]
+    }
+    set known [dict keys $corners]
+    foreach process [dict keys $::thrsize::kit::process_corners] {
+        if {$process ni $known} {
+            lappend known $process
+        }
+    }
+    error "thrsize bench run: unknown corner '$name', expected one of [join $known {, }]"
+}
+
+# Supply and temperature points, the corner's own where no list is given
+proc thrsize::bench::points {corner supplies temperatures sizing} {
+    if {![llength $supplies]} {
+        set supplies [list [dict get $corner vdd]]
+    }
+    if {![llength $temperatures]} {
+        set temperatures [list [dict get $corner temp]]
+    }
+    set low [dict get $sizing supply_min]
+    set high [dict get $sizing supply_max]
+    foreach vdd $supplies {
+        if {![thrsize::spec::is_number $vdd]} {
+            error "thrsize bench run: supply '$vdd' is not a number in V"
+        }
+        if {$vdd < $low || $vdd > $high} {
+            error "thrsize bench run: supply '$vdd' is outside $low V to $high V"
+        }
+    }
+    foreach temp $temperatures {
+        thrsize::size::kelvin $temp [dict get $sizing temp_min_c] [dict get $sizing temp_max_c]
+    }
+    set result {}
+    foreach vdd $supplies {
+        foreach temp $temperatures {
+            lappend result [list $vdd $temp]
+        }
+    }
+    return $result
+}
+
+# The deck without its end, refused when it brings its own models or control block
+proc thrsize::bench::read_deck {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set lines [split $text \n]
+    if {![llength $lines] || [string match {[.]*} [string trim [lindex $lines 0]]]} {
+        error "deck $file: the first line must be a title"
+    }
+    set body {}
+    foreach line $lines {
+        set word [string tolower [lindex [regexp -inline {^\s*\S*} $line] 0]]
+        switch -- [string trim $word] {
+            .lib - .include - .inc - .control - .endc {
+                error "deck $file: bench run brings its own models and control, so '$word' is refused"
+            }
+            .end {
+                break
+            }
+        }
+        lappend body $line
+    }
+    join $body \n
+}
+
+# Netlists of the cells that the deck instantiates
+proc thrsize::bench::cells {body directory} {
+    set files {}
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^\s*x\S*\s+(.*)$} $line -> rest]} {
+            continue
+        }
+        set words [lmap word $rest {expr {[string match *=* $word] ? [continue] : $word}}]
+        set file [file join $directory [lindex $words end].spice]
+        if {[file isfile $file] && [file normalize $file] ni $files} {
+            lappend files [file normalize $file]
+        }
+    }
+    if {![llength $files]} {
+        error "thrsize bench run: the deck instantiates no cell with a netlist in $directory"
+    }
+    return $files
+}
+
+# Model file of one corner, as the kit's library sections load them
+proc thrsize::bench::models {corner mismatch} {
+    variable rescap_names
+    set root [file join $::env(PDK_ROOT) $::thrsize::kit::pdk libs.tech combined]
+    if {![file isdirectory $root]} {
+        error "thrsize bench run: no kit models under $root"
+    }
+    set process [dict get $corner process]
+    set res [dict get $rescap_names [dict get $corner res]]
+    set cap [dict get $rescap_names [dict get $corner cap]]
+    set parameters [dict create typical nom high high low low]
+
+    set lines [list "* models for $process, res [dict get $corner res], cap [dict get $corner cap]"]
+    lappend lines ".param MC_MM_SWITCH=$mismatch" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1"
+    set files [list \
+        continuous/parameters_fet_$process.spice \
+        continuous/parameters_res_[dict get $parameters [dict get $corner res]].spice \
+        continuous/parameters_cap_[dict get $parameters [dict get $corner cap]].spice \
+        continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice \
+        continuous/models_diodes.spice continuous/models_resistors.spice \
+        continuous/models_capacitors.spice \
+        corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/res_${res}__cap_$cap.spice rescap/res_${res}__cap_${cap}__lin.spice]
+    foreach file $files {
+        set path [file join $root $file]
+        if {![file isfile $path]} {
+            error "thrsize bench run: the kit has no $file"
+        }
+        lappend lines ".include $path"
+    }
+    join $lines \n
+}
+
+# One deck for a run: models, cells, the bench, then every point in one control block
+proc thrsize::bench::deck {bench body cells run} {
+    set corner [dict get $run corner]
+    set lines [list "* thrsize bench run: $bench [dict get $run name]" \
+        [models $corner [dict get $run mismatch]] ".option seed=[dict get $run seed]"]
+    foreach file $cells {
+        lappend lines ".include $file"
+    }
+    lappend lines [join [lrange [split $body \n] 1 end] \n]
+
+    # temperature goes after reset, which puts the options back
+    lappend lines .control "set num_threads=1"
+    set index 0
+    foreach point [dict get $run points] {
+        lassign $point vdd temp
+        lappend lines "echo thrsize point [incr index]" "alterparam vdd=$vdd" reset \
+            "option temp=$temp" run
+    }
+    lappend lines "echo thrsize done" quit .endc .end
+    join $lines \n
+}
+
+# Figure names of the deck's measures, in order
+proc thrsize::bench::measures {body} {
+    regexp -all -inline -nocase -line {^\s*\.meas\S*\s+\S+\s+(\S+)} $body
+}
+
+# Figures of each point from an ngspice log, every measure of the deck at every point
+proc thrsize::bench::parse_log {text names count} {
+    set results {}
+    set current 0
+    set figures {}
+    set done 0
+    foreach line [split $text \n] {
+        if {[regexp {^thrsize point ([0-9]+)$} [string trim $line] -> index]} {
+            if {$current} {
+                lappend results $figures
+            }
+            if {$index != $current + 1} {
+                error "point $index follows point $current"
+            }
+            set current $index
+            set figures {}
+            continue
+        }
+        if {[string trim $line] eq "thrsize done"} {
+            set done 1
+            break
+        }
+        if {$current && [regexp {^(\S+)\s+=\s+(\S+)} $line -> name value] && $name in $names} {
+            if {![string is double -strict $value]} {
+                error "point $current: $name reads '$value'"
+            }
+            dict set figures $name $value
+        }
+    }
+    if {$current} {
+        lappend results $figures
+    }
+    if {!$done || $current != $count} {
+        error "the log ends after $current of $count points"
+    }
+    set index 0
+    foreach figures $results {
+        incr index
+        foreach name $names {
+            if {![dict exists $figures $name]} {
+                error "point $index: no $name"
+            }
+        }
+    }
+    return $results
+}
+
+# Runs in parallel, one ngspice thread each, progress as each run ends
+proc thrsize::bench::simulate {bench body cells runs folder jobs} {
+    variable state
+    set names [lmap {whole name} [measures $body] {set name}]
+    if {![llength $names]} {
+        error "thrsize bench run: the deck of $bench has no .meas"
+    }
+    set state [dict create pending $runs running 0 finished 0 total [llength $runs] \
+        results {} failures {} started [clock milliseconds]]
+    foreach run $runs {
+        set directory [file join $folder [dict get $run name]]
+        file mkdir $directory
+        set handle [open [file join $directory run.sp] w]
+        puts $handle [deck $bench $body $cells $run]
+        close $handle
+    }
+
+    while {[dict get $state finished] < [dict get $state total]} {
+        while {[dict get $state running] < $jobs && [llength [dict get $state pending]]} {
+            set pending [dict get $state pending]
+            dict set state pending [lrange $pending 1 end]
+            start $bench [lindex $pending 0] $folder $names
+        }
+        if {[dict get $state running]} {
+            vwait ::thrsize::bench::state
+        }
+    }
+    if {[dict size [dict get $state failures]]} {
+        set lines {}
+        dict for {name message} [dict get $state failures] {
+            lappend lines "$bench $name: $message"
+        }
+        error "thrsize bench run: [dict size [dict get $state failures]] of\
+            [dict get $state total] runs failed\n[join $lines \n]"
+    }
+    dict get $state results
+}
+
+proc thrsize::bench::start {bench run folder names} {
+    variable state
+    set directory [file join $folder [dict get $run name]]
+    set command [list env OMP_NUM_THREADS=1 ngspice -b run.sp]
+    set previous [pwd]
+    cd $directory
+    set failed [catch {open "|$command < /dev/null 2>@1" r} channel]
+    cd $previous
+    if {$failed} {
+        finish $bench $run $directory $names {} "ngspice did not start: $channel"
+        return
+    }
+    dict incr state running
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list ::thrsize::bench::collect $bench $run $directory $names $channel]
+}
+
+proc thrsize::bench::collect {bench run directory names channel} {
+    variable output
+    set key [dict get $run name]
+    append output($key) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel} message]
+    set text $output($key)
+    unset output($key)
+    set handle [open [file join $directory run.log] w]
+    puts -nonewline $handle $text
+    close $handle
+    dict incr ::thrsize::bench::state running -1
+
+    set problem ""
+    if {$failed} {
+        set problem "ngspice failed ([lindex [split $message \n] 0])"
+    } elseif {[regexp -line -nocase {^.*\yerror\y.*$} $text line]} {
+        set problem "ngspice reported: [string trim $line]"
+    }
+    finish $bench $run $directory $names $text $problem
+}
+
+proc thrsize::bench::finish {bench run directory names text problem} {
+    variable state
+    set key [dict get $run name]
+    set count [llength [dict get $run points]]
+    if {$problem eq "" && [catch {parse_log $text $names $count} figures]} {
+        set problem $figures
+    }
+    if {$problem eq ""} {
+        dict set state results $key $figures
+        set word done
+    } else {
+        dict set state failures $key "$problem (log in [file join $directory run.log])"
+        set word FAILED
+    }
+    dict incr state finished
+    set seconds [expr {([clock milliseconds] - [dict get $state started]) / 1000.0}]
+    puts "$bench $key: $word, $count [expr {$count == 1 ? "point" : "points"}] ([dict get $state finished] of [dict get $state total],\
+        [format %.1f $seconds] s)"
+    flush stdout
+}
+
+# Post scripts
+
+# One figure printed as "name = number" in a run's log, exactly once
+proc thrsize::bench::read_figure {file name} {
+    if {![file isfile $file]} {
+        error "no run output $file"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set found [regexp -all -inline -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S*)" $text]
+    if {![llength $found]} {
+        error "$file prints no $name"
+    }
+    if {[llength $found] > 2} {
+        error "$file prints $name [expr {[llength $found] / 2}] times"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value] || !($value > -1e300 && $value < 1e300)} {
+        error "$file: $name reads '$value', not a number"
+    }
+    return $value
+}
+
+# 100 |predicted - simulated| / simulated, and the worst error where nothing flows
+proc thrsize::bench::percent_error {predicted simulated} {
+    variable worst_error
+    if {![string is double -strict $predicted] || ![string is double -strict $simulated]} {
+        error "percent error of '$predicted' and '$simulated'"
+    }
+    if {$simulated <= 0} {
+        return $worst_error
+    }
+    expr {min($worst_error, 100.0 * abs($predicted - $simulated) / $simulated)}
+}
+
+# The run's corner from signoff's environment
+proc thrsize::bench::signoff_corner {environment} {
+    foreach name {SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_RES SIGNOFF_DIR} {
+        if {![dict exists $environment $name] || [dict get $environment $name] eq ""} {
+            error "$name is not set"
+        }
+    }
+    set res [dict get $environment SIGNOFF_RES]
+    set names {typ typical typical typical high high low low}
+    if {![dict exists $names $res]} {
+        error "SIGNOFF_RES is '$res', expected typ, high or low"
+    }
+    dict create process [dict get $environment SIGNOFF_PROCESS] \
+        vdd [dict get $environment SIGNOFF_VDD] temp [dict get $environment SIGNOFF_TEMP] \
+        res [dict get $names $res] folder [dict get $environment SIGNOFF_DIR]
+}
+
+# Post script of the core bench: the sizer's branch current at the run's corner
+proc thrsize::bench::core_post {environment sizing} {
+    set corner [signoff_corner $environment]
+    set simulated [read_figure [file join [dict get $corner folder] run.log] iptat_ua]
+    set predicted [thrsize::size::predict_current [dict get $corner process] [dict get $corner vdd] \
+        [dict get $corner temp] [dict get $corner res] $sizing]
+    list iptat_pred_ua [format %.5g $predicted] \
+        iptat_err_pct [format %.4g [percent_error $predicted $simulated]]
+}

@@ -4,6 +4,7 @@ thrsize is a Tcl package that sizes, draws and characterises a duty-cycled tempe
 
     make          # install what is missing, size, emit, draw and run signoff on wake33
     make test     # run the tests, ending with a line "N passed, N failed"
+    make bench    # the core bench over corners, supplies and temperatures on the schematic
 
 ## Tools
 
@@ -18,9 +19,11 @@ The flow needs the machine's EDA tools on PATH (Magic, ngspice, xschem, netgen, 
 | thrsize/ | the package, one file per command, with the kit facts and the equations |
 | thrsize/cells/ | one file per cell with its devices, nets and placement |
 | specs/ | sensor specifications |
+| benches/ | the ngspice decks that signoff runs, and their post scripts |
 | design/ | schematics and symbols written by `thrsize emit` (`make design` rewrites them) |
 | signoff/ | the signoff configuration, the locked limits and the open items |
 | tests/ | tcltest files, their inputs (cases), planted faults (faults) |
+| scripts/ | the install script and the bench-run benchmark (`make bench-cost`) |
 | doc/ | design notes and the design review |
 | build/ | everything that make generates, never committed |
 
