@@ -48,7 +48,9 @@ Findings
      - medium
      - Every error and current is printed as a magnitude, and the count rows take f from
        the mean period between the first and last edges in the window.
-     - Not yet covered: the post script tests of the core bench, and the count bench.
+     - tests/bench.test feeds the core post script a prediction below and above the
+       simulation and one just past 10 %, and the script prints the error as a magnitude.
+       Not yet covered: the count bench.
    * - R4
      - A code chosen from one gate window can leave the frequency 1.45 % off.
      - low
@@ -62,13 +64,16 @@ Findings
      - Temperatures are converted to kelvin once, at the interface, and refused there out
        of range. kT/q itself takes kelvin and checks nothing. The fault has no rebuild.
      - tests/size.test refuses a temperature just past each end of the range at the
-       interface. The fault entry is not yet covered (the core bench).
+       interface. The [[fault]] celsius_kt is caught by iptat_prediction at every corner
+       (83 to 108 %, see the core notes).
    * - R6
      - With Q8 wired as one device, the start-up path sets the current and the trim pulls
        the frequency back into its window.
      - medium
      - The fault pnp_ratio_1to1 fails the untrimmed iptat_prediction row.
-     - Not yet covered: the fault comes with the core bench.
+     - The [[fault]] pnp_ratio_1to1 is caught by iptat_prediction at fast_hot only (47 %).
+       The extracted core keeps running near its nominal current at tt (2.7 % off) and
+       slow_cold (9.3 % off), held by the start-up kick against the OTA.
    * - R7
      - A dead oscillator voids the run instead of failing a row on a number.
      - medium
@@ -81,7 +86,9 @@ Findings
      - medium
      - The bench runner writes one model file per corner from the kit's parameter and
        model files.
-     - Not yet covered: ``thrsize bench run``.
+     - ``thrsize bench run`` writes the model file of each corner. tests/bench.test checks
+       the files for slow_cold and compares its iptat_ua there with ``signoff sim`` on the
+       same schematic netlist.
    * - S1
      - The frequency window is given up on silicon, though the client's devices can hold
        it: a charging current of dVBE/R1 + VBE/(18.6 R1) with a flat VREF spans 1.15

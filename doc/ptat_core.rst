@@ -82,8 +82,8 @@ Simulations so far
 
 These runs used scratch ngspice decks on the schematic netlist of ptat_core (not the
 extracted one), with the kit's continuous models loaded per corner from its parameter and
-model files. The decks are not in the repository. The core bench of the next issue repeats
-them on the extracted netlist.
+model files. The decks are not in the repository, and only the branch current has been
+measured again since, on the extracted netlist, by the core bench below.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +108,57 @@ them on the extracted netlist.
 
 The ss runs used high passives and the ff runs low ones, as the locked corners do. Not run
 yet: mismatch samples, the extracted netlist, and ss and ff at 27 C.
+
+Core bench
+----------
+
+The core bench (benches/core.sp) powers ptat_core up from the power-down state, with
+PWRUP rising at 0.2 us, and averages the branch current from 4 to 5 us. PG is the cell's
+only analog port, so the bench reads the current from its own copy of one mirror unit
+(pfet_g5v0d10v5, 4/8 um) with its gate on PG and its drain held at EA by an ideal
+follower, so that the copy sees the VDS of MP1A and MP1B. The copy carries I / 2 and the
+bench prints twice its current as iptat_ua. signoff notes the copy as a kit device that is
+in no layout. A core that never starts reads about zero, and the post script
+(benches/core_post.tcl) then prints an error of 1000 %, so the row fails on a number.
+
+The post script asks the package for the branch current at the run's process, supply,
+temperature and passives, in the sign-off model (``thrsize size`` line 20 gives the same
+figures beside the card-TC ones), and prints iptat_err_pct = 100 \|predicted -
+simulated\| / simulated. The row iptat_prediction holds it to 10 %.
+
+.. list-table:: Extracted ptat_core, ``signoff run signoff/wake33.toml`` at commit 0cfc9d7
+   :header-rows: 1
+
+   * - Corner
+     - ngspice
+     - Sizer
+     - Error
+   * - tt (tt, 3.3 V, 27 C)
+     - 1.9997 uA
+     - 1.9995 uA
+     - 0.014 %
+   * - slow_cold (ss, 3.0 V, -40 C, high passives)
+     - 1.6312 uA
+     - 1.6316 uA
+     - 0.023 %
+   * - fast_hot (ff, 3.6 V, 125 C, low passives)
+     - 2.5480 uA
+     - 2.5537 uA
+     - 0.224 %
+
+Two planted faults must fail this row. In the faults check of the same run, with celsius_kt (kT/q in Celsius, the package not
+rebuilt) the prediction is 91, 108 and 83 % off at tt, slow_cold and fast_hot. With
+pnp_ratio_1to1 (Q8 as one device in the schematic and the layout) the extracted core
+still runs, because the start-up kick and the OTA settle against each other, and the error
+is 2.7 % at tt, 9.3 % at slow_cold and 47 % at fast_hot. The fault is therefore caught at
+fast_hot alone, and a core with a lost emitter ratio cannot be told from a good one by its
+current at tt.
+
+``thrsize bench run`` runs the same deck on any netlist over corners, supplies,
+temperatures and mismatch samples, with one ngspice run a corner (or sample) in its own
+folder under build/bench. ``make bench`` sweeps the schematic over the three corners,
+three supplies and three temperatures. On one worker, the 45 points of three corners,
+three supplies and five temperatures took 32.6 s as three runs and 50.6 s as one run a
+point (``make bench-cost`` at commit 0cfc9d7), a ratio of 1.55. That puts a model load at
+about 0.4 s and the 5 us transient of a point at about 0.7 s.
+
