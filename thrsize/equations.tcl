@@ -362,11 +362,7 @@ proc thrsize::eq::temperature_table {kelvins sizing model {process tt} {res typi
     set values {}
     set parts {}
     foreach kelvin $kelvins {
-        set r1 [expr {[dict get $sizing r1_units]
-                      * [dict get [unit_resistor [dict get $sizing r1_l] $kelvin $model $res $process] value]}]
-        set r3 [expr {[dict get $sizing r3_units]
-                      * [dict get [unit_resistor [dict get $sizing r3_l] $kelvin $model $res $process] value]}]
-        set current [dict get [branch_current $kelvin $r1 $r3 $process $res] value]
+        set current [dict get [corner_current $kelvin $sizing $model $process $res] value]
         lappend values $current
         lappend parts "[si $current A] at [kelvin_text $kelvin]"
     }

@@ -292,7 +292,7 @@ proc thrsize::size::predict_current {process vdd temp_c res {file build/sizing/w
 proc thrsize::size::reference {} {
     variable reference
     dict with reference {}
-    set kelvin [expr {$temp_c + $::thrsize::kit::zero_celsius}]
+    set kelvin [kelvin $temp_c $temp_c $temp_c]
     set r1 [expr {$r1_units * $unit_ohm}]
     set r_ref [expr {$ref_units * $unit_ohm}]
 
