@@ -65,13 +65,13 @@ Findings
        of range. kT/q itself takes kelvin and checks nothing. The fault has no rebuild.
      - tests/size.test refuses a temperature just past each end of the range at the
        interface. The [[fault]] celsius_kt is caught by iptat_prediction at every corner
-       (83 to 108 %, see the core notes).
+       (83 to 108 % in signoff run at commit 0cfc9d7, see the core notes).
    * - R6
      - With Q8 wired as one device, the start-up path sets the current and the trim pulls
        the frequency back into its window.
      - medium
      - The fault pnp_ratio_1to1 fails the untrimmed iptat_prediction row.
-     - The [[fault]] pnp_ratio_1to1 is caught by iptat_prediction at fast_hot only (47 %).
+     - The [[fault]] pnp_ratio_1to1 is caught by iptat_prediction at fast_hot only (47 % in signoff run at commit 0cfc9d7).
        The extracted core keeps running near its nominal current at tt (2.7 % off) and
        slow_cold (9.3 % off), held by the start-up kick against the OTA.
    * - R7

@@ -8,30 +8,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lappend auto_path [file join $root thrsize]
 package require thrsize
+source [file join [file dirname [info script]] helpers.tcl]
 
 set work [file join $root build tests bench]
 file delete -force $work
 file mkdir $work
 set sizing_file [file join $root build sizing wake33.tcl]
 set sizing [thrsize::size::load $sizing_file]
-
-proc within {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-proc error_of {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
-
-proc slurp {file} {
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # A run folder as signoff leaves it, with one of the logs of tests/cases as run.log
 proc run_folder {name case} {
@@ -158,7 +141,7 @@ test bench-5.1 {the bench copy of a mirror unit has the sizing's W and L} -body 
 test bench-5.2 {the deck keeps its title and drops .end} -body {
     set body [thrsize::bench::read_deck benches/core.sp]
     list [string match {\* core bench*} $body] [regexp -line {^\.end\s*$} $body] \
-        [lmap {whole name} [thrsize::bench::measures $body] {set name}]
+        [thrsize::bench::measures $body]
 } -result {1 0 iptat_ua}
 
 test bench-5.3 {a deck with its own models or control block is refused} -body {
@@ -183,7 +166,6 @@ test bench-6.1 {the corners equal those of the locked limits} -body {
 import sys, tomllib
 with open(sys.argv[1], "rb") as handle:
     limits = tomllib.load(handle)
-names = {"typ": "typical", "high": "high", "low": "low"}
 for corner in limits["corner"]:
     print(corner["name"], corner["process"], corner["vdd"], corner["temp"],
           corner.get("res", "typical"), corner.get("cap", "typical"))

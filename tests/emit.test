@@ -6,24 +6,12 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root thrsize]
 package require thrsize
+source [file join [file dirname [info script]] helpers.tcl]
 
 set sizing [file join $root build sizing wake33.tcl]
 set work [file join $root build tests emit]
 file delete -force $work
 file mkdir $work
-
-proc slurp {file} {
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spill {file text} {
-    set handle [open $file w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 proc sizing_values {} {
     thrsize::size::load $::sizing
@@ -141,22 +129,6 @@ test emit-2.4 {no m= on a subcircuit instance of our own} -body {
 } -result {}
 
 # HOME may be unset in CI
-proc save_home {} {
-    global env
-    if {[info exists env(HOME)]} {
-        return [list $env(HOME)]
-    }
-    return {}
-}
-
-proc restore_home {saved} {
-    global env
-    if {[llength $saved]} {
-        set env(HOME) [lindex $saved 0]
-    } else {
-        unset -nocomplain env(HOME)
-    }
-}
 
 test emit-2.5 {netlisting works with a fresh HOME} -setup {
     set saved [save_home]

@@ -5,17 +5,7 @@ configure -tmpdir build/test {*}$argv
 
 lappend auto_path thrsize
 package require thrsize
-
-proc within {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-proc error_of {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
+source [file join [file dirname [info script]] helpers.tcl]
 
 set sizing_file [file join [temporaryDirectory] wake33.tcl]
 thrsize::size::save [dict get [thrsize::size::solve [thrsize spec load specs/wake33.tcl]] sizing] \

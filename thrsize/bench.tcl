@@ -2,9 +2,6 @@
 # post scripts that signoff runs after them
 
 namespace eval thrsize::bench {
-    # rescap file names of the kit for each passive corner
-    variable rescap_names {typical typical high high low low}
-
     # a post script's error when the simulation reads no current at all
     variable worst_error 1000.0
 }
@@ -185,23 +182,22 @@ proc thrsize::bench::cells {body directory} {
 
 # Model file of one corner, as the kit's library sections load them
 proc thrsize::bench::models {corner mismatch} {
-    variable rescap_names
     set root [file join $::env(PDK_ROOT) $::thrsize::kit::pdk libs.tech combined]
     if {![file isdirectory $root]} {
         error "thrsize bench run: no kit models under $root"
     }
     set process [dict get $corner process]
-    set res [dict get $rescap_names [dict get $corner res]]
-    set cap [dict get $rescap_names [dict get $corner cap]]
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
     set parameters [dict create typical nom high high low low]
 
-    set lines [list "* models for $process, res [dict get $corner res], cap [dict get $corner cap]"]
+    set lines [list "* models for $process, res $res, cap $cap"]
     lappend lines ".param MC_MM_SWITCH=$mismatch" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
         ".param process_mc_factor=1" ".param mismatch_factor=1"
     set files [list \
         continuous/parameters_fet_$process.spice \
-        continuous/parameters_res_[dict get $parameters [dict get $corner res]].spice \
-        continuous/parameters_cap_[dict get $parameters [dict get $corner cap]].spice \
+        continuous/parameters_res_[dict get $parameters $res].spice \
+        continuous/parameters_cap_[dict get $parameters $cap].spice \
         continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice \
         continuous/models_diodes.spice continuous/models_resistors.spice \
         continuous/models_capacitors.spice \
@@ -241,7 +237,9 @@ proc thrsize::bench::deck {bench body cells run} {
 
 # Figure names of the deck's measures, in order
 proc thrsize::bench::measures {body} {
-    regexp -all -inline -nocase -line {^\s*\.meas\S*\s+\S+\s+(\S+)} $body
+    lmap {line name} [regexp -all -inline -nocase -line {^\s*\.meas\S*\s+\S+\s+(\S+)} $body] {
+        set name
+    }
 }
 
 # Figures of each point from an ngspice log, every measure of the deck at every point
@@ -294,7 +292,7 @@ proc thrsize::bench::parse_log {text names count} {
 # Runs in parallel, one ngspice thread each, progress as each run ends
 proc thrsize::bench::simulate {bench body cells runs folder jobs} {
     variable state
-    set names [lmap {whole name} [measures $body] {set name}]
+    set names [measures $body]
     if {![llength $names]} {
         error "thrsize bench run: the deck of $bench has no .meas"
     }
