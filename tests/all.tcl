@@ -3,6 +3,16 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
+# The layout tests read GDS through KLayout's Python module
+if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
+    puts stderr "tests: set PYTHON_EXE to a Python with the klayout module"
+    exit 1
+}
+if {[catch {exec $env(PYTHON_EXE) -c "import klayout.db" 2>@1}]} {
+    puts stderr "tests: PYTHON_EXE ($env(PYTHON_EXE)) cannot import klayout.db"
+    exit 1
+}
+
 set totals [dict create passed 0 failed 0 skipped 0]
 foreach file [lsort [glob -nocomplain -directory tests *.test]] {
     puts "==== $file"

@@ -141,20 +141,38 @@ test layout-3.6 {a missing -cell leaves no GDS} -body {
     gds_files [file join $work nocellname]
 } -result {}
 
+# The sizing with a switch narrower than the kit's generator draws
+proc narrow_sizing {} {
+    set narrow [file join $::work narrow.tcl]
+    set text [slurp $::sizing]
+    if {[regsub -line {^(\s*switch_w )\S+} $text {\10.2} text] != 1} {
+        error "no single switch_w line in $::sizing"
+    }
+    spill $narrow $text
+    return $narrow
+}
+
 # The kit's generator raises a width below its minimum, so the writer must
 # refuse the size rather than draw a wider switch than the sizing asked for
 test layout-3.7 {a size that the generator would clamp fails} -setup {
-    set narrow [file join $work narrow.tcl]
-    set text [slurp $sizing]
-    if {[regsub -line {^(\s*switch_w )\S+} $text {\10.2} text] != 1} {
-        error "no single switch_w line in $sizing"
-    }
-    spill $narrow $text
+    set narrow [narrow_sizing]
 } -body {
     set directory [file join $work narrow]
     set failed [catch {thrsize::layout::run -cell ptat_core -sizing $narrow -out $directory} message]
     list $failed [string match {*generator turns w 0.2 into 0.42*} $message] \
         [expr {"ptat_core.gds" in [gds_files $directory]}]
 } -result {1 1 0}
+
+test layout-3.8 {a failed draw leaves no older drawing of the cell} -setup {
+    set narrow [narrow_sizing]
+    set directory [file join $work stale]
+    file mkdir $directory
+    spill [file join $directory ptat_core.gds] "older drawing\n"
+    spill [file join $directory ptat_core.mag] "older drawing\n"
+} -body {
+    set failed [catch {thrsize::layout::run -cell ptat_core -sizing $narrow -out $directory} message]
+    list $failed [string match {*generator turns w 0.2 into 0.42*} $message] \
+        [file exists [file join $directory ptat_core.gds]] [file exists [file join $directory ptat_core.mag]]
+} -result {1 1 0 0}
 
 cleanupTests

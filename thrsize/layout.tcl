@@ -30,6 +30,7 @@ proc thrsize::layout::run {args} {
     }
     set out [file normalize [dict get $options -out]]
     file mkdir $out
+    clear $cell $out
 
     # Inside Magic
     if {[info commands ::magic::gencell] ne ""} {
@@ -43,11 +44,18 @@ proc thrsize::layout::run {args} {
     batch $cell $sizing $out
 }
 
+# Old drawings of a cell go before a new draw and after a failed one, so that
+# make and signoff never take a stale or half-made GDS for the current one
+proc thrsize::layout::clear {cell out} {
+    file delete [file join $out $cell.gds] [file join $out $cell.mag]
+}
+
 # Magic in batch mode, one session for the cell and its subcells
 proc thrsize::layout::batch {cell sizing out} {
     variable home
 
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set pdk $::thrsize::kit::pdk
+    set magicrc [file join $::env(PDK_ROOT) $pdk libs.tech magic $pdk.magicrc]
     if {![file readable $magicrc]} {
         error "thrsize layout: no Magic startup file at $magicrc"
     }
@@ -84,6 +92,7 @@ exit 0
     close $handle
     set errors [regexp -all -line -inline {^(?:thrsize layout:.*|.*(?:[Ee]rror|must be at least|must be >=).*)$} $text]
     if {$failed || [llength $errors]} {
+        clear $cell $out
         error "thrsize layout: Magic failed on $cell (log in $log)\n[join [lrange $errors 0 9] \n]"
     }
 }

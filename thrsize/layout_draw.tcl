@@ -977,6 +977,7 @@ proc thrsize::layout::draw_cell {name sizing} {
     variable terminals
     variable joints
 
+    clear $name $outdir
     set cell [thrsize::cells::$name $sizing]
     set devices [dict create]
     foreach device [dict get $cell devices] {
