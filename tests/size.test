@@ -168,7 +168,7 @@ test size-7.1 {-reference prints the Group 1 sizing beside its published figures
 
 test size-7.2 {unknown option} -body {
     error_of {thrsize size -colour blue}
-} -result {thrsize size: unknown option '-colour', expected -spec, -out or -reference}
+} -result {thrsize size: unknown option '-colour', expected -spec, -out, -fmin, -fmax, -tmin, -tmax or -reference}
 
 test size-7.3 {report is not written yet} -body {
     error_of {thrsize report}
@@ -255,6 +255,162 @@ test size-11.2 {the emitter ratio that the published current would need} -body {
     # 1.10 uA x 90.42 kOhm = 99.462 mV, exp(99.462 mV / 25.8654 mV) = 46.8
     format %.1f [dict get [thrsize::size::reference] ratio]
 } -result 46.8
+
+# frequency window and temperature range
+set window_line {window fmax / fmin = 3.100 MHz / 1.700 MHz = 1.824 against I(398.15 K) / I(233.15 K) = 1.158 in the sign-off model and 1.747 with the card TC, both inside the window}
+
+# A sizing with options, stored in a file of its own
+proc sized {args} {
+    set out [file join [temporaryDirectory] options.tcl]
+    thrsize size {*}$args -out $out
+    set result [thrsize::size::load $out]
+    file delete $out
+    return $result
+}
+
+# The error of a refused sizing, whether an earlier sizing stayed byte-identical, and
+# whether a new path (and its folder) stayed absent
+proc refused {args} {
+    set earlier [file join [temporaryDirectory] earlier.tcl]
+    set fresh [file join [temporaryDirectory] refused new.tcl]
+    file copy -force $::sizing_file $earlier
+    set before [slurp $earlier]
+    set message [error_of {thrsize size {*}$args -out $earlier}]
+    set kept [expr {[slurp $earlier] eq $before}]
+    error_of {thrsize size {*}$args -out $fresh}
+    set absent [expr {![file exists [file dirname $fresh]]}]
+    file delete $earlier
+    list $message $kept $absent
+}
+
+test size-12.1 {the example prints its equations and the window, and stores the spec's ranges} -body {
+    set given [sized -fmin 1.7e6 -fmax 3.1e6 -tmin -40 -tmax 125]
+    list [expr {$given eq $sizing}] [dict get $given freq_min_hz] [dict get $given freq_max_hz] \
+        [dict get $given temp_min_c] [dict get $given temp_max_c]
+} -match glob -output "(1) dVBE = (kT/q) ln(8) = 25.865 mV*\n(*) $window_line\n" \
+    -result {1 1.7e+06 3.1e+06 -40 125}
+
+test size-12.2 {the example from the shell} -body {
+    set out [file join [temporaryDirectory] shell.tcl]
+    set printed [exec [info nameofexecutable] thrsize/cli.tcl size -fmin 1.7e6 -fmax 3.1e6 \
+        -tmin -40 -tmax 125 -out $out]
+    list [string match "(1) dVBE = *" $printed] [string match "*) $window_line" $printed] \
+        [expr {[thrsize::size::load $out] eq $sizing}]
+} -result {1 1 1} -cleanup {
+    file delete $out
+}
+
+test size-12.3 {without options the sizing stores the spec's window in Hz and range in C} -body {
+    lmap key {freq_min_hz freq_max_hz temp_min_c temp_max_c spec_temp_min_c spec_temp_max_c} {
+        dict get $sizing $key
+    }
+} -result {1.7e+06 3.1e+06 -40 125 -40 125}
+
+test size-12.4 {-fmin alone narrows the window and nothing else} -body {
+    set given [sized -fmin 1.8e6]
+    list [dict get $given freq_min_hz] [expr {[dict remove $given freq_min_hz] eq [dict remove $sizing freq_min_hz]}]
+} -output "*) window fmax / fmin = 3.100 MHz / 1.800 MHz = 1.722 against *" -match glob -result {1.8e+06 1}
+
+test size-12.5 {-fmax alone narrows the window and nothing else} -body {
+    set given [sized -fmax 3.0e6]
+    list [dict get $given freq_max_hz] [expr {[dict remove $given freq_max_hz] eq [dict remove $sizing freq_max_hz]}]
+} -output "*) window fmax / fmin = 3.000 MHz / 1.700 MHz = 1.765 against *" -match glob -result {3e+06 1}
+
+# The tables move with the range, the corners at -40 and 125 C do not
+set table_keys {temp_min_c temp_max_c i_signoff_ua i_card_ua ratio_signoff ratio_card}
+
+test size-12.6 {-tmin alone starts the tables there and keeps the corners} -body {
+    set given [sized -tmin 0]
+    list [dict get $given temp_min_c] [dict get $given spec_temp_min_c] \
+        [expr {[lrange [dict get $given i_signoff_ua] 1 end] eq [lrange [dict get $sizing i_signoff_ua] 1 end]}] \
+        [expr {[dict get $given ratio_signoff] < [dict get $sizing ratio_signoff]}] \
+        [expr {[dict remove $given {*}$table_keys] eq [dict remove $sizing {*}$table_keys]}]
+} -output "*) window fmax / fmin = * against I(398.15 K) / I(273.15 K) = *" -match glob -result {0 -40 1 1 1}
+
+test size-12.7 {-tmax alone ends the tables there and keeps the corners} -body {
+    set given [sized -tmax 70]
+    list [dict get $given temp_max_c] [dict get $given spec_temp_max_c] \
+        [expr {[lrange [dict get $given i_card_ua] 0 1] eq [lrange [dict get $sizing i_card_ua] 0 1]}] \
+        [expr {[dict get $given ratio_card] < [dict get $sizing ratio_card]}] \
+        [expr {[dict remove $given {*}$table_keys] eq [dict remove $sizing {*}$table_keys]}]
+} -output "*) window fmax / fmin = * against I(343.15 K) / I(233.15 K) = *" -match glob -result {70 125 1 1 1}
+
+test size-12.8 {a narrowed sizing still predicts and benches at the locked corners} -body {
+    set out [file join [temporaryDirectory] narrow.tcl]
+    thrsize size -tmin 0 -tmax 70 -out $out
+    list [within [thrsize::size::predict_current ss 3.0 -40 high $out] \
+            [thrsize::size::predict_current ss 3.0 -40 high $sizing_file] 1e-9] \
+        [within [thrsize::size::predict_current ff 3.6 125 low $out] \
+            [thrsize::size::predict_current ff 3.6 125 low $sizing_file] 1e-9] \
+        [thrsize::bench::points {vdd 3.3 temp 27} {} {-40 125} [thrsize::size::load $out]] \
+        [error_of {thrsize::size::predict_current tt 3.3 -45.01 typical $out}]
+} -output * -match glob -result {1 1 {{3.3 -40} {3.3 125}} {temperature -45.01 C is outside*}} -cleanup {
+    file delete $out
+}
+
+test size-12.9 {each end of the spec's window and range is accepted} -body {
+    set given [sized -fmin 1.7e6 -fmax 3.1e6 -tmin -40 -tmax 125]
+    set narrow [sized -fmin 3.0999e6 -tmin 124.99]
+    list [expr {$given eq $sizing}] [dict get $narrow freq_min_hz] [dict get $narrow temp_min_c]
+} -output * -match glob -result {1 3.0999e+06 124.99}
+
+test size-12.10 {values just past each end of the frequency window are refused} -body {
+    list [lindex [refused -fmin 1.6999e6] 0] [lindex [refused -fmin 3.1001e6] 0] \
+        [lindex [refused -fmax 1.6999e6] 0] [lindex [refused -fmax 3.1001e6] 0]
+} -result {{thrsize size: -fmin 1.6999e6 Hz is below the spec's frequency min 1.7 MHz} {thrsize size: -fmin 3.1001e6 Hz is above the spec's frequency max 3.1 MHz} {thrsize size: -fmax 1.6999e6 Hz is below the spec's frequency min 1.7 MHz} {thrsize size: -fmax 3.1001e6 Hz is above the spec's frequency max 3.1 MHz}}
+
+test size-12.11 {values just past each end of the temperature range are refused} -body {
+    list [lindex [refused -tmin -40.01] 0] [lindex [refused -tmin 125.01] 0] \
+        [lindex [refused -tmax -40.01] 0] [lindex [refused -tmax 125.01] 0]
+} -result {{thrsize size: -tmin -40.01 C is below the spec's temperature min -40 C} {thrsize size: -tmin 125.01 C is above the spec's temperature max 125 C} {thrsize size: -tmax -40.01 C is below the spec's temperature min -40 C} {thrsize size: -tmax 125.01 C is above the spec's temperature max 125 C}}
+
+test size-12.12 {a min not below its max is refused, equal or in either order} -body {
+    lmap options {
+        {-fmin 2.5e6 -fmax 2.5e6} {-fmin 2.6e6 -fmax 2.5e6} {-fmax 2.5e6 -fmin 2.6e6}
+        {-tmin 30 -tmax 30} {-tmin 70 -tmax 0} {-fmin 3.1e6} {-tmax -40}
+    } {
+        lindex [refused {*}$options] 0
+    }
+} -result {{thrsize size: -fmin 2.5e6 Hz is not below -fmax 2.5e6 Hz} {thrsize size: -fmin 2.6e6 Hz is not below -fmax 2.5e6 Hz} {thrsize size: -fmin 2.6e6 Hz is not below -fmax 2.5e6 Hz} {thrsize size: -tmin 30 C is not below -tmax 30 C} {thrsize size: -tmin 70 C is not below -tmax 0 C} {thrsize size: -fmin 3.1e6 Hz is not below the spec's frequency max 3.1 MHz} {thrsize size: the spec's temperature min -40 C is not below -tmax -40 C}}
+
+test size-12.13 {a garbled value of each option is refused} -body {
+    list [lindex [refused -fmin 1.7e6x] 0] [lindex [refused -fmax abc] 0] \
+        [lindex [refused -tmin {}] 0] [lindex [refused -tmax 12,5] 0]
+} -result {{thrsize size: -fmin '1.7e6x' is not a number in Hz} {thrsize size: -fmax 'abc' is not a number in Hz} {thrsize size: -tmin '' is not a number in C} {thrsize size: -tmax '12,5' is not a number in C}}
+
+test size-12.14 {a missing value of each option is refused} -body {
+    list [error_of {thrsize size -fmin}] [error_of {thrsize size -fmax}] \
+        [lindex [refused -tmin] 0] [lindex [refused -tmax] 0]
+} -result {{thrsize size: -fmin needs a value in Hz} {thrsize size: -fmax needs a value in Hz} {thrsize size: -tmin needs a value in C} {thrsize size: -tmax needs a value in C}}
+
+test size-12.15 {a refusal keeps an earlier sizing byte-identical and creates no new one} -body {
+    lmap options {
+        {-fmin 1.6999e6} {-fmax 3.1001e6} {-tmin -40.01} {-tmax 125.01}
+        {-tmin 70 -tmax 0} {-fmin 1.7e6x} {-tmax abc} {-fmin}
+    } {
+        lrange [refused {*}$options] 1 2
+    }
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test size-12.16 {a refusal from the shell exits with the error and stores nothing} -body {
+    set out [file join [temporaryDirectory] shell_refused.tcl]
+    set failed [catch {exec [info nameofexecutable] thrsize/cli.tcl size -fmin abc -out $out} message]
+    list $failed $message [file exists $out]
+} -result {1 {thrsize: thrsize size: -fmin 'abc' is not a number in Hz} 0}
+
+test size-12.17 {a leading zero is read as decimal, not octal} -body {
+    dict get [sized -tmin -040] temp_min_c
+} -output * -match glob -result -40
+
+test size-12.18 {the window line names the model whose span is outside the window, either one} -body {
+    set kelvins {233.15 300.15 398.15}
+    set window {freq_min_hz 2e+06 freq_max_hz 3e+06}
+    lmap pair {{1.4 1.6} {1.6 1.4} {1.6 1.6} {1.4 1.4}} {
+        lassign $pair flat tilted
+        lindex [split [thrsize::size::window_line $window $kelvins [dict create ratio $flat] \
+            [dict create ratio $tilted]] ,] end
+    }
+} -result {{ the card TC outside it} { the sign-off model outside it} { both outside it} { both inside the window}}
 
 file delete $sizing_file
 cleanupTests

@@ -125,7 +125,7 @@ proc thrsize::bench::points {corner supplies temperatures sizing} {
         }
     }
     foreach temp $temperatures {
-        thrsize::size::kelvin $temp [dict get $sizing temp_min_c] [dict get $sizing temp_max_c]
+        thrsize::size::kelvin $temp [dict get $sizing spec_temp_min_c] [dict get $sizing spec_temp_max_c]
     }
     set result {}
     foreach vdd $supplies {

@@ -54,6 +54,7 @@ proc thrsize::size::kelvin {celsius low high} {
 
 proc thrsize::size::run {args} {
     set options {-spec specs/wake33.tcl -out build/sizing/wake33.tcl}
+    set bounds {}
     set reference 0
     while {[llength $args]} {
         set args [lassign $args option]
@@ -65,11 +66,21 @@ proc thrsize::size::run {args} {
                 set args [lassign $args file]
                 dict set options $option $file
             }
+            -fmin - -fmax - -tmin - -tmax {
+                # a negative temperature is a value, the next option is not
+                if {![llength $args] || [regexp {^-[a-z]} [lindex $args 0]]} {
+                    set unit [expr {[string index $option 1] eq "f" ? "Hz" : "C"}]
+                    error "thrsize size: $option needs a value in $unit"
+                }
+                set args [lassign $args value]
+                dict set bounds $option $value
+            }
             -reference {
                 set reference 1
             }
             default {
-                error "thrsize size: unknown option '$option', expected -spec, -out or -reference"
+                error "thrsize size: unknown option '$option', expected -spec, -out, -fmin, -fmax,\
+                    -tmin, -tmax or -reference"
             }
         }
     }
@@ -82,7 +93,8 @@ proc thrsize::size::run {args} {
     }
 
     set spec_file [dict get $options -spec]
-    set result [solve [thrsize::spec::load $spec_file]]
+    set spec [thrsize::spec::load $spec_file]
+    set result [solve $spec [ranges $spec $bounds]]
     set number 0
     foreach line [dict get $result lines] {
         puts "([incr number]) $line"
@@ -91,20 +103,68 @@ proc thrsize::size::run {args} {
     return [dict get $options -out]
 }
 
+# Temperature range and frequency window of a sizing. Each is the spec's own unless
+# options narrow it, and a value past the spec's or a min not below its max is refused.
+proc thrsize::size::ranges {spec {given {}}} {
+    set result {}
+    foreach {low_option high_option quantity path keys unit scale spec_unit} {
+        -tmin -tmax temperature temperature {temp_min_c temp_max_c} C 1 C
+        -fmin -fmax frequency {limits frequency} {freq_min_hz freq_max_hz} Hz 1e6 MHz
+    } {
+        set ends {}
+        foreach option [list $low_option $high_option] end {min max} {
+            set limit [thrsize::spec::value $spec {*}$path $end]
+            if {![dict exists $given $option]} {
+                lappend ends [format %.6g [expr {$limit * $scale}]] "the spec's $quantity $end $limit $spec_unit"
+                continue
+            }
+
+            # scan reads 040 as forty, where expr would take it for an octal 32
+            set text [dict get $given $option]
+            if {![thrsize::spec::is_number $text] || [scan $text %g number] != 1} {
+                error "thrsize size: $option '$text' is not a number in $unit"
+            }
+            set spec_low [thrsize::spec::value $spec {*}$path min]
+            set spec_high [thrsize::spec::value $spec {*}$path max]
+            if {$number / $scale < $spec_low} {
+                error "thrsize size: $option $text $unit is below the spec's $quantity min $spec_low $spec_unit"
+            }
+            if {$number / $scale > $spec_high} {
+                error "thrsize size: $option $text $unit is above the spec's $quantity max $spec_high $spec_unit"
+            }
+            lappend ends [format %.6g $number] "$option $text $unit"
+        }
+        lassign $ends low low_name high high_name
+        if {$low >= $high} {
+            error "thrsize size: $low_name is not below $high_name"
+        }
+        dict set result [lindex $keys 0] $low
+        dict set result [lindex $keys 1] $high
+    }
+    return $result
+}
+
 # Solve the equations for a loaded spec. Returns the sizing and the printed lines.
-proc thrsize::size::solve {spec} {
+proc thrsize::size::solve {spec {range {}}} {
     variable geometry_keys
     set targets [dict get $spec targets]
 
     # temperatures
-    set cold [thrsize::spec::value $spec temperature min]
-    set hot [thrsize::spec::value $spec temperature max]
+    # The table spans the sizing's range, while the interface refuses temperatures
+    # against the spec's, so that the locked corners at its ends stay accepted.
+    set range [dict merge [ranges $spec] $range]
+    set spec_cold [thrsize::spec::value $spec temperature min]
+    set spec_hot [thrsize::spec::value $spec temperature max]
+    set cold [dict get $range temp_min_c]
+    set hot [dict get $range temp_max_c]
     set at [number $targets temperature]
-    set kelvin [kelvin $at $cold $hot]
-    set kelvins [list [kelvin $cold $cold $hot] $kelvin [kelvin $hot $cold $hot]]
+    set kelvin [kelvin $at $spec_cold $spec_hot]
+    set kelvins [list [kelvin $cold $spec_cold $spec_hot] $kelvin [kelvin $hot $spec_cold $spec_hot]]
     set vdd [thrsize::spec::value $spec supply typ]
 
     set sizing [dict create spec [dict get $spec name] temp_min_c $cold temp_max_c $hot \
+        spec_temp_min_c $spec_cold spec_temp_max_c $spec_hot \
+        freq_min_hz [dict get $range freq_min_hz] freq_max_hz [dict get $range freq_max_hz] \
         supply_min [thrsize::spec::value $spec supply min] supply_typ $vdd \
         supply_max [thrsize::spec::value $spec supply max]]
     foreach key $geometry_keys {
@@ -187,7 +247,7 @@ proc thrsize::size::solve {spec} {
 
     # branch current at each corner of the specification
     set at_corners [corner_table $sizing]
-    lappend lines [dict get $at_corners line]
+    lappend lines [dict get $at_corners line] [window_line $sizing $kelvins $signoff $card]
 
     # computed figures
     foreach {key value} [list \
@@ -261,7 +321,7 @@ proc thrsize::size::corner_table {sizing} {
     set parts {}
     dict for {name corner} $corners {
         dict with corner {}
-        set kelvin [kelvin $temp [dict get $sizing temp_min_c] [dict get $sizing temp_max_c]]
+        set kelvin [kelvin $temp [dict get $sizing spec_temp_min_c] [dict get $sizing spec_temp_max_c]]
         set flat [dict get [thrsize::eq::corner_current $kelvin $sizing signoff $process $res] value]
         set tilted [dict get [thrsize::eq::corner_current $kelvin $sizing card $process $res] value]
         lappend names $name
@@ -274,6 +334,25 @@ proc thrsize::size::corner_table {sizing} {
         "I at the corners, sign-off model and card TC: [join $parts {, }]"
 }
 
+# Frequency window against the span of the branch current over the sizing's range
+proc thrsize::size::window_line {sizing kelvins signoff card} {
+    set low [dict get $sizing freq_min_hz]
+    set high [dict get $sizing freq_max_hz]
+    set window [expr {double($high) / $low}]
+    set beyond {}
+    foreach {name table} [list {the sign-off model} $signoff {the card TC} $card] {
+        if {[dict get $table ratio] > $window} {
+            lappend beyond $name
+        }
+    }
+    set verdict [dict get [list 0 {both inside the window} 1 "[lindex $beyond 0] outside it" \
+        2 {both outside it}] [llength $beyond]]
+    set span "I([thrsize::eq::kelvin_text [lindex $kelvins end]]) / I([thrsize::eq::kelvin_text [lindex $kelvins 0]])"
+    return "window fmax / fmin = [thrsize::eq::si $high Hz] / [thrsize::eq::si $low Hz] = [format %.3f $window]\
+        against $span = [format %.3f [dict get $signoff ratio]] in the sign-off model and\
+        [format %.3f [dict get $card ratio]] with the card TC, $verdict"
+}
+
 # Branch current in uA at one corner, in the sign-off model, for the benches' post scripts
 proc thrsize::size::predict_current {process vdd temp_c res {file build/sizing/wake33.tcl}} {
     set sizing [load $file]
@@ -284,7 +363,7 @@ proc thrsize::size::predict_current {process vdd temp_c res {file build/sizing/w
     if {![thrsize::spec::is_number $vdd] || $vdd < $low || $vdd > $high} {
         error "supply '$vdd' is outside $low V to $high V"
     }
-    set kelvin [kelvin $temp_c [dict get $sizing temp_min_c] [dict get $sizing temp_max_c]]
+    set kelvin [kelvin $temp_c [dict get $sizing spec_temp_min_c] [dict get $sizing spec_temp_max_c]]
     expr {1e6 * [dict get [thrsize::eq::corner_current $kelvin $sizing signoff $process $res] value]}
 }
 

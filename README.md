@@ -6,6 +6,10 @@ thrsize is a Tcl package that sizes, draws and characterises a duty-cycled tempe
     make test     # run the tests, ending with a line "N passed, N failed"
     make bench    # the core bench over corners, supplies and temperatures on the schematic
 
+`make size` sizes wake33 for the frequency window and temperature range of its spec. The sizer also takes them as options, in Hz and C and inside the spec's own, for example
+
+    tclsh thrsize/cli.tcl size -fmin 1.7e6 -fmax 3.1e6 -tmin -40 -tmax 125
+
 ## Tools
 
 The flow needs the machine's EDA tools on PATH (Magic, ngspice, xschem, netgen, KLayout with its Python module in `$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `make install` adds the Debian packages it can (Tcl, make) and stops with a message for anything else that is missing.
