@@ -9,7 +9,7 @@ SIZING := build/sizing/wake33.tcl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all install size design emit netlist layout check-layout bench bench-cost signoff test clean
+.PHONY: all install size design emit netlist layout check-layout characterise core-runs bench bench-cost signoff test clean
 
 all: install signoff
 
@@ -46,6 +46,14 @@ build/layout/ptat_core.gds: $(SIZING) $(PACKAGE) build/layout/pnp_array.gds
 
 check-layout: build/layout/pnp_array.gds
 	$(PYTHON_EXE) thrsize/check_guard_ring.py build/layout/pnp_array.gds --cell pnp_array
+
+# the sizer's MOS fit at each locked corner, for mos_fit in thrsize/kit.tcl
+characterise:
+	tclsh scripts/characterise_mos.tcl
+
+# operating point, leakage and start-up of the extracted core, recorded in tests/cases
+core-runs: netlist layout
+	tclsh scripts/core_runs.tcl
 
 # the core bench over the corners on the schematic, while designing
 bench: $(SIZING) $(NETLISTS)

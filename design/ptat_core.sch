@@ -468,7 +468,7 @@ C {devices/lab_pin.sym} 320 -950 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -1000 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -1000 0 0 {name=MN2
 model=nfet_g5v0d10v5
-W=0.975
+W=1.620
 L=4.0
 nf=1
 mult=1

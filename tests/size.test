@@ -151,8 +151,10 @@ test size-7.0 {thrsize size prints each equation beside its number and writes th
     list [thrsize size -spec specs/wake33.tcl -out $out] [expr {[thrsize::size::load $out] eq $sizing}]
 } -match glob -output {(1) dVBE = (kT/q) ln(8) = 25.865 mV x 2.0794 = 53.78 mV at 300.15 K
 (2) VBE = *
-(19) I (card TC on the body) = *
-(20) I at the corners, sign-off model and card TC: tt (tt, typical passives, 27 C) * fast_hot (ff, low passives, 125 C) *} -result {*/build/test/printed.tcl 1} -cleanup {
+(20) I (card TC on the body) = *
+(21) I at the corners, sign-off model and card TC: tt (tt, typical passives, 27 C) * fast_hot (ff, low passives, 125 C) *
+(22) window *
+(23) Itail, Ipull-up, V(X) and I(VDD) at the corners: tt (3.3 V) *; slow_cold (3.0 V) *; fast_hot (3.6 V) *} -result {*/build/test/printed.tcl 1} -cleanup {
     file delete $out
 }
 
@@ -287,14 +289,14 @@ test size-12.1 {the example prints its equations and the window, and stores the 
     set given [sized -fmin 1.7e6 -fmax 3.1e6 -tmin -40 -tmax 125]
     list [expr {$given eq $sizing}] [dict get $given freq_min_hz] [dict get $given freq_max_hz] \
         [dict get $given temp_min_c] [dict get $given temp_max_c]
-} -match glob -output "(1) dVBE = (kT/q) ln(8) = 25.865 mV*\n(*) $window_line\n" \
+} -match glob -output "(1) dVBE = (kT/q) ln(8) = 25.865 mV*\n(*) $window_line\n(*) Itail, *\n" \
     -result {1 1.7e+06 3.1e+06 -40 125}
 
 test size-12.2 {the example from the shell} -body {
     set out [file join [temporaryDirectory] shell.tcl]
     set printed [exec [info nameofexecutable] thrsize/cli.tcl size -fmin 1.7e6 -fmax 3.1e6 \
         -tmin -40 -tmax 125 -out $out]
-    list [string match "(1) dVBE = *" $printed] [string match "*) $window_line" $printed] \
+    list [string match "(1) dVBE = *" $printed] [string match "*) $window_line\n*" $printed] \
         [expr {[thrsize::size::load $out] eq $sizing}]
 } -result {1 1 1} -cleanup {
     file delete $out
@@ -411,6 +413,45 @@ test size-12.18 {the window line names the model whose span is outside the windo
             [dict create ratio $tilted]] ,] end
     }
 } -result {{ the card TC outside it} { the sign-off model outside it} { both outside it} { both inside the window}}
+
+# every stored figure of the design point against a hand calculation at tt and 27 C
+test size-13.1 {resistor strips and the branch current} -body {
+    # head = 188.2 / 1.681152 x (1 - 4.3e-4 x 2 - 1.3e-5 x 4) = 111.845 Ohm
+    # R1 unit = 2000 x 3.0408 / 0.271152 + 2 x 111.845 = 22652.4 Ohm, R1 = 45304.9 Ohm
+    # R3 unit = 2000 x 22.8058 / 0.271152 + 2 x 111.845 = 168437.8 Ohm, R3 = 842189 Ohm
+    # PNP current 53.7846 mV / 45304.9 Ohm = 1.18717 uA, where VBE = 684.113 mV (as in equations-2.1),
+    # I = 1.18717 uA + 684.113 mV / 842189 Ohm = 1.99947 uA, a mirror unit 0.999737 uA
+    set expected {dvbe_mv 53.7846 vbe_mv 684.113 r1_unit_ohm 22652.4 r1_ohm 45304.9 r3_unit_ohm 168437.8
+        r3_ohm 842189 iptat_ua 1.99947 unit_ua 0.999737}
+    lmap {key value} $expected {within [dict get $sizing $key] $value [expr {2e-5 * $value}]}
+} -result {1 1 1 1 1 1 1 1}
+
+test size-13.2 {OTA, start-up and supply figures} -body {
+    # tail: T = 2.30861 V, Itail = 2.47174 uA (solved as in equations-4.2 with EA = 684.113 mV)
+    # pair: 0.617936 uA each, gm = 4 x 0.617936 uA / Vov = 6.10126 uS a side
+    # stage: 2 x 0.999737 / (2.47174 / 2) x 2/8 x 4 um = 1.61786 um, 1.620 on the grid
+    # sense: 1.9 V / (0.999737 uA x 168437.8 Ohm) = 11.28, 11 units, 1.852328 V
+    # pull-up 1.56868 uA, MS VGS 0.872956 V, release 0.872956 / 1.852328 = 0.471286
+    # supply: 2 x 1.99947 + 0.999737 + 2.47174 + 1.99947 + 1.56868 = 11.0386 uA
+    set expected {tail_ua 2.47174 gm_pair_us 6.10126 cc_ff 423.193 sense_v 1.852328
+        release_fraction 0.471286 pullup_ua 1.56868 budget_ua 11.0386}
+    list {*}[lmap {key value} $expected {within [dict get $sizing $key] $value [expr {2e-5 * $value}]}] \
+        [dict get $sizing stage2_w] [dict get $sizing rs_units]
+} -result {1 1 1 1 1 1 1 1.620 11}
+
+test size-13.3 {branch current over temperature in both resistor models} -body {
+    # -40 C: dVBE 41.7787 mV with the strips at their head TC, 1.87544 uA flat and 1.59831 uA
+    # with the card's body TC; 125 C: 2.17178 uA and 2.79242 uA
+    set expected [list i_signoff_ua {1.87544 1.99947 2.17178} i_card_ua {1.59831 2.00947 2.79242}]
+    set result {}
+    foreach {key values} $expected {
+        foreach stored [dict get $sizing $key] value $values {
+            lappend result [within $stored $value [expr {2e-5 * $value}]]
+        }
+    }
+    lappend result [within [dict get $sizing ratio_signoff] [expr {2.17178 / 1.87544}] 1e-4] \
+        [within [dict get $sizing ratio_card] [expr {2.79242 / 1.59831}] 1e-4]
+} -result {1 1 1 1 1 1 1 1}
 
 file delete $sizing_file
 cleanupTests

@@ -214,90 +214,124 @@ proc thrsize::eq::unit_length {name resistance units kelvin {res typical} {proce
         = [format %.4f $exact] um, [format %.3f $value] um on the $grid um grid"
 }
 
-# Overdrive of a MOS in saturation with the card's mobility reduction, over fixed passes
-proc thrsize::eq::overdrive {kind current width length} {
-    set card [dict get $::thrsize::kit::mos $kind]
-    set tox [dict get $card toxe]
-    set cox [expr {$::thrsize::kit::epsrox * $::thrsize::kit::epsilon_0 / $tox}]
-    set threshold [expr {abs([dict get $card vth0])}]
-    set vov 0.2
-    for {set pass 0} {$pass < 5} {incr pass} {
-        set field [expr {($vov + 2 * $threshold) / $tox}]
-        set mobility [expr {[dict get $card u0]
-                            / (1 + [dict get $card ua] * $field + [dict get $card ub] * $field * $field)}]
-        set kp [expr {$mobility * $cox}]
-        set vov [expr {sqrt(2 * $current / ($kp * $width / $length))}]
+# Fitted MOS parameters of one kind at a characterised process and temperature
+proc thrsize::eq::mos_card {kind process kelvin} {
+    set celsius [expr {$kelvin - $::thrsize::kit::zero_celsius}]
+    foreach {key card} $::thrsize::kit::mos_fit {
+        lassign $key fitted_process fitted_celsius
+        if {$fitted_process eq $process && abs($fitted_celsius - $celsius) < 1e-6} {
+            if {![dict exists $card $kind]} {
+                error "no $kind in the MOS characterisation at $process, $fitted_celsius C"
+            }
+            return [dict merge [dict get $card $kind] [dict create phi [dict get $card phi]]]
+        }
     }
-    dict create vov $vov kp $kp threshold $threshold cox $cox
+    set known [lmap {key card} $::thrsize::kit::mos_fit {join $key {, }}]
+    error "no MOS characterisation at $process and [format %.2f $celsius] C, only at\
+        [join $known { C; }] C (make characterise)"
 }
 
-# Drain current in saturation at a given overdrive
-proc thrsize::eq::saturation_current {kind vov width length} {
-    set card [dict get $::thrsize::kit::mos $kind]
-    set tox [dict get $card toxe]
-    set cox [expr {$::thrsize::kit::epsrox * $::thrsize::kit::epsilon_0 / $tox}]
-    set field [expr {($vov + 2 * abs([dict get $card vth0])) / $tox}]
-    set mobility [expr {[dict get $card u0]
-                        / (1 + [dict get $card ua] * $field + [dict get $card ub] * $field * $field)}]
-    expr {$mobility * $cox / 2 * $width / $length * $vov * $vov}
+# Threshold magnitude with the body effect
+proc thrsize::eq::threshold {kind vsb process kelvin} {
+    set card [mos_card $kind $process $kelvin]
+    dict with card {}
+    expr {$vth0 + $gamma * (sqrt($phi + $vsb) - sqrt($phi))}
+}
+
+# Drain current magnitude of the fitted model, triode below VDS = Vov
+proc thrsize::eq::mos_current {kind vgs vds vsb width length process kelvin} {
+    set card [mos_card $kind $process $kelvin]
+    set vov [expr {$vgs - [threshold $kind $vsb $process $kelvin]}]
+    if {$vov <= 0} {
+        return 0.0
+    }
+    set vds [expr {min($vds, $vov)}]
+    expr {[dict get $card kp] * $width / $length * ($vov - $vds / 2.0) * $vds
+          / (1 + [dict get $card theta] * $vov)}
+}
+
+# Overdrive in saturation: KP W/(2L) Vov^2 = ID (1 + theta Vov), solved for Vov
+proc thrsize::eq::overdrive {kind current width length {process tt} {kelvin 300.15}} {
+    set card [mos_card $kind $process $kelvin]
+    set half [expr {[dict get $card kp] * $width / (2.0 * $length)}]
+    set slope [expr {$current * [dict get $card theta]}]
+    set vov [expr {($slope + sqrt($slope * $slope + 4 * $half * $current)) / (2 * $half)}]
+    dict create vov $vov kp [dict get $card kp] theta [dict get $card theta] \
+        threshold [threshold $kind 0 $process $kelvin]
 }
 
 proc thrsize::eq::ratio_text {width length} {
     format "%.2f/%.2f um" $width $length
 }
 
-proc thrsize::eq::mirror {branch width length} {
+proc thrsize::eq::mirror {branch width length {process tt} {kelvin 300.15}} {
     set unit [expr {$branch / 2.0}]
-    set mos [overdrive pfet $unit $width $length]
+    set mos [overdrive pfet $unit $width $length $process $kelvin]
     dict with mos {}
     set vgs [expr {$threshold + $vov}]
     dict create value $unit vov $vov vgs $vgs line \
         "mirror unit = I / 2 = [si $unit A] in [ratio_text $width $length]:\
-        Vov = sqrt(2 Iu / (KP W/L)) = [si $vov V] with KP = [si $kp A/V2],\
-        |VGS| = [si $threshold V] + [si $vov V] = [si $vgs V]"
+        KP W/(2L) Vov^2 = Iu (1 + theta Vov) gives Vov = [si $vov V] with KP = [si $kp A/V2],\
+        theta = [format %.3f $theta] /V, |VGS| = [si $threshold V] + [si $vov V] = [si $vgs V]"
 }
 
-# The tail's gate sits at PDB, which is low while powered up
-proc thrsize::eq::tail {vdd width length} {
-    set card [dict get $::thrsize::kit::mos pfet]
-    set vov [expr {$vdd - abs([dict get $card vth0])}]
-    set value [saturation_current pfet $vov $width $length]
-    dict create value $value line \
-        "tail [ratio_text $width $length] with VGS = VDD = [format %.2f $vdd] V:\
-        Itail = KP/2 W/L (VDD - |Vth|)^2 = [si $value A]"
+# The tail's gate sits at PDB, low while powered up, and its drain T one pair VGS above
+# EA. The tail runs in triode there, so T and the current are solved together.
+proc thrsize::eq::tail {vdd width length pair_width pair_length ea {process tt} {kelvin 300.15}} {
+    set low $ea
+    set high $vdd
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set node [expr {($low + $high) / 2.0}]
+        set current [mos_current pfet $vdd [expr {$vdd - $node}] 0 $width $length $process $kelvin]
+        set pair [expr {$current > 0 ? [dict get [overdrive pfet [expr {$current / 4.0}] \
+            $pair_width $pair_length $process $kelvin] vov] : 0.0}]
+        set vgs [expr {[threshold pfet [expr {$vdd - $node}] $process $kelvin] + $pair}]
+        if {$node < $ea + $vgs} {
+            set low $node
+        } else {
+            set high $node
+        }
+    }
+    set vov [expr {$vdd - [threshold pfet 0 $process $kelvin]}]
+    set region [expr {$vdd - $node < $vov ? "triode" : "saturation"}]
+    dict create value $current node $node line \
+        "tail [ratio_text $width $length] at |VGS| = VDD = [format %.2f $vdd] V, drain T = V(EA) + |VGS| of the pair\
+        at Itail / 4 = [si $ea V] + [si $vgs V] = [si $node V]: Itail = KP W/L (Vov - VSD/2) VSD / (1 + theta Vov)\
+        with Vov = [si $vov V], VSD = [si [expr {$vdd - $node}] V] ($region) = [si $current A]"
 }
 
-proc thrsize::eq::ota_pair {tail width length} {
-    set drain [expr {$tail / 2.0}]
-    set mos [overdrive pfet $drain $width $length]
+# Each side of the pair is two devices, so each carries a quarter of the tail
+proc thrsize::eq::ota_pair {tail width length {process tt} {kelvin 300.15}} {
+    set drain [expr {$tail / 4.0}]
+    set mos [overdrive pfet $drain $width $length $process $kelvin]
     set vov [dict get $mos vov]
-    set gm [expr {2 * $drain / $vov}]
+    set gm [expr {2 * 2 * $drain / $vov}]
     dict create value $gm vov $vov line \
-        "OTA pair [ratio_text $width $length] at Itail / 2 = [si $drain A] each:\
-        Vov = [si $vov V], gm = 2 ID / Vov = [si $gm S]"
+        "OTA pair, two [ratio_text $width $length] a side at Itail / 4 = [si $drain A] each:\
+        Vov = [si $vov V], gm = 2 x 2 ID / Vov = [si $gm S] a side"
 }
 
 # The second stage carries two mirror units and each load half the tail, so equal VGS
-# needs (W/L)2 = (W/L)load x 2 Iu / (Itail / 2), four times the load's with a tail of one unit
-proc thrsize::eq::second_stage {unit tail load_width load_length length} {
+# needs (W/L)2 = (W/L)load x 2 Iu / (Itail / 2)
+proc thrsize::eq::second_stage {unit tail load_width load_length length {process tt} {kelvin 300.15}} {
     set stage_current [expr {2.0 * $unit}]
     set load_current [expr {$tail / 2.0}]
     set scale [expr {$stage_current / $load_current}]
     set ratio [expr {$scale * $load_width / $load_length}]
     set grid $::thrsize::kit::grid
     set width [expr {round($ratio * $length / $grid) * $grid}]
-    set load [overdrive nfet $load_current $load_width $load_length]
-    set stage [overdrive nfet $stage_current $width $length]
-    dict create value $width vov [dict get $stage vov] line \
+    set load [overdrive nfet $load_current $load_width $load_length $process $kelvin]
+    set stage [overdrive nfet $stage_current $width $length $process $kelvin]
+    set vgs [expr {[dict get $stage threshold] + [dict get $stage vov]}]
+    dict create value $width vov [dict get $stage vov] vgs $vgs current $stage_current line \
         "(W/L)2 = (W/L)load x 2 Iu / (Itail / 2) = [ratio_text $load_width $load_length] x [format %.3f $scale]\
         = [format %.3f $ratio], W = [format %.3f $width] um at L = [format %.2f $length] um:\
-        Vov = [si [dict get $stage vov] V] at [si $stage_current A] against the load's\
-        [si [dict get $load vov] V] at [si $load_current A]"
+        [si $stage_current A] at Vov = [si [dict get $stage vov] V], V(X) = [si $vgs V], against the load's\
+        Vov [si [dict get $load vov] V] at [si $load_current A]"
 }
 
 proc thrsize::eq::compensation {gm width length} {
-    set card [dict get $::thrsize::kit::mos pfet]
-    set cox [expr {$::thrsize::kit::epsrox * $::thrsize::kit::epsilon_0 / [dict get $card toxe]}]
+    set cox [expr {$::thrsize::kit::epsrox * $::thrsize::kit::epsilon_0 / $::thrsize::kit::pfet_tox}]
     set value [expr {$cox * $width * $length * 1e-12}]
     set bandwidth [expr {$gm / (2 * acos(-1) * $value)}]
     dict create value $value bandwidth $bandwidth line \
@@ -313,18 +347,23 @@ proc thrsize::eq::sense_string {target unit resistor} {
         VS = [si $value V] at one mirror unit"
 }
 
+# The pull-up, gate at PDB, holds SU near VSS once the core runs, so it sees the whole supply
+proc thrsize::eq::pullup {vdd width length {process tt} {kelvin 300.15}} {
+    set value [mos_current pfet $vdd $vdd 0 $width $length $process $kelvin]
+    dict create value $value line \
+        "pull-up [ratio_text $width $length] at |VGS| = |VDS| = VDD = [format %.2f $vdd] V:\
+        KP/2 W/L Vov^2 / (1 + theta Vov) = [si $value A]"
+}
+
 # The kick stops once the sense device sinks the pull-up's current
-proc thrsize::eq::release {sense vdd pullup_width pullup_length sense_width sense_length} {
-    set pfet [dict get $::thrsize::kit::mos pfet]
-    set pullup_vov [expr {$vdd - abs([dict get $pfet vth0])}]
-    set pullup [saturation_current pfet $pullup_vov $pullup_width $pullup_length]
-    set mos [overdrive nfet $pullup $sense_width $sense_length]
+proc thrsize::eq::release {sense pullup sense_width sense_length {process tt} {kelvin 300.15}} {
+    set mos [overdrive nfet $pullup $sense_width $sense_length $process $kelvin]
     set vgs [expr {[dict get $mos threshold] + [dict get $mos vov]}]
     set value [expr {$vgs / $sense}]
-    dict create value $value pullup $pullup line \
-        "pull-up [ratio_text $pullup_width $pullup_length] at VDD = [format %.2f $vdd] V gives\
-        [si $pullup A], MS sinks it at VGS = [si [dict get $mos threshold] V] + [si [dict get $mos vov] V]\
-        = [si $vgs V], so the kick stops at [si $vgs V] / [si $sense V] = [format %.2f $value] of the final current"
+    dict create value $value line \
+        "MS [ratio_text $sense_width $sense_length] sinks the pull-up's [si $pullup A] at\
+        VGS = [si [dict get $mos threshold] V] + [si [dict get $mos vov] V] = [si $vgs V],\
+        so the kick stops at [si $vgs V] / [si $sense V] = [format %.2f $value] of the final current"
 }
 
 proc thrsize::eq::power_down {} {
@@ -355,6 +394,22 @@ proc thrsize::eq::corner_current {kelvin sizing model {process tt} {res typical}
     set r3 [expr {[dict get $sizing r3_units]
                   * [dict get [unit_resistor [dict get $sizing r3_l] $kelvin $model $res $process] value]}]
     branch_current $kelvin $r1 $r3 $process $res
+}
+
+# Operating point of the drawn core at one corner: the branch current in the sign-off
+# model, then the OTA, start-up and supply currents that follow from it
+proc thrsize::eq::operating_point {kelvin sizing vdd {process tt} {res typical}} {
+    dict with sizing {}
+    set branch [corner_current $kelvin $sizing signoff $process $res]
+    set current [dict get $branch value]
+    set unit [expr {$current / 2.0}]
+    set tail [tail $vdd $tail_w $tail_l $pair_w $pair_l [dict get $branch vbe] $process $kelvin]
+    set stage [overdrive nfet [expr {2 * $unit}] $stage2_w $stage2_l $process $kelvin]
+    set pullup [dict get [pullup $vdd $pullup_w $pullup_l $process $kelvin] value]
+    set supply [budget $current $unit [dict get $tail value] $pullup]
+    dict create branch $current tail [dict get $tail value] node [dict get $tail node] \
+        stage [expr {2 * $unit}] stage_vgs [expr {[dict get $stage threshold] + [dict get $stage vov]}] \
+        pullup $pullup supply [dict get $supply value]
 }
 
 # Branch current at each temperature for strings of drawn unit strips

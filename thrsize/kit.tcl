@@ -122,14 +122,31 @@ namespace eval thrsize::kit {
         fs {nw_rs_mult 1.9  polycd 0.0}
     }
 
-    # Mobility and oxide of the 5 V devices, models_fet.spice, bins nhv_model.15 and
-    # phv_model.15 (L 8 to 20.2 um, W 7 to 15 um). u0 in m2/Vs, toxe in m, ua in m/V,
-    # ub in (m/V)^2, with mobmod 0 and epsrox 3.9. Limits in um span every bin of the model.
-    variable mos {
-        nfet {u0 4.21082e-2 toxe 1.16e-8  vth0 0.78882   ua -5.92431e-11 ub 1.71671e-18
-              wmin 0.42 lmin 0.5 lmax 20.2}
-        pfet {u0 2.09856e-2 toxe 1.175e-8 vth0 -1.011028 ua 2.704411e-9  ub -1.7524e-19
-              wmin 0.42 lmin 0.5 lmax 20.2}
+    # Oxide of pfet_g5v0d10v5, models_fet.spice (toxe of every phv_model bin), m
+    variable pfet_tox 1.175e-8
+
+    # MOS model of the sizer, fitted to ngspice on the kit's models by `make characterise`
+    # (benches/mos_char.sp, scripts/fit_mos.py) over the core's geometries at each locked
+    # corner's process and temperature, keyed by both. Magnitudes, in V and A/V2, with
+    # ID = KP W/L (Vov - VDS/2) VDS / (1 + theta Vov) up to VDS = Vov and
+    # Vth = vth0 + gamma (sqrt(phi + VSB) - sqrt(phi)). rms_pct and max_pct are the
+    # fit's errors in the log of the current above 0.5 uA a square.
+    variable mos_fit {
+        {tt 27} {
+            phi 0.8
+            nfet {vth0 0.77816 kp 8.7303e-05 theta 0.0071466 gamma 0.7028 rms_pct 12.2 max_pct 103 points 4401}
+            pfet {vth0 0.93074 kp 3.0962e-05 theta 0.068944 gamma 0.65008 rms_pct 11.3 max_pct 48.5 points 4039}
+        }
+        {ss -40} {
+            phi 0.8
+            nfet {vth0 0.89985 kp 0.00012691 theta 0.023259 gamma 0.69382 rms_pct 14.9 max_pct 109 points 4234}
+            pfet {vth0 1.0872 kp 3.9087e-05 theta 0.057393 gamma 0.6451 rms_pct 11.2 max_pct 73.4 points 3791}
+        }
+        {ff 125} {
+            phi 0.8
+            nfet {vth0 0.6085 kp 5.6844e-05 theta 0.0045184 gamma 0.73108 rms_pct 12.1 max_pct 126 points 4662}
+            pfet {vth0 0.7159 kp 2.3224e-05 theta 0.064892 gamma 0.65663 rms_pct 12.2 max_pct 53.5 points 4368}
+        }
     }
     variable epsrox 3.9
 

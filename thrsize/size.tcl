@@ -214,14 +214,15 @@ proc thrsize::size::solve {spec {range {}}} {
     lappend lines [dict get $branch line]
     set iptat [dict get $branch value]
 
-    # mirror and OTA
-    set mirror [thrsize::eq::mirror $iptat [number $targets mirror_w] [number $targets mirror_l]]
+    # mirror and OTA at the design point, tt
+    set mirror [thrsize::eq::mirror $iptat [number $targets mirror_w] [number $targets mirror_l] tt $kelvin]
     set unit [dict get $mirror value]
-    set tail [thrsize::eq::tail $vdd [number $targets tail_w] [number $targets tail_l]]
+    set tail [thrsize::eq::tail $vdd [number $targets tail_w] [number $targets tail_l] \
+        [number $targets pair_w] [number $targets pair_l] [dict get $branch vbe] tt $kelvin]
     set tail_current [dict get $tail value]
-    set pair [thrsize::eq::ota_pair $tail_current [number $targets pair_w] [number $targets pair_l]]
+    set pair [thrsize::eq::ota_pair $tail_current [number $targets pair_w] [number $targets pair_l] tt $kelvin]
     set stage [thrsize::eq::second_stage $unit $tail_current \
-        [number $targets load_w] [number $targets load_l] [number $targets stage2_l]]
+        [number $targets load_w] [number $targets load_l] [number $targets stage2_l] tt $kelvin]
     set cc [thrsize::eq::compensation [dict get $pair value] \
         [number $targets comp_w] [number $targets comp_l]]
     lappend lines [dict get $mirror line] [dict get $tail line] [dict get $pair line] \
@@ -230,14 +231,15 @@ proc thrsize::size::solve {spec {range {}}} {
 
     # start-up
     set sense [thrsize::eq::sense_string [number $targets sense_voltage] $unit [dict get $r3_unit value]]
-    set release [thrsize::eq::release [dict get $sense value] $vdd \
-        [number $targets pullup_w] [number $targets pullup_l] [number $targets sense_w] [number $targets sense_l]]
-    lappend lines [dict get $sense line] [dict get $release line]
+    set pullup [thrsize::eq::pullup $vdd [number $targets pullup_w] [number $targets pullup_l] tt $kelvin]
+    set release [thrsize::eq::release [dict get $sense value] [dict get $pullup value] \
+        [number $targets sense_w] [number $targets sense_l] tt $kelvin]
+    lappend lines [dict get $sense line] [dict get $pullup line] [dict get $release line]
     dict set sizing rs_units [dict get $sense units]
 
     # power-down and budget
     set power [thrsize::eq::power_down]
-    set budget [thrsize::eq::budget $iptat $unit $tail_current [dict get $release pullup]]
+    set budget [thrsize::eq::budget $iptat $unit $tail_current [dict get $pullup value]]
     lappend lines [dict get $power line] [dict get $budget line]
 
     # both resistor models over temperature
@@ -247,7 +249,8 @@ proc thrsize::size::solve {spec {range {}}} {
 
     # branch current at each corner of the specification
     set at_corners [corner_table $sizing]
-    lappend lines [dict get $at_corners line] [window_line $sizing $kelvins $signoff $card]
+    lappend lines [dict get $at_corners line] [window_line $sizing $kelvins $signoff $card] \
+        [dict get $at_corners mos_line]
 
     # computed figures
     foreach {key value} [list \
@@ -265,7 +268,7 @@ proc thrsize::size::solve {spec {range {}}} {
             cc_ff [expr {1e15 * [dict get $cc value]}] \
             sense_v [dict get $sense value] \
             release_fraction [dict get $release value] \
-            pullup_ua [expr {1e6 * [dict get $release pullup]}] \
+            pullup_ua [expr {1e6 * [dict get $pullup value]}] \
             budget_ua [expr {1e6 * [dict get $budget value]}] \
             ratio_signoff [dict get $signoff ratio] \
             ratio_card [dict get $card ratio]] {
@@ -276,6 +279,12 @@ proc thrsize::size::solve {spec {range {}}} {
     dict set sizing corner_names [dict get $at_corners names]
     dict set sizing i_corner_signoff_ua [lmap value [dict get $at_corners signoff] {format %.6g [expr {1e6 * $value}]}]
     dict set sizing i_corner_card_ua [lmap value [dict get $at_corners card] {format %.6g [expr {1e6 * $value}]}]
+    foreach {key figure scale} {tail_corner_ua tail 1e6 pullup_corner_ua pullup 1e6
+            stage_vgs_corner_v stage_vgs 1 supply_corner_ua supply 1e6} {
+        dict set sizing $key [lmap point [dict get $at_corners points] {
+            format %.6g [expr {$scale * [dict get $point $figure]}]
+        }]
+    }
 
     dict create sizing $sizing lines $lines
 }
@@ -318,20 +327,28 @@ proc thrsize::size::corner_table {sizing} {
     set names {}
     set signoff {}
     set card {}
+    set points {}
     set parts {}
+    set mos_parts {}
     dict for {name corner} $corners {
         dict with corner {}
         set kelvin [kelvin $temp [dict get $sizing spec_temp_min_c] [dict get $sizing spec_temp_max_c]]
         set flat [dict get [thrsize::eq::corner_current $kelvin $sizing signoff $process $res] value]
         set tilted [dict get [thrsize::eq::corner_current $kelvin $sizing card $process $res] value]
+        set point [thrsize::eq::operating_point $kelvin $sizing $vdd $process $res]
         lappend names $name
         lappend signoff $flat
         lappend card $tilted
+        lappend points $point
         lappend parts "$name ($process, $res passives, $temp C)\
             [thrsize::eq::si $flat A] and [thrsize::eq::si $tilted A]"
+        lappend mos_parts "$name ([format %.1f $vdd] V) [thrsize::eq::si [dict get $point tail] A],\
+            [thrsize::eq::si [dict get $point pullup] A], [thrsize::eq::si [dict get $point stage_vgs] V],\
+            [thrsize::eq::si [dict get $point supply] A]"
     }
-    dict create names $names signoff $signoff card $card line \
-        "I at the corners, sign-off model and card TC: [join $parts {, }]"
+    dict create names $names signoff $signoff card $card points $points line \
+        "I at the corners, sign-off model and card TC: [join $parts {, }]" mos_line \
+        "Itail, Ipull-up, V(X) and I(VDD) at the corners: [join $mos_parts {; }]"
 }
 
 # Frequency window against the span of the branch current over the sizing's range

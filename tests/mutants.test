@@ -1,0 +1,112 @@
+package require tcltest 2.5
+namespace import tcltest::*
+file mkdir build/test
+configure -tmpdir build/test {*}$argv
+
+# one-operator changes, read from their list
+proc read_mutants {file} {
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    set mutants {}
+    foreach line $lines {
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        set first [string first " :: " $line]
+        set last [string last " :: " $line]
+        set arrow [string first " => " $line]
+        if {$first < 0 || $last <= $first || $arrow < $first || $arrow > $last} {
+            error "$file: cannot read '$line'"
+        }
+        lappend mutants [string range $line 0 $first-1] [string range $line $first+4 $arrow-1] \
+            [string range $line $arrow+4 $last-1] [string range $line $last+4 end]
+    }
+    return $mutants
+}
+set mutants [read_mutants tests/cases/mutants.txt]
+
+set root [pwd]
+set work [file join $root build test mutants]
+
+# Totals of a test file run in the copy, or {} when it printed none
+proc run_file {copy file} {
+    catch {exec [info nameofexecutable] [file join tests $file] << "" 2>@1} output
+    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total passed skipped failed]} {
+        return $failed
+    }
+    return {}
+}
+
+proc caught {index file from to} {
+    set copy [file join $::work $index]
+    file delete -force $copy
+    file mkdir [file join $copy tests]
+    foreach folder {thrsize specs} {
+        file copy [file join $::root $folder] [file join $copy $folder]
+    }
+    foreach item {helpers.tcl size.test equations.test cases} {
+        file copy [file join $::root tests $item] [file join $copy tests $item]
+    }
+
+    set path [file join $copy thrsize $file]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[string first $from $text] < 0} {
+        return "no '$from' in $file"
+    }
+    set first [string first $from $text]
+    if {[string first $from $text [expr {$first + 1}]] >= 0} {
+        return "'$from' is not unique in $file"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle [string replace $text $first [expr {$first + [string length $from] - 1}] $to]
+    close $handle
+
+    set previous [pwd]
+    cd $copy
+    set failures {}
+    foreach test {size.test equations.test} {
+        lappend failures [run_file $copy $test]
+    }
+    cd $previous
+    file delete -force $copy
+
+    # a crash before the summary counts as caught, as in tests/all.tcl
+    foreach failed $failures {
+        if {$failed eq "" || $failed > 0} {
+            return caught
+        }
+    }
+    return "survived"
+}
+
+test mutants-0.1 {the unchanged package passes in its copy} -body {
+    caught 0 size.tcl {dict create sizing $sizing lines $lines} {dict create sizing $sizing lines $lines}
+} -result survived
+
+test mutants-0.2 {a change whose text is missing or not unique is reported, not run} -body {
+    list [caught 0 size.tcl {no such text} {x}] [caught 0 equations.tcl {set value} {x}]
+} -result {{no 'no such text' in size.tcl} {'set value' is not unique in equations.tcl}}
+
+test mutants-0.3 {a garbled line of the list is refused} -body {
+    set file [file join [temporaryDirectory] garbled_mutants.txt]
+    set handle [open $file w]
+    puts $handle "equations.tcl :: a -> b :: no arrow"
+    close $handle
+    catch {read_mutants $file} message
+    file delete $file
+    set message
+} -match glob -result {*: cannot read 'equations.tcl :: a -> b :: no arrow'}
+
+set index 0
+foreach {file from to title} $mutants {
+    incr index
+    test mutants-$index "$file: $title" -body {
+        caught $index $file $from $to
+    } -result caught
+}
+
+file delete -force $work
+cleanupTests
