@@ -144,13 +144,35 @@ test bench-5.2 {the deck keeps its title and drops .end} -body {
         [thrsize::bench::measures $body]
 } -result {1 0 iptat_ua}
 
-test bench-5.3 {a deck with its own models or control block is refused} -body {
+test bench-5.3 {a deck with its own models is refused} -body {
     set file [file join $work own_models.sp]
     set handle [open $file w]
     puts $handle "* deck\n.lib sky130.lib.spice tt\nv1 a 0 1\n.end"
     close $handle
     error_of {thrsize::bench::read_deck $file}
-} -match glob -result {deck */own_models.sp: bench run brings its own models and control, so '.lib' is refused}
+} -match glob -result {deck */own_models.sp: bench run brings its own models, so '.lib' is refused}
+
+test bench-5.5 {a control block that quits, or never ends, is refused} -body {
+    set quits [file join $work quits.sp]
+    spill $quits "* deck\nv1 a 0 1\n.control\nrun\nquit\n.endc\n.end\n"
+    set open [file join $work open.sp]
+    spill $open "* deck\nv1 a 0 1\n.control\nrun\n.end\n"
+    set twice [file join $work twice.sp]
+    spill $twice "* deck\nv1 a 0 1\n.control\n.control\nrun\n.endc\n.endc\n.end\n"
+    list [error_of {thrsize::bench::read_deck $quits}] [error_of {thrsize::bench::read_deck $open}] \
+        [error_of {thrsize::bench::read_deck $twice}]
+} -match glob -result {{deck */quits.sp: bench run ends the control block itself, so 'quit' is refused}\
+    {deck */open.sp: .control without .endc} {deck */twice.sp: unbalanced .control and .endc}}
+
+test bench-5.6 {a deck's own control lines run at every point, and its meas and print name figures} -body {
+    set file [file join $work own_control.sp]
+    spill $file "* deck\nv1 a 0 1\n.tran 1n 10n\n.control\nrun\nmeas tran top max v(a)\nlet twice = 2 * top\nprint twice\n.endc\n.end\n"
+    set body [thrsize::bench::read_deck $file]
+    set run [dict create name tt corner [thrsize::bench::corner tt $sizing] seed 1 mismatch 0 \
+        points {{3.0 -40} {3.6 125}}]
+    regexp {\n\.control\n(.*)\n\.endc} [thrsize::bench::deck own $body {} $run] -> control
+    list [thrsize::bench::measures $body] [split $control \n]
+} -result {{top twice} {{set num_threads=1} {echo thrsize point 1} {alterparam vdd=3.0} reset {option temp=-40} run {meas tran top max v(a)} {let twice = 2 * top} {print twice} {echo thrsize point 2} {alterparam vdd=3.6} reset {option temp=125} run {meas tran top max v(a)} {let twice = 2 * top} {print twice} {echo thrsize done} quit}}
 
 test bench-5.4 {a deck that begins with a command is refused} -body {
     set file [file join $work no_title.sp]

@@ -136,7 +136,8 @@ proc thrsize::bench::points {corner supplies temperatures sizing} {
     return $result
 }
 
-# The deck without its end, refused when it brings its own models or control block
+# The deck without its end, refused when it brings its own models. A deck may bring a
+# control block for the figures that need arithmetic after the run, without quit.
 proc thrsize::bench::read_deck {file} {
     set handle [open $file]
     set text [read $handle]
@@ -146,17 +147,33 @@ proc thrsize::bench::read_deck {file} {
         error "deck $file: the first line must be a title"
     }
     set body {}
+    set control 0
     foreach line $lines {
-        set word [string tolower [lindex [regexp -inline {^\s*\S*} $line] 0]]
-        switch -- [string trim $word] {
-            .lib - .include - .inc - .control - .endc {
-                error "deck $file: bench run brings its own models and control, so '$word' is refused"
+        set word [string tolower [string trim [lindex [regexp -inline {^\s*\S*} $line] 0]]]
+        switch -- $word {
+            .lib - .include - .inc {
+                error "deck $file: bench run brings its own models, so '$word' is refused"
+            }
+            .control {
+                incr control
+            }
+            .endc {
+                incr control -1
+            }
+            quit - exit {
+                error "deck $file: bench run ends the control block itself, so '$word' is refused"
             }
             .end {
                 break
             }
         }
+        if {$control < 0 || $control > 1} {
+            error "deck $file: unbalanced .control and .endc"
+        }
         lappend body $line
+    }
+    if {$control != 0} {
+        error "deck $file: .control without .endc"
     }
     join $body \n
 }
@@ -213,7 +230,8 @@ proc thrsize::bench::models {corner mismatch} {
     join $lines \n
 }
 
-# One deck for a run: models, cells, the bench, then every point in one control block
+# One deck for a run: models, cells, the bench, then every point in one control block,
+# each point running the deck's own control lines where it has them
 proc thrsize::bench::deck {bench body cells run} {
     set corner [dict get $run corner]
     set lines [list "* thrsize bench run: $bench [dict get $run name]" \
@@ -221,7 +239,30 @@ proc thrsize::bench::deck {bench body cells run} {
     foreach file $cells {
         lappend lines ".include $file"
     }
-    lappend lines [join [lrange [split $body \n] 1 end] \n]
+    set netlist {}
+    set steps {}
+    set inside 0
+    foreach line [lrange [split $body \n] 1 end] {
+        switch -- [string tolower [string trim $line]] {
+            .control {
+                set inside 1
+                continue
+            }
+            .endc {
+                set inside 0
+                continue
+            }
+        }
+        if {$inside} {
+            lappend steps $line
+        } else {
+            lappend netlist $line
+        }
+    }
+    if {![llength $steps]} {
+        set steps run
+    }
+    lappend lines [join $netlist \n]
 
     # temperature goes after reset, which puts the options back
     lappend lines .control "set num_threads=1"
@@ -229,15 +270,15 @@ proc thrsize::bench::deck {bench body cells run} {
     foreach point [dict get $run points] {
         lassign $point vdd temp
         lappend lines "echo thrsize point [incr index]" "alterparam vdd=$vdd" reset \
-            "option temp=$temp" run
+            "option temp=$temp" {*}$steps
     }
     lappend lines "echo thrsize done" quit .endc .end
     join $lines \n
 }
 
-# Figure names of the deck's measures, in order
+# Figure names of the deck's measures and printed vectors, in order
 proc thrsize::bench::measures {body} {
-    lmap {line name} [regexp -all -inline -nocase -line {^\s*\.meas\S*\s+\S+\s+(\S+)} $body] {
+    lmap {line name} [regexp -all -inline -nocase -line {^\s*(?:\.?meas\S*\s+\S+|print)\s+(\S+)} $body] {
         set name
     }
 }
