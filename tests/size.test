@@ -352,9 +352,9 @@ test size-12.8 {a narrowed sizing still predicts and benches at the locked corne
 
 test size-12.9 {each end of the spec's window and range is accepted} -body {
     set given [sized -fmin 1.7e6 -fmax 3.1e6 -tmin -40 -tmax 125]
-    set narrow [sized -fmin 3.0999e6 -tmin 124.99]
+    set narrow [sized -fmin 2.2e6 -tmin 27]
     list [expr {$given eq $sizing}] [dict get $narrow freq_min_hz] [dict get $narrow temp_min_c]
-} -output * -match glob -result {1 3.0999e+06 124.99}
+} -output * -match glob -result {1 2.2e+06 27}
 
 test size-12.10 {values just past each end of the frequency window are refused} -body {
     list [lindex [refused -fmin 1.6999e6] 0] [lindex [refused -fmin 3.1001e6] 0] \
@@ -413,6 +413,17 @@ test size-12.18 {the window line names the model whose span is outside the windo
             [dict create ratio $tilted]] ,] end
     }
 } -result {{ the card TC outside it} { the sign-off model outside it} { both outside it} { both inside the window}}
+
+test size-12.19 {a range or window that leaves out the design point is refused} -body {
+    list [error_of {thrsize::size::ranges [thrsize spec load specs/wake33.tcl] {-tmin 27.01}}] \
+        [error_of {thrsize::size::ranges [thrsize spec load specs/wake33.tcl] {-tmax 26.99}}] \
+        [error_of {thrsize::size::ranges [thrsize spec load specs/wake33.tcl] {-fmax 2.1999e6}}] \
+        [error_of {thrsize::size::ranges [thrsize spec load specs/wake33.tcl] {-fmin 2.2001e6}}] \
+        [dict get [thrsize::size::ranges [thrsize spec load specs/wake33.tcl] {-tmin 27 -fmax 2.2e6}] temp_min_c]
+} -result {{thrsize size: -tmin 27.01 C to the spec's temperature max 125 C leaves out the design target of 27 C}\
+    {thrsize size: the spec's temperature min -40 C to -tmax 26.99 C leaves out the design target of 27 C}\
+    {thrsize size: the spec's frequency min 1.7 MHz to -fmax 2.1999e6 Hz leaves out the design target of 2.2 MHz}\
+    {thrsize size: -fmin 2.2001e6 Hz to the spec's frequency max 3.1 MHz leaves out the design target of 2.2 MHz} 27}
 
 # every stored figure of the design point against a hand calculation at tt and 27 C
 test size-13.1 {resistor strips and the branch current} -body {

@@ -111,6 +111,7 @@ proc thrsize::size::ranges {spec {given {}}} {
         -tmin -tmax temperature temperature {temp_min_c temp_max_c} C 1 C
         -fmin -fmax frequency {limits frequency} {freq_min_hz freq_max_hz} Hz 1e6 MHz
     } {
+        set target [number [dict get $spec targets] $quantity]
         set ends {}
         foreach option [list $low_option $high_option] end {min max} {
             set limit [thrsize::spec::value $spec {*}$path $end]
@@ -137,6 +138,9 @@ proc thrsize::size::ranges {spec {given {}}} {
         lassign $ends low low_name high high_name
         if {$low >= $high} {
             error "thrsize size: $low_name is not below $high_name"
+        }
+        if {$target * $scale < $low || $target * $scale > $high} {
+            error "thrsize size: $low_name to $high_name leaves out the design target of $target $spec_unit"
         }
         dict set result [lindex $keys 0] $low
         dict set result [lindex $keys 1] $high
