@@ -505,7 +505,7 @@ C {devices/lab_pin.sym} 1320 -1000 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -1000 0 0 {name=MNI
 model=nfet_g5v0d10v5
 W=1.0
-L=0.5
+L=2.0
 nf=1
 mult=1
 spiceprefix=X

@@ -162,6 +162,18 @@ test emit-2.7 {netlisting works with HOME unset} -setup {
     restore_home $saved
 } -result 1
 
+# MNI holds the whole supply while powered down, and at 0.5 um its leakage alone
+# took the core past 1 nA at ff, 3.6 V and 125 C
+test emit-2.8 {MNI is 2 um long and the other power-down switches keep switch_l} -body {
+    set values [sizing_values]
+    set instances [dict get [prepare] ptat_core instances]
+    set lengths {}
+    foreach name {MNI MPI MPG MNX MNS} {
+        lappend lengths $name [dict get $instances X$name parameters l]
+    }
+    list [dict get $values hold_l] [dict get $values switch_l] $lengths
+} -result {2.0 0.5 {MNI 2.0 MPI 0.5 MPG 0.5 MNX 0.5 MNS 0.5}}
+
 # The comparison on damaged netlists
 
 test emit-3.1 {a missing device fails the comparison} -body {

@@ -98,6 +98,8 @@ foreach {case expected} {
     width_high         {targets comp_w 100.1 um is above 100 um}
     length_low         {targets switch_l 0.49 um is below 0.5 um}
     length_high        {targets pullup_l 20.01 um is above 20 um}
+    hold_low           {targets hold_l 0.49 um is below 0.5 um}
+    hold_high          {targets hold_l 20.01 um is above 20 um}
 } {
     set file tests/cases/spec_$case.tcl
     test spec-4.[incr number] "out of range: $case" -body {

@@ -27,13 +27,13 @@ namespace eval thrsize::size {
     variable cell_keys {
         mirror_w mirror_l tail_w tail_l pair_w pair_l load_w load_l stage2_w stage2_l
         comp_w comp_l sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l
-        r1_units r1_l r3_units r3_l rs_units
+        hold_l r1_units r1_l r3_units r3_l rs_units
     }
 
     # Geometry that the spec chooses and the sizing passes on
     variable geometry_keys {
         mirror_w mirror_l tail_w tail_l pair_w pair_l load_w load_l stage2_l comp_w comp_l
-        sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l
+        sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l hold_l
     }
 }
 

@@ -56,6 +56,7 @@ namespace eval thrsize::spec {
             kick_l {number um 0.5 20}
             switch_w {number um 0.42 100}
             switch_l {number um 0.5 20}
+            hold_l {number um 0.5 20}
         }
     }
 }

@@ -42,4 +42,5 @@ dict create \
         kick_l {1.0 um}
         switch_w {1.0 um}
         switch_l {0.5 um}
+        hold_l {2.0 um}
     }

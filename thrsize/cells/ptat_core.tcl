@@ -35,9 +35,11 @@ proc thrsize::cells::ptat_core {sizing} {
     lappend devices [pmos MPU {d SU g PDB s VDD b VDD} $pullup_w $pullup_l]
     lappend devices [nmos MNK {d Y g SU s VSS b VSS} $kick_w $kick_l]
 
-    # power-down
+    # Power-down. With PWRUP low, MNI is the one switch that is off with the whole
+    # supply across it (PDB at VDD), so it takes the longer hold_l against leakage.
+    # The others are on and hold no voltage.
     lappend devices [pmos MPI {d PDB g PWRUP s VDD b VDD} $switch_w $switch_l]
-    lappend devices [nmos MNI {d PDB g PWRUP s VSS b VSS} $switch_w $switch_l]
+    lappend devices [nmos MNI {d PDB g PWRUP s VSS b VSS} $switch_w $hold_l]
     lappend devices [pmos MPG {d PG g PWRUP s VDD b VDD} $switch_w $switch_l]
     lappend devices [nmos MNX {d X g PDB s VSS b VSS} $switch_w $switch_l]
     lappend devices [nmos MNS {d SU g PDB s VSS b VSS} $switch_w $switch_l]
