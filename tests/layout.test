@@ -8,6 +8,9 @@ lappend auto_path [file join $root thrsize]
 package require thrsize
 source [file join [file dirname [info script]] helpers.tcl]
 
+# The writer's own procedures, for the tests that need no Magic
+source [file join $root thrsize layout_draw.tcl]
+
 set sizing [file join $root build sizing wake33.tcl]
 set work [file join $root build tests layout]
 file delete -force $work
@@ -156,5 +159,98 @@ test layout-3.7 {a size that the generator would clamp fails} -setup {
     list $failed [string match {*generator turns w 0.2 into 0.42*} $message] \
         [expr {"ptat_core.gds" in [gds_files $directory]}]
 } -result {1 1 0}
+
+# The sense node runs between supply tracks
+
+# ptat_core as drawn above, extracted by signoff with its coupling capacitors
+proc extracted_core {} {
+    set directory [file join $::work extracted]
+    set deck [file join $directory ptat_core.spice]
+    if {![file isfile $deck]} {
+        file mkdir $directory
+        set config [file join $directory core.toml]
+        spill $config [join [list \
+            {include = "signoff/wake33.limits.toml"} \
+            {name = "layout_test"} \
+            {[library]} \
+            {cells = ["pnp_array", "ptat_core"]} \
+            "layout = \"[file dirname [core]]/{cell}.gds\"" \
+            {schematic = "build/netlist/{cell}.spice"}] \n]\n
+        exec signoff extract $config ptat_core --to $directory --out [file join $directory log] 2>@1
+    }
+    return $deck
+}
+
+# Capacitance in fF between two groups of nets, given as patterns, summed over
+# every capacitor with one end in each group
+proc coupling {deck firsts seconds} {
+    set total 0.0
+    foreach line [split [slurp $deck] \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+            continue
+        }
+        foreach {one other} [list $a $b $b $a] {
+            if {[matches $one $firsts] && [matches $other $seconds]} {
+                set total [expr {$total + 1e15 * $value}]
+                break
+            }
+        }
+    }
+    return $total
+}
+
+proc matches {net patterns} {
+    foreach pattern $patterns {
+        if {[string match -nocase $pattern $net]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+test layout-4.1 {the sense string couples less than 2 fF to each net of the OTA and the mirror} -body {
+    set deck [extracted_core]
+    set over {}
+    foreach net {EA EB EC Y X T PG} {
+        set value [coupling $deck {VS RS_n*} $net]
+        if {$value >= 2.0} {
+            lappend over $net [format %.2f $value]
+        }
+    }
+    # VS to its shields shows that the deck carries coupling at all
+    list $over [expr {[coupling $deck VS VSS] > 10.0}] [expr {[coupling $deck VS VDD] > 10.0}]
+} -result {{} 1 1}
+
+test layout-4.2 {a shielded net moves between the supplies and the rest keep their order} -body {
+    list [thrsize::layout::shield_order {EA VSS EB VS Y VDD} {VDD VSS} VS] \
+        [thrsize::layout::shield_order {VS PG EA VDD} {VDD VSS} VS] \
+        [thrsize::layout::shield_order {EA EB Y VSS} {VDD VSS} VS]
+} -result {{EA EB VDD VS VSS Y} {VDD VS PG EA} {EA EB Y VSS}}
+
+test layout-4.3 {supplies join only the channels where a shielded net runs} -body {
+    thrsize::layout::shield_channels {0 {EA VSS VS} 1 {EA EB} 2 {VS PG}} {VDD VSS} VS
+} -result {0 {EA VDD VS VSS} 1 {EA EB} 2 {VDD VS VSS PG}}
+
+test layout-4.4 {the supplies are the bulk nets, in the order of the devices} -body {
+    set devices [dict create \
+        MP {pins {d A g B s VDD b VDD}} \
+        XARR {pins {E1 EA VSS VSS}} \
+        MN {pins {d A g B s VSS b VSS}} \
+        R1 {pins {p A m B b VSS}}]
+    thrsize::layout::supply_nets $devices
+} -result {VDD VSS}
+
+test layout-4.5 {a supply track beside a shielded net with nothing to join it fails} -setup {
+    set thrsize::layout::dry 1
+    set thrsize::layout::terminals [list \
+        {net VS x 0.0 y 0.0 layer m2 route 0.0} \
+        {net VS x 0.0 y 10.0 layer m2 route 0.0}]
+    set thrsize::layout::joints {}
+} -body {
+    thrsize::layout::route {VS {0 1}} {0 0 1 1} {0 {VS 1.0 VSS 1.7} 1 {VS 11.0}} {VS 20.0} {VDD VSS} VS
+} -cleanup {
+    set thrsize::layout::dry 0
+    set thrsize::layout::terminals {}
+} -returnCodes error -result {the VSS track beside VS in channel 0 reaches no VSS terminal}
 
 cleanupTests

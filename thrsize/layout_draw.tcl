@@ -779,6 +779,56 @@ proc thrsize::layout::guard_ring {x0 y0 x1 y1 width} {
 # Routing: one metal3 track a net in the channel above each band, metal2
 # down to the terminals, metal4 trunks on the right for nets in several channels
 
+# Nets on the bulk of some device, to which the guard rings tie
+proc thrsize::layout::supply_nets {devices} {
+    set nets {}
+    dict for {name device} $devices {
+        set pins [dict get $device pins]
+        if {[dict exists $pins b] && [dict get $pins b] ni $nets} {
+            lappend nets [dict get $pins b]
+        }
+    }
+    return $nets
+}
+
+# Order of the tracks in a channel, from the bottom, or of the trunks, from the
+# left. The shielded nets move together to the place of the first one, between
+# the flanking supplies, and every other net keeps its place.
+proc thrsize::layout::shield_order {nets flanks shielded} {
+    set inner [lmap net $nets {expr {$net in $shielded ? $net : [continue]}}]
+    if {![llength $inner]} {
+        return $nets
+    }
+    set sides [lmap net $flanks {expr {$net in $nets ? $net : [continue]}}]
+    set block [concat [lrange $sides 0 0] $inner [lrange $sides 1 1]]
+    set result {}
+    foreach net $nets {
+        if {$net eq [lindex $inner 0]} {
+            lappend result {*}$block
+        } elseif {$net ni $block} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+# Channels with the flanking supplies added where a shielded net runs
+proc thrsize::layout::shield_channels {channels flanks shielded} {
+    dict map {index nets} $channels {
+        foreach net $nets {
+            if {$net in $shielded} {
+                foreach flank $flanks {
+                    if {$flank ni $nets} {
+                        lappend nets $flank
+                    }
+                }
+                break
+            }
+        }
+        shield_order $nets $flanks $shielded
+    }
+}
+
 proc thrsize::layout::route_plan {bands} {
     variable terminals
     set plan [dict create]
@@ -843,7 +893,7 @@ proc thrsize::layout::bridge {a b} {
     }
 }
 
-proc thrsize::layout::route {plan band_of tracks trunks} {
+proc thrsize::layout::route {plan band_of tracks trunks flanks shielded} {
     variable terminals
     set wire [expr {[rule wire] / 2.0}]
     set routed {}
@@ -909,6 +959,26 @@ proc thrsize::layout::route {plan band_of tracks trunks} {
                     }
                 }
             }
+        }
+    }
+
+    # A supply track beside a shielded net runs its whole length
+    dict for {key xs} $spans {
+        lassign $key band net
+        if {$net ni $shielded} {
+            continue
+        }
+        if {[dict exists $trunks $net]} {
+            lappend xs [dict get $trunks $net]
+        }
+        foreach flank $flanks {
+            if {![dict exists $tracks $band $flank]} {
+                continue
+            }
+            if {![dict exists $spans [list $band $flank]] && ![dict exists $trunks $flank]} {
+                error "the $flank track beside $net in channel $band reaches no $flank terminal"
+            }
+            dict lappend spans [list $band $flank] {*}$xs
         }
     }
 
@@ -1022,6 +1092,10 @@ proc thrsize::layout::draw_cell {name sizing} {
     }
     lappend bands $band
 
+    # A shielded net runs between tracks of the first two supplies
+    set flanks [lrange [supply_nets $devices] 0 1]
+    set shielded [expr {[dict exists $cell shielded] ? [dict get $cell shielded] : {}}]
+
     # Dry pass for the nets of each channel, then the real one
     set plan {}
     foreach pass {1 0} {
@@ -1054,7 +1128,7 @@ proc thrsize::layout::draw_cell {name sizing} {
             incr index
         }
         set plan [route_plan $bands]
-        set channels [channel_nets $plan $band_of]
+        set channels [shield_channels [channel_nets $plan $band_of] $flanks $shielded]
     }
 
     # Tracks and trunks
@@ -1074,13 +1148,17 @@ proc thrsize::layout::draw_cell {name sizing} {
             dict lappend presence $net $index
         }
     }
+    set joined {}
     dict for {net indices} $presence {
         if {[llength $indices] > 1} {
-            dict set trunks $net $right
-            set right [expr {$right + [rule trunk_pitch]}]
+            lappend joined $net
         }
     }
-    route $plan $band_of $tracks $trunks
+    foreach net [shield_order $joined $flanks $shielded] {
+        dict set trunks $net $right
+        set right [expr {$right + [rule trunk_pitch]}]
+    }
+    route $plan $band_of $tracks $trunks $flanks $shielded
 
     set pins [label_nets $cell $plan $band_of $tracks]
 

@@ -72,10 +72,13 @@ proc thrsize::cells::ptat_core {sizing} {
 
     lappend devices [dict create name XARR kind cell cell pnp_array pins {E1 EA E8 EC VSS VSS}]
 
+    # VS falls by about 1.3 V after the kick, so it is routed between supply
+    # tracks, away from EB, Y and PG
     dict create \
         name ptat_core \
         ports {VDD VSS PWRUP PG} \
         devices $devices \
+        shielded {VS} \
         placement [list \
             {block pnp XARR} \
             {*}$strings \
