@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l2 sig_type=std_logic lab=EC}
 C {devices/lab_pin.sym} 20 40 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -200 0 0 {name=R1_X1
 model=res_xhigh_po_0p35
-L=3.100
+L=3.120
 mult=1
 spiceprefix=X
 }
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 0 -250 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -200 0 0 {name=R1_1
 model=res_xhigh_po_0p35
-L=3.100
+L=3.120
 mult=1
 spiceprefix=X
 }
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 300 -250 0 1 {name=l8 sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -200 0 0 {name=R1_2
 model=res_xhigh_po_0p35
-L=3.100
+L=3.120
 mult=1
 spiceprefix=X
 }
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 600 -250 0 1 {name=l11 sig_type=std_logic lab=R1_n1}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -200 0 0 {name=R1_X2
 model=res_xhigh_po_0p35
-L=3.100
+L=3.120
 mult=1
 spiceprefix=X
 }
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 900 -250 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -400 0 0 {name=R3A_X1
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 0 -450 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -400 0 0 {name=R3A_1
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 300 -450 0 1 {name=l20 sig_type=std_logic lab=EA}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -400 0 0 {name=R3A_2
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 600 -450 0 1 {name=l23 sig_type=std_logic lab=R3A_n1}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -400 0 0 {name=R3A_3
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 900 -450 0 1 {name=l26 sig_type=std_logic lab=R3A_n2}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -400 0 0 {name=R3A_4
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 1200 -450 0 1 {name=l29 sig_type=std_logic lab=R3A_n3}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 -400 0 0 {name=R3A_5
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 1500 -450 0 1 {name=l32 sig_type=std_logic lab=R3A_n4}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -400 0 0 {name=R3A_X2
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 1800 -450 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -600 0 0 {name=R3B_X1
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 0 -650 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -600 0 0 {name=R3B_1
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -282,7 +282,7 @@ C {devices/lab_pin.sym} 300 -650 0 1 {name=l41 sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -600 0 0 {name=R3B_2
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 600 -650 0 1 {name=l44 sig_type=std_logic lab=R3B_n1}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -600 0 0 {name=R3B_3
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -300,7 +300,7 @@ C {devices/lab_pin.sym} 900 -650 0 1 {name=l47 sig_type=std_logic lab=R3B_n2}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -600 0 0 {name=R3B_4
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 1200 -650 0 1 {name=l50 sig_type=std_logic lab=R3B_n3}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 -600 0 0 {name=R3B_5
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -318,7 +318,7 @@ C {devices/lab_pin.sym} 1500 -650 0 1 {name=l53 sig_type=std_logic lab=R3B_n4}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -600 0 0 {name=R3B_X2
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 1800 -650 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -800 0 0 {name=RS_X1
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 0 -850 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -800 0 0 {name=RS_1
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 300 -850 0 1 {name=l62 sig_type=std_logic lab=VS}
 C {devices/lab_pin.sym} 280 -800 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -800 0 0 {name=RS_2
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 600 -850 0 1 {name=l65 sig_type=std_logic lab=RS_n1}
 C {devices/lab_pin.sym} 580 -800 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -800 0 0 {name=RS_3
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 900 -850 0 1 {name=l68 sig_type=std_logic lab=RS_n2}
 C {devices/lab_pin.sym} 880 -800 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -800 0 0 {name=RS_4
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 1200 -850 0 1 {name=l71 sig_type=std_logic lab=RS_n3}
 C {devices/lab_pin.sym} 1180 -800 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 -800 0 0 {name=RS_5
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -381,7 +381,7 @@ C {devices/lab_pin.sym} 1500 -850 0 1 {name=l74 sig_type=std_logic lab=RS_n4}
 C {devices/lab_pin.sym} 1480 -800 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -800 0 0 {name=RS_6
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -390,7 +390,7 @@ C {devices/lab_pin.sym} 1800 -850 0 1 {name=l77 sig_type=std_logic lab=RS_n5}
 C {devices/lab_pin.sym} 1780 -800 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2100 -800 0 0 {name=RS_7
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} 2100 -850 0 1 {name=l80 sig_type=std_logic lab=RS_n6}
 C {devices/lab_pin.sym} 2080 -800 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2400 -800 0 0 {name=RS_8
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -408,7 +408,7 @@ C {devices/lab_pin.sym} 2400 -850 0 1 {name=l83 sig_type=std_logic lab=RS_n7}
 C {devices/lab_pin.sym} 2380 -800 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2700 -800 0 0 {name=RS_9
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -417,7 +417,7 @@ C {devices/lab_pin.sym} 2700 -850 0 1 {name=l86 sig_type=std_logic lab=RS_n8}
 C {devices/lab_pin.sym} 2680 -800 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 -800 0 0 {name=RS_10
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 3000 -850 0 1 {name=l89 sig_type=std_logic lab=RS_n9}
 C {devices/lab_pin.sym} 2980 -800 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 -800 0 0 {name=RS_11
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }
@@ -435,7 +435,7 @@ C {devices/lab_pin.sym} 3300 -850 0 1 {name=l92 sig_type=std_logic lab=RS_n10}
 C {devices/lab_pin.sym} 3280 -800 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3600 -800 0 0 {name=RS_X2
 model=res_xhigh_po_0p35
-L=22.865
+L=23.010
 mult=1
 spiceprefix=X
 }

@@ -19,18 +19,31 @@ test equations-1.1 {SI prefixes, rounding into the next prefix, signs and zero} 
 
 # PNP
 test equations-2.1 {VBE at ss, high passives, -40 C and 1 uA against a hand calculation} -body {
-    # dT = 233.15 - 303.15 = -70 K, T/Tnom = 0.769091
+    # dT = 233.15 - 303.15 = -70 K, T/Tnom = 0.769091, kT/q = 20.0913 mV
     # nF = 1.0009 (1 + 5.972e-6 x -70 - 3e-8 x 4900) = 1.000334
     # IS = 7.119e-18 x 1.0046 / (228 / 197) = 6.17936e-18 A
     # BF = 16.603 x 1.1288 x 1.3^0.95 x 0.769091^1.692 = 15.4214
-    # kT/q = 20.0913 mV; four passes of VBE = nF [kT/q (ln(IE / (IS g)) - 5 ln(T/Tnom)) - 1.125 (T/Tnom - 1)]
-    # with g = 1 - VBE / 4.3 + 1 / BF end at g = 0.877030, VBE = 807.606 mV
-    within [dict get [thrsize::eq::vbe 1e-6 233.15 ss high] value] 0.807606 2e-6
-} -result 1
+    # ISE(T) = 1.031e-15 x 0.745 x exp((1.125 (T/Tnom - 1) / (kT/q) + 5 ln(T/Tnom)) / 1.64)
+    #   / 0.769091^1.692 = 2.0267e-19 A
+    # IE = IS(T) g exp(VBE / (nF kT/q)) + ISE(T) exp(VBE / (1.64 kT/q)) with g = 1 - VBE / 4.3 + 1 / BF,
+    # solved by bisection: VBE = 807.4255 mV, g = 0.877072, recombination 8.893 nA
+    set result [thrsize::eq::vbe 1e-6 233.15 ss high]
+    list [within [dict get $result value] 0.8074255 2e-6] [within [dict get $result recombination] 8.893e-9 0.01e-9]
+} -result {1 1}
 
 test equations-2.2 {VBE line names its current and temperature} -body {
     dict get [thrsize::eq::vbe 1e-6 233.15 ss high] line
-} -match glob -result {VBE = nF * = 807.6 mV at IE = 1.000 uA, 233.15 K with nF = 1.0003, IS = 6.179e-18 A, g = * = 0.8770}
+} -match glob -result {VBE = nF * = 807.4 mV at IE = 1.000 uA, 233.15 K with nF = 1.0003, IS = 6.179e-18 A, g = * = 0.8771, Irec = * = 8.893 nA}
+
+test equations-2.3 {dVBE of Q1 against one Q8 emitter at the core's PNP current} -body {
+    # VBE(1.191938 uA) - VBE(0.148992 uA) at 300.15 K, tt, both solved as in equations-2.1:
+    # 54.3523 mV, 0.568 mV above 25.865 mV x ln 8
+    within [dict get [thrsize::eq::dvbe_card 1.191938e-6 300.15] value] 54.3523e-3 0.1e-6
+} -result 1
+
+test equations-2.4 {a current that recombination would take whole is refused} -body {
+    error_of {thrsize::eq::vbe 1e-15 398.15}
+} -result {VBE at IE = 1.000 fA: the recombination current takes all of it}
 
 # fitted MOS model
 test equations-3.1 {the fit is looked up by process and temperature} -body {

@@ -41,16 +41,18 @@ test size-2.4 {VBE is zero without forward current} -body {
 
 # branch current
 test size-3.1 {I_PTAT without CTAT legs against a hand calculation} -body {
-    # ctat_ratio 0, R1 = 27 kOhm, I = 53.78 mV / 27 kOhm = 1.992 uA
+    # ctat_ratio 0, R1 = 27 kOhm: the card's dVBE at the PNP current (as in equations-2.3)
+    # is 54.325 mV, so I = 54.325 mV / 27 kOhm = 2.01203 uA
     set value [dict get [thrsize::eq::branch_current 300.15 27e3 0] value]
-    within $value 1.992e-6 [expr {1.992e-6 * 1e-3}]
+    within $value 2.01203e-6 [expr {2.01203e-6 * 1e-5}]
 } -result 1
 
 test size-3.2 {CTAT legs add VBE / R3} -body {
+    # R1 = 45 kOhm, R3 = 837 kOhm: dVBE 54.352 mV, PNP current 1.207811 uA, VBE 684.434 mV,
+    # I = 1.207811 uA + 684.434 mV / 837 kOhm = 2.025534 uA
     set result [thrsize::eq::branch_current 300.15 45e3 837e3]
-    set expected [expr {53.7846e-3 / 45e3 + [dict get $result vbe] / 837e3}]
-    within [dict get $result value] $expected 1e-12
-} -result 1
+    list [within [dict get $result value] 2.025534e-6 1e-11] [within [dict get $result pnp] 1.207811e-6 1e-11]
+} -result {1 1}
 
 test size-3.3 {R1 solved for 2 uA gives 2 uA back} -body {
     set r1 [dict get [thrsize::eq::r1_for_current 2e-6 300.15 18.6] value]
@@ -151,10 +153,11 @@ test size-7.0 {thrsize size prints each equation beside its number and writes th
     list [thrsize size -spec specs/wake33.tcl -out $out] [expr {[thrsize::size::load $out] eq $sizing}]
 } -match glob -output {(1) dVBE = (kT/q) ln(8) = 25.865 mV x 2.0794 = 53.78 mV at 300.15 K
 (2) VBE = *
-(20) I (card TC on the body) = *
-(21) I at the corners, sign-off model and card TC: tt (tt, typical passives, 27 C) * fast_hot (ff, low passives, 125 C) *
-(22) window *
-(23) Itail, Ipull-up, V(X) and I(VDD) at the corners: tt (3.3 V) *; slow_cold (3.0 V) *; fast_hot (3.6 V) *} -result {*/build/test/printed.tcl 1} -cleanup {
+(3) dVBE = VBE(IE) - VBE(IE / 8) = *
+(21) I (card TC on the body) = *
+(22) I at the corners, sign-off model and card TC: tt (tt, typical passives, 27 C) * fast_hot (ff, low passives, 125 C) *
+(23) window *
+(24) Itail, Ipull-up, V(X) and I(VDD) at the corners: tt (3.3 V) *; slow_cold (3.0 V) *; fast_hot (3.6 V) *} -result {*/build/test/printed.tcl 1} -cleanup {
     file delete $out
 }
 
@@ -205,14 +208,15 @@ test size-9.1 {card TC column at slow_cold against a hand calculation} -body {
     # ss, high passives, 233.15 K. narrow width 0.35 - 0.056 + 2 x 5.5e-9 - 0.0672 x 0.34 = 0.271152 um,
     # tc1 = -1.47e-3 - 5e-7 x 2300 = -2.62e-3, body factor 1 + 0.1703 + 2.7e-6 x 65^2 = 1.181708,
     # head 188.2 / 1.681152 x 1.125 x (1 + 4.3e-4 x 65 - 1.3e-5 x 65^2) = 122.543 Ohm.
-    # R1 unit = 2300 x 3.0408 / 0.271152 x 1.181708 + 2 x 122.543 = 30724.94 Ohm, R1 = 61449.9 Ohm
-    # R3 unit = 2300 x 22.8058 / 0.271152 x 1.181708 + 2 x 122.543 = 228841.97 Ohm, R3 = 1144209.9 Ohm
-    # dVBE = 8.617333e-5 x 233.15 x ln 8 = 41.7787 mV, PNP current 41.7787 mV / 61449.9 Ohm = 0.679883 uA
+    # R1 unit = 2300 x 3.0608 / 0.271152 x 1.181708 + 2 x 122.543 = 30925.41 Ohm, R1 = 61850.82 Ohm
+    # R3 unit = 2300 x 22.9508 / 0.271152 x 1.181708 + 2 x 122.543 = 230295.4 Ohm, R3 = 1151477 Ohm
+    # the card's dVBE at ss and high passives settles the PNP current at 0.683458 uA, and
+    # I = 0.683458 uA + VBE / 1151477 Ohm = 1.377964 uA
     set index [lsearch [dict get $sizing corner_names] slow_cold]
     set card [lindex [dict get $sizing i_corner_card_ua] $index]
-    set vbe [dict get [thrsize::eq::vbe 0.679883e-6 233.15 ss high] value]
-    within $card [expr {0.679883 + 1e6 * $vbe / 1144209.9}] 1e-4
-} -result 1
+    set vbe [dict get [thrsize::eq::vbe 0.683458e-6 233.15 ss high] value]
+    list [within $card [expr {0.683458 + 1e6 * $vbe / 1151477}] 1e-4] [within $card 1.377964 1e-4]
+} -result {1 1}
 
 test size-9.2 {sign-off column at each corner against the extracted core in ngspice} -body {
     # signoff sim signoff/wake33.toml core on the extracted ptat_core (the core bench's own run)
@@ -246,11 +250,10 @@ test size-10.2 {R_B scales the sum by R_B / (R_A + R_B)} -body {
 
 # reference sizing
 test size-11.1 {the Group 1 current and VREF by hand} -body {
-    # I = 53.7846 mV / (12 x 7535 Ohm) = 0.594833 uA, VREF = I x 70.667 x 7535 Ohm + VBE(I)
+    # I = dVBE / (12 x 7535 Ohm) with the card's dVBE at that current, 54.397 mV, so 0.601618 uA,
+    # and VREF = I x 70.667 x 7535 Ohm + VBE(I) = 0.320349 V + 0.666228 V = 0.986577 V
     set result [thrsize::size::reference]
-    set vbe [dict get [thrsize::eq::vbe 0.594833e-6 300.15] value]
-    list [within [dict get $result current] 0.594833e-6 1e-11] \
-        [within [dict get $result vref] [expr {0.594833e-6 * 70.667 * 7535 + $vbe}] 1e-5]
+    list [within [dict get $result current] 0.601618e-6 1e-11] [within [dict get $result vref] 0.986577 1e-5]
 } -result {1 1}
 
 test size-11.2 {the emitter ratio that the published current would need} -body {
@@ -259,7 +262,7 @@ test size-11.2 {the emitter ratio that the published current would need} -body {
 } -result 46.8
 
 # frequency window and temperature range
-set window_line {window fmax / fmin = 3.100 MHz / 1.700 MHz = 1.824 against I(398.15 K) / I(233.15 K) = 1.158 in the sign-off model and 1.747 with the card TC, both inside the window}
+set window_line {window fmax / fmin = 3.100 MHz / 1.700 MHz = 1.824 against I(398.15 K) / I(233.15 K) = 1.162 in the sign-off model and 1.752 with the card TC, both inside the window}
 
 # A sizing with options, stored in a file of its own
 proc sized {args} {
@@ -428,40 +431,40 @@ test size-12.19 {a range or window that leaves out the design point is refused} 
 # every stored figure of the design point against a hand calculation at tt and 27 C
 test size-13.1 {resistor strips and the branch current} -body {
     # head = 188.2 / 1.681152 x (1 - 4.3e-4 x 2 - 1.3e-5 x 4) = 111.845 Ohm
-    # R1 unit = 2000 x 3.0408 / 0.271152 + 2 x 111.845 = 22652.4 Ohm, R1 = 45304.9 Ohm
-    # R3 unit = 2000 x 22.8058 / 0.271152 + 2 x 111.845 = 168437.8 Ohm, R3 = 842189 Ohm
-    # PNP current 53.7846 mV / 45304.9 Ohm = 1.18717 uA, where VBE = 684.113 mV (as in equations-2.1),
-    # I = 1.18717 uA + 684.113 mV / 842189 Ohm = 1.99947 uA, a mirror unit 0.999737 uA
-    set expected {dvbe_mv 53.7846 vbe_mv 684.113 r1_unit_ohm 22652.4 r1_ohm 45304.9 r3_unit_ohm 168437.8
-        r3_ohm 842189 iptat_ua 1.99947 unit_ua 0.999737}
+    # R1 unit = 2000 x 3.0608 / 0.271152 + 2 x 111.845 = 22800.0 Ohm, R1 = 45599.9 Ohm
+    # R3 unit = 2000 x 22.9508 / 0.271152 + 2 x 111.845 = 169507.3 Ohm, R3 = 847537 Ohm
+    # dVBE 54.3523 mV (as in equations-2.3) gives a PNP current of 54.3523 mV / 45599.9 Ohm = 1.191938 uA
+    # at VBE = 684.088 mV, I = 1.191938 uA + 684.088 mV / 847537 Ohm = 1.999087 uA, a unit 0.999544 uA
+    set expected {dvbe_mv 54.3523 vbe_mv 684.088 r1_unit_ohm 22800.0 r1_ohm 45599.9 r3_unit_ohm 169507.3
+        r3_ohm 847537 iptat_ua 1.999087 unit_ua 0.999544}
     lmap {key value} $expected {within [dict get $sizing $key] $value [expr {2e-5 * $value}]}
 } -result {1 1 1 1 1 1 1 1}
 
 test size-13.2 {OTA, start-up and supply figures} -body {
-    # tail: T = 2.30861 V, Itail = 2.47174 uA (solved as in equations-4.2 with EA = 684.113 mV)
-    # pair: 0.617936 uA each, gm = 4 x 0.617936 uA / Vov = 6.10126 uS a side
-    # stage: 2 x 0.999737 / (2.47174 / 2) x 2/8 x 4 um = 1.61786 um, 1.620 on the grid
-    # sense: 1.9 V / (0.999737 uA x 168437.8 Ohm) = 11.28, 11 units, 1.852328 V
-    # pull-up 1.56868 uA, MS VGS 0.872956 V, release 0.872956 / 1.852328 = 0.471286
-    # supply: 2 x 1.99947 + 0.999737 + 2.47174 + 1.99947 + 1.56868 = 11.0386 uA
-    set expected {tail_ua 2.47174 gm_pair_us 6.10126 cc_ff 423.193 sense_v 1.852328
-        release_fraction 0.471286 pullup_ua 1.56868 budget_ua 11.0386}
+    # tail: T = 2.308592 V, Itail = 2.471776 uA (solved as in equations-4.2 with EA = 684.088 mV)
+    # pair: 0.617944 uA each, gm = 4 x 0.617944 uA / Vov = 6.101296 uS a side
+    # stage: 2 x 0.999544 / (2.471776 / 2) x 2/8 x 4 um = 1.61753 um, 1.620 on the grid
+    # sense: 1.9 V / (0.999544 uA x 169507.3 Ohm) = 11.21, 11 units, 1.863729 V
+    # pull-up 1.568681 uA, MS VGS 0.872977 V, release 0.872977 / 1.863729 = 0.468403
+    # supply: 2 x 1.999087 + 0.999544 + 2.471776 + 1.999087 + 1.568681 = 11.03726 uA
+    set expected {tail_ua 2.471776 gm_pair_us 6.101296 cc_ff 423.193 sense_v 1.863729
+        release_fraction 0.468403 pullup_ua 1.568681 budget_ua 11.03726}
     list {*}[lmap {key value} $expected {within [dict get $sizing $key] $value [expr {2e-5 * $value}]}] \
         [dict get $sizing stage2_w] [dict get $sizing rs_units]
 } -result {1 1 1 1 1 1 1 1.620 11}
 
 test size-13.3 {branch current over temperature in both resistor models} -body {
-    # -40 C: dVBE 41.7787 mV with the strips at their head TC, 1.87544 uA flat and 1.59831 uA
-    # with the card's body TC; 125 C: 2.17178 uA and 2.79242 uA
-    set expected [list i_signoff_ua {1.87544 1.99947 2.17178} i_card_ua {1.59831 2.00947 2.79242}]
+    # -40 C, with the strips at their head TC: 1.872972 uA flat and 1.596453 uA with the card's
+    # body TC; 27 C: 1.999087 and 2.009071 uA; 125 C: 2.175937 and 2.797435 uA
+    set expected [list i_signoff_ua {1.872972 1.999087 2.175937} i_card_ua {1.596453 2.009071 2.797435}]
     set result {}
     foreach {key values} $expected {
         foreach stored [dict get $sizing $key] value $values {
             lappend result [within $stored $value [expr {2e-5 * $value}]]
         }
     }
-    lappend result [within [dict get $sizing ratio_signoff] [expr {2.17178 / 1.87544}] 1e-4] \
-        [within [dict get $sizing ratio_card] [expr {2.79242 / 1.59831}] 1e-4]
+    lappend result [within [dict get $sizing ratio_signoff] [expr {2.175937 / 1.872972}] 1e-4] \
+        [within [dict get $sizing ratio_card] [expr {2.797435 / 1.596453}] 1e-4]
 } -result {1 1 1 1 1 1 1 1}
 
 file delete $sizing_file

@@ -53,7 +53,9 @@ proc thrsize::eq::dvbe {kelvin} {
 }
 
 # VBE of one PNP at emitter current IE, from the model card. The reverse Early voltage
-# divides the collector current by 1 - VBE/VAR (about 16 %), so it stays in.
+# divides the collector current by 1 - VBE/VAR (about 16 %), and the base's recombination
+# current (ISE, NE) takes 0.7 % of 1.2 uA and 1.5 % of 0.15 uA, which dVBE sees, so both
+# stay in.
 proc thrsize::eq::vbe {current kelvin {process tt} {res typical}} {
     set card $::thrsize::kit::pnp
     set beta_mult [dict get [corner process_corners $process] nw_rs_mult]
@@ -73,23 +75,48 @@ proc thrsize::eq::vbe {current kelvin {process tt} {res typical}} {
             "VBE = 0 V at IE = [si $current A], [kelvin_text $kelvin] (no forward current)"]
     }
 
+    # recombination saturation current at temperature, as ngspice scales it
+    set exponent [expr {$eg * ($ratio - 1) / $vt + $xti * log($ratio)}]
+    set recombination_saturation [expr {$ise * $ise_scale * exp($exponent / $ne) / pow($ratio, $xtb)}]
+
     set value 0.7
-    for {set pass 0} {$pass < 4} {incr pass} {
+    set recombination 0.0
+    for {set pass 0} {$pass < 8} {incr pass} {
         set gain [expr {1 - $value / $var + 1 / $beta}]
-        set value [expr {$emission * ($vt * (log($current / ($saturation * $gain)) - $xti * log($ratio))
+        set ideal [expr {$current - $recombination}]
+        if {$ideal <= 0} {
+            error "VBE at IE = [si $current A]: the recombination current takes all of it"
+        }
+        set value [expr {$emission * ($vt * (log($ideal / ($saturation * $gain)) - $xti * log($ratio))
                                       - $eg * ($ratio - 1))}]
+        set recombination [expr {$pass < 3 ? 0.0 : $recombination_saturation * exp($value / ($ne * $vt))}]
     }
-    dict create value $value line [join [list \
-        "VBE = nF \[(kT/q) ln(IE / (IS g)) - XTI (kT/q) ln(T/Tnom) - EG (T/Tnom - 1)\]" \
+    dict create value $value recombination $recombination line [join [list \
+        "VBE = nF \[(kT/q) ln((IE - Irec) / (IS g)) - XTI (kT/q) ln(T/Tnom) - EG (T/Tnom - 1)\]" \
         "= [si $value V] at IE = [si $current A], [kelvin_text $kelvin]" \
         "with nF = [format %.4f $emission], IS = [format %.4g $saturation] A," \
-        "g = 1 - VBE/VAR + 1/BF = [format %.4f $gain]"]]
+        "g = 1 - VBE/VAR + 1/BF = [format %.4f $gain], Irec = ISE(T) exp(VBE / (NE kT/q)) = [si $recombination A]"]]
 }
 
-# Branch current for given R1 and R3 (R3 of 0 leaves the CTAT legs out)
+# dVBE of the pair at its operating current: Q1 at IE against each Q8 emitter at IE / 8
+proc thrsize::eq::dvbe_card {current kelvin {process tt} {res typical}} {
+    set single [dict get [vbe $current $kelvin $process $res] value]
+    set eighth [dict get [vbe [expr {$current / 8.0}] $kelvin $process $res] value]
+    set value [expr {$single - $eighth}]
+    set ideal [dict get [dvbe $kelvin] value]
+    dict create value $value line \
+        "dVBE = VBE(IE) - VBE(IE / 8) = [si $single V] - [si $eighth V] = [si $value V] at IE = [si $current A],\
+        [kelvin_text $kelvin], [si [expr {$value - $ideal}] V] above (kT/q) ln(8)"
+}
+
+# Branch current for given R1 and R3 (R3 of 0 leaves the CTAT legs out). The PNP current
+# is dVBE/R1, and dVBE follows that current, so the two are solved over fixed passes.
 proc thrsize::eq::branch_current {kelvin r1 r3 {process tt} {res typical}} {
-    set dvbe [dict get [dvbe $kelvin] value]
-    set pnp [expr {$dvbe / $r1}]
+    set pnp [expr {[dict get [dvbe $kelvin] value] / $r1}]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set dvbe [dict get [dvbe_card $pnp $kelvin $process $res] value]
+        set pnp [expr {$dvbe / $r1}]
+    }
     set vbe [dict get [vbe $pnp $kelvin $process $res] value]
     set ctat [expr {$r3 > 0 ? $vbe / $r3 : 0.0}]
     set value [expr {$pnp + $ctat}]
@@ -99,16 +126,16 @@ proc thrsize::eq::branch_current {kelvin r1 r3 {process tt} {res typical}} {
     } else {
         set line "I = dVBE/R1 = [si $dvbe V] / [si $r1 Ohm] = [si $value A] at [kelvin_text $kelvin]"
     }
-    dict create value $value pnp $pnp vbe $vbe line $line
+    dict create value $value pnp $pnp vbe $vbe dvbe $dvbe line $line
 }
 
 # R1 for a target branch current, with R3 = ratio R1. The PNP current is dVBE/R1, so
-# VBE and R1 are solved together over a fixed number of passes.
+# VBE, dVBE and R1 are solved together over a fixed number of passes.
 proc thrsize::eq::r1_for_current {current kelvin ratio {passes 5}} {
-    set dvbe [dict get [dvbe $kelvin] value]
     set pnp $current
     for {set pass 0} {$pass < $passes} {incr pass} {
         set vbe [dict get [vbe $pnp $kelvin] value]
+        set dvbe [dict get [dvbe_card $pnp $kelvin] value]
         set value [expr {$ratio > 0 ? ($dvbe + $vbe / $ratio) / $current : $dvbe / $current}]
         set pnp [expr {$dvbe / $value}]
     }
@@ -118,7 +145,7 @@ proc thrsize::eq::r1_for_current {current kelvin ratio {passes 5}} {
     } else {
         set line "R1 = dVBE / I = [si $dvbe V] / [si $current A] = [si $value Ohm]"
     }
-    dict create value $value vbe $vbe pnp $pnp line $line
+    dict create value $value vbe $vbe dvbe $dvbe pnp $pnp line $line
 }
 
 # VREF = alpha (I R_A + VBE3) with alpha = R_B / (R_A + R_B), or 1 where R_B is left out

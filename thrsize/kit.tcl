@@ -63,7 +63,8 @@ namespace eval thrsize::kit {
     variable grid 0.005
 
     # PNP sky130_fd_pr__pnp_05v5_W3p40L3p40 in libs.tech/combined/continuous/models_bjt.spice,
-    # model card sky130_fd_pr__pnp_05v5_W0p68L0p68par5x_model. The subcircuit has no area
+    # model card sky130_fd_pr__pnp_05v5_W0p68L0p68par5x_model (ise_scale is dkisepp5x of
+    # the subcircuit). The subcircuit has no area
     # parameter: IS is that of one whole 3.4 x 3.4 um device and mult scales only the
     # mismatch, so a device of N emitters is N instances with N times IS.
     variable pnp {
@@ -80,6 +81,9 @@ namespace eval thrsize::kit {
         bf_exponent 0.95
         xtb         1.692
         var         4.3
+        ise         1.0310e-15
+        ise_scale   0.745
+        ne          1.64
         tnom_k      303.15
         rdp_nominal 197.0
     }

@@ -182,7 +182,8 @@ proc thrsize::size::solve {spec {range {}}} {
     set dvbe [thrsize::eq::dvbe $kelvin]
     set solved [thrsize::eq::r1_for_current $current $kelvin $ratio]
     set vbe [thrsize::eq::vbe [dict get $solved pnp] $kelvin]
-    lappend lines [dict get $dvbe line] [dict get $vbe line] [dict get $solved line]
+    set dvbe_card [thrsize::eq::dvbe_card [dict get $solved pnp] $kelvin]
+    lappend lines [dict get $dvbe line] [dict get $vbe line] [dict get $dvbe_card line] [dict get $solved line]
     set r1 [dict get $solved value]
 
     # unit strips
@@ -259,7 +260,7 @@ proc thrsize::size::solve {spec {range {}}} {
     # computed figures
     foreach {key value} [list \
             ctat_ratio $ratio \
-            dvbe_mv [expr {1e3 * [dict get $dvbe value]}] \
+            dvbe_mv [expr {1e3 * [dict get $branch dvbe]}] \
             vbe_mv [expr {1e3 * [dict get $branch vbe]}] \
             r1_ohm $r1_ohm \
             r3_ohm $r3_ohm \
