@@ -138,6 +138,23 @@ test bench-5.1 {the bench copy of a mirror unit has the sizing's W and L} -body 
     list [expr {$width == [dict get $sizing mirror_w]}] [expr {$length == [dict get $sizing mirror_l]}]
 } -result {1 1}
 
+test bench-5.7 {the copies of the design decks have the sizing's W and L} -body {
+    set result {}
+    foreach {deck copy keys} {
+        core_op xmirror {mirror_w mirror_l} core_op xdiode {mirror_w mirror_l}
+        core_op xtail {tail_w tail_l} core_op xpullup {pullup_w pullup_l}
+        core_startup xcopy {mirror_w mirror_l}
+    } {
+        if {![regexp -line "^$copy\\s.*\\sw=(\\S+)\\s+l=(\\S+)" [slurp benches/$deck.sp] -> width length]} {
+            lappend result "no $copy in $deck"
+            continue
+        }
+        lassign $keys width_key length_key
+        lappend result [expr {$width == [dict get $sizing $width_key] && $length == [dict get $sizing $length_key]}]
+    }
+    set result
+} -result {1 1 1 1 1}
+
 test bench-5.2 {the deck keeps its title and drops .end} -body {
     set body [thrsize::bench::read_deck benches/core.sp]
     list [string match {\* core bench*} $body] [regexp -line {^\.end\s*$} $body] \

@@ -218,15 +218,51 @@ test size-9.1 {card TC column at slow_cold against a hand calculation} -body {
     list [within $card [expr {0.683458 + 1e6 * $vbe / 1151477}] 1e-4] [within $card 1.377964 1e-4]
 } -result {1 1}
 
+# Figures of one run in tests/cases/core_runs.txt, the design runs of the extracted core
+proc recorded {bench corner} {
+    foreach line [split [slurp tests/cases/core_runs.txt] \n] {
+        if {[lindex $line 0] eq $bench && [lindex $line 1] eq $corner} {
+            set figures {}
+            foreach pair [lrange $line 2 end] {
+                lassign [split $pair =] key value
+                dict set figures $key $value
+            }
+            return $figures
+        }
+    }
+    error "tests/cases/core_runs.txt has no $bench at $corner"
+}
+
 test size-9.2 {sign-off column at each corner against the extracted core in ngspice} -body {
-    # signoff sim signoff/wake33.toml core on the extracted ptat_core (the core bench's own run)
-    set simulated {tt 1.9997 slow_cold 1.6312 fast_hot 2.548}
     set result {}
     foreach name [dict get $sizing corner_names] value [dict get $sizing i_corner_signoff_ua] {
-        lappend result $name [within $value [dict get $simulated $name] [expr {0.005 * $value}]]
+        set simulated [dict get [recorded core_op $name] iptat_ua]
+        lappend result $name [within $value $simulated [expr {0.005 * $simulated}]]
     }
     set result
 } -result {tt 1 slow_cold 1 fast_hot 1}
+
+test size-9.4 {tail, pull-up, second stage and supply at each corner within 20 % of the extracted core} -body {
+    set result {}
+    foreach name [dict get $sizing corner_names] \
+            tail [dict get $sizing tail_corner_ua] pullup [dict get $sizing pullup_corner_ua] \
+            gate [dict get $sizing stage_vgs_corner_v] supply [dict get $sizing supply_corner_ua] \
+            branch [dict get $sizing i_corner_signoff_ua] {
+        set simulated [recorded core_op $name]
+        foreach {predicted key} [list $tail itail_ua $pullup ipullup_ua $gate vx_v $supply isupply_ua \
+                $branch istage_ua] {
+            set value [dict get $simulated $key]
+            if {![within $predicted $value [expr {0.2 * $value}]]} {
+                lappend result "$name $key: predicted $predicted, simulated $value"
+            }
+        }
+    }
+    set result
+} -result {}
+
+test size-9.5 {the record of the design runs is read, and a missing run is refused} -body {
+    list [dict get [recorded core_leak fast_hot] vdd] [error_of {recorded core_leak slow_cold}]
+} -result {3.6 {tests/cases/core_runs.txt has no core_leak at slow_cold}}
 
 test size-9.3 {the prediction of the post script is the sign-off column} -body {
     set index [lsearch [dict get $sizing corner_names] fast_hot]
