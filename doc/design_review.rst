@@ -3,7 +3,8 @@ Design review of the wake33 plan
 
 The design review of the plan looked for failures in ordinary operation, at limits and mode
 changes, and in the budgets (R1 to R8). A second reading of the plan added three cases
-(S1 to S3). Each finding is kept
+(S1 to S3). The review of the CTAT-leg revision and a second simulation of the drawn core
+added R9 to R14. Each finding is kept
 here with the case that fails, its severity, what the design now does about it, and the
 test or run that covers it. "Not yet covered" names the part of the work that will cover it.
 
@@ -28,7 +29,7 @@ Findings
        current spans 1.16 times from -40 to 125 C in the sign-off model and 1.75 times
        with the card's TC, both inside the window's 1.82. Sign-off still simulates the kit
        as ngspice evaluates it, and the sizer prints both resistor models.
-     - ``thrsize size`` equations (18) and (19); tests/size.test checks the card-TC
+     - ``thrsize size`` equations (20) and (21); tests/size.test checks the card-TC
        column at one point against a hand calculation. The study with the osc and cal
        benches in the card model is not yet covered (release1:study:resistor_tc).
    * - R2
@@ -65,15 +66,16 @@ Findings
        of range. kT/q itself takes kelvin and checks nothing. The fault has no rebuild.
      - tests/size.test refuses a temperature just past each end of the range at the
        interface. The [[fault]] celsius_kt is caught by iptat_prediction at every corner
-       (83 to 108 % in signoff run at commit 0cfc9d7, see the core notes).
+       (83 to 100 % in ``signoff run`` at commit 6e8b3cb, see the core notes).
    * - R6
      - With Q8 wired as one device, the start-up path sets the current and the trim pulls
        the frequency back into its window.
      - medium
      - The fault pnp_ratio_1to1 fails the untrimmed iptat_prediction row.
-     - The [[fault]] pnp_ratio_1to1 is caught by iptat_prediction at fast_hot only (47 % in signoff run at commit 0cfc9d7).
-       The extracted core keeps running near its nominal current at tt (2.7 % off) and
-       slow_cold (9.3 % off), held by the start-up kick against the OTA.
+     - The [[fault]] pnp_ratio_1to1 is caught by iptat_prediction at slow_cold and fast_hot
+       (14.8 and 154 % in ``signoff run`` at commit 6e8b3cb). The extracted core keeps
+       running at its nominal current at tt (0.06 % off), held by the start-up kick against
+       the OTA.
    * - R7
      - A dead oscillator voids the run instead of failing a row on a number.
      - medium
@@ -89,6 +91,54 @@ Findings
      - ``thrsize bench run`` writes the model file of each corner. tests/bench.test checks
        the files for slow_cold and compares its iptat_ua there with ``signoff sim`` on the
        same schematic netlist.
+   * - R9
+     - CI would take about 52 minutes of its 60 on two cores, before the build, once the osc
+       and cal benches run their transients from start-up.
+     - high
+     - The osc and cal transients start from the core's operating point with the ramp held
+       in reset, and only the startup bench measures start-up.
+     - Not yet covered: the osc and cal benches. Each issue records ``signoff run`` pinned to
+       two cores. With the core bench alone it took 16.4 s at commit 6e8b3cb.
+   * - R10
+     - A count taken from the edges inside the window stays within one count of Tw f for any
+       periodic OSC, so a step the wrong way or OSC at half rate passes.
+     - medium
+     - f comes from the 16 periods after the window at the same code, the step is made with
+       PWRUP low, and own rows hold the step ratios.
+     - Not yet covered: the count bench and the tests of its post script.
+   * - R11
+     - With the fixed C_T halved, the trim still reaches 2.2 MHz at two corners, so
+       timing_cap_halved is caught at slow_cold alone.
+     - low
+     - The osc post script predicts f from the sizing's C_T at the code that the bench found.
+     - Not yet covered: the osc bench and the fault timing_cap_halved.
+   * - R12
+     - The drawn core's mismatch is about twice the 10 mV offset budget (6.5 mV sigma in five
+       samples), and the current spreads by 9.4 % sigma.
+     - medium
+     - The trim range is sized from 20 mismatch samples of the core with vref and ramp, and
+       the OTA and mirror are resized where the budget is missed.
+     - Not yet covered: that run comes with the vref and ramp cells.
+   * - R13
+     - With PWRUP low, MNI at 0.5 um holds the whole supply and puts the core over 1 nA at ff,
+       3.6 V and 125 C. At tt most of the quoted leakage was ngspice's default gmin.
+     - low
+     - MNI is 2 um long (the spec's hold_l). It is the only power-down switch that holds the
+       supply while powered down. The leakage runs set gmin to 1e-15 S.
+     - tests/emit.test holds MNI at 2 um. The core's leakage run (``make core-runs``,
+       benches/core_leak.sp) gives 0.11 pA at tt and 50 pA at fast_hot at commit 6e8b3cb
+       (see the core notes). The rows leakage and leakage_fast_hot wait for the leak bench
+       on the complete sensor.
+   * - R14
+     - VS couples 20 fF into EB and 12 fF into Y, so its fall after the kick pushes charge
+       into the OTA, and the schematic underestimates start-up.
+     - low
+     - VS runs between a VDD and a VSS track wherever it is routed, and the startup row is
+       held on the extracted netlist.
+     - layout-4.1 in tests/layout.test extracts the drawn core and requires less than 2 fF
+       from VS and the RS string to the OTA and mirror nets. The core's start-up run on the
+       extracted netlist gives 1.44 to 1.50 us at commit 6e8b3cb. The startup row waits for
+       the startup bench on the extracted wake33.
    * - S1
      - The frequency window is given up on silicon, though the client's devices can hold
        it: a charging current of dVBE/R1 + VBE/(18.6 R1) with a flat VREF spans 1.15
@@ -102,18 +152,18 @@ Findings
        The 0 to 70 C error is 0.38 C in the sign-off model and 1.9 C with the card's TC.
        The start-up releases at about 0.47 of the final current, above the 0.41 that the
        CTAT legs can carry while the PNPs are off.
-     - ``thrsize size`` (18), (19) and (15). The window itself is not yet covered (the
+     - ``thrsize size`` (20), (21), (23) and (17). The window itself is not yet covered (the
        vref, ramp and osc bench, and the resistor TC study).
    * - S2
      - The frequency row runs no mismatch, and an OTA offset of -8 mV would bend a
        trimmed plain PTAT core below 1.7 MHz at -40 C, which no cal sample shows.
      - medium
-     - With the CTAT leg the core is far less sensitive. An 8 mV offset of either sign
-       moves f(-40)/f(27) from 0.939 to 0.933 or 0.945 (ngspice, drawn core at tt), so a
-       part trimmed to 2.2 MHz runs at about 2.06 MHz at -40 C. The OTA offset budget is
-       10 mV, over which the start-up and settling runs were made. An own check that
-       holds the -40 and 125 C frequencies of every cal mismatch sample to the window
-       comes with the cal bench.
+     - With the CTAT leg the core is far less sensitive. A deck outside the repository,
+       run on the first drawing at tt, moved f(-40)/f(27) from 0.939 to 0.933 or 0.945
+       with an 8 mV offset of either sign, so a part trimmed to 2.2 MHz would run at about
+       2.06 MHz at -40 C. No committed deck repeats that run yet. The OTA offset budget is
+       10 mV. An own check that holds the -40 and 125 C frequencies of every cal mismatch
+       sample to the window comes with the cal bench.
      - Not yet covered: the cal bench and its own check.
    * - S3
      - A start-up bench that stops four periods after start-up cannot see a slow tail,

@@ -16,16 +16,17 @@ Why the CTAT leg
 ----------------
 
 ngspice applies no temperature coefficient to the body of res_xhigh_po, while the kit's
-card gives about -2.5e-3 /K. A plain PTAT current then rises 1.71 times from -40 to 125 C
-in the sign-off model but 2.54 times with the card's TC, and a part trimmed at 27 C would
-leave the 1.7 to 3.1 MHz window on silicon. With the CTAT leg the span is 1.17 and 1.74
-times, both inside the window's 3.1 / 1.7 = 1.82 (ngspice, ideal OTA and mirror, the kit's
-PNPs, flat resistors against resistors carrying the card's tc1 and tc2). The price is a
-flatter frequency, so errors in kelvin grow. Over 0 to 70 C the calibrated error of the
-current alone is 0.38 C in the sign-off model and 1.9 C with the card's TC. Over -40 to
-125 C it is 2.3 C, so the 1.5 C stretch row is not expected to hold. The target frequency
-at 27 C becomes 2.2 MHz, which centres the card-TC span in the window. Setting the spec's
-ctat_ratio to 0 gives the plain PTAT core back.
+card gives about -2.5e-3 /K. By the sizer's equations, a plain PTAT current rises 1.71
+times from -40 to 125 C in the sign-off model but 2.56 times with the card's TC
+(``thrsize size`` lines 20 and 21 with the spec's ctat_ratio set to 0), and a part trimmed
+at 27 C would leave the 1.7 to 3.1 MHz window on silicon. With the CTAT leg the span is 1.16
+and 1.75 times, both inside the window's 3.1 / 1.7 = 1.82 (line 23 prints the comparison).
+The price is a flatter frequency, so errors in kelvin grow. The plan's study puts the
+calibrated error of the current alone at 0.38 C over 0 to 70 C in the sign-off model and
+1.9 C with the card's TC, and at 2.3 C over -40 to 125 C, so the 1.5 C stretch row is not
+expected to hold (design review, finding S1). The target frequency at 27 C becomes 2.2 MHz,
+which centres the card-TC span in the window. Setting ctat_ratio to 0 gives the plain PTAT
+core back.
 
 Circuit
 -------
@@ -51,7 +52,7 @@ Circuit
    * - MS, MPU, MNK, sense string RS
      - start-up
    * - MPI, MNI, MPG, MNX, MNS
-     - power-down
+     - power-down. MNI is 2 um long, the others 0.5 um
 
 The tail takes its bias from PDB because a tail on PG starves the OTA whenever the loop
 raises PG to cut an over-current. The first stage then cannot pull X back in time and the
@@ -69,6 +70,13 @@ it, and a partly released kick cannot hold the loop in a wrong state. The releas
 about 0.47 of the final current, above the 0.41 that the CTAT legs carry while the PNPs are
 still off.
 
+VS falls from near VDD to 1.86 V as the kick releases. In the first drawing its wire ran
+beside EB and Y and coupled about 20 fF into EB, which pushed charge into the OTA's input
+during start-up (design review R14). The router now runs VS between a VDD and a VSS track wherever it goes
+(the cell lists VS as a shielded net), and layout-4.1 in tests/layout.test extracts the
+drawn core and requires less than 2 fF from VS or the RS string to EA, EB, EC, Y, X, T
+and PG.
+
 Power-down
 ----------
 
@@ -77,37 +85,118 @@ sense copy. PDB is high, which turns off the tail and the pull-up. MNX holds X a
 SU at VSS. Y, VS and the emitters fall to VSS through MNL1, the sense string and the R3
 legs, so no node floats.
 
-Simulations so far
-------------------
+Of the five switches only MNI then holds the whole supply, between PDB and VSS. At 0.5 um
+it carried nearly all of the core's 1.2 nA at ff, 3.6 V and 125 C, over the 1 nA of the
+stretch row leakage_fast_hot. It is drawn 2 um long (the spec's hold_l), and the core then
+draws 50 pA there (see the design runs below). MPI, MPG, MNX and MNS are on while powered
+down, so they keep the short length.
 
-These runs used scratch ngspice decks on the schematic netlist of ptat_core (not the
-extracted one), with the kit's continuous models loaded per corner from its parameter and
-model files. The decks are not in the repository, and only the branch current has been
-measured again since, on the extracted netlist, by the core bench below.
+How the sizer predicts the core
+-------------------------------
 
-.. list-table::
+dVBE is taken from the PNP card at the operating current, as VBE of Q1 at I_PNP less VBE
+of one Q8 emitter at I_PNP / 8 (``thrsize size`` line 3). The card's reverse Early term and
+its base recombination current (ISE, NE = 1.64) both move VBE with the current density, and
+together they add 0.57 mV to (kT/q) ln 8 at 27 C, about 1 % of dVBE. With the ideal dVBE,
+once the second stage was sized for equal gate voltages, ngspice ran the schematic 0.8 %
+above the sizer at -40 and 125 C (tests/bench.test 9.3 at commit 2b99f68, which failed its
+0.5 %).
+
+The MOS lines use a long-channel model fitted to the kit's models at each locked corner,
+with a mobility term and the body effect:
+
+    ID = KP W/L (Vov - VDS/2) VDS / (1 + theta Vov), up to VDS = Vov
+
+    Vth = vth0 + gamma (sqrt(phi + VSB) - sqrt(phi))
+
+``make characterise`` sweeps the core's geometries of both kinds over gate, drain and
+body voltage (benches/mos_char.sp) and fits vth0, KP, theta and gamma by
+scripts/fit_mos.py. The fits live in thrsize/kit.tcl as mos_fit, and
+tests/characterise.test runs the characterisation again and compares. The fit's error in
+the log of the current, above 0.5 uA a square, is 11 to 15 % rms over all geometries and
+biases. The core's own operating points come out much closer (below).
+
+The tail's gate sits at PDB, low while the core runs, so it sees the whole supply, and its
+drain T lies one pair gate voltage above EA. At tt that leaves 1.0 V across the tail
+against an overdrive of 2.4 V, so the tail works in triode. The sizer solves T and the tail
+current together. Each side of the input pair is two devices, each at a quarter of the
+tail. MN2 is then sized for the same gate voltage as the first-stage loads, 1.62/4 um.
+
+Design runs
+-----------
+
+``make core-runs`` extracts ptat_core with ``signoff extract`` and runs three decks on the
+extracted netlist through ``thrsize bench run``. It writes their figures to
+tests/cases/core_runs.txt, which the tests read. The figures below are from that record,
+made at commit 6e8b3cb, and the sizer's from ``thrsize size`` at the same commit.
+
+The operating point (benches/core_op.sp) powers the core up and averages from 4 to 5 us.
+Like the core bench, it reads each internal current from a bench copy of the device, with
+the copy's gate and source on the original's and its drain held at the original's drain.
+The copies draw from their own supply, so I(VDD) is the core's alone.
+
+.. list-table:: Operating point of the extracted core (ngspice) against the sizer
    :header-rows: 1
 
-   * - Run
-     - Result
-   * - Start-up from the power-down state, tt 3.3 V at -40, 27 and 125 C, ss 3.0 V and
-       ff 3.6 V at -40 and 125 C, OTA offset 0, +-5 and +-10 mV in series with the EB input
-     - R1's current within 1 % of its final value 0.9 to 2.3 us after PWRUP rises, in all
-       35 runs
-   * - A 0.3 uA, 1 us current pulse out of PG after settling, same runs
-     - R1's voltage is steady to 0.2 uV from 3 us after the pulse, at tt 27 and 125 C and at
-       ss -40 and 125 C (offset 0)
-   * - Operating point with PWRUP low
-     - 54 pA at tt, 27 C, 3.3 V. 1.23 nA at ff, 125 C, 3.6 V, which is over the 1 nA of the
-       stretch row leakage_fast_hot for the core alone
-   * - Average VDD current, running
-     - 11.0 uA at tt, 27 C. 8.8 uA at ss, -40 C. 13.7 uA at ff, 125 C
-   * - Branch current against temperature with an OTA offset of 0 and +-8 mV, tt
-     - f(-40)/f(27), taken as I(-40)/I(27), is 0.939, moving to 0.933 and 0.945 with the
-       offset
+   * - Figure
+     - tt, 3.3 V, 27 C
+     - slow_cold, 3.0 V, -40 C
+     - fast_hot, 3.6 V, 125 C
+   * - Branch current
+     - 2.0024 uA (sizer 1.9991)
+     - 1.6299 uA (sizer 1.6302)
+     - 2.5625 uA (sizer 2.5580)
+   * - Tail current
+     - 2.504 uA (sizer 2.472)
+     - 1.813 uA (sizer 1.744)
+     - 3.054 uA (sizer 3.077)
+   * - Pull-up current
+     - 1.587 uA (sizer 1.569)
+     - 1.340 uA (sizer 1.353)
+     - 1.783 uA (sizer 1.709)
+   * - Second stage, current and V(X)
+     - 1.964 uA, 1.116 V (sizer 1.999 uA, 1.115 V)
+     - 1.606 uA, 1.151 V (sizer 1.630 uA, 1.152 V)
+     - 2.508 uA, 1.088 V (sizer 2.558 uA, 1.080 V)
+   * - VDD current
+     - 11.04 uA (sizer 11.04)
+     - 8.82 uA (sizer 8.80)
+     - 13.73 uA (sizer 13.74)
 
-The ss runs used high passives and the ff runs low ones, as the locked corners do. Not run
-yet: mismatch samples, the extracted netlist, and ss and ff at 27 C.
+Every figure lies within 5 % of ngspice, and tests/size.test holds each at every corner to
+the 20 % that the sizer must meet.
+
+The leakage run (benches/core_leak.sp) holds PWRUP low and sets gmin to 1e-15 S, because
+ngspice's default of 1e-12 S across every junction would carry most of the current at tt
+(design review R13).
+The core draws 0.11 pA at tt, 3.3 V and 27 C, and 50.0 pA at fast_hot, 3.6 V and 125 C.
+
+The start-up run (benches/core_startup.sp) raises PWRUP at 0.2 us and runs to 10 us. Its
+own control lines take the settled current from the last microsecond and the start-up time
+from PWRUP rising to the last moment the branch current lies 1 % or more from it.
+
+.. list-table:: Start-up of the extracted core from the power-down state
+   :header-rows: 1
+
+   * - Corner
+     - Start-up time
+     - Peak current against settled
+   * - tt
+     - 1.45 us
+     - 5.9 times
+   * - slow_cold
+     - 1.44 us
+     - 7.8 times
+   * - fast_hot
+     - 1.50 us
+     - 4.2 times
+
+The branch current overshoots for a few hundred nanoseconds, so every cell that copies PG
+sees the surge (design review R14), and the cells after the core must tolerate it.
+
+Not run yet on the drawn core: mismatch samples beyond the three of ``thrsize bench run
+-samples 3``, an OTA offset in series with an input, a current pulse out of PG, and the
+crossings of the ranges.
 
 Core bench
 ----------
@@ -122,11 +211,11 @@ in no layout. A core that never starts reads about zero, and the post script
 (benches/core_post.tcl) then prints an error of 1000 %, so the row fails on a number.
 
 The post script asks the package for the branch current at the run's process, supply,
-temperature and passives, in the sign-off model (``thrsize size`` line 20 gives the same
+temperature and passives, in the sign-off model (``thrsize size`` line 22 gives the same
 figures beside the card-TC ones), and prints iptat_err_pct = 100 \|predicted -
 simulated\| / simulated. The row iptat_prediction holds it to 10 %.
 
-.. list-table:: Extracted ptat_core, ``signoff run signoff/wake33.toml`` at commit 0cfc9d7
+.. list-table:: Extracted ptat_core, ``signoff run signoff/wake33.toml`` at commit 6e8b3cb
    :header-rows: 1
 
    * - Corner
@@ -134,25 +223,25 @@ simulated\| / simulated. The row iptat_prediction holds it to 10 %.
      - Sizer
      - Error
    * - tt (tt, 3.3 V, 27 C)
-     - 1.9997 uA
-     - 1.9995 uA
-     - 0.014 %
+     - 2.0024 uA
+     - 1.9991 uA
+     - 0.163 %
    * - slow_cold (ss, 3.0 V, -40 C, high passives)
-     - 1.6312 uA
-     - 1.6316 uA
-     - 0.023 %
+     - 1.6299 uA
+     - 1.6302 uA
+     - 0.016 %
    * - fast_hot (ff, 3.6 V, 125 C, low passives)
-     - 2.5480 uA
-     - 2.5537 uA
-     - 0.224 %
+     - 2.5626 uA
+     - 2.5580 uA
+     - 0.179 %
 
-Two planted faults must fail this row. In the faults check of the same run, with celsius_kt (kT/q in Celsius, the package not
-rebuilt) the prediction is 91, 108 and 83 % off at tt, slow_cold and fast_hot. With
-pnp_ratio_1to1 (Q8 as one device in the schematic and the layout) the extracted core
-still runs, because the start-up kick and the OTA settle against each other, and the error
-is 2.7 % at tt, 9.3 % at slow_cold and 47 % at fast_hot. The fault is therefore caught at
-fast_hot alone, and a core with a lost emitter ratio cannot be told from a good one by its
-current at tt.
+Two planted faults must fail this row. In the faults check of the same run, with
+celsius_kt (kT/q in Celsius, the package not rebuilt) the prediction is 91, 100 and 83 %
+off at tt, slow_cold and fast_hot. With pnp_ratio_1to1 (Q8 as one device in the schematic
+and the layout) the extracted core still runs, because the start-up kick and the OTA
+settle against each other, and the error is 0.06 % at tt, 14.8 % at slow_cold and 154 % at
+fast_hot. The fault is caught at slow_cold and fast_hot, and a core with a lost emitter
+ratio cannot be told from a good one by its current at tt.
 
 ``thrsize bench run`` runs the same deck on any netlist over corners, supplies,
 temperatures and mismatch samples, with one ngspice run a corner (or sample) in its own

@@ -24,6 +24,9 @@ if ! "$python" -c 'import klayout.db' >/dev/null 2>&1; then
     echo "install: $python has no klayout module (set PYTHON_EXE)" >&2
     status=1
 fi
+if ! "$python" -c 'import numpy' >/dev/null 2>&1; then
+    "$python" -m pip install -q numpy || { echo "install: $python has no NumPy" >&2; status=1; }
+fi
 if [ -z "$PDK_ROOT" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
     echo "install: PDK_ROOT does not hold sky130A" >&2
     status=1

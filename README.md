@@ -5,6 +5,8 @@ thrsize is a Tcl package that sizes, draws and characterises a duty-cycled tempe
     make          # install what is missing, size, emit, draw and run signoff on wake33
     make test     # run the tests, ending with a line "N passed, N failed"
     make bench    # the core bench over corners, supplies and temperatures on the schematic
+    make core-runs     # operating point, leakage and start-up of the extracted core, into tests/cases
+    make characterise  # the sizer's MOS fit at each locked corner, for thrsize/kit.tcl
 
 `make size` sizes wake33 for the frequency window and temperature range of its spec. The sizer also takes them as options, in Hz and C and inside the spec's own, for example
 
@@ -12,7 +14,7 @@ thrsize is a Tcl package that sizes, draws and characterises a duty-cycled tempe
 
 ## Tools
 
-The flow needs the machine's EDA tools on PATH (Magic, ngspice, xschem, netgen, KLayout with its Python module in `$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `make install` adds the Debian packages it can (Tcl, make) and stops with a message for anything else that is missing.
+The flow needs the machine's EDA tools on PATH (Magic, ngspice, xschem, netgen, KLayout with its Python module in `$PYTHON_EXE`, which also needs NumPy), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `make install` adds the Debian packages it can (Tcl, make) and stops with a message for anything else that is missing.
 
 `signoff run signoff/wake33.toml` judges the build. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
@@ -27,7 +29,7 @@ The flow needs the machine's EDA tools on PATH (Magic, ngspice, xschem, netgen, 
 | design/ | schematics and symbols written by `thrsize emit` (`make design` rewrites them) |
 | signoff/ | the signoff configuration, the locked limits and the open items |
 | tests/ | tcltest files, their inputs (cases), planted faults (faults) |
-| scripts/ | the install script and the bench-run benchmark (`make bench-cost`) |
+| scripts/ | the install script, the bench-run benchmark (`make bench-cost`), the MOS characterisation and its fit (`make characterise`) and the design runs of the core (`make core-runs`) |
 | doc/ | design notes and the design review |
 | build/ | everything that make generates, never committed |
 
