@@ -194,9 +194,8 @@ from PWRUP rising to the last moment the branch current lies 1 % or more from it
 The branch current overshoots for a few hundred nanoseconds, so every cell that copies PG
 sees the surge (design review R14), and the cells after the core must tolerate it.
 
-Not run yet on the drawn core: mismatch samples beyond the three of ``thrsize bench run
--samples 3``, an OTA offset in series with an input, a current pulse out of PG, and the
-crossings of the ranges.
+Not run yet on this drawing: mismatch samples, an OTA offset in series with an input, a
+current pulse out of PG, and the crossings of the ranges.
 
 Core bench
 ----------

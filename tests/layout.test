@@ -63,8 +63,6 @@ proc gds_files {directory} {
     lsort [lmap file [glob -nocomplain -directory $directory *.gds] {file tail $file}]
 }
 
-# HOME may be unset in CI
-
 # Drawn cells
 
 test layout-1.1 {pnp_array has a closed guard ring} -body {
