@@ -2,12 +2,11 @@ package require tcltest 2.5
 namespace import tcltest::*
 file mkdir build/test
 configure -tmpdir build/test {*}$argv
+source [file join [file dirname [info script]] helpers.tcl]
 
 # one-operator changes, read from their list
 proc read_mutants {file} {
-    set handle [open $file]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [slurp $file] \n]
     set mutants {}
     foreach line $lines {
         if {[string trim $line] eq "" || [string match #* $line]} {
@@ -29,8 +28,8 @@ set mutants [read_mutants tests/cases/mutants.txt]
 set root [pwd]
 set work [file join $root build test mutants]
 
-# Totals of a test file run in the copy, or {} when it printed none
-proc run_file {copy file} {
+# Failures of a test file run from the current folder, or {} when it printed no totals
+proc run_file {file} {
     catch {exec [info nameofexecutable] [file join tests $file] << "" 2>@1} output
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total passed skipped failed]} {
         return $failed
@@ -50,25 +49,21 @@ proc caught {index file from to} {
     }
 
     set path [file join $copy thrsize $file]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {[string first $from $text] < 0} {
+    set text [slurp $path]
+    set first [string first $from $text]
+    if {$first < 0} {
         return "no '$from' in $file"
     }
-    set first [string first $from $text]
     if {[string first $from $text [expr {$first + 1}]] >= 0} {
         return "'$from' is not unique in $file"
     }
-    set handle [open $path w]
-    puts -nonewline $handle [string replace $text $first [expr {$first + [string length $from] - 1}] $to]
-    close $handle
+    spill $path [string replace $text $first [expr {$first + [string length $from] - 1}] $to]
 
     set previous [pwd]
     cd $copy
     set failures {}
     foreach test {size.test equations.test} {
-        lappend failures [run_file $copy $test]
+        lappend failures [run_file $test]
     }
     cd $previous
     file delete -force $copy
@@ -92,9 +87,7 @@ test mutants-0.2 {a change whose text is missing or not unique is reported, not 
 
 test mutants-0.3 {a garbled line of the list is refused} -body {
     set file [file join [temporaryDirectory] garbled_mutants.txt]
-    set handle [open $file w]
-    puts $handle "equations.tcl :: a -> b :: no arrow"
-    close $handle
+    spill $file "equations.tcl :: a -> b :: no arrow\n"
     catch {read_mutants $file} message
     file delete $file
     set message
