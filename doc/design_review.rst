@@ -144,10 +144,10 @@ Findings
        it: a charging current of dVBE/R1 + VBE/(18.6 R1) with a flat VREF spans 1.15
        times in the sign-off model and 1.72 times with the card's TC.
      - high
-     - Taken into ptat_core. With an ideal OTA and the kit's PNPs, the current spans 1.17
-       and 1.74 times (plain PTAT core 1.71 and 2.54). The frequency target moves to
-       2.2 MHz, which centres the card-TC span in the window. The cost is the full-range
-       error in the sign-off model, about 2.3 C against 0.15 C for a plain PTAT core
+     - Taken into ptat_core. By the sizer's equations the current spans 1.16 and 1.75
+       times (plain PTAT core 1.71 and 2.56, with ctat_ratio 0). The frequency target moves to
+       2.2 MHz, which centres the card-TC span in the window. The plan's study puts the
+       cost at the full-range error in the sign-off model, about 2.3 C against 0.15 C for a plain PTAT core
        before any delay or mismatch, so the 1.5 C stretch row is not expected to hold.
        The 0 to 70 C error is 0.38 C in the sign-off model and 1.9 C with the card's TC.
        The start-up releases at about 0.47 of the final current, above the 0.41 that the
