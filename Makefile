@@ -2,12 +2,13 @@
 
 THRSIZE := tclsh thrsize/cli.tcl
 PYTHON_EXE ?= python3
-CELLS := pnp_array ptat_core
+CELLS := pnp_array ptat_core vref ramp
 PACKAGE := $(wildcard thrsize/*.tcl thrsize/cells/*.tcl)
 
 SIZING := build/sizing/wake33.tcl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/layout/%.gds)
+DRAWN := pnp_array ptat_core
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all install size design emit netlist layout check-layout characterise core-runs bench bench-cost signoff test clean
 

@@ -3,7 +3,7 @@
 namespace eval thrsize::emit {
     variable header {xschem version=3.4.7 file_version=1.2}
     variable note "* written by thrsize emit from the cell dict of"
-    variable cells {pnp_array ptat_core}
+    variable cells {pnp_array ptat_core vref ramp}
     variable sizing build/sizing/wake33.tcl
 
     # drawing pitch in xschem units
@@ -360,7 +360,7 @@ proc thrsize::emit::rows {cell} {
         lassign $item type name members
         switch -- $type {
             row - string { set lines [list $members] }
-            grid { set lines $members }
+            grid - array { set lines $members }
             block { set lines [list [list $members]] }
             default { error "cell [dict get $cell name]: unknown placement item '$type'" }
         }

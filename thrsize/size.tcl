@@ -28,12 +28,17 @@ namespace eval thrsize::size {
         mirror_w mirror_l tail_w tail_l pair_w pair_l load_w load_l stage2_w stage2_l
         comp_w comp_l sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l
         hold_l r1_units r1_l r3_units r3_l rs_units
+        cascode_w cascode_l bias_w bias_l reset_w reset_l trim_switch_w trim_switch_l
+        string_units mim_columns vref_units ramp_units ra_units rb_units trim_bits
+        ct_fixed_units mim_w mim_l
     }
 
     # Geometry that the spec chooses and the sizing passes on
     variable geometry_keys {
         mirror_w mirror_l tail_w tail_l pair_w pair_l load_w load_l stage2_l comp_w comp_l
         sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l hold_l
+        cascode_w cascode_l bias_w bias_l reset_w reset_l trim_switch_w trim_switch_l
+        string_units mim_columns
     }
 }
 
@@ -256,6 +261,16 @@ proc thrsize::size::solve {spec {range {}}} {
     set at_corners [corner_table $sizing]
     lappend lines [dict get $at_corners line] [window_line $sizing $kelvins $signoff $card] \
         [dict get $at_corners mos_line]
+
+    # reference and ramp, first cut from the oscillator study
+    dict set sizing vref_units [expr {2 * [number $targets reference_ratio]}]
+    dict set sizing ramp_units [expr {2 * [number $targets ramp_ratio]}]
+    dict set sizing ra_units [expr {24 * $r1_units}]
+    dict set sizing rb_units [expr {18 * $r1_units}]
+    dict set sizing trim_bits 7
+    dict set sizing ct_fixed_units 110
+    dict set sizing mim_w 1.97
+    dict set sizing mim_l 1.97
 
     # computed figures
     foreach {key value} [list \

@@ -57,6 +57,25 @@ namespace eval thrsize::spec {
             switch_w {number um 0.42 100}
             switch_l {number um 0.5 20}
             hold_l {number um 0.5 20}
+            reference_voltage {number V 0.5 2.5}
+            reference_ratio {integer 1 8}
+            ramp_ratio {integer 1 32}
+            comparator_delay {number ns 0 1000}
+            vref_bow {number % 0 10}
+            delay_bow {number ns 0 100}
+            trim_residual {number % 0.01 10}
+            trim_spare {number % 0 50}
+            trim_mismatch {number % 0 50}
+            string_units {integer 1 256}
+            mim_columns {integer 2 64}
+            cascode_w {number um 0.42 100}
+            cascode_l {number um 0.5 20}
+            bias_w {number um 0.42 100}
+            bias_l {number um 0.5 20}
+            reset_w {number um 0.42 100}
+            reset_l {number um 0.5 20}
+            trim_switch_w {number um 0.42 100}
+            trim_switch_l {number um 0.5 20}
         }
     }
 }

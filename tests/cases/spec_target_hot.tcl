@@ -43,4 +43,23 @@ dict create \
         switch_w {1.0 um}
         switch_l {0.5 um}
         hold_l {2.0 um}
+        reference_voltage {1.21 V}
+        reference_ratio 1
+        ramp_ratio 4
+        comparator_delay {10 ns}
+        vref_bow {0.05 %}
+        delay_bow {0.1 ns}
+        trim_residual {0.7 %}
+        trim_spare {5 %}
+        trim_mismatch {4.5 %}
+        string_units 24
+        mim_columns 16
+        cascode_w {4.0 um}
+        cascode_l {1.0 um}
+        bias_w {4.0 um}
+        bias_l {2.0 um}
+        reset_w {4.0 um}
+        reset_l {0.5 um}
+        trim_switch_w {8.0 um}
+        trim_switch_l {0.5 um}
     }

@@ -45,7 +45,6 @@ proc thrsize::cells::ptat_core {sizing} {
     lappend devices [nmos MNS {d SU g PDB s VSS b VSS} $switch_w $switch_l]
 
     # resistors as unit strips, dummies at the ends of each string
-    set rdummy {p VSS m VSS b VSS}
     set strings {}
     foreach {string from to units length} [list \
             r1 EB EC $r1_units $r1_l \
@@ -55,19 +54,9 @@ proc thrsize::cells::ptat_core {sizing} {
         if {$units == 0} {
             continue
         }
-        set prefix [string toupper $string]
-        set members [list ${prefix}_X1]
-        lappend devices [resistor ${prefix}_X1 $rdummy $length dummy 1]
-        set net $from
-        for {set i 1} {$i <= $units} {incr i} {
-            set next [expr {$i == $units ? $to : "${prefix}_n$i"}]
-            lappend devices [resistor ${prefix}_$i [list p $net m $next b VSS] $length]
-            lappend members ${prefix}_$i
-            set net $next
-        }
-        lappend devices [resistor ${prefix}_X2 $rdummy $length dummy 1]
-        lappend members ${prefix}_X2
-        lappend strings [list string $string $members]
+        set built [unit_string $string $from $to $units $length]
+        lappend devices {*}[dict get $built devices]
+        lappend strings [dict get $built placement]
     }
 
     lappend devices [dict create name XARR kind cell cell pnp_array pins {E1 EA E8 EC VSS VSS}]
