@@ -250,11 +250,13 @@ proc thrsize::layout::draw_block {item x y} {
 }
 
 # PNP array: the centre emitter escapes on metal2, the outer emitters meet
-# on metal3, bases are strapped to collectors, a guard ring goes all round
+# on metal3, bases are strapped to collectors, a guard ring goes all round.
+# A grid of one has no outer emitters.
 proc thrsize::layout::draw_grid {item x y} {
     variable dry
     variable li_layers
     set rows [dict get $item rows]
+    set outer_net [dict get $item outer]
     set count [llength $rows]
     set geometry [dict get $item geometry]
     set xstep [dict get $item xstep]
@@ -329,7 +331,7 @@ proc thrsize::layout::draw_grid {item x y} {
             } else {
                 stack m1 m3 [expr {$cx + $offset}] $cy
             }
-            if {$row == $last && $column == $middle} {
+            if {$outer_net ne "" && $row == $last && $column == $middle} {
                 set outer [expr {$cx + $offset}]
                 rect m2 [expr {$outer - [rule wire] / 2.0}] $cy [expr {$outer + [rule wire] / 2.0}] $top
             }
@@ -344,13 +346,15 @@ proc thrsize::layout::draw_grid {item x y} {
     }
 
     # Outer emitters: a bar along each row and one down the right side
-    set half [expr {[rule track] / 2.0}]
-    set levels [lsort -real -unique $levels]
-    foreach level $levels {
-        rect m3 [expr {$left - $half}] [expr {$level - $half}] [expr {$right + $half}] [expr {$level + $half}]
+    if {$outer_net ne ""} {
+        set half [expr {[rule track] / 2.0}]
+        set levels [lsort -real -unique $levels]
+        foreach level $levels {
+            rect m3 [expr {$left - $half}] [expr {$level - $half}] [expr {$right + $half}] [expr {$level + $half}]
+        }
+        rect m3 [expr {$right - $half}] [expr {[lindex $levels 0] - $half}] \
+            [expr {$right + $half}] [expr {[lindex $levels end] + $half}]
     }
-    rect m3 [expr {$right - $half}] [expr {[lindex $levels 0] - $half}] \
-        [expr {$right + $half}] [expr {[lindex $levels end] + $half}]
 
     guard_ring $x $y [expr {$x + $width}] [expr {$y + $height}] [rule ring_width]
 
@@ -362,7 +366,9 @@ proc thrsize::layout::draw_grid {item x y} {
 
     set pad [expr {$top - [rule wire] / 2.0}]
     terminal [dict get $item inner] $inner $pad m2
-    terminal [dict get $item outer] $outer $pad m2
+    if {$outer_net ne ""} {
+        terminal $outer_net $outer $pad m2
+    }
     terminal [dict get $item ring] $tap $pad m2
 }
 
