@@ -89,6 +89,21 @@ test layout-1.3 {every port of ptat_core is a label in its top cell} -body {
     list $ports $missing
 } -result {{VDD VSS PWRUP PG} {}}
 
+test layout-1.4 {vref's Q3, a grid of one, sits in a closed guard ring} -body {
+    set directory [file join $work vref]
+    thrsize::layout::run -cell vref -sizing $sizing -out $directory
+    status $env(PYTHON_EXE) [file join $root thrsize check_guard_ring.py] \
+        [file join $directory vref.gds] --cell vref
+} -result {0 {guard ring: closed around 1 devices}}
+
+test layout-1.5 {every port of ramp is a label in its top cell} -body {
+    set directory [file join $work ramp]
+    thrsize::layout::run -cell ramp -sizing $sizing -out $directory
+    set texts [lindex [gds_contents [file join $directory ramp.gds]] 2]
+    set ports [dict get [thrsize::cells::ramp [thrsize::size::load $sizing]] ports]
+    lmap port $ports {expr {$port in $texts ? [continue] : $port}}
+} -result {}
+
 # Magic stops silently without a usable HOME
 
 test layout-2.1 {drawing works with HOME unset} -setup {
@@ -268,5 +283,81 @@ test layout-4.5 {a supply track beside a shielded net with nothing to join it fa
     set thrsize::layout::dry 0
     set thrsize::layout::terminals {}
 } -returnCodes error -result {the VSS track beside VS in channel 0 reaches no VSS terminal}
+
+# MiM arrays, measured without Magic
+
+proc unit {name top bottom args} {
+    dict create name $name kind cap w 1.97 l 1.97 pins [list c0 $top c1 $bottom] {*}$args
+}
+
+proc by_name {args} {
+    set devices [dict create]
+    foreach device $args {
+        dict set devices [dict get $device name] $device
+    }
+    return $devices
+}
+
+# Dummies round F1 on VSS, A1 on B0, and A2 and A3 on B1
+set small [by_name \
+    {*}[lmap index {1 2 3 4 5 6 7 8} {unit X$index VSS VSS dummy 1}] \
+    [unit F1 RAMP VSS] [unit A1 RAMP B0] [unit A2 RAMP B1] [unit A3 RAMP B1] \
+    [dict create name M1 kind nfet w 1.0 l 0.5 nf 1 pins {d A g B s VSS b VSS}]]
+set rows {{X1 X2 X3 X4} {X5 F1 A1 X6} {X7 A2 A3 X8}}
+
+test layout-5.1 {a 3 x 4 array: units, ties, straps, vias and a terminal for each net} -body {
+    set item [thrsize::layout::measure_array $rows $small]
+    set terminals [dict get $item terminals]
+    list [llength [dict get $item units]] [llength [dict get $item ties]] \
+        [llength [dict get $item straps]] [llength [dict get $item vias]] \
+        [lindex $terminals 0 0] [lsort -unique [lmap entry $terminals {lindex $entry 0}]]
+} -result {12 8 5 7 RAMP {B0 B1 RAMP VSS}}
+
+# 2 margins of 1.2 um and 4 pitches of 1.97 + 2 x 0.14 + 1.2 um, less one gap
+test layout-5.2 {a 3 x 4 array is 15.0 um wide, with its first row on top} -body {
+    set item [thrsize::layout::measure_array $rows $small]
+    set boxes [dict create]
+    foreach unit [dict get $item units] {
+        dict set boxes [dict get $unit name] [dict get $unit box]
+    }
+    list [format %.3f [dict get $item width]] \
+        [expr {[lindex [dict get $boxes X1] 1] > [lindex [dict get $boxes F1] 1]}] \
+        [expr {[lindex [dict get $boxes F1] 1] > [lindex [dict get $boxes A2] 1]}]
+} -result {15.000 1 1}
+
+test layout-5.3 {a ragged array is refused} -body {
+    thrsize::layout::measure_array {{X1 X2 X3 X4} {X5 F1 A1}} $small
+} -returnCodes error -result {an array must be rectangular, not rows of 4 and 3 units}
+
+test layout-5.4 {a device other than a MiM unit is refused} -body {
+    thrsize::layout::measure_array {{X1 X2} {M1 F1}} $small
+} -returnCodes error -result {M1: an array holds only MiM units}
+
+test layout-5.5 {a unit whose top plate is on another net is refused} -body {
+    dict set small A1 pins {c0 B0 c1 RAMP}
+    thrsize::layout::measure_array $rows $small
+} -cleanup {
+    dict set small A1 pins {c0 RAMP c1 B0}
+} -returnCodes error -result {A1: top plate on B0, other units on RAMP}
+
+test layout-5.6 {a dummy with its plates on two nets is refused} -body {
+    dict set small X6 pins {c0 RAMP c1 VSS}
+    thrsize::layout::measure_array $rows $small
+} -cleanup {
+    dict set small X6 pins {c0 VSS c1 VSS}
+} -returnCodes error -result {X6: a dummy must have both plates on one net}
+
+test layout-5.7 {a unit of another size is refused} -body {
+    dict set small A3 w 2.0
+    thrsize::layout::measure_array $rows $small
+} -cleanup {
+    dict set small A3 w 1.97
+} -returnCodes error -result {A3: a unit of 2.0 x 1.97 um among units of 1.97 x 1.97 um}
+
+# One column has four metal2 tracks, one of them for the top plates
+test layout-5.8 {a column of five bottom nets runs out of tracks} -body {
+    set column [by_name {*}[lmap bit {0 1 2 3 4} {unit C$bit RAMP B$bit}]]
+    thrsize::layout::measure_array {C0 C1 C2 C3 C4} $column
+} -returnCodes error -result {no free metal2 track under the array for B3}
 
 cleanupTests

@@ -23,6 +23,18 @@ namespace eval thrsize::layout {
         strap          0.6
         emitter_offset 1.0
         jumper         0.3
+        mim_surround   0.14
+        mim_tab        0.45
+        mim_cut        0.25
+        mim_gap        1.2
+        mim_contact    0.32
+        mim_inset      0.1
+        mim_cover      0.005
+        mim_margin     1.2
+        mim_strap      0.3
+        mim_pad        1.6
+        mim_landing    0.8
+        via2_reach     0.19
     }
 
     # Layers of a generated cell that carry local interconnect or metal1

@@ -14,6 +14,9 @@ proc thrsize::layout::measure {entry devices parent} {
         grid {
             set item [measure_grid [lindex $entry 2] [dict get [lrange $entry 3 end] ring] $devices]
         }
+        array {
+            set item [measure_array [lindex $entry 2] $devices]
+        }
         default {
             error "unknown placement item '$kind'"
         }
@@ -151,6 +154,9 @@ proc thrsize::layout::draw_item {item x y} {
         }
         grid {
             draw_grid $item $x $y
+        }
+        array {
+            draw_array $item $x $y
         }
     }
 }
@@ -402,4 +408,278 @@ proc thrsize::layout::guard_ring {x0 y0 x1 y1 width} {
         rect psc {*}$cut
         rect mcon {*}$cut
     }
+}
+
+# MiM array, drawn from its own plates: the kit's unit brings its bottom plate
+# up to metal4 beside the top plate, which leaves no room to strap top plates
+# along a row. The first row is drawn on top. Bottom plates of one net are
+# strapped along a row on metal3 and reach the top edge on metal2 under the
+# plates, top plates meet on metal4 lines in the gaps between columns, and a
+# dummy has its two plates tied in its metal3 tab.
+proc thrsize::layout::measure_array {rows devices} {
+    variable cuts
+    set count [llength $rows]
+    set columns [llength [lindex $rows 0]]
+    if {!$count || !$columns} {
+        error "an array needs at least one unit"
+    }
+
+    # The kit's first pin is the top plate, as in Magic's extraction
+    lassign [thrsize::kit::device cap pins] upper lower
+    set top ""
+    set size ""
+    set seen {}
+    foreach row $rows {
+        if {[llength $row] != $columns} {
+            error "an array must be rectangular, not rows of $columns and [llength $row] units"
+        }
+        foreach name $row {
+            if {$name in $seen} {
+                error "$name: placed twice in an array"
+            }
+            lappend seen $name
+            set device [dict get $devices $name]
+            if {[dict get $device kind] ne "cap"} {
+                error "$name: an array holds only MiM units"
+            }
+            set unit [list [dict get $device w] [dict get $device l]]
+            if {$size eq ""} {
+                set size $unit
+            } elseif {[lindex $unit 0] != [lindex $size 0] || [lindex $unit 1] != [lindex $size 1]} {
+                error "$name: a unit of [join $unit { x }] um among units of [join $size { x }] um"
+            }
+            set pins [dict get $device pins]
+            if {[dict exists $device dummy] && [dict get $device dummy]} {
+                if {[dict get $pins $upper] ne [dict get $pins $lower]} {
+                    error "$name: a dummy must have both plates on one net"
+                }
+            } elseif {$top eq ""} {
+                set top [dict get $pins $upper]
+            } elseif {[dict get $pins $upper] ne $top} {
+                error "$name: top plate on [dict get $pins $upper], other units on $top"
+            }
+        }
+    }
+    if {$top eq ""} {
+        error "an array needs a unit that is no dummy"
+    }
+
+    lassign $size width length
+    set surround [rule mim_surround]
+    set tab [rule mim_tab]
+    set gap [rule mim_gap]
+    set margin [rule mim_margin]
+    set side [rule mim_contact]
+    set inset [rule mim_inset]
+    set half [expr {[rule mim_strap] / 2.0}]
+    if {min($width, $length) < $side + 2 * $inset} {
+        error "[lindex $seen 0]: a unit of [join $size { x }] um has no room for its top contact"
+    }
+    set plate [expr {$width + 2 * $surround}]
+    set xpitch [expr {$plate + $gap}]
+    set ypitch [expr {$length + $surround + $tab + $gap}]
+    set span [expr {2 * $margin + $columns * $xpitch - $gap}]
+    set ceiling [expr {$margin + ($count - 1) * $ypitch + $tab + $length}]
+    set pad [expr {$ceiling + [rule mim_pad]}]
+
+    # Metal2 tracks lie under the plates, where metal3 screens them from the
+    # top plates' metal4
+    set reach [rule via2_reach]
+    set positions {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set left [expr {$margin + $column * $xpitch}]
+        for {set x [expr {$left + $reach}]} {$x <= $left + $plate - $reach + 1e-6} {set x [expr {$x + [rule via2_pitch]}]} {
+            lappend positions [ongrid $x]
+        }
+    }
+
+    # Units, contacts, and runs of bottom plates on one net along a row
+    set units {}
+    set plates {}
+    set straps {}
+    set ties {}
+    set metal4 {}
+    set runs {}
+    set lows [dict create]
+    for {set row 0} {$row < $count} {incr row} {
+        set bottom [expr {$margin + ($count - 1 - $row) * $ypitch}]
+        set y0 [expr {$bottom + $tab}]
+        set y1 [expr {$y0 + $length}]
+        set middle [expr {($y0 + $y1) / 2.0}]
+        set cut [expr {$y0 - [rule mim_cut]}]
+        set run {}
+        for {set column 0} {$column < $columns} {incr column} {
+            set name [lindex $rows $row $column]
+            set device [dict get $devices $name]
+            set dummy [expr {[dict exists $device dummy] && [dict get $device dummy]}]
+            set left [expr {$margin + $column * $xpitch}]
+            set x0 [expr {$left + $surround}]
+            set x1 [expr {$x0 + $width}]
+            set contact [list [expr {$x1 - $inset - $side}] [expr {$middle - $side / 2.0}] \
+                [expr {$x1 - $inset}] [expr {$middle + $side / 2.0}]]
+            lappend units [dict create name $name box [list $x0 $y0 $x1 $y1] contact $contact dummy $dummy]
+            lappend plates [list $left $bottom [expr {$left + $plate}] [expr {$y1 + $surround}]]
+
+            set centre [lindex [centre $contact] 0]
+            if {$dummy} {
+                lappend ties [list $centre $cut]
+                lappend metal4 [list [expr {$centre - $half}] [expr {$cut - $half}] [expr {$centre + $half}] $middle]
+            } else {
+                set line [expr {$left + $plate + $gap / 2.0}]
+                lappend metal4 [list $centre [expr {$middle - $half}] [expr {$line + $half}] [expr {$middle + $half}]]
+                dict lappend lows $line [expr {$middle - $half}]
+            }
+
+            set net [dict get $device pins $lower]
+            if {[llength $run] && [dict get $run net] eq $net} {
+                lappend straps [list [expr {$left - $gap}] $bottom $left $y0]
+                dict set run right [expr {$left + $plate}]
+            } else {
+                if {[llength $run]} {
+                    lappend runs $run
+                }
+                set run [dict create net $net left $left right [expr {$left + $plate}] cut $cut]
+            }
+        }
+        lappend runs $run
+    }
+
+    # The top plates take the track nearest the middle for their pad
+    set nearest 0
+    for {set index 1} {$index < [llength $positions]} {incr index} {
+        if {abs([lindex $positions $index] - $span / 2.0) < abs([lindex $positions $nearest] - $span / 2.0) - 1e-6} {
+            set nearest $index
+        }
+    }
+    set used [dict create $nearest $top]
+    set xpad [lindex $positions $nearest]
+    set terminals [list [list $top $xpad $pad]]
+
+    set tracks [array_tracks $runs $positions $used $pad]
+    lappend terminals {*}[dict get $tracks terminals]
+
+    # Column lines, the bar halfway to the pads and the riser to the pad
+    set bar [expr {($ceiling + $pad) / 2.0}]
+    set xs [list $xpad]
+    dict for {line levels} $lows {
+        lappend metal4 [list [expr {$line - $half}] [tcl::mathfunc::min {*}$levels] [expr {$line + $half}] [expr {$bar + $half}]]
+        lappend xs $line
+    }
+    lappend metal4 [list [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {$bar - $half}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$bar + $half}]]
+    lappend metal4 [list [expr {$xpad - $half}] $bar [expr {$xpad + $half}] $pad]
+
+    # The pad's metal3 is widened to the least area of metal3
+    set landing [expr {[rule mim_landing] / 2.0}]
+    set rise [expr {[lindex [dict get $cuts via3] 0] / 2.0}]
+    set metal3 [list [expr {$xpad - $landing}] [expr {$pad - $rise}] [expr {$xpad + $landing}] [expr {$pad + $rise}]]
+
+    dict create width $span height [expr {$pad + $reach}] units $units plates $plates \
+        straps $straps ties $ties vias [dict get $tracks vias] metal2 [dict get $tracks metal2] \
+        metal3 [list $metal3] metal4 $metal4 \
+        pad [list $xpad $pad] terminals $terminals
+}
+
+proc thrsize::layout::draw_array {item x y} {
+    set cover [rule mim_cover]
+    foreach unit [dict get $item units] {
+        rect mimcap {*}[shift [dict get $unit box] $x $y]
+        lassign [shift [dict get $unit contact] $x $y] x0 y0 x1 y1
+        rect mimcc $x0 $y0 $x1 $y1
+        rect m4 [expr {$x0 - $cover}] [expr {$y0 - $cover}] [expr {$x1 + $cover}] [expr {$y1 + $cover}]
+    }
+    foreach box [concat [dict get $item plates] [dict get $item straps] [dict get $item metal3]] {
+        rect m3 {*}[shift $box $x $y]
+    }
+    foreach box [dict get $item metal4] {
+        rect m4 {*}[shift $box $x $y]
+    }
+    foreach box [dict get $item metal2] {
+        rect m2 {*}[shift $box $x $y]
+    }
+    foreach point [dict get $item ties] {
+        lassign $point px py
+        via via3 [expr {$x + $px}] [expr {$y + $py}]
+    }
+    foreach point [dict get $item vias] {
+        lassign $point px py
+        via via2 [expr {$x + $px}] [expr {$y + $py}]
+    }
+    lassign [dict get $item pad] px py
+    stack m2 m4 [expr {$x + $px}] [expr {$y + $py}]
+
+    foreach entry [dict get $item terminals] {
+        lassign $entry net px py
+        terminal $net [expr {$x + $px}] [expr {$y + $py}] m2
+    }
+}
+
+# Metal2 tracks for the bottom plates of an array, from its runs of plates on
+# one net and the places for a track. Nets with the fewest places go first,
+# and each takes the free track under most of its runs until none is left.
+proc thrsize::layout::array_tracks {runs positions used pad} {
+    set reach [rule via2_reach]
+    set nets [dict create]
+    foreach run $runs {
+        set places {}
+        for {set index 0} {$index < [llength $positions]} {incr index} {
+            set x [lindex $positions $index]
+            if {$x >= [dict get $run left] + $reach - 1e-6 && $x <= [dict get $run right] - $reach + 1e-6} {
+                lappend places $index
+            }
+        }
+        dict set run places $places
+        dict lappend nets [dict get $run net] $run
+    }
+    set order [lsort -command [list apply {{nets a b} {
+        set least {}
+        foreach net [list $a $b] {
+            lappend least [tcl::mathfunc::min {*}[lmap run [dict get $nets $net] {llength [dict get $run places]}]]
+        }
+        expr {[lindex $least 0] - [lindex $least 1]}
+    }} $nets] [lsort -dictionary [dict keys $nets]]]
+
+    set vias {}
+    set metal2 {}
+    set terminals {}
+    set wire [expr {[rule wire] / 2.0}]
+    foreach net $order {
+        set open [dict get $nets $net]
+        while {[llength $open]} {
+            set best {}
+            set most 0
+            foreach index [lsort -integer -unique [concat {*}[lmap run $open {dict get $run places}]]] {
+                if {[dict exists $used $index]} {
+                    continue
+                }
+                set hits [llength [lmap run $open {expr {$index in [dict get $run places] ? 1 : [continue]}}]]
+                if {$hits > $most} {
+                    set most $hits
+                    set best [list $index]
+                } elseif {$hits == $most} {
+                    lappend best $index
+                }
+            }
+            if {!$most} {
+                error "no free metal2 track under the array for $net"
+            }
+            set index [lindex $best [expr {[llength $best] / 2}]]
+            dict set used $index $net
+            set x [lindex $positions $index]
+            set low $pad
+            set rest {}
+            foreach run $open {
+                if {$index in [dict get $run places]} {
+                    lappend vias [list $x [dict get $run cut]]
+                    set low [expr {min($low, [dict get $run cut])}]
+                } else {
+                    lappend rest $run
+                }
+            }
+            set open $rest
+            lappend metal2 [list [expr {$x - $wire}] $low [expr {$x + $wire}] $pad]
+            lappend terminals [list $net $x $pad]
+        }
+    }
+    dict create vias $vias metal2 $metal2 terminals $terminals
 }
