@@ -7,7 +7,7 @@ PACKAGE := $(wildcard thrsize/*.tcl thrsize/cells/*.tcl)
 
 SIZING := build/sizing/wake33.tcl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := pnp_array ptat_core
+DRAWN := pnp_array ptat_core vref ramp
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all install size design emit netlist layout check-layout characterise core-runs bench bench-cost signoff test clean
@@ -44,6 +44,13 @@ build/layout/pnp_array.gds: $(SIZING) $(PACKAGE)
 # ptat_core draws pnp_array again in the same Magic run
 build/layout/ptat_core.gds: $(SIZING) $(PACKAGE) build/layout/pnp_array.gds
 	$(THRSIZE) layout -cell ptat_core -sizing $(SIZING) -out build/layout
+
+# vref and ramp hold no subcell
+build/layout/vref.gds: $(SIZING) $(PACKAGE)
+	$(THRSIZE) layout -cell vref -sizing $(SIZING) -out build/layout
+
+build/layout/ramp.gds: $(SIZING) $(PACKAGE)
+	$(THRSIZE) layout -cell ramp -sizing $(SIZING) -out build/layout
 
 check-layout: build/layout/pnp_array.gds
 	$(PYTHON_EXE) thrsize/check_guard_ring.py build/layout/pnp_array.gds --cell pnp_array

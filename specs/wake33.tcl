@@ -53,7 +53,7 @@ dict create \
         trim_spare {5 %}
         trim_mismatch {4.5 %}
         string_units 24
-        mim_columns 16
+        mim_columns 28
         cascode_w {4.0 um}
         cascode_l {1.0 um}
         bias_w {4.0 um}

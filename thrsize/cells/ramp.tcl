@@ -91,7 +91,7 @@ proc thrsize::cells::ramp {sizing} {
         name ramp \
         ports [list VDD VSS PWRUP PG RST {*}$trims RAMP] \
         devices $devices \
-        shielded {PG VC} \
+        shielded {PG VC RAMP} \
         placement [list \
             [list array ct $array] \
             [list row nmos [list MNB MNC MNP MND MRS {*}$switches]] \
