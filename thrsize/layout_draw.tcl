@@ -1,7 +1,10 @@
 # Layout writer, the part that runs inside Magic
 
 namespace eval thrsize::layout {
-    # Routing and spacing, um
+    # Routing and spacing, um. In a MiM array, metal3 of another net keeps
+    # 1.34 um from a capm (Magic's capm.11), which sets the gap between plates
+    # and the height of the pads, and the tab under each plate takes via cuts
+    # 0.14 um clear of its capm.
     variable rules {
         wire           0.2
         track          0.4
