@@ -360,4 +360,12 @@ test layout-5.8 {a column of five bottom nets runs out of tracks} -body {
     thrsize::layout::measure_array {C0 C1 C2 C3 C4} $column
 } -returnCodes error -result {no free metal2 track under the array for B3}
 
+test layout-6.1 {a Magic log with a nameless label counts as a failed draw} -body {
+    thrsize::layout::log_errors "Loading cell\nCan't have null label name.\nWriting GDS"
+} -result {{Can't have null label name.}}
+
+test layout-6.2 {a clean Magic log holds no failure} -body {
+    thrsize::layout::log_errors "Loading cell\nGenerating output for cell vref\n"
+} -result {}
+
 cleanupTests

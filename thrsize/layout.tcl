@@ -90,9 +90,15 @@ exit 0
     set handle [open $log]
     set text [read $handle]
     close $handle
-    set errors [regexp -all -line -inline {^(?:thrsize layout:.*|.*(?:[Ee]rror|must be at least|must be >=).*)$} $text]
+    set errors [log_errors $text]
     if {$failed || [llength $errors]} {
         clear $cell $out
         error "thrsize layout: Magic failed on $cell (log in $log)\n[join [lrange $errors 0 9] \n]"
     }
+}
+
+# Lines of a Magic log that mean a failed draw. A label with no name is one,
+# since Magic goes on and writes the cell without it.
+proc thrsize::layout::log_errors {text} {
+    regexp -all -line -inline {^(?:thrsize layout:.*|.*(?:[Ee]rror|must be at least|must be >=|null label name).*)$} $text
 }
