@@ -100,6 +100,14 @@ foreach {case expected} {
     length_high        {targets pullup_l 20.01 um is above 20 um}
     hold_low           {targets hold_l 0.49 um is below 0.5 um}
     hold_high          {targets hold_l 20.01 um is above 20 um}
+    reference_low      {targets reference_voltage 0.49 V is below 0.5 V}
+    reference_high     {targets reference_voltage 2.51 V is above 2.5 V}
+    copies_low         {targets reference_ratio 0 is below 1}
+    ramp_high          {targets ramp_ratio 33 is above 32}
+    delay_low          {targets comparator_delay -0.1 ns is below 0 ns}
+    residual_low       {targets trim_residual 0.009 % is below 0.01 %}
+    mismatch_high      {targets vref_mismatch 50.1 % is above 50 %}
+    columns_low        {targets mim_columns 1 is below 2}
 } {
     set file tests/cases/spec_$case.tcl
     test spec-4.[incr number] "out of range: $case" -body {

@@ -66,6 +66,7 @@ namespace eval thrsize::spec {
             trim_residual {number % 0.01 10}
             trim_spare {number % 0 50}
             trim_mismatch {number % 0 50}
+            vref_mismatch {number % 0 50}
             string_units {integer 1 256}
             mim_columns {integer 2 64}
             cascode_w {number um 0.42 100}

@@ -52,6 +52,7 @@ dict create \
         trim_residual {0.7 %}
         trim_spare {5 %}
         trim_mismatch {4.5 %}
+        vref_mismatch {5.6 %}
         string_units 24
         mim_columns 16
         cascode_w {4.0 um}
