@@ -59,22 +59,21 @@ proc caught {index file from to} {
     }
     spill $path [string replace $text $first [expr {$first + [string length $from] - 1}] $to]
 
+    # The quick equation tests run first, and the sizing tests only when they pass. A
+    # crash before the summary counts as caught, as in tests/all.tcl.
     set previous [pwd]
     cd $copy
-    set failures {}
-    foreach test {size.test equations.test} {
-        lappend failures [run_file $test]
+    set verdict survived
+    foreach test {equations.test size.test} {
+        set failed [run_file $test]
+        if {$failed eq "" || $failed > 0} {
+            set verdict caught
+            break
+        }
     }
     cd $previous
     file delete -force $copy
-
-    # a crash before the summary counts as caught, as in tests/all.tcl
-    foreach failed $failures {
-        if {$failed eq "" || $failed > 0} {
-            return caught
-        }
-    }
-    return "survived"
+    return $verdict
 }
 
 test mutants-0.1 {the unchanged package passes in its copy} -body {
