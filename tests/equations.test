@@ -165,4 +165,180 @@ test equations-6.2 {operating point sums its own parts} -body {
     list [within $supply [expr {2 * $branch + $branch / 2 + $tail + $stage + $pullup}] 1e-15] \
         [within $stage $branch 1e-15]
 } -result {1 1}
+# reference
+test equations-7.1 {VREF with Q3 at its own current against a hand-solved node} -body {
+    # I = 2 uA into R_A = 912 kOhm (to Q3) and R_B = 866.4 kOhm. Bisection on Q3's current Ia
+    # with I = Ia + (Ia R_A + VBE(Ia)) / R_B and VBE from the card as in equations-2.1:
+    # Ia = 599.7805 nA, VBE3 = 666.1503 mV, VREF = Ia R_A + VBE3 = 1.2131501 V
+    set result [thrsize::eq::vref 2e-6 912e3 866.4e3 300.15]
+    list [within [dict get $result value] 1.2131501 1e-7] [within [dict get $result pnp] 599.7805e-9 0.01e-9] \
+        [within [dict get $result alpha] [expr {866.4 / (912 + 866.4)}] 1e-12]
+} -result {1 1 1}
+
+test equations-7.2 {VREF at ss, high passives and -40 C} -body {
+    # 1.5 uA, R_A = 900 kOhm, R_B = 800 kOhm, solved as in equations-7.1: Ia = 247.5938 nA,
+    # VREF = 1.0019250 V
+    set result [thrsize::eq::vref 1.5e-6 900e3 800e3 233.15 ss high]
+    list [within [dict get $result value] 1.0019250 1e-7] [within [dict get $result pnp] 247.5938e-9 0.01e-9]
+} -result {1 1}
+
+test equations-7.3 {a divider that leaves Q3 no current is refused} -body {
+    # alpha = 0.25 puts VREF near 0.31 V, below any VBE3
+    error_of {thrsize::eq::vref 1e-6 600e3 200e3 300.15}
+} -result {VREF: no current left for Q3 at I = 1.000 uA and R_A = 600.0 kOhm}
+
+test equations-7.4 {R_B takes the whole count nearest the target, above or below} -body {
+    # I = 2 uA, R_A = 912 kOhm, strips of 22.8 kOhm. At VREF = 1.21 V Q3 carries 596.484 nA,
+    # so R_B = 1.21 / (2 u - 596.484 n) / 22.8 k = 37.81 units; 38 give 1.2131501 V, 37 give
+    # 1.1961888 V. At 1.20 V the exact count is 37.22, and 37 is nearer.
+    set upper [thrsize::eq::divider 1.21 2e-6 912e3 22.8e3 300.15]
+    set lower [thrsize::eq::divider 1.20 2e-6 912e3 22.8e3 300.15]
+    list [dict get $upper value] [within [dict get $upper vref] 1.2131501 1e-7] \
+        [dict get $lower value] [within [dict get $lower vref] 1.1961888 1e-7]
+} -result {38 1 37 1}
+
+test equations-7.5 {a target that R_A cannot reach is refused} -body {
+    # 2 uA x 100 kOhm + VBE3 stays far below 2 V however large R_B is
+    error_of {thrsize::eq::divider 2.0 2e-6 100e3 22.8e3 300.15}
+} -result {VREF of 2.000 V is out of reach with I = 2.000 uA and R_A = 100.0 kOhm}
+
+test equations-7.6 {mirror copies into VREF and C_T} -body {
+    set copies [thrsize::eq::copies 1 4]
+    list [dict get $copies vref_units] [dict get $copies ramp_units] [dict get $copies value]
+} -result {2 8 4}
+
+# ramp
+test equations-8.1 {C_T for 2.2 MHz, its ramp time and f_OSC} -body {
+    set ramp [expr {1 / (2 * 2.2e6) - 10e-9}]
+    set expected [expr {4 * 2e-6 * $ramp / 1.2}]
+    set capacitance [dict get [thrsize::eq::timing_capacitor 2.2e6 10e-9 1.2 4 2e-6] value]
+    set time [dict get [thrsize::eq::ramp_time 1.448485e-12 1.2 4 2e-6] value]
+    set frequency [dict get [thrsize::eq::frequency 217.2727e-9 10e-9] value]
+    list [within $capacitance $expected 1e-21] [within $capacitance 1.448485e-12 1e-18] \
+        [within $time [expr {1.448485e-12 * 1.2 / (4 * 2e-6)}] 1e-18] [within $time 217.2727e-9 1e-13] \
+        [within $frequency [expr {1 / (2 * (217.2727e-9 + 10e-9))}] 1e-6] [within $frequency 2.2e6 1]
+} -result {1 1 1 1 1 1}
+
+test equations-8.2 {a frequency that t_d alone exceeds is refused} -body {
+    error_of {thrsize::eq::timing_capacitor 60e6 10e-9 1.2 4 2e-6}
+} -result {f_OSC = 60.00 MHz leaves no ramp time beside t_d = 10.00 ns}
+
+test equations-8.3 {MiM capacitance at each corner} -body {
+    # 2.0 fF x 2.29^2 = 10.4882 fF, 2.23 fF x 2.385^2 = 12.684742 fF, 1.78 fF x 3.055 x 2.055 = 11.174885 fF
+    list [within [thrsize::eq::mim_capacitance 2.14 2.14] 10.4882e-15 1e-20] \
+        [within [thrsize::eq::mim_capacitance 2.14 2.14 high] 12.684742e-15 1e-20] \
+        [within [thrsize::eq::mim_capacitance 3 2 low] 11.174885e-15 1e-20]
+} -result {1 1 1}
+
+# calibrated error and the R_A rule
+test equations-9.1 {calibrated error of a bowed f, rising or falling, with a point outside the range} -body {
+    # f = 2 MHz +/- 2 kHz/K x + (1 Hz/K2) x (70 - x), x = T - 273.15 K: the line through the
+    # ends has a slope of 2 kHz/K, and the bow is x (70 - x) / 2000 K, 0.6125 K at 35 C.
+    # -40 C lies outside 0 to 70 C.
+    set kelvins {233.15 273.15 290.65 308.15 325.65 343.15}
+    set results {}
+    foreach sense {1 -1} {
+        set frequencies [lmap x {-40 0 17.5 35 52.5 70} {expr {2e6 + $sense * 2000 * $x + $x * (70 - $x)}}]
+        set fit [thrsize::eq::calibrated_error $kelvins $frequencies 273.15 343.15]
+        lappend results [within [dict get $fit value] 0.6125 1e-9] [within [dict get $fit slope] [expr {$sense * 2000}] 1e-6] \
+            [llength [dict get $fit errors]] [within [lindex [dict get $fit errors] 1] 0.459375 1e-9]
+    }
+    set results
+} -result {1 1 5 1 1 1 5 1}
+
+test equations-9.2 {a range without its end points or with a flat f is refused} -body {
+    list [error_of {thrsize::eq::calibrated_error {273.15 300.15} {2e6 2.1e6} 273.15 343.15}] \
+        [error_of {thrsize::eq::calibrated_error {273.15 343.15} {2e6 2e6} 273.15 343.15}]
+} -result {{calibrated error: no frequency at 343.15 K} {calibrated error: f is the same at 273.15 K and 343.15 K}}
+
+test equations-9.3 {window margin takes the nearer edge, in either order, and goes negative outside} -body {
+    # (3.1 - 3.08) / 3.1 = 0.645161 % against (1.75 - 1.7) / 1.7 = 2.941176 %;
+    # (1.71 - 1.7) / 1.7 = 0.588235 % against (3.1 - 2.5) / 3.1 = 19.35 %
+    lmap frequencies {{1.75e6 3.08e6} {3.08e6 1.75e6} {1.71e6 2.5e6} {2.5e6 1.71e6} {1.69e6 2.5e6} {1.7e6 3.1e6}} {
+        format %.6f [expr {100 * [dict get [thrsize::eq::window_margin $frequencies 1.7e6 3.1e6] value]}]
+    }
+} -result {0.645161 0.645161 0.588235 0.588235 -0.588235 0.000000}
+
+test equations-9.4 {error budget adds each bow over the sensitivity} -body {
+    # 0.4 C + 0.05 % / 0.082 %/K + 2 x 2.2 MHz x 0.1 ns / 0.082 %/K = 0.4 + 0.609756 + 0.536585 C
+    set budget [thrsize::eq::error_budget 0.4 8.2e-4 5e-4 1e-10 2.2e6]
+    list [within [dict get $budget value] 1.546341 1e-6] [within [dict get $budget delay] 0.536585 1e-6]
+} -result {1 1}
+
+test equations-9.5 {a sensitivity that is not above 0 is refused} -body {
+    error_of {thrsize::eq::error_budget 0.4 0 5e-4 1e-10 2.2e6}
+} -result {error budget: sensitivity 0 /K is not above 0}
+
+test equations-9.6 {the rule takes the least budget, in either order} -body {
+    set higher {name 24 budget 1.5 margin 0.01}
+    set lower {name 20 budget 1.4 margin 0.02}
+    list [dict get [thrsize::eq::ra_rule [list $higher $lower]] value name] \
+        [dict get [thrsize::eq::ra_rule [list $lower $higher]] value name]
+} -result {20 20}
+
+test equations-9.7 {a least budget outside the window is passed over, one at the edge is not} -body {
+    set outside {name 16 budget 1.2 margin -0.0001}
+    set edge {name 18 budget 1.3 margin 0.0}
+    set inside {name 24 budget 1.5 margin 0.01}
+    list [dict get [thrsize::eq::ra_rule [list $outside $inside]] value name] \
+        [dict get [thrsize::eq::ra_rule [list $inside $outside]] value name] \
+        [dict get [thrsize::eq::ra_rule [list $outside $edge $inside]] value name]
+} -result {24 24 18}
+
+test equations-9.8 {no choice inside the window is refused, naming the nearest} -body {
+    error_of {thrsize::eq::ra_rule {{name 16 budget 1.2 margin -0.02} {name 20 budget 1.3 margin -0.005}}}
+} -result {no R_A keeps the card-TC frequencies inside the window, the nearest is 20 at -0.50 %}
+
+# trim
+test equations-10.1 {trim span widens the extreme corners, in either order} -body {
+    # 0.774 x 0.955 x 0.95 = 0.7022115, 1.331 x 1.045 x 1.05 = 1.4604398
+    lmap ratios {{1 0.774 1.331} {1.331 1 0.774}} {
+        set span [thrsize::eq::trim_span {tt slow_cold fast_hot} $ratios 0.045 0.05]
+        list [within [dict get $span low] 0.7022115 1e-7] [within [dict get $span high] 1.4604398 1e-7]
+    }
+} -result {{1 1} {1 1}}
+
+test equations-10.2 {bits are the least whose half step meets the residual, just past either side} -body {
+    # 0.69 to 1.48: 0.79 / 63 / 2 / 0.69 = 0.9086726 % with six bits, 0.4507589 % with seven
+    list [dict get [thrsize::eq::trim_bits 0.69 1.48 0.007] value] \
+        [dict get [thrsize::eq::trim_bits 0.69 1.48 0.0090868] value] \
+        [dict get [thrsize::eq::trim_bits 0.69 1.48 0.0090867] value] \
+        [within [dict get [thrsize::eq::trim_bits 0.69 1.48 0.007] residual] 0.00450759 1e-8]
+} -result {7 6 7 1}
+
+test equations-10.3 {bank unit, square and fixed part against a hand calculation} -body {
+    # (2.261 - 0.934) pF / 127 = 10.4488 fF, sqrt(10.4488 / 2) - 0.15 = 2.1357 um, 2.14 on the grid,
+    # 2 x 2.29^2 = 10.4882 fF; floor(934 / 10.4882) = 89, (89 + 127) x 10.4882 = 2265.45 fF covers
+    # 2261 fF; half a step 10.4882 / 2 / 934 = 0.561467 %
+    set bank [thrsize::eq::trim_bank 934e-15 2261e-15 7 0.007]
+    list [dict get $bank side] [dict get $bank fixed] [within [dict get $bank value] 10.4882e-15 1e-20] \
+        [within [dict get $bank residual] 0.00561467 1e-8]
+} -result {2.14 89 1 1}
+
+test equations-10.4 {the square grows a grid step when the rounded-down fixed part leaves the top short} -body {
+    # unit 9.245 fF (2.00 um), low 100.99 units: 100 fixed + 127 reach 2098.6 fF against 2107.8 fF,
+    # so 2.01 um: 9.3312 fF, 100 fixed + 127 reach 2118.2 fF
+    set unit 9.245e-15
+    set bank [thrsize::eq::trim_bank [expr {100.99 * $unit}] [expr {227.99 * $unit}] 7 0.007]
+    list [dict get $bank side] [dict get $bank fixed]
+} -result {2.01 100}
+
+test equations-10.5 {a unit under the least MiM square or past the residual is refused} -body {
+    # sqrt(9.1 / 2) - 0.15 = 1.9831 um takes 1.99 on the grid, sqrt(9.2 / 2) - 0.15 = 1.9948 um takes 2.00
+    list [error_of {thrsize::eq::trim_bank 1e-12 1.5e-12 7 0.007}] \
+        [error_of {thrsize::eq::trim_bank 0.1e-12 2e-12 7 0.007}] \
+        [error_of {thrsize::eq::trim_bank 1e-12 [expr {1e-12 + 127 * 9.1e-15}] 7 0.007}] \
+        [dict get [thrsize::eq::trim_bank 1e-12 [expr {1e-12 + 127 * 9.2e-15}] 7 0.007] side]
+} -result {{trim: a unit of 3.937 fF needs a 1.26 um square, under the least 2.00 um of cap_mim_m3_1}\
+    {trim: a unit of 15.12 fF leaves +/-7.562 % against +/-0.70 %}\
+    {trim: a unit of 9.100 fF needs a 1.99 um square, under the least 2.00 um of cap_mim_m3_1} 2.00}
+
+test equations-10.6 {comparator range widens the least and greatest VREF, in either order} -body {
+    # 1.0 x (1 - 3 x 5.6 %) = 0.832 V, 1.3 x (1 + 3 x 5.6 %) = 1.5184 V
+    lmap vrefs {{1.2 1.0 1.3} {1.3 1.2 1.0}} {
+        set range [thrsize::eq::comparator_range $vrefs 0.056]
+        list [format %.4f [dict get $range low]] [format %.4f [dict get $range high]]
+    }
+} -result {{0.8320 1.5184} {0.8320 1.5184}}
+
 cleanupTests

@@ -157,9 +157,36 @@ test size-7.0 {thrsize size prints each equation beside its number and writes th
 (21) I (card TC on the body) = *
 (22) I at the corners, sign-off model and card TC: tt (tt, typical passives, 27 C) * fast_hot (ff, low passives, 125 C) *
 (23) window *
-(24) Itail, Ipull-up, V(X) and I(VDD) at the corners: tt (3.3 V) *; slow_cold (3.0 V) *; fast_hot (3.6 V) *} -result {*/build/test/printed.tcl 1} -cleanup {
+(24) Itail, Ipull-up, V(X) and I(VDD) at the corners: tt (3.3 V) *; slow_cold (3.0 V) *; fast_hot (3.6 V) *
+(25) mirror copies on PG: 2 units of I / 2 into VREF (1 I), M = 4 copies of I into C_T (8 units)
+(26) R_A = 20 R1 (40 units), R_B = 38 units: VREF * V at tt; over 0 to 70 C, sign-off model, worst corner: error * C, sensitivity * %/K, budget * C; card-TC margin +* %
+(27) R_A = 24 R1 (48 units), *
+(35) R_A = 56 R1 (112 units), *
+(36) R_A = 20 R1 (40 units), the least budgeted error (* C) among the 10 of 10 choices whose card-TC frequencies stay inside the window
+(37) R_B = VREF / (I - (VREF - VBE3) / R_A) = 1.210 V / * = * units of 22.80 kOhm, 38 units give VREF = * V at 300.15 K
+(38) budget = core + VREF bow / S + 2 f dt_d / S = *
+(39) margin = min((fmin - 1.700 MHz) / 1.700 MHz, (3.100 MHz - fmax) / 3.100 MHz) = *
+(40) VREF = alpha (I R_A + VBE3) = 0.4872 x (1.999 uA x 912.0 kOhm + * mV) = 1.213 V at 300.15 K, Q3 at (VREF - VBE3) / R_A = *
+(41) C_T = M I (1 / (2 f) - t_d) / VREF = 4 x 1.999 uA x (1 / (2 x 2.200 MHz) - 10.00 ns) / 1.213 V = 1.433 pF
+(42) ramp time = C_T VREF / (M I) = 1.433 pF x 1.213 V / (4 x 1.999 uA) = 217.3 ns
+(43) f_OSC = 1 / (2 (ramp time + t_d)) = 1 / (2 x (217.3 ns + 10.00 ns)) = 2.200 MHz
+(44) tt (tt, typical passives), sign-off model, C_T * for 2.200 MHz at 300.15 K: VREF * V and f * MHz at -40, 0, 27, 70, 125 C, calibrated error * C over 0 to 70 C and * C over -40 to 125 C
+(45) slow_cold (ss, high passives), sign-off model, *
+(46) fast_hot (ff, low passives), sign-off model, *
+(47) tt (tt, typical passives), card TC, *
+(48) slow_cold (ss, high passives), card TC, *
+(49) fast_hot (ff, low passives), card TC, *
+(50) trim span = drawn C_T / C_T(tt) trimmed at each corner: tt 1.000, slow_cold *, fast_hot *, widened by (1 -/+ 4.5 %) (1 -/+ 5.0 %) to * to *
+(51) bits = least n with (high - low) / (2^n - 1) / 2 / low <= 0.70 %: 7 bits leave *, 6 would leave *
+(52) unit = (high - low) / (2^7 - 1) = *: a 2.14 um square, *; fixed part * = 89 units, *
+(53) trim code for the target at the design temperature, sign-off model: tt *, slow_cold *, fast_hot * of 0 to 127
+(54) comparator input = VREF (1 -/+ 3 sigma) = *} -result {*/build/test/printed.tcl 1} -cleanup {
     file delete $out
 }
+
+test size-7.5 {the sizing prints 54 lines} -body {
+    llength [dict get [thrsize::size::solve [thrsize spec load specs/wake33.tcl]] lines]
+} -result 54
 
 test size-7.1 {-reference prints the Group 1 sizing beside its published figures} -body {
     thrsize size -reference
@@ -277,12 +304,16 @@ test size-10.1 {VREF with R_B left out is I R_A + VBE3} -body {
     within [dict get [thrsize::eq::vref 1e-6 500e3 {} 300.15] value] [expr {0.5 + $vbe}] 1e-9
 } -result 1
 
-test size-10.2 {R_B scales the sum by R_B / (R_A + R_B)} -body {
-    # R_A = 600 kOhm, R_B = 200 kOhm: alpha = 0.25, VREF = 0.25 (0.6 V + VBE)
-    set vbe [dict get [thrsize::eq::vbe 1e-6 300.15] value]
-    set result [thrsize::eq::vref 1e-6 600e3 200e3 300.15]
-    list [dict get $result alpha] [within [dict get $result value] [expr {0.25 * (0.6 + $vbe)}] 1e-9]
-} -result {0.25 1}
+test size-10.2 {R_B scales the sum by R_B / (R_A + R_B), with VBE3 at Q3's own current} -body {
+    # R_A = 600 kOhm, R_B = 1.2 MOhm: alpha = 2/3, VREF = 2/3 (0.6 V + VBE3) with VBE3 at
+    # (VREF - VBE3) / R_A; by bisection on that current (as in equations-7.1) 306.3386 nA,
+    # VBE3 = 648.5905 mV and VREF = 832.3936 mV
+    set result [thrsize::eq::vref 1e-6 600e3 1.2e6 300.15]
+    set vbe [dict get $result vbe]
+    list [within [dict get $result alpha] [expr {2 / 3.0}] 1e-12] [within [dict get $result value] 0.8323936 1e-6] \
+        [within [dict get $result value] [expr {2 / 3.0 * (0.6 + $vbe)}] 1e-9] \
+        [within $vbe [dict get [thrsize::eq::vbe [dict get $result pnp] 300.15] value] 1e-6]
+} -result {1 1 1 1}
 
 # reference sizing
 test size-11.1 {the Group 1 current and VREF by hand} -body {
@@ -347,15 +378,17 @@ test size-12.3 {without options the sizing stores the spec's window in Hz and ra
     }
 } -result {1.7e+06 3.1e+06 -40 125 -40 125}
 
+# A window that the card-TC frequencies at the chosen R_A still fit changes nothing else.
+# The R_A rule reads the window, so a narrower one moves R_A (size-12.20 and 12.21).
 test size-12.4 {-fmin alone narrows the window and nothing else} -body {
-    set given [sized -fmin 1.8e6]
+    set given [sized -fmin 1.72e6]
     list [dict get $given freq_min_hz] [expr {[dict remove $given freq_min_hz] eq [dict remove $sizing freq_min_hz]}]
-} -output "*) window fmax / fmin = 3.100 MHz / 1.800 MHz = 1.722 against *" -match glob -result {1.8e+06 1}
+} -output "*) window fmax / fmin = 3.100 MHz / 1.720 MHz = 1.802 against *" -match glob -result {1.72e+06 1}
 
 test size-12.5 {-fmax alone narrows the window and nothing else} -body {
-    set given [sized -fmax 3.0e6]
+    set given [sized -fmax 3.09e6]
     list [dict get $given freq_max_hz] [expr {[dict remove $given freq_max_hz] eq [dict remove $sizing freq_max_hz]}]
-} -output "*) window fmax / fmin = 3.000 MHz / 1.700 MHz = 1.765 against *" -match glob -result {3e+06 1}
+} -output "*) window fmax / fmin = 3.090 MHz / 1.700 MHz = 1.818 against *" -match glob -result {3.09e+06 1}
 
 # The tables move with the range, the corners at -40 and 125 C do not
 set table_keys {temp_min_c temp_max_c i_signoff_ua i_card_ua ratio_signoff ratio_card}
@@ -391,8 +424,10 @@ test size-12.8 {a narrowed sizing still predicts and benches at the locked corne
 
 test size-12.9 {each end of the spec's window and range is accepted} -body {
     set given [sized -fmin 1.7e6 -fmax 3.1e6 -tmin -40 -tmax 125]
-    set narrow [sized -fmin 2.2e6 -tmin 27]
-    list [expr {$given eq $sizing}] [dict get $narrow freq_min_hz] [dict get $narrow temp_min_c]
+    set narrow [sized -tmin 27]
+    list [expr {$given eq $sizing}] \
+        [dict get [thrsize::size::ranges [thrsize spec load specs/wake33.tcl] {-fmin 2.2e6}] freq_min_hz] \
+        [dict get $narrow temp_min_c]
 } -output * -match glob -result {1 2.2e+06 27}
 
 test size-12.10 {values just past each end of the frequency window are refused} -body {
@@ -464,6 +499,18 @@ test size-12.19 {a range or window that leaves out the design point is refused} 
     {thrsize size: the spec's frequency min 1.7 MHz to -fmax 2.1999e6 Hz leaves out the design target of 2.2 MHz}\
     {thrsize size: -fmin 2.2001e6 Hz to the spec's frequency max 3.1 MHz leaves out the design target of 2.2 MHz} 27}
 
+test size-12.20 {a window that no R_A keeps the card-TC frequencies inside is refused} -body {
+    refused -fmin 2.0e6
+} -match glob -result {{no R_A keeps the card-TC frequencies inside the window, the nearest is 56 R1 (112 units) at -*} 1 1}
+
+test size-12.21 {a narrower window moves R_A to the least budget still inside it} -body {
+    # with the card TC, slow_cold at 125 C runs 3.080 MHz at 20 R1, 3.045 at 24, 3.019 at 28
+    # and 2.998 at 32 R1, the first inside 3.0 MHz
+    set given [sized -fmax 3.0e6]
+    list [dict get $given ra_units] [dict get $given rb_units] \
+        [expr {[tcl::mathfunc::max {*}[concat {*}[dict get $given fosc_card_mhz]]] <= 3.0}]
+} -output * -match glob -result {64 33 1}
+
 # every stored figure of the design point against a hand calculation at tt and 27 C
 test size-13.1 {resistor strips and the branch current} -body {
     # head = 188.2 / 1.681152 x (1 - 4.3e-4 x 2 - 1.3e-5 x 4) = 111.845 Ohm
@@ -502,6 +549,130 @@ test size-13.3 {branch current over temperature in both resistor models} -body {
     lappend result [within [dict get $sizing ratio_signoff] [expr {2.175937 / 1.872972}] 1e-4] \
         [within [dict get $sizing ratio_card] [expr {2.797435 / 1.596453}] 1e-4]
 } -result {1 1 1 1 1 1 1 1}
+
+# reference, ramp and trim at the design point, R_A = 40 and R_B = 38 units
+test size-14.1 {R_A and R_B come from the rule and the target, VREF by hand} -body {
+    # I = 1.999087 uA, strips of 22799.96 Ohm: solved as in equations-7.1, Q3 at 599.346 nA,
+    # VREF = 1.2127354 V
+    list [dict get $sizing ra_units] [dict get $sizing rb_units] [dict get $sizing vref_units] \
+        [dict get $sizing ramp_units] [within [dict get $sizing vref_v] 1.2127354 2.5e-5]
+} -result {40 38 2 8 1}
+
+test size-14.2 {C_T, ramp time and f_OSC at the design point} -body {
+    # C_T = 4 x 1.999087 uA x (1 / 4.4 MHz - 10 ns) / 1.2127354 V = 1432.62 fF, ramp time 217.2727 ns
+    set current [expr {1e-6 * [dict get $sizing iptat_ua]}]
+    set expected [expr {1e15 * 4 * $current * (1 / 4.4e6 - 10e-9) / [dict get $sizing vref_v]}]
+    list [within [dict get $sizing ct_tt_ff] $expected 0.01] [within [dict get $sizing ct_tt_ff] 1432.62 0.03] \
+        [within [dict get $sizing ramp_time_ns] 217.2727 1e-3] [within [dict get $sizing fosc_hz] 2.2e6 1] \
+        [dict get $sizing td_ns]
+} -result {1 1 1 1 10}
+
+test size-14.3 {f at tt over temperature in the sign-off model and its calibrated error by hand} -body {
+    # I and the strip from the sizer's equations at each temperature (1.948918, 1.981525, 2.013807,
+    # 2.045800 and 2.077537 uA at 0, 17.5, 35, 52.5 and 70 C), VREF solved as in equations-7.1, and
+    # C_T = 1432.622 fF for 2.2 MHz at 27 C: f = 2.143448, 2.179992, 2.216947, 2.254347 and 2.292224 MHz,
+    # a line of 2.1254 kHz/K (0.096608 %/K of 2.2 MHz) through 0 and 70 C and errors 0, 0.3060,
+    # 0.4182, 0.3212 and 0 C. f at -40 and 125 C is 2.061289 and 2.414716 MHz.
+    set f [lindex [dict get $sizing fosc_signoff_mhz] 0]
+    set slopes [lmap list [dict get $sizing fosc_signoff_mhz] {
+        expr {100 * ([lindex $list 3] - [lindex $list 1]) / 70 / 2.2}
+    }]
+    list [within [lindex $f 0] 2.061289 2e-6] [within [lindex $f 1] 2.143448 2e-6] [lindex $f 2] \
+        [within [lindex $f 3] 2.292224 2e-6] [within [lindex $f 4] 2.414716 2e-6] \
+        [within [lindex [dict get $sizing err_signoff_c] 0] 0.41818 2e-4] \
+        [within [lindex $slopes 0] 0.096608 2e-6] \
+        [within [lindex [dict get $sizing ra_sensitivity_pct_k] 0] [tcl::mathfunc::min {*}$slopes] 1e-5]
+} -result {1 1 2.200000 1 1 1 1 1}
+
+test size-14.4 {every corner is trimmed to 2.2 MHz at 27 C and both models stay inside the window} -body {
+    set result {}
+    foreach model {signoff card} {
+        foreach list [dict get $sizing fosc_${model}_mhz] {
+            lappend result [lindex $list 2] [expr {[tcl::mathfunc::min {*}$list] >= 1.7 && [tcl::mathfunc::max {*}$list] <= 3.1}]
+        }
+    }
+    list $result [llength [dict get $sizing err_card_c]] [llength [dict get $sizing err_full_signoff_c]]
+} -result {{2.200000 1 2.200000 1 2.200000 1 2.200000 1 2.200000 1 2.200000 1} 3 3}
+
+test size-14.5 {the pick has the least budget of the table} -body {
+    set budgets [dict get $sizing ra_budget_c]
+    set least [lsearch -real -exact $budgets [tcl::mathfunc::min {*}$budgets]]
+    list [lindex [dict get $sizing ra_choices_r1] $least] [expr {[dict get $sizing ra_units] / [dict get $sizing r1_units]}]
+} -result {20 20}
+
+test size-14.6 {drawn C_T ratios of the corners and the span} -body {
+    # each corner's C_T over its own MiM square, 2.14 um: typical 2.0 x 2.29^2 = 10.4882 fF,
+    # high 2.23 x 2.385^2 = 12.684742 fF, low 1.78 x 2.195^2 = 8.576055 fF
+    lassign [dict get $sizing ct_corner_ff] tt cold hot
+    set slow [expr {$cold / 12.684742 / ($tt / 10.4882)}]
+    set fast [expr {$hot / 8.576055 / ($tt / 10.4882)}]
+    lassign [dict get $sizing ct_corner_ratio] - stored_slow stored_fast
+    list [dict get $sizing mim_w] [dict get $sizing mim_l] [within $stored_slow $slow 1e-5] [within $stored_fast $fast 1e-5] \
+        [within [dict get $sizing trim_low] [expr {$slow * 0.955 * 0.95}] 1e-5] \
+        [within [dict get $sizing trim_high] [expr {$fast * 1.045 * 1.05}] 1e-5]
+} -result {2.14 2.14 1 1 1 1}
+
+test size-14.7 {seven bits meet the residual where six would not, and the bank covers the span} -body {
+    set low [dict get $sizing trim_low]
+    set high [dict get $sizing trim_high]
+    set tt [dict get $sizing ct_tt_ff]
+    set unit [dict get $sizing ct_unit_ff]
+    set fixed [dict get $sizing ct_fixed_units]
+    list [dict get $sizing trim_bits] [expr {($high - $low) / 63 / 2 / $low > 0.007}] \
+        [expr {($high - $low) / 127 / 2 / $low <= 0.007}] [within $unit [expr {2 * 2.29 * 2.29}] 1e-4] \
+        [expr {$fixed * $unit <= $low * $tt}] [expr {($fixed + 1) * $unit > $low * $tt}] \
+        [expr {($fixed + 127) * $unit >= $high * $tt}] [expr {[dict get $sizing trim_residual_pct] <= 0.7}] $fixed
+} -result {7 1 1 1 1 1 1 1 89}
+
+test size-14.8 {comparator input range is VREF's span widened by 3 sigma} -body {
+    # 1 -/+ 3 x 5.6 %
+    set stored [concat {*}[dict get $sizing vref_signoff_v] {*}[dict get $sizing vref_card_v]]
+    list [within [dict get $sizing comp_in_min_v] [expr {0.832 * [dict get $sizing vref_min_v]}] 1e-5] \
+        [within [dict get $sizing comp_in_max_v] [expr {1.168 * [dict get $sizing vref_max_v]}] 1e-5] \
+        [expr {[dict get $sizing vref_min_v] <= [tcl::mathfunc::min {*}$stored] + 1e-5}] \
+        [expr {[dict get $sizing vref_max_v] >= [tcl::mathfunc::max {*}$stored] - 1e-5}] \
+        [format %.2f [dict get $sizing comp_in_min_v]] [format %.2f [dict get $sizing comp_in_max_v]]
+} -result {1 1 1 1 1.00 1.42}
+
+# ramp prediction
+test size-15.1 {prediction at tt and 27 C with tt's trim code against a hand calculation} -body {
+    # C_T = (89 + 48) x 10.4882 fF = 1436.88 fF, f = 1 / (2 (C_T VREF / (4 I) + 10 ns))
+    set capacitance [expr {(89 + 48) * 10.4882e-15}]
+    set expected [expr {1e-6 / (2 * ($capacitance * [dict get $sizing vref_v] / (4e-6 * [dict get $sizing iptat_ua]) + 10e-9))}]
+    set predicted [thrsize::size::predict_ramp tt 3.3 27 typical typical 48 $sizing_file]
+    list [dict get $sizing trim_code_corner] [within $predicted $expected 2e-5] \
+        [expr {abs($predicted - 2.2) / 2.2 <= [dict get $sizing trim_residual_pct] / 100}]
+} -result {{48 9 107} 1 1}
+
+test size-15.2 {each corner's code trims it to 2.2 MHz within half a step} -body {
+    set result {}
+    foreach {process vdd res} {tt 3.3 typical ss 3.0 high ff 3.6 low} code [dict get $sizing trim_code_corner] {
+        set predicted [thrsize::size::predict_ramp $process $vdd 27 $res $res $code $sizing_file]
+        lappend result [expr {abs($predicted - 2.2) / 2.2 <= [dict get $sizing trim_residual_pct] / 100}]
+    }
+    set result
+} -result {1 1 1}
+
+test size-15.3 {a higher code and a higher MiM run slower} -body {
+    set low [thrsize::size::predict_ramp tt 3.3 27 typical typical 0 $sizing_file]
+    set top [thrsize::size::predict_ramp tt 3.3 27 typical typical 127 $sizing_file]
+    set high [thrsize::size::predict_ramp tt 3.3 27 typical high 48 $sizing_file]
+    set thin [thrsize::size::predict_ramp tt 3.3 27 typical low 48 $sizing_file]
+    list [expr {$top < 2.2 && 2.2 < $low}] [expr {$high < $thin}] \
+        [expr {[thrsize::size::predict_ramp tt 3.3 27 typical typical 010 $sizing_file] \
+            == [thrsize::size::predict_ramp tt 3.3 27 typical typical 10 $sizing_file]}]
+} -result {1 1 1}
+
+test size-15.4 {the ramp prediction refuses a code past the bank, a garbled code and an unknown MiM corner} -body {
+    lmap arguments {{tt 3.3 27 typical typical 128} {tt 3.3 27 typical typical -1} {tt 3.3 27 typical typical 1.5}
+            {tt 3.3 27 typical typical {}} {tt 3.3 27 typical nominal 1} {tt 3.61 27 typical typical 1}
+            {tt 3.3 130.01 typical typical 1}} {
+        error_of {thrsize::size::predict_ramp {*}$arguments $sizing_file}
+    }
+} -match glob -result {{trim code '128' is outside 0 to 127} {trim code '-1' is outside 0 to 127}\
+    {trim code '1.5' is outside 0 to 127} {trim code '' is outside 0 to 127}\
+    {unknown corner 'nominal', expected one of typical, high, low} {supply '3.61' is outside 3.0 V to 3.6 V}\
+    {temperature 130.01 C is outside*}}
 
 file delete $sizing_file
 cleanupTests

@@ -57,6 +57,21 @@ proc thrsize::eq::dvbe {kelvin} {
 # current (ISE, NE) takes 0.7 % of 1.2 uA and 1.5 % of 0.15 uA, which dVBE sees, so both
 # stay in.
 proc thrsize::eq::vbe {current kelvin {process tt} {res typical}} {
+    set solution [vbe_solution $current $kelvin $process $res]
+    if {$current <= 0} {
+        return [dict create value 0.0 line \
+            "VBE = 0 V at IE = [si $current A], [kelvin_text $kelvin] (no forward current)"]
+    }
+    dict with solution {}
+    dict create value $value recombination $recombination line [join [list \
+        "VBE = nF \[(kT/q) ln((IE - Irec) / (IS g)) - XTI (kT/q) ln(T/Tnom) - EG (T/Tnom - 1)\]" \
+        "= [si $value V] at IE = [si $current A], [kelvin_text $kelvin]" \
+        "with nF = [format %.4f $emission], IS = [format %.4g $saturation] A," \
+        "g = 1 - VBE/VAR + 1/BF = [format %.4f $gain], Irec = ISE(T) exp(VBE / (NE kT/q)) = [si $recombination A]"]]
+}
+
+# VBE without its line, for the loops that solve it many times
+proc thrsize::eq::vbe_solution {current kelvin {process tt} {res typical}} {
     set card $::thrsize::kit::pnp
     set beta_mult [dict get [corner process_corners $process] nw_rs_mult]
     set rdp [dict get [corner res_corners $res] rdp]
@@ -71,8 +86,7 @@ proc thrsize::eq::vbe {current kelvin {process tt} {res typical}} {
 
     # A PNP carries no reverse emitter current, so VBE is zero at or below zero current.
     if {$current <= 0} {
-        return [dict create value 0.0 line \
-            "VBE = 0 V at IE = [si $current A], [kelvin_text $kelvin] (no forward current)"]
+        return [dict create value 0.0]
     }
 
     # recombination saturation current at temperature, as ngspice scales it
@@ -91,17 +105,13 @@ proc thrsize::eq::vbe {current kelvin {process tt} {res typical}} {
                                       - $eg * ($ratio - 1))}]
         set recombination [expr {$pass < 3 ? 0.0 : $recombination_saturation * exp($value / ($ne * $vt))}]
     }
-    dict create value $value recombination $recombination line [join [list \
-        "VBE = nF \[(kT/q) ln((IE - Irec) / (IS g)) - XTI (kT/q) ln(T/Tnom) - EG (T/Tnom - 1)\]" \
-        "= [si $value V] at IE = [si $current A], [kelvin_text $kelvin]" \
-        "with nF = [format %.4f $emission], IS = [format %.4g $saturation] A," \
-        "g = 1 - VBE/VAR + 1/BF = [format %.4f $gain], Irec = ISE(T) exp(VBE / (NE kT/q)) = [si $recombination A]"]]
+    dict create value $value recombination $recombination emission $emission saturation $saturation gain $gain
 }
 
 # dVBE of the pair at its operating current: Q1 at IE against each Q8 emitter at IE / 8
 proc thrsize::eq::dvbe_card {current kelvin {process tt} {res typical}} {
-    set single [dict get [vbe $current $kelvin $process $res] value]
-    set eighth [dict get [vbe [expr {$current / 8.0}] $kelvin $process $res] value]
+    set single [dict get [vbe_solution $current $kelvin $process $res] value]
+    set eighth [dict get [vbe_solution [expr {$current / 8.0}] $kelvin $process $res] value]
     set value [expr {$single - $eighth}]
     set ideal [dict get [dvbe $kelvin] value]
     dict create value $value line \
@@ -148,19 +158,32 @@ proc thrsize::eq::r1_for_current {current kelvin ratio {passes 5}} {
     dict create value $value vbe $vbe dvbe $dvbe pnp $pnp line $line
 }
 
-# VREF = alpha (I R_A + VBE3) with alpha = R_B / (R_A + R_B), or 1 where R_B is left out
+# VREF = alpha (I R_A + VBE3) with alpha = R_B / (R_A + R_B), or 1 where R_B is left out.
+# Q3 carries only (VREF - VBE3) / R_A, and its VBE follows that current, so the two are
+# solved over fixed passes.
 proc thrsize::eq::vref {current r_a r_b kelvin {process tt} {res typical}} {
-    set vbe [dict get [vbe $current $kelvin $process $res] value]
-    set drop [expr {$current * $r_a}]
     if {$r_b eq ""} {
         set alpha 1.0
+    } else {
+        set alpha [expr {double($r_b) / ($r_a + $r_b)}]
+    }
+    set drop [expr {$current * $r_a}]
+    set pnp $current
+    for {set pass 0} {$pass < 5} {incr pass} {
+        set vbe [dict get [vbe_solution $pnp $kelvin $process $res] value]
+        set value [expr {$alpha * ($drop + $vbe)}]
+        set pnp [expr {($value - $vbe) / $r_a}]
+        if {$pnp <= 0} {
+            error "VREF: no current left for Q3 at I = [si $current A] and R_A = [si $r_a Ohm]"
+        }
+    }
+    if {$r_b eq ""} {
         set text "VREF = I R_A + VBE3 = [si $current A] x [si $r_a Ohm] + [si $vbe V]"
     } else {
-        set alpha [expr {$r_b / ($r_a + $r_b)}]
         set text "VREF = alpha (I R_A + VBE3) = [format %.4f $alpha] x ([si $current A] x [si $r_a Ohm] + [si $vbe V])"
     }
-    set value [expr {$alpha * ($drop + $vbe)}]
-    dict create value $value vbe $vbe alpha $alpha line "$text = [si $value V] at [kelvin_text $kelvin]"
+    dict create value $value vbe $vbe alpha $alpha pnp $pnp line \
+        "$text = [si $value V] at [kelvin_text $kelvin], Q3 at (VREF - VBE3) / R_A = [si $pnp A]"
 }
 
 proc thrsize::eq::resistor_geometry {res process} {
@@ -453,4 +476,247 @@ proc thrsize::eq::temperature_table {kelvins sizing model {process tt} {res typi
     dict create value $values ratio $ratio line \
         "I ($title) = [join $parts {, }], I([kelvin_text [lindex $kelvins end]]) / I([kelvin_text [lindex $kelvins 0]])\
         = [format %.3f $ratio]"
+}
+
+# Mirror units of I / 2 into VREF and into C_T
+proc thrsize::eq::copies {reference ramp} {
+    set vref_units [expr {2 * $reference}]
+    set ramp_units [expr {2 * $ramp}]
+    dict create value $ramp vref_units $vref_units ramp_units $ramp_units line \
+        "mirror copies on PG: $vref_units units of I / 2 into VREF ($reference I), M = $ramp copies of I into C_T\
+        ($ramp_units units)"
+}
+
+# R_B in whole unit strips that brings VREF nearest the target. At the target Q3 carries
+# (VREF - VBE3) / R_A, so R_B = VREF / (I - (VREF - VBE3) / R_A), and the whole counts on
+# either side of it are tried.
+proc thrsize::eq::divider {target current r_a unit kelvin {process tt} {res typical}} {
+    set pnp $current
+    for {set pass 0} {$pass < 5} {incr pass} {
+        set vbe [dict get [vbe_solution $pnp $kelvin $process $res] value]
+        set pnp [expr {($target - $vbe) / $r_a}]
+        if {$pnp <= 0 || $pnp >= $current} {
+            error "VREF of [si $target V] is out of reach with I = [si $current A] and R_A = [si $r_a Ohm]"
+        }
+    }
+    set exact [expr {$target / ($current - $pnp) / $unit}]
+    set value {}
+    foreach units [lsort -unique -integer [list [expr {max(1, int(floor($exact)))}] [expr {max(1, int(ceil($exact)))}]]] {
+        set trial [dict get [vref $current $r_a [expr {$units * $unit}] $kelvin $process $res] value]
+        if {$value eq "" || abs($trial - $target) < abs($vref - $target)} {
+            set value $units
+            set vref $trial
+        }
+    }
+    dict create value $value vref $vref line \
+        "R_B = VREF / (I - (VREF - VBE3) / R_A) = [si $target V] / ([si $current A] - [si $pnp A])\
+        = [format %.2f $exact] units of [si $unit Ohm], $value units give VREF = [format %.4f $vref] V\
+        at [kelvin_text $kelvin]"
+}
+
+# C_T that sets f_OSC: C_T = M I (1 / (2 f) - t_d) / VREF
+proc thrsize::eq::timing_capacitor {frequency delay vref ratio current} {
+    set ramp [expr {1.0 / (2 * $frequency) - $delay}]
+    if {$ramp <= 0} {
+        error "f_OSC = [si $frequency Hz] leaves no ramp time beside t_d = [si $delay s]"
+    }
+    set value [expr {$ratio * $current * $ramp / $vref}]
+    dict create value $value line \
+        "C_T = M I (1 / (2 f) - t_d) / VREF = $ratio x [si $current A] x (1 / (2 x [si $frequency Hz])\
+        - [si $delay s]) / [si $vref V] = [si $value F]"
+}
+
+proc thrsize::eq::ramp_time {capacitance vref ratio current} {
+    set value [expr {$capacitance * $vref / ($ratio * $current)}]
+    dict create value $value line \
+        "ramp time = C_T VREF / (M I) = [si $capacitance F] x [si $vref V] / ($ratio x [si $current A])\
+        = [si $value s]"
+}
+
+proc thrsize::eq::frequency {ramp delay} {
+    set value [expr {1.0 / (2 * ($ramp + $delay))}]
+    dict create value $value line \
+        "f_OSC = 1 / (2 (ramp time + t_d)) = 1 / (2 x ([si $ramp s] + [si $delay s])) = [si $value Hz]"
+}
+
+# Calibrated error: the distance of f from the straight line through its values at the ends
+# of the range, over the line's slope, at each point of the range
+proc thrsize::eq::calibrated_error {kelvins frequencies from to} {
+    set ends {}
+    foreach end [list $from $to] {
+        set found {}
+        foreach kelvin $kelvins frequency $frequencies {
+            if {abs($kelvin - $end) < 1e-6} {
+                set found $frequency
+            }
+        }
+        if {$found eq ""} {
+            error "calibrated error: no frequency at [kelvin_text $end]"
+        }
+        lappend ends $found
+    }
+    lassign $ends low high
+    set slope [expr {($high - $low) / double($to - $from)}]
+    if {$slope == 0} {
+        error "calibrated error: f is the same at [kelvin_text $from] and [kelvin_text $to]"
+    }
+    set errors {}
+    set used {}
+    foreach kelvin $kelvins frequency $frequencies {
+        if {$kelvin < $from - 1e-6 || $kelvin > $to + 1e-6} {
+            continue
+        }
+        lappend used $kelvin
+        lappend errors [expr {abs($frequency - $low - $slope * ($kelvin - $from)) / abs($slope)}]
+    }
+    set value [tcl::mathfunc::max {*}$errors]
+    dict create value $value slope $slope errors $errors line \
+        "calibrated error = |f - line| / slope, line through [si $low Hz] at [kelvin_text $from] and\
+        [si $high Hz] at [kelvin_text $to], slope [si $slope Hz/K]:\
+        [join [lmap error $errors {format %.3f $error}] {, }] C at\
+        [join [lmap kelvin $used {format %.2f $kelvin}] {, }] K, [format %.3f $value] C at most"
+}
+
+# How far the frequencies stay inside the window, relative to the nearer edge, and
+# negative once one lies outside
+proc thrsize::eq::window_margin {frequencies low high} {
+    set least [tcl::mathfunc::min {*}$frequencies]
+    set most [tcl::mathfunc::max {*}$frequencies]
+    set floor [expr {($least - $low) / $low}]
+    set ceiling [expr {($high - $most) / $high}]
+    set value [expr {min($floor, $ceiling)}]
+    dict create value $value line \
+        "margin = min((fmin - [si $low Hz]) / [si $low Hz], ([si $high Hz] - fmax) / [si $high Hz])\
+        = min([format %.2f [expr {100 * $floor}]] %, [format %.2f [expr {100 * $ceiling}]] %)\
+        = [format %.2f [expr {100 * $value}]] % with f from [si $least Hz] to [si $most Hz]"
+}
+
+# Budgeted error over the calibration range: the core's own error plus the VREF bow (a
+# fraction of f) and the t_d bow (2 f dt_d of f), each over the sensitivity (a fraction per K)
+proc thrsize::eq::error_budget {core sensitivity vref_bow delay_bow frequency} {
+    if {$sensitivity <= 0} {
+        error "error budget: sensitivity [format %.4g $sensitivity] /K is not above 0"
+    }
+    set delay_share [expr {2 * $frequency * $delay_bow}]
+    set vref_part [expr {$vref_bow / $sensitivity}]
+    set delay_part [expr {$delay_share / $sensitivity}]
+    set value [expr {$core + $vref_part + $delay_part}]
+    dict create value $value vref $vref_part delay $delay_part line \
+        "budget = core + VREF bow / S + 2 f dt_d / S = [format %.3f $core] C + [format %.3f [expr {100 * $vref_bow}]] %\
+        / [format %.4f [expr {100 * $sensitivity}]] %/K + 2 x [si $frequency Hz] x [si $delay_bow s]\
+        / [format %.4f [expr {100 * $sensitivity}]] %/K = [format %.3f $core] + [format %.3f $vref_part]\
+        + [format %.3f $delay_part] = [format %.3f $value] C"
+}
+
+# The R_A rule: the least budgeted error among the choices whose card-TC frequencies stay
+# inside the window. Each row is a dict of name, budget and margin.
+proc thrsize::eq::ra_rule {rows} {
+    set best {}
+    set inside 0
+    foreach row $rows {
+        if {[dict get $row margin] < 0} {
+            continue
+        }
+        incr inside
+        if {$best eq "" || [dict get $row budget] < [dict get $best budget]} {
+            set best $row
+        }
+    }
+    if {$best eq ""} {
+        set nearest [lindex [lsort -real -decreasing -index 1 [lmap row $rows {
+            list [dict get $row name] [dict get $row margin]
+        }]] 0]
+        error "no R_A keeps the card-TC frequencies inside the window, the nearest is\
+            [lindex $nearest 0] at [format %.2f [expr {100 * [lindex $nearest 1]}]] %"
+    }
+    dict create value $best line \
+        "R_A = [dict get $best name], the least budgeted error ([format %.3f [dict get $best budget]] C)\
+        among the $inside of [llength $rows] choices whose card-TC frequencies stay inside the window"
+}
+
+# MiM capacitance of cap_mim_m3_1: C = ca (w + dw) (l + dw)
+proc thrsize::eq::mim_capacitance {width length {cap typical}} {
+    set corner [corner mim_corners $cap]
+    expr {1e-15 * [dict get $corner ca] * ($width + [dict get $corner dw]) * ($length + [dict get $corner dw])}
+}
+
+# Drawn C_T that the trim must reach, relative to tt's: each corner's own, widened at both
+# ends by the mismatch and the spare
+proc thrsize::eq::trim_span {names ratios mismatch spare} {
+    set low [expr {[tcl::mathfunc::min {*}$ratios] * (1 - $mismatch) * (1 - $spare)}]
+    set high [expr {[tcl::mathfunc::max {*}$ratios] * (1 + $mismatch) * (1 + $spare)}]
+    set parts [lmap name $names ratio $ratios {format "%s %.3f" $name $ratio}]
+    dict create value [list $low $high] low $low high $high line \
+        "trim span = drawn C_T / C_T(tt) trimmed at each corner: [join $parts {, }], widened by\
+        (1 -/+ [format %.1f [expr {100 * $mismatch}]] %) (1 -/+ [format %.1f [expr {100 * $spare}]] %)\
+        to [format %.3f $low] to [format %.3f $high]"
+}
+
+# Least number of bits whose half step, relative to the least C_T, stays within the residual
+proc thrsize::eq::trim_bits {low high residual} {
+    set value 0
+    set left {}
+    for {set bits 1} {$bits <= 16} {incr bits} {
+        set half [expr {($high - $low) / ((1 << $bits) - 1) / 2.0 / $low}]
+        lappend left $half
+        if {$half <= $residual} {
+            set value $bits
+            break
+        }
+    }
+    if {!$value} {
+        error "trim: 16 bits still leave +/-[format %.2f [expr {100 * $half}]] % against +/-[format %.2f [expr {100 * $residual}]] %"
+    }
+    set line "bits = least n with (high - low) / (2^n - 1) / 2 / low <= [format %.2f [expr {100 * $residual}]] %:\
+        $value bits leave +/-[format %.3f [expr {100 * $half}]] %"
+    if {$value > 1} {
+        append line ", [expr {$value - 1}] would leave +/-[format %.3f [expr {100 * [lindex $left end-1]}]] %"
+    }
+    dict create value $value residual $half line $line
+}
+
+# The binary-weighted bank over LOW to HIGH (farads at the typical MiM). The unit is the
+# least square on the MiM grid that reaches (HIGH - LOW) / (2^bits - 1) and, with the fixed
+# part rounded down to cover the low end, still reaches the high end.
+proc thrsize::eq::trim_bank {low high bits residual {cap typical}} {
+    set corner [corner mim_corners $cap]
+    set codes [expr {(1 << $bits) - 1}]
+    set needed [expr {($high - $low) / $codes}]
+    set grid $::thrsize::kit::mim_grid
+    set side [expr {ceil((sqrt($needed / (1e-15 * [dict get $corner ca])) - [dict get $corner dw]) / $grid - 1e-6) * $grid}]
+    set least $::thrsize::kit::mim_least_side
+    if {$side < $least - 1e-9} {
+        error "trim: a unit of [si $needed F] needs a [format %.2f $side] um square, under the least\
+            [format %.2f $least] um of cap_mim_m3_1"
+    }
+    while 1 {
+        set unit [mim_capacitance $side $side $cap]
+        set fixed [expr {int(floor($low / $unit))}]
+        if {($fixed + $codes) * $unit >= $high} {
+            break
+        }
+        set side [expr {$side + $grid}]
+    }
+    set half [expr {$unit / 2 / $low}]
+    if {$half > $residual} {
+        error "trim: a unit of [si $unit F] leaves +/-[format %.3f [expr {100 * $half}]] %\
+            against +/-[format %.2f [expr {100 * $residual}]] %"
+    }
+    set top [expr {($fixed + $codes) * $unit}]
+    dict create value $unit side [format %.2f $side] fixed $fixed residual $half line \
+        "unit = (high - low) / (2^$bits - 1) = ([si $high F] - [si $low F]) / $codes = [si $needed F]:\
+        a [format %.2f $side] um square, ca (w + dw)^2 = [si $unit F]; fixed part floor([si $low F] / [si $unit F])\
+        = $fixed units, so C_T runs from [si [expr {$fixed * $unit}] F] to [si $top F] in steps of\
+        +/-[format %.3f [expr {100 * $half}]] % of the low end"
+}
+
+# Comparator input range: VREF's extremes widened by 3 sigma of its mismatch
+proc thrsize::eq::comparator_range {vrefs sigma} {
+    set least [tcl::mathfunc::min {*}$vrefs]
+    set most [tcl::mathfunc::max {*}$vrefs]
+    set low [expr {$least * (1 - 3 * $sigma)}]
+    set high [expr {$most * (1 + 3 * $sigma)}]
+    dict create value [list $low $high] low $low high $high line \
+        "comparator input = VREF (1 -/+ 3 sigma) = [si $least V] x (1 - 3 x [format %.1f [expr {100 * $sigma}]] %)\
+        to [si $most V] x (1 + 3 x [format %.1f [expr {100 * $sigma}]] %) = [si $low V] to [si $high V]"
 }

@@ -161,4 +161,10 @@ namespace eval thrsize::kit {
         high    {ca 2.23 dw 0.245}
         low     {ca 1.78 dw 0.055}
     }
+
+    # Unit squares of cap_mim_m3_1 go on a 0.01 um grid. The model files set no least
+    # size, but Magic's generator (libs.tech/magic/sky130A.tcl, wmin and lmin) draws
+    # anything under 2.00 um as 2.00 um, so a smaller unit would not match its layout.
+    variable mim_grid 0.01
+    variable mim_least_side 2.0
 }

@@ -33,6 +33,18 @@ namespace eval thrsize::size {
         ct_fixed_units mim_w mim_l
     }
 
+    # Temperatures of the VREF and f_OSC lines, C
+    variable oscillator_temps {-40 0 27 70 125}
+
+    # Temperatures of the cal bench for each calibrated error row of the spec, C
+    variable calibration {
+        calibrated_error      {0 17.5 35 52.5 70}
+        calibrated_error_full {-40 -5 0 17.5 35 52.5 70 97.5 125}
+    }
+
+    # R_A choices of the rule, in R1
+    variable ra_choices {20 24 28 32 36 40 44 48 52 56}
+
     # Geometry that the spec chooses and the sizing passes on
     variable geometry_keys {
         mirror_w mirror_l tail_w tail_l pair_w pair_l load_w load_l stage2_l comp_w comp_l
@@ -262,15 +274,10 @@ proc thrsize::size::solve {spec {range {}}} {
     lappend lines [dict get $at_corners line] [window_line $sizing $kelvins $signoff $card] \
         [dict get $at_corners mos_line]
 
-    # reference and ramp, first cut from the oscillator study
-    dict set sizing vref_units [expr {2 * [number $targets reference_ratio]}]
-    dict set sizing ramp_units [expr {2 * [number $targets ramp_ratio]}]
-    dict set sizing ra_units [expr {24 * $r1_units}]
-    dict set sizing rb_units [expr {18 * $r1_units}]
-    dict set sizing trim_bits 7
-    dict set sizing ct_fixed_units 110
-    dict set sizing mim_w 1.97
-    dict set sizing mim_l 1.97
+    # reference and ramp
+    set oscillator [oscillator $spec $sizing $kelvin $iptat [dict get $r1_unit value]]
+    lappend lines {*}[dict get $oscillator lines]
+    set sizing [dict merge $sizing [dict get $oscillator sizing]]
 
     # computed figures
     foreach {key value} [list \
@@ -307,6 +314,330 @@ proc thrsize::size::solve {spec {range {}}} {
     }
 
     dict create sizing $sizing lines $lines
+}
+
+# Reference, ramp and trim: the R_A table and its rule, VREF, C_T and f_OSC at the design
+# point, both resistor models over temperature at every corner, the trim bank and the
+# comparator's input range
+proc thrsize::size::oscillator {spec sizing kelvin current unit} {
+    variable corners
+    variable oscillator_temps
+    set targets [dict get $spec targets]
+    set design [dict create \
+        target [number $targets reference_voltage] \
+        reference [number $targets reference_ratio] \
+        ratio [number $targets ramp_ratio] \
+        frequency [expr {[number $targets frequency] * 1e6}] \
+        delay [expr {[number $targets comparator_delay] * 1e-9}] \
+        vref_bow [expr {[number $targets vref_bow] / 100.0}] \
+        delay_bow [expr {[number $targets delay_bow] * 1e-9}] \
+        at $kelvin]
+    set reference [dict get $design reference]
+    set ratio [dict get $design ratio]
+    set frequency [dict get $design frequency]
+    set delay [dict get $design delay]
+    set lines {}
+
+    # mirror copies
+    set copies [thrsize::eq::copies $reference $ratio]
+    lappend lines [dict get $copies line]
+    set stored [dict create vref_units [dict get $copies vref_units] ramp_units [dict get $copies ramp_units] \
+        reference_ratio $reference ramp_ratio $ratio td_ns [format %.6g [expr {1e9 * $delay}]]]
+
+    # R_A by the rule, R_B for the target VREF
+    set points [core_points $spec $sizing]
+    set choice [ra_table $sizing $points $design]
+    lappend lines {*}[dict get $choice lines]
+    set ra_units [dict get $choice ra_units]
+    set rb_units [dict get $choice rb_units]
+    dict set stored ra_units $ra_units
+    dict set stored rb_units $rb_units
+    foreach key {ra_choices_r1 ra_error_c ra_sensitivity_pct_k ra_budget_c} {
+        dict set stored $key [dict get $choice $key]
+    }
+
+    # design point, tt in the sign-off model
+    set vref [thrsize::eq::vref [expr {$reference * $current}] [expr {$ra_units * $unit}] \
+        [expr {$rb_units * $unit}] $kelvin]
+    set vref_v [dict get $vref value]
+    set capacitor [thrsize::eq::timing_capacitor $frequency $delay $vref_v $ratio $current]
+    set ramp [thrsize::eq::ramp_time [dict get $capacitor value] $vref_v $ratio $current]
+    set fosc [thrsize::eq::frequency [dict get $ramp value] $delay]
+    lappend lines [dict get $vref line] [dict get $capacitor line] [dict get $ramp line] [dict get $fosc line]
+
+    # every corner in both resistor models, trimmed at the design temperature
+    set tables {}
+    set vrefs {}
+    foreach model {signoff card} {
+        set title [dict get {signoff {sign-off model} card {card TC}} $model]
+        foreach key {vref fosc err err_full} {
+            dict set stored ${key}_${model}[dict get {vref _v fosc _mhz err _c err_full _c} $key] {}
+        }
+        dict for {name corner} $corners {
+            set table [trimmed [dict get $points $model $name] $ra_units $rb_units $design]
+            dict set tables $model $name $table
+            lappend vrefs {*}[dict get $table vrefs]
+            set errors [calibrated $table]
+            set shown [lmap celsius $oscillator_temps {pick $table $celsius}]
+            set vref_list [lmap index $shown {format %.4f [lindex [dict get $table vrefs] $index]}]
+            set f_list [lmap index $shown {format %.4f [expr {1e-6 * [lindex [dict get $table frequencies] $index]}]}]
+            dict lappend stored vref_${model}_v [lmap index $shown {format %.6f [lindex [dict get $table vrefs] $index]}]
+            dict lappend stored fosc_${model}_mhz [lmap index $shown {
+                format %.6f [expr {1e-6 * [lindex [dict get $table frequencies] $index]}]
+            }]
+            dict lappend stored err_${model}_c [format %.4f [dict get $errors calibrated_error value]]
+            dict lappend stored err_full_${model}_c [format %.4f [dict get $errors calibrated_error_full value]]
+            lappend lines "$name ([dict get $corner process], [dict get $corner res] passives), $title,\
+                C_T [thrsize::eq::si [dict get $table capacitance] F] for [thrsize::eq::si $frequency Hz] at\
+                [thrsize::eq::kelvin_text $kelvin]: VREF [join $vref_list {, }] V and f [join $f_list {, }] MHz\
+                at [join $oscillator_temps {, }] C, calibrated error\
+                [format %.3f [dict get $errors calibrated_error value]] C over [range_text calibrated_error] and\
+                [format %.3f [dict get $errors calibrated_error_full value]] C over [range_text calibrated_error_full]"
+        }
+    }
+    dict set stored oscillator_temps_c $oscillator_temps
+
+    # trim bank
+    set bank [trim $targets [dict get $tables signoff]]
+    lappend lines {*}[dict get $bank lines]
+    set stored [dict merge $stored [dict get $bank stored]]
+    set unit_capacitance [dict get $bank unit]
+
+    # comparator input
+    set range [thrsize::eq::comparator_range $vrefs [expr {[number $targets vref_mismatch] / 100.0}]]
+    lappend lines [dict get $range line]
+
+    foreach {key value} [list \
+            vref_v $vref_v \
+            ct_tt_ff [expr {1e15 * [dict get $capacitor value]}] \
+            ct_unit_ff [expr {1e15 * $unit_capacitance}] \
+            ramp_time_ns [expr {1e9 * [dict get $ramp value]}] \
+            fosc_hz [dict get $fosc value] \
+            vref_min_v [tcl::mathfunc::min {*}$vrefs] \
+            vref_max_v [tcl::mathfunc::max {*}$vrefs] \
+            comp_in_min_v [dict get $range low] \
+            comp_in_max_v [dict get $range high]] {
+        dict set stored $key [format %.6g $value]
+    }
+    dict create lines $lines sizing $stored
+}
+
+# Branch current and unit strip of the core at every corner, in both resistor models, at
+# the temperatures of the VREF and f_OSC lines, of the cal bench and of the design point
+proc thrsize::size::core_points {spec sizing} {
+    variable corners
+    variable oscillator_temps
+    variable calibration
+    set cold [dict get $sizing spec_temp_min_c]
+    set hot [dict get $sizing spec_temp_max_c]
+    dict for {row temps} $calibration {
+        set from [thrsize::spec::value $spec limits $row from]
+        set to [thrsize::spec::value $spec limits $row to]
+        if {[lindex $temps 0] != $from || [lindex $temps end] != $to} {
+            error "the cal bench runs $row from [lindex $temps 0] C to [lindex $temps end] C, the spec from $from C to $to C"
+        }
+    }
+    set temps [lsort -real -unique [concat $oscillator_temps {*}[dict values $calibration] \
+        [thrsize::spec::value $spec targets temperature]]]
+    set points {}
+    foreach model {signoff card} {
+        dict for {name corner} $corners {
+            set process [dict get $corner process]
+            set res [dict get $corner res]
+            set rows {}
+            foreach celsius $temps {
+                set kelvin [kelvin $celsius $cold $hot]
+                set current [dict get [thrsize::eq::corner_current $kelvin $sizing $model $process $res] value]
+                set unit [dict get [thrsize::eq::unit_resistor [dict get $sizing r1_l] $kelvin $model $res $process] value]
+                lappend rows [list $celsius $kelvin $current $unit]
+            }
+            dict set points $model $name [dict create process $process res $res rows $rows]
+        }
+    }
+    return $points
+}
+
+# Index of a temperature in a table
+proc thrsize::size::pick {table celsius} {
+    set index [lsearch -real -exact [dict get $table celsius] $celsius]
+    if {$index < 0} {
+        error "no point at $celsius C"
+    }
+    return $index
+}
+
+proc thrsize::size::range_text {row} {
+    variable calibration
+    set temps [dict get $calibration $row]
+    return "[lindex $temps 0] to [lindex $temps end] C"
+}
+
+# VREF and f_OSC over temperature at one corner in one resistor model, with the C_T that
+# gives the target frequency at the design temperature, at every point or at the given
+# temperatures and the design point
+proc thrsize::size::trimmed {entry ra_units rb_units design {temps {}}} {
+    dict with design {}
+    set process [dict get $entry process]
+    set res [dict get $entry res]
+    set table [dict create celsius {} kelvins {} vrefs {} currents {}]
+    foreach row [dict get $entry rows] {
+        lassign $row celsius kelvin current unit
+        if {[llength $temps] && abs($kelvin - $at) > 1e-6 && [lsearch -real -exact $temps $celsius] < 0} {
+            continue
+        }
+        set vref [dict get [thrsize::eq::vref [expr {$reference * $current}] [expr {$ra_units * $unit}] \
+            [expr {$rb_units * $unit}] $kelvin $process $res] value]
+        dict lappend table celsius $celsius
+        dict lappend table kelvins $kelvin
+        dict lappend table vrefs $vref
+        dict lappend table currents $current
+        if {abs($kelvin - $at) < 1e-6} {
+            set capacitance [dict get [thrsize::eq::timing_capacitor $frequency $delay $vref $ratio $current] value]
+        }
+    }
+    if {![info exists capacitance]} {
+        error "no point at the design temperature [thrsize::eq::kelvin_text $at]"
+    }
+    dict set table capacitance $capacitance
+    dict set table frequencies [lmap vref [dict get $table vrefs] current [dict get $table currents] {
+        dict get [thrsize::eq::frequency [dict get [thrsize::eq::ramp_time $capacitance $vref $ratio $current] value] \
+            $delay] value
+    }]
+    return $table
+}
+
+# Calibrated errors of a table at the cal bench's temperatures, by row of the spec
+proc thrsize::size::calibrated {table {rows {}}} {
+    variable calibration
+    if {![llength $rows]} {
+        set rows [dict keys $calibration]
+    }
+    set result {}
+    foreach row $rows {
+        set temps [dict get $calibration $row]
+        set kelvins {}
+        set frequencies {}
+        foreach celsius $temps {
+            set index [pick $table $celsius]
+            lappend kelvins [lindex [dict get $table kelvins] $index]
+            lappend frequencies [lindex [dict get $table frequencies] $index]
+        }
+        dict set result $row [thrsize::eq::calibrated_error $kelvins $frequencies \
+            [lindex $kelvins 0] [lindex $kelvins end]]
+    }
+    return $result
+}
+
+# R_A table over the choices and the pick by the rule. R_B at each choice brings VREF at
+# tt and the design temperature nearest the target. Error and sensitivity are over the
+# calibration range in the sign-off model, the margin is the card TC's at every corner.
+proc thrsize::size::ra_table {sizing points design} {
+    variable ra_choices
+    variable corners
+    variable calibration
+    variable oscillator_temps
+    dict with design {}
+    set r1_units [dict get $sizing r1_units]
+    set tt [dict get $points signoff tt]
+    set index [lsearch -real -exact [lmap row [dict get $tt rows] {lindex $row 1}] $at]
+    lassign [lindex [dict get $tt rows] $index] - - current unit
+
+    # The sign-off tables need the cal bench's points only, the card-TC ones the printed
+    # temperatures, whose ends are the extremes of f
+    set flat_temps [dict get $calibration calibrated_error]
+    set tilted_temps $oscillator_temps
+
+    set rows {}
+    set lines {}
+    foreach multiple $ra_choices {
+        set ra_units [expr {$multiple * $r1_units}]
+        set divider [thrsize::eq::divider $target [expr {$reference * $current}] [expr {$ra_units * $unit}] \
+            $unit $at]
+        set rb_units [dict get $divider value]
+
+        set worst 0
+        set sensitivity {}
+        set budget {}
+        set card {}
+        dict for {name corner} $corners {
+            set flat [trimmed [dict get $points signoff $name] $ra_units $rb_units $design $flat_temps]
+            set fit [dict get [calibrated $flat calibrated_error] calibrated_error]
+            set slope [expr {[dict get $fit slope] / $frequency}]
+            set share [thrsize::eq::error_budget [dict get $fit value] $slope $vref_bow $delay_bow $frequency]
+            set worst [expr {max($worst, [dict get $fit value])}]
+            set sensitivity [expr {$sensitivity eq "" ? $slope : min($sensitivity, $slope)}]
+            if {$budget eq "" || [dict get $share value] > [dict get $budget value]} {
+                set budget $share
+            }
+            set tilted [trimmed [dict get $points card $name] $ra_units $rb_units $design $tilted_temps]
+            lappend card {*}[dict get $tilted frequencies]
+        }
+        set margin [thrsize::eq::window_margin $card [dict get $sizing freq_min_hz] [dict get $sizing freq_max_hz]]
+        lappend rows [dict create name "$multiple R1 ($ra_units units)" r1 $multiple ra_units $ra_units \
+            rb_units $rb_units error $worst sensitivity $sensitivity budget [dict get $budget value] \
+            margin [dict get $margin value] lines [list [dict get $divider line] [dict get $budget line] \
+            [dict get $margin line]]]
+        lappend lines "R_A = $multiple R1 ($ra_units units), R_B = $rb_units units:\
+            VREF [format %.4f [dict get $divider vref]] V at tt; over [range_text calibrated_error],\
+            sign-off model, worst corner: error [format %.3f $worst] C, sensitivity\
+            [format %.4f [expr {100 * $sensitivity}]] %/K, budget [format %.3f [dict get $budget value]] C;\
+            card-TC margin [format %+.2f [expr {100 * [dict get $margin value]}]] %"
+    }
+    set rule [thrsize::eq::ra_rule $rows]
+    set best [dict get $rule value]
+    lappend lines [dict get $rule line] {*}[dict get $best lines]
+    dict create lines $lines ra_units [dict get $best ra_units] rb_units [dict get $best rb_units] \
+        ra_choices_r1 $ra_choices \
+        ra_error_c [lmap row $rows {format %.4f [dict get $row error]}] \
+        ra_sensitivity_pct_k [lmap row $rows {format %.5f [expr {100 * [dict get $row sensitivity]}]}] \
+        ra_budget_c [lmap row $rows {format %.4f [dict get $row budget]}]
+}
+
+# The trim bank from the C_T that trims at the design temperature at each corner. Each
+# corner's MiM has its own ca and dw, so the drawn ratios depend on the unit square and
+# the two are solved together.
+proc thrsize::size::trim {targets tables} {
+    variable corners
+    set names [dict keys $corners]
+    set mismatch [expr {[number $targets trim_mismatch] / 100.0}]
+    set spare [expr {[number $targets trim_spare] / 100.0}]
+    set residual [expr {[number $targets trim_residual] / 100.0}]
+    set typical [dict get $tables tt capacitance]
+
+    set side $::thrsize::kit::mim_least_side
+    for {set pass 0} {$pass < 10} {incr pass} {
+        set drawn [lmap name $names {
+            expr {[dict get $tables $name capacitance]
+                  / [thrsize::eq::mim_capacitance $side $side [dict get $corners $name cap]]}
+        }]
+        set ratios [lmap units $drawn {expr {$units / [lindex $drawn 0]}}]
+        set span [thrsize::eq::trim_span $names $ratios $mismatch $spare]
+        set bits [thrsize::eq::trim_bits [dict get $span low] [dict get $span high] $residual]
+        set bank [thrsize::eq::trim_bank [expr {$typical * [dict get $span low]}] \
+            [expr {$typical * [dict get $span high]}] [dict get $bits value] $residual]
+        if {[dict get $bank side] == $side} {
+            break
+        }
+        set side [dict get $bank side]
+    }
+    if {[dict get $bank side] != $side} {
+        error "trim: the unit square does not settle, [format %.2f $side] um after $pass passes"
+    }
+
+    set fixed [dict get $bank fixed]
+    set top [expr {(1 << [dict get $bits value]) - 1}]
+    set codes [lmap units $drawn {expr {round($units - $fixed)}}]
+    set parts [lmap name $names code $codes {string cat "$name " $code}]
+    set lines [list [dict get $span line] [dict get $bits line] [dict get $bank line] \
+        "trim code for the target at the design temperature, sign-off model: [join $parts {, }] of 0 to $top"]
+    dict create lines $lines unit [dict get $bank value] stored [dict create \
+        trim_bits [dict get $bits value] ct_fixed_units $fixed \
+        mim_w [dict get $bank side] mim_l [dict get $bank side] \
+        ct_corner_ff [lmap name $names {format %.6g [expr {1e15 * [dict get $tables $name capacitance]}]}] \
+        ct_corner_ratio [lmap ratio $ratios {format %.5f $ratio}] \
+        trim_low [format %.5f [dict get $span low]] trim_high [format %.5f [dict get $span high]] \
+        trim_residual_pct [format %.4f [expr {100 * [dict get $bank residual]}]] \
+        trim_code_corner $codes]
 }
 
 # Number of an entry, without its unit
@@ -393,6 +724,37 @@ proc thrsize::size::window_line {sizing kelvins signoff card} {
 # Branch current in uA at one corner, in the sign-off model, for the benches' post scripts
 proc thrsize::size::predict_current {process vdd temp_c res {file build/sizing/wake33.tcl}} {
     set sizing [load $file]
+    set kelvin [predicted_corner $sizing $process $vdd $temp_c $res]
+    expr {1e6 * [dict get [thrsize::eq::corner_current $kelvin $sizing signoff $process $res] value]}
+}
+
+# f_OSC in MHz at one corner and trim code, in the sign-off model, for the benches' post
+# scripts. C_T is the fixed part and CODE units of the bank at the corner's MiM.
+proc thrsize::size::predict_ramp {process vdd temp_c res cap code {file build/sizing/wake33.tcl}} {
+    set sizing [load $file]
+    set kelvin [predicted_corner $sizing $process $vdd $temp_c $res]
+    thrsize::eq::corner mim_corners $cap
+    set top [expr {(1 << [dict get $sizing trim_bits]) - 1}]
+
+    # scan reads 010 as ten, where expr would take it for an octal 8
+    if {![regexp {^[0-9]+$} $code] || [scan $code %d number] != 1 || $number > $top} {
+        error "trim code '$code' is outside 0 to $top"
+    }
+
+    set current [dict get [thrsize::eq::corner_current $kelvin $sizing signoff $process $res] value]
+    set unit [dict get [thrsize::eq::unit_resistor [dict get $sizing r1_l] $kelvin signoff $res $process] value]
+    set vref [dict get [thrsize::eq::vref [expr {[dict get $sizing vref_units] / 2.0 * $current}] \
+        [expr {[dict get $sizing ra_units] * $unit}] [expr {[dict get $sizing rb_units] * $unit}] \
+        $kelvin $process $res] value]
+    set square [thrsize::eq::mim_capacitance [dict get $sizing mim_w] [dict get $sizing mim_l] $cap]
+    set capacitance [expr {([dict get $sizing ct_fixed_units] + $number) * $square}]
+    set ramp [dict get [thrsize::eq::ramp_time $capacitance $vref [expr {[dict get $sizing ramp_units] / 2.0}] \
+        $current] value]
+    expr {1e-6 * [dict get [thrsize::eq::frequency $ramp [expr {1e-9 * [dict get $sizing td_ns]}]] value]}
+}
+
+# Kelvin of a prediction's corner, once its process, passives and supply are known
+proc thrsize::size::predicted_corner {sizing process vdd temp_c res} {
     thrsize::eq::corner process_corners $process
     thrsize::eq::corner res_corners $res
     set low [dict get $sizing supply_min]
@@ -400,8 +762,7 @@ proc thrsize::size::predict_current {process vdd temp_c res {file build/sizing/w
     if {![thrsize::spec::is_number $vdd] || $vdd < $low || $vdd > $high} {
         error "supply '$vdd' is outside $low V to $high V"
     }
-    set kelvin [kelvin $temp_c [dict get $sizing spec_temp_min_c] [dict get $sizing spec_temp_max_c]]
-    expr {1e6 * [dict get [thrsize::eq::corner_current $kelvin $sizing signoff $process $res] value]}
+    kelvin $temp_c [dict get $sizing spec_temp_min_c] [dict get $sizing spec_temp_max_c]
 }
 
 # The Group 1 reference sizing through the same equations, beside its published figures
