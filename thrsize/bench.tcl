@@ -493,3 +493,110 @@ proc thrsize::bench::core_post {environment sizing} {
     list iptat_pred_ua [format %.5g $predicted] \
         iptat_err_pct [format %.4g [percent_error $predicted $simulated]]
 }
+
+# Post script of the ramp bench
+
+namespace eval thrsize::bench {
+    # R18: a core further than this from the sizing sits at a false operating point
+    variable core_window_pct 30.0
+
+    # printed in place of every figure that a false operating point or a dead ramp voids
+    variable ramp_failing {vref_v 0 f_low_code_mhz 0 f_top_code_mhz 1000 vref_kick_mv 1000}
+
+    # t_d in f = 1 / (2 (ramp time + t_d)) until a comparator is drawn
+    variable ramp_delay_s 10e-9
+}
+
+# A measure that may find no crossing, empty where the log says it failed
+proc thrsize::bench::read_crossing {file name} {
+    if {![catch {read_figure $file $name} value]} {
+        return $value
+    }
+    if {[file isfile $file]} {
+        set handle [open $file]
+        set text [read $handle]
+        close $handle
+        set pattern "^\\s*meas\\S*\\s+\\S+\\s+[string map {. \\.} $name]\\s.*\\sfailed!\\s*$"
+        if {[regexp -line -nocase $pattern $text]} {
+            return ""
+        }
+    }
+    error $value
+}
+
+# Figures of the ramp bench from its measures at both codes and the sizer's current
+proc thrsize::bench::ramp_figures {values predicted} {
+    variable core_window_pct
+    variable ramp_failing
+    variable ramp_delay_s
+    variable worst_error
+
+    foreach code {low top} {
+        foreach key {iptat_ua vref_v trelease_s tcross_s vcross_v} {
+            if {![dict exists $values $code $key]} {
+                error "no $key at the $code code"
+            }
+            set value [dict get $values $code $key]
+            if {$value eq "" && $key in {tcross_s vcross_v}} {
+                continue
+            }
+            if {![string is double -strict $value]} {
+                error "$key at the $code code reads '$value', not a number"
+            }
+        }
+    }
+    if {![string is double -strict $predicted]} {
+        error "predicted current '$predicted' is not a number"
+    }
+
+    # the worse of the two operating points against the sizing
+    set off 0.0
+    foreach code {low top} {
+        set current [dict get $values $code iptat_ua]
+        if {$predicted <= 0} {
+            set off $worst_error
+        } else {
+            set off [expr {max($off, min($worst_error, 100.0 * abs($current - $predicted) / $predicted))}]
+        }
+    }
+    set figures [dict create iptat_pred_ua [format %.5g $predicted] iptat_off_pct [format %.4g $off]]
+    if {$off > $core_window_pct} {
+        return [dict merge $figures $ramp_failing]
+    }
+
+    dict set figures vref_v [format %.5g [dict get $values low vref_v]]
+    set kick 0.0
+    foreach code {low top} {
+        dict with values $code {}
+        if {$tcross_s eq "" || $vcross_v eq "" || $tcross_s <= $trelease_s} {
+            dict set figures f_${code}_code_mhz [dict get $ramp_failing f_${code}_code_mhz]
+            set kick [dict get $ramp_failing vref_kick_mv]
+            continue
+        }
+        set ramp [expr {$tcross_s - $trelease_s}]
+        dict set figures tramp_${code}_ns [format %.5g [expr {1e9 * $ramp}]]
+        dict set figures f_${code}_code_mhz [format %.5g [expr {1e-6 / (2.0 * ($ramp + $ramp_delay_s))}]]
+        set kick [expr {max($kick, 1e3 * abs($vcross_v - $vref_v))}]
+    }
+    dict set figures vref_kick_mv [format %.4g $kick]
+    return $figures
+}
+
+# Post script of the ramp bench: the run's measures at both codes against the sizing's current
+proc thrsize::bench::ramp_post {environment sizing} {
+    set corner [signoff_corner $environment]
+    set log [file join [dict get $corner folder] run.log]
+    set values {}
+    foreach code {low top} {
+        foreach key {iptat_ua vref_v trelease_s} {
+            dict set values $code $key [read_figure $log [string map [list _ _${code}_] $key]]
+        }
+        foreach key {tcross_s vcross_v} {
+            dict set values $code $key [read_crossing $log [string map [list _ _${code}_] $key]]
+        }
+    }
+    set predicted [thrsize::size::predict_current [dict get $corner process] [dict get $corner vdd] \
+        [dict get $corner temp] [dict get $corner res] $sizing]
+    ramp_figures $values $predicted
+}
+
