@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := pnp_array ptat_core
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all install size design emit netlist layout check-layout characterise core-runs bench bench-cost signoff test clean
+.PHONY: all install size design emit netlist layout check-layout characterise core-runs ramp-leak ramp-runs bench bench-cost signoff test clean
 
 all: install signoff
 
@@ -55,6 +55,17 @@ characterise:
 # operating point, leakage and start-up of the extracted core, recorded in tests/cases
 core-runs: netlist layout
 	tclsh scripts/core_runs.tcl
+
+# ptat_core with vref and ramp: the ramp bench by hand, the power-down current and 20
+# mismatch samples, recorded in tests/cases. RAMP_NETLIST=schematic runs them before
+# vref and ramp are drawn, and the record says so.
+RAMP_NETLIST ?= extracted
+
+ramp-leak: netlist layout
+	tclsh scripts/ramp_runs.tcl -netlist $(RAMP_NETLIST) -steps leak
+
+ramp-runs: netlist layout
+	tclsh scripts/ramp_runs.tcl -netlist $(RAMP_NETLIST) -record tests/cases/ramp_runs.txt
 
 # the core bench over the corners on the schematic, while designing
 bench: $(SIZING) $(NETLISTS)

@@ -1,4 +1,4 @@
-# Ramp bench post script
+# Ramp bench post script, its hand calculation and the mismatch run's arithmetic
 
 package require tcltest 2.5
 namespace import tcltest::*
@@ -135,12 +135,162 @@ test ramp-2.4 {a top code without a crossing prints failing figures, not an erro
     list [figure $figures f_top_code_mhz] [figure $figures vref_kick_mv]
 } -result {1000 1000}
 
+# C_T from the netlists
+test ramp-3.1 {the schematic's C_T by hand} -body {
+    # 2.0 fF/um2 x (1.97 + 0.15) um x (1.97 + 0.15) um = 8.9888 fF a unit
+    set capacitance [thrsize::bench::ramp_capacitance build/netlist/ramp.spice typical]
+    list [dict get $capacitance fixed_units] [dict get $capacitance bank_units] \
+        [within [dict get $capacitance fixed_ff] [expr {110 * 8.9888}] 1e-6] \
+        [within [dict get $capacitance bank_ff] [expr {127 * 8.9888}] 1e-6] [dict get $capacitance wiring_ff]
+} -result {110 127 1 1 0.0}
+
+test ramp-3.2 {an extracted form: continuation lines, m=2, wiring with and without suffix, at high MiM} -body {
+    # 2.23 fF/um2 x 2.215 um x 2.215 um = 10.941 fF a unit, 3 fixed and 1 in the bank, 10.5 + 2 fF wiring
+    set capacitance [thrsize::bench::ramp_capacitance tests/cases/ramp_extracted.spice high]
+    list [dict get $capacitance fixed_units] [dict get $capacitance bank_units] \
+        [within [dict get $capacitance fixed_ff] [expr {3 * 2.23 * 2.215 * 2.215}] 1e-9] \
+        [within [dict get $capacitance bank_ff] [expr {2.23 * 2.215 * 2.215}] 1e-9] \
+        [within [dict get $capacitance wiring_ff] 12.5 1e-9]
+} -result {3 1 1 1 1}
+
+test ramp-3.3 {a missing or garbled netlist, one without the cell and unknown passives fail} -body {
+    list [error_of {thrsize::bench::ramp_capacitance tests/cases/no_such.spice typical}] \
+        [error_of {thrsize::bench::ramp_capacitance tests/cases/ramp_garbled.spice typical}] \
+        [error_of {thrsize::bench::ramp_capacitance build/netlist/vref.spice typical}] \
+        [error_of {thrsize::bench::ramp_capacitance build/netlist/ramp.spice nominal}]
+} -result {{no netlist tests/cases/no_such.spice} {'wide' is not a number}\
+    {build/netlist/vref.spice: no subcircuit named ramp} {no MiM corner 'nominal'}}
+
+test ramp-3.4 {SPICE numbers with their suffixes} -body {
+    list [within [thrsize::bench::spice_number 10.5f] 10.5e-15 1e-24] [thrsize::bench::spice_number 2e-15] \
+        [thrsize::bench::spice_number 1.5Meg] [error_of {thrsize::bench::spice_number 1..5f}]
+} -result {1 2e-15 1500000.0 {'1..5f' is not a number}}
+
+# the hand calculation against the bench
+# C_T at the top code 237 x 8.9888 fF, VREF 1.215012 V and the mirror's current give the hand figure
+proc hand_log {name mirror_ua ratio} {
+    set hand_s [expr {237 * 8.9888e-15 * 1.215012 / ($mirror_ua * 1e-6)}]
+    set cross [format %.7e [expr {21e-9 + $ratio * $hand_s}]]
+    ramp_folder $name ramp_run_tt.txt [list 3.534084e-07 $cross 7.8243368068e+00 [format %.10e $mirror_ua]]
+}
+
+test ramp-4.1 {the tt log by hand} -body {
+    # 2130.35 fF x 1.215012 V / 7.82434 uA = 330.81 ns against 353.4084 - 21 = 332.41 ns
+    set hand [thrsize::bench::ramp_hand tests/cases/ramp_run_tt.txt build/netlist/ramp.spice typical $sizing]
+    list [within [dict get $hand top hand_ns] 330.81 0.01] [within [dict get $hand top bench_ns] 332.408 0.001] \
+        [within [dict get $hand mirror_ratio] [expr {7.8243368 / (4 * 2.002391)}] 1e-6] [dict get $hand met]
+} -result {1 1 1 1}
+
+test ramp-4.2 {a bench 1.9 % off the hand figure is met, 2.1 % off is not, above and below} -body {
+    lmap ratio {1.019 1.021 0.981 0.979} {
+        set folder [hand_log hand_$ratio 7.8243368068 $ratio]
+        dict get [thrsize::bench::ramp_hand [file join $folder run.log] build/netlist/ramp.spice typical $sizing] met
+    }
+} -result {1 0 1 0}
+
+test ramp-4.3 {a mirror 4.9 % off M I is met, 5.1 % off is not, above and below} -body {
+    # M I = 4 x 2.002391 uA = 8.009564 uA
+    lmap factor {0.951 0.949 1.049 1.051} {
+        set folder [hand_log mirror_$factor [expr {8.009564 * $factor}] 1.0]
+        dict get [thrsize::bench::ramp_hand [file join $folder run.log] build/netlist/ramp.spice typical $sizing] met
+    }
+} -result {1 0 1 0}
+
+test ramp-4.4 {a log without the mirror's current, or a garbled one, fails} -body {
+    set folder [ramp_folder hand_garbled ramp_run_tt.txt {7.8243368068e+00 7.82#3e+00}]
+    list [error_of {thrsize::bench::ramp_hand tests/cases/core_run_tt.txt build/netlist/ramp.spice typical $sizing}] \
+        [error_of {thrsize::bench::ramp_hand [file join $folder run.log] build/netlist/ramp.spice typical $sizing}]
+} -match glob -result {{* prints no iramp_ua} {*: iramp_ua reads '7.82#3e+00', not a number}}
+
+test ramp-4.5 {a sizing without the ramp's mirror fails} -body {
+    error_of {thrsize::bench::ramp_hand tests/cases/ramp_run_tt.txt build/netlist/ramp.spice typical \
+        [dict remove $sizing ramp_units]}
+} -result {the sizing has no number ramp_units}
+
+# the mismatch run's arithmetic
+test ramp-5.1 {calibrated error of a straight line is zero, a bow by hand} -body {
+    # line through 2.0 and 2.7 MHz at 0.01 MHz/C, 0.02 MHz above it at 35 C is 2 C
+    list [thrsize::bench::calibrated_error {0 35 70} {2.0 2.35 2.7}] \
+        [within [thrsize::bench::calibrated_error {0 35 70} {2.0 2.37 2.7}] 2.0 1e-9] \
+        [within [thrsize::bench::calibrated_error {0 35 70} {2.0 2.33 2.7}] 2.0 1e-9]
+} -result {0.0 1 1}
+
+test ramp-5.2 {the larger distance is taken, in both orders, and a falling line works} -body {
+    list [within [thrsize::bench::calibrated_error {0 17.5 35 70} {2.0 2.185 2.34 2.7}] 1.0 1e-9] \
+        [within [thrsize::bench::calibrated_error {0 17.5 35 70} {2.0 2.165 2.36 2.7}] 1.0 1e-9] \
+        [within [thrsize::bench::calibrated_error {0 35 70} {2.7 2.33 2.0}] 2.0 1e-9]
+} -result {1 1 1}
+
+test ramp-5.3 {a flat line, too few points, a reversed range and a garbled value fail} -body {
+    list [error_of {thrsize::bench::calibrated_error {0 35 70} {2.0 2.1 2.0}}] \
+        [error_of {thrsize::bench::calibrated_error {0 70} {2.0 2.7}}] \
+        [error_of {thrsize::bench::calibrated_error {70 35 0} {2.0 2.3 2.7}}] \
+        [error_of {thrsize::bench::calibrated_error {0 35 70} {2.0 2.3# 2.7}}]
+} -result {{calibrated error of a flat frequency} {calibrated error of 2 temperatures and 2 frequencies}\
+    {calibrated error from 70 C to 0 C} {calibrated error of '2.3#'}}
+
+test ramp-5.4 {the code for 2.2 MHz by hand} -body {
+    # target ramp 1 / 4.4 MHz - 10 ns = 217.27 ns, 64 x (217.27 - 150) / (250 - 150) = 43.05
+    list [within [thrsize::bench::trim_code 150e-9 250e-9] 43.0545 1e-3] \
+        [error_of {thrsize::bench::trim_code 250e-9 150e-9}]
+} -result {1 {the middle code's ramp (150e-9 s) is no longer than code 0's (250e-9 s)}}
+
+test ramp-5.5 {statistics by hand, least and greatest in both orders} -body {
+    # mean 2, sigma sqrt((1 + 0 + 1) / 2) = 1
+    list [thrsize::bench::statistics {1 2 3}] [thrsize::bench::statistics {3 2 1}] \
+        [error_of {thrsize::bench::statistics 1}] [error_of {thrsize::bench::statistics {1 x}}]
+} -result {{mean 2.0 sigma 1.0 least 1 greatest 3} {mean 2.0 sigma 1.0 least 1 greatest 3}\
+    {statistics of 1 values} {statistics of 'x'}}
+
+test ramp-5.6 {a mismatch log by hand} -body {
+    # f at code 64: 1 / (2 (266.1859 - 21 + 10) ns) = 1.95935 MHz
+    set sample [thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt 1.9991]
+    list [within [dict get $sample f_mid_mhz] 1.95935 1e-4] [dict get $sample code] \
+        [within [dict get $sample code_solved] 43.8429 1e-3] [expr {[dict get $sample err_0_70_c] < 0.5}] \
+        [llength [dict get $sample f_cal_mhz]]
+} -result {1 44 1 1 5}
+
+test ramp-5.7 {a core 29 % off the sizing passes, 31 % off fails} -body {
+    # 2.002391 uA against 1.55 uA is 29.2 % off, against 1.528 uA 31.0 %
+    list [dict exists [thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt 1.55] code] \
+        [error_of {thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt 1.528}]
+} -result {1 {tests/cases/ramp_mc_tt.txt: the core carries 2.002391e+00 uA, 31.0 % from the sizing's 1.528 uA}}
+
+test ramp-5.8 {a deck whose code disagrees with its ramp times fails, as does a missing measure} -body {
+    set folder [ramp_folder mc_code ramp_mc_tt.txt {{code = 4.4} {code = 4.5}}]
+    set short [ramp_folder mc_short ramp_mc_tt.txt {tcross_35c_s tcross_36c_s}]
+    list [error_of {thrsize::bench::mc_sample [file join $folder run.log] 1.9991}] \
+        [error_of {thrsize::bench::mc_sample [file join $short run.log] 1.9991}]
+} -match glob -result {{*: the deck trimmed to code 4.5*e+01, not 44} {* prints no tcross_35c_s}}
+
+test ramp-5.9 {the record's summary names every figure} -body {
+    set sample [thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt 1.9991]
+    set other [dict replace $sample f_mid_mhz 2.0 err_0_70_c 0.3]
+    lmap line [thrsize::bench::mc_summary [list $sample $other]] {lindex $line 0}
+} -result {f_mid_mhz code_solved vref_v f_trim_mhz err_0_70_c iptat_ua}
+
 # the decks
 test ramp-6.1 {the bench copies of a mirror unit have the sizing's W and L} -body {
-    lmap deck {ramp} {
+    lmap deck {ramp ramp_mc} {
         regexp -line {^xcopy\s.*\sw=(\S+)\s+l=(\S+)} [slurp benches/$deck.sp] -> width length
         expr {$width == [dict get $sizing mirror_w] && $length == [dict get $sizing mirror_l]}
     }
-} -result 1
+} -result {1 1}
+
+test ramp-6.2 {the mismatch deck measures at the calibration points that the record reads} -body {
+    set text [slurp benches/ramp_mc.sp]
+    lmap {temperature name} $thrsize::bench::calibration {
+        regexp "option temp=$temperature\ntran \\S+ \\S+ 0 1n\nmeas tran tcross_${name}_s when" $text
+    }
+} -result {1 1 1 1 1}
+
+# the runner's options, refused before anything runs
+test ramp-7.1 {an unknown netlist, too few samples, an unknown step and a partial record are refused} -body {
+    lmap arguments {{-netlist layout} {-samples 1} {-steps {hand drc}} {-steps leak -record build/tests/ramp/partial.txt}} {
+        list [catch {exec tclsh scripts/ramp_runs.tcl {*}$arguments 2>@1} output] [lindex [split $output \n] 0]
+    }
+} -result {{1 {ramp runs: -netlist 'layout', expected extracted or schematic}}\
+    {1 {ramp runs: -samples '1' is not a whole number of at least 2}} {1 {ramp runs: unknown step 'drc'}}\
+    {1 {ramp runs: a record needs every step}}}
 
 cleanupTests

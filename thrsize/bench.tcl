@@ -600,3 +600,288 @@ proc thrsize::bench::ramp_post {environment sizing} {
     ramp_figures $values $predicted
 }
 
+# Design runs of vref and ramp
+
+namespace eval thrsize::bench {
+    # the hand calculation against the ramp bench, and the mirror against M I
+    variable hand_limit_pct 2.0
+    variable mirror_limit_pct 5.0
+
+    # calibration points of the mismatch run, as the deck names them
+    variable calibration {0 0c 17.5 17p5c 35 35c 52.5 52p5c 70 70c}
+
+    variable middle_code 64
+    variable target_hz 2.2e6
+}
+
+# A SPICE number with its scale suffix
+proc thrsize::bench::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} \
+            $text -> number suffix]} {
+        error "'$text' is not a number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    expr {$number * [dict get $scales [string tolower $suffix]]}
+}
+
+# MiM units and wiring on RAMP in the ramp cell's netlist, schematic or extracted
+proc thrsize::bench::ramp_capacitance {netlist passives} {
+    if {![file isfile $netlist]} {
+        error "no netlist $netlist"
+    }
+    if {![dict exists $::thrsize::kit::mim_corners $passives]} {
+        error "no MiM corner '$passives'"
+    }
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+
+    # continuation lines joined, then the ramp subcircuit only
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set found 0
+    set result [dict create fixed_ff 0.0 bank_ff 0.0 fixed_units 0 bank_units 0 wiring_ff 0.0]
+    dict with ::thrsize::kit::mim_corners $passives {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq "ramp"}]
+            incr found $inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [llength $words] < 4} {
+            continue
+        }
+        lassign $words name a b
+
+        # wiring capacitance with one end on RAMP
+        if {[string match -nocase c* $name]} {
+            if {($a eq "RAMP") != ($b eq "RAMP")} {
+                dict set result wiring_ff [expr {[dict get $result wiring_ff] + 1e15 * [spice_number [lindex $words 3]]}]
+            }
+            continue
+        }
+
+        # MiM units: RAMP to VSS is the fixed part, RAMP to a switch the bank
+        if {![string match -nocase x* $name] || [string tolower [lindex $words 3]] ne "sky130_fd_pr__cap_mim_m3_1"} {
+            continue
+        }
+        if {"RAMP" ni [list $a $b]} {
+            continue
+        }
+        set parameters [dict create w {} l {} m 1 mult 1]
+        foreach word [lrange $words 4 end] {
+            if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                error "$netlist: $name has '$word'"
+            }
+            dict set parameters [string tolower $key] [spice_number $value]
+        }
+        foreach key {w l} {
+            if {[dict get $parameters $key] eq ""} {
+                error "$netlist: $name has no [string toupper $key]"
+            }
+        }
+        set count [expr {int(round([dict get $parameters m] * [dict get $parameters mult]))}]
+        set unit [expr {$ca * ([dict get $parameters w] + $dw) * ([dict get $parameters l] + $dw)}]
+        set part [expr {[lsearch -exact [list $a $b] VSS] >= 0 ? "fixed" : "bank"}]
+        dict set result ${part}_ff [expr {[dict get $result ${part}_ff] + $count * $unit}]
+        dict set result ${part}_units [expr {[dict get $result ${part}_units] + $count}]
+    }
+    if {$found != 1} {
+        error "$netlist: [expr {$found ? "$found subcircuits" : "no subcircuit"}] named ramp"
+    }
+    if {![dict get $result fixed_units] || ![dict get $result bank_units]} {
+        error "$netlist: no MiM units on RAMP in the fixed part or the bank"
+    }
+    return $result
+}
+
+# The ramp bench at tt by hand: C_T at the code with the wiring on RAMP, charged to VREF
+# by the mirror's own current, and that current against M I
+proc thrsize::bench::ramp_hand {log netlist passives sizing} {
+    variable hand_limit_pct
+    variable mirror_limit_pct
+    foreach key {ramp_units unit_ua iptat_ua} {
+        if {![dict exists $sizing $key] || ![thrsize::spec::is_number [dict get $sizing $key]]} {
+            error "the sizing has no number $key"
+        }
+    }
+    set ratio [expr {[dict get $sizing ramp_units] * [dict get $sizing unit_ua] / [dict get $sizing iptat_ua]}]
+    set capacitance [ramp_capacitance $netlist $passives]
+    set mirror_ua [read_figure $log iramp_ua]
+    set current_ua [read_figure $log iptat_top_ua]
+    if {$mirror_ua <= 0 || $current_ua <= 0} {
+        error "$log: no current in the mirror ($mirror_ua uA) or the core ($current_ua uA)"
+    }
+
+    set result [dict create m $ratio iramp_ua $mirror_ua iptat_ua $current_ua \
+        mirror_ratio [expr {$mirror_ua / ($ratio * $current_ua)}] {*}$capacitance]
+    foreach code {low top} {
+        set bench_s [expr {[read_figure $log tcross_${code}_s] - [read_figure $log trelease_${code}_s]}]
+        set vref [read_figure $log vref_${code}_v]
+        set farads [expr {1e-15 * ([dict get $capacitance fixed_ff] + [dict get $capacitance wiring_ff])}]
+        if {$code eq "top"} {
+            set farads [expr {$farads + 1e-15 * [dict get $capacitance bank_ff]}]
+        }
+        set hand_s [expr {$farads * $vref / (1e-6 * $mirror_ua)}]
+        set plan_s [expr {$farads * $vref / (1e-6 * $ratio * $current_ua)}]
+        dict set result $code [dict create ct_ff [expr {1e15 * $farads}] vref_v $vref bench_ns [expr {1e9 * $bench_s}] \
+            hand_ns [expr {1e9 * $hand_s}] plan_ns [expr {1e9 * $plan_s}] \
+            hand_pct [expr {100.0 * ($bench_s - $hand_s) / $hand_s}] \
+            plan_pct [expr {100.0 * ($bench_s - $plan_s) / $plan_s}]]
+    }
+
+    # The top code is held, where the devices on RAMP that the hand calculation leaves
+    # out (about 20 fF of junctions and overlap) weigh least
+    set hand [dict get $result top hand_pct]
+    set mirror [expr {100.0 * abs([dict get $result mirror_ratio] - 1)}]
+    dict set result met [expr {abs($hand) <= $hand_limit_pct && $mirror <= $mirror_limit_pct}]
+    dict set result lines [list \
+        [format "C_T %.1f fF fixed (%d units) + %.1f fF bank (%d units) + %.1f fF wiring on RAMP, MiM %s" \
+            [dict get $capacitance fixed_ff] [dict get $capacitance fixed_units] \
+            [dict get $capacitance bank_ff] [dict get $capacitance bank_units] \
+            [dict get $capacitance wiring_ff] $passives] \
+        [format "mirror %.4f uA against M I = %.3f x %.4f uA: ratio %.4f, %s (within %.0f %%)" \
+            $mirror_ua $ratio $current_ua [dict get $result mirror_ratio] \
+            [expr {$mirror <= $mirror_limit_pct ? "met" : "missed"}] $mirror_limit_pct] \
+        {*}[lmap code {top low} {
+            dict with result $code {}
+            format "%s code: C_T VREF / I = %.1f fF x %.4f V / %.4f uA = %.2f ns, bench %.2f ns (%+.2f %%)%s,\
+                with M I %.2f ns (%+.2f %%)" $code $ct_ff $vref_v $mirror_ua $hand_ns $bench_ns $hand_pct \
+                [expr {$code eq "top" ? (abs($hand_pct) <= $hand_limit_pct ? ", met" : ", missed") : ", not held"}] \
+                $plan_ns $plan_pct
+        }]]
+    return $result
+}
+
+# f = 1 / (2 (ramp time + t_d)) in MHz
+proc thrsize::bench::frequency_mhz {ramp_s} {
+    variable ramp_delay_s
+    if {![string is double -strict $ramp_s] || $ramp_s <= 0} {
+        error "ramp time '$ramp_s' is no positive number"
+    }
+    expr {1e-6 / (2.0 * ($ramp_s + $ramp_delay_s))}
+}
+
+# The code for the target from ramp times at code 0 and the middle code
+proc thrsize::bench::trim_code {zero_s middle_s} {
+    variable ramp_delay_s
+    variable middle_code
+    variable target_hz
+    if {$middle_s <= $zero_s} {
+        error "the middle code's ramp ($middle_s s) is no longer than code 0's ($zero_s s)"
+    }
+    expr {$middle_code * (1.0 / (2.0 * $target_hz) - $ramp_delay_s - $zero_s) / ($middle_s - $zero_s)}
+}
+
+# Largest distance from the line through the end points, divided by its slope, in C
+proc thrsize::bench::calibrated_error {temperatures frequencies} {
+    if {[llength $temperatures] < 3 || [llength $temperatures] != [llength $frequencies]} {
+        error "calibrated error of [llength $temperatures] temperatures and [llength $frequencies] frequencies"
+    }
+    foreach value [concat $temperatures $frequencies] {
+        if {![string is double -strict $value]} {
+            error "calibrated error of '$value'"
+        }
+    }
+    set first [lindex $temperatures 0]
+    set last [lindex $temperatures end]
+    if {$last <= $first} {
+        error "calibrated error from $first C to $last C"
+    }
+    set slope [expr {([lindex $frequencies end] - [lindex $frequencies 0]) / double($last - $first)}]
+    if {$slope == 0} {
+        error "calibrated error of a flat frequency"
+    }
+    set worst 0.0
+    foreach temperature $temperatures frequency $frequencies {
+        set line [expr {[lindex $frequencies 0] + $slope * ($temperature - $first)}]
+        set worst [expr {max($worst, abs(($frequency - $line) / $slope))}]
+    }
+    return $worst
+}
+
+# Mean, sigma (n - 1), least and greatest
+proc thrsize::bench::statistics {values} {
+    if {[llength $values] < 2} {
+        error "statistics of [llength $values] values"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "statistics of '$value'"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    dict create mean $mean sigma [expr {sqrt($squares / ([llength $values] - 1))}] \
+        least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]
+}
+
+# One run of the mismatch deck: the core checked, the deck's code checked, and f and
+# the calibrated error of the trimmed code
+proc thrsize::bench::mc_sample {log predicted} {
+    variable core_window_pct
+    variable calibration
+    set current [read_figure $log iptat_ua]
+    set off [expr {100.0 * abs($current - $predicted) / $predicted}]
+    if {$off > $core_window_pct} {
+        error "$log: the core carries $current uA, [format %.1f $off] % from the sizing's $predicted uA"
+    }
+    set release [read_figure $log trelease_s]
+    set zero [expr {[read_figure $log tcross_zero_s] - $release}]
+    set middle [expr {[read_figure $log tcross_mid_s] - $release}]
+
+    # the deck solves the code in ngspice, and here again
+    set solved [trim_code $zero $middle]
+    set printed [read_figure $log code_solved]
+    if {abs($solved - $printed) > 1e-3} {
+        error "$log: the deck solved code $printed, against $solved from its ramp times"
+    }
+    set code [expr {min(127, max(0, round($solved)))}]
+    if {[read_figure $log code] != $code} {
+        error "$log: the deck trimmed to code [read_figure $log code], not $code"
+    }
+
+    set temperatures {}
+    set frequencies {}
+    foreach {temperature name} $calibration {
+        lappend temperatures $temperature
+        lappend frequencies [frequency_mhz [expr {[read_figure $log tcross_${name}_s] - $release}]]
+    }
+    dict create iptat_ua $current vref_v [read_figure $log vref_v] f_mid_mhz [frequency_mhz $middle] \
+        f_zero_mhz [frequency_mhz $zero] code_solved $solved code $code \
+        f_trim_mhz [frequency_mhz [expr {[read_figure $log tcross_trim_s] - $release}]] \
+        f_cal_mhz $frequencies err_0_70_c [calibrated_error $temperatures $frequencies]
+}
+
+# Lines of the record for the mismatch samples
+proc thrsize::bench::mc_summary {samples} {
+    variable middle_code
+    set lines {}
+    foreach key {f_mid_mhz code_solved vref_v f_trim_mhz err_0_70_c iptat_ua} {
+        set values [lmap sample $samples {dict get $sample $key}]
+        set summary [statistics $values]
+        dict with summary {}
+        lappend lines [format "%-12s mean %.5g, sigma %.4g (%.2f %%), least %.5g, greatest %.5g" \
+            $key $mean $sigma [expr {100.0 * $sigma / abs($mean)}] $least $greatest]
+    }
+    return $lines
+}

@@ -6,6 +6,8 @@ thrsize is a Tcl package that sizes, draws and characterises a duty-cycled tempe
     make test     # run the tests, ending with a line "N passed, N failed"
     make bench    # the core bench over corners, supplies and temperatures on the schematic
     make core-runs     # operating point, leakage and start-up of the extracted core, into tests/cases
+    make ramp-runs     # ramp bench by hand, power-down current and mismatch of the core with vref and ramp, into tests/cases
+    make ramp-leak     # the power-down current of the core, vref and ramp alone
     make characterise  # the sizer's MOS fit at each locked corner, for thrsize/kit.tcl
 
 `make size` sizes wake33 for the frequency window and temperature range of its spec. The sizer also takes them as options, in Hz and C and inside the spec's own, for example
@@ -27,9 +29,9 @@ The flow needs the machine's EDA tools on PATH (Magic, ngspice, xschem, netgen, 
 | specs/ | sensor specifications |
 | benches/ | the ngspice decks that signoff runs, and their post scripts |
 | design/ | schematics and symbols written by `thrsize emit` (`make design` rewrites them) |
-| signoff/ | the signoff configuration, the locked limits and the open items |
+| signoff/ | the signoff configuration, the locked limits, the open items and the configuration of the design runs (wake33_runs.toml) |
 | tests/ | tcltest files, their inputs (cases), planted faults (faults) |
-| scripts/ | the install script, the bench-run benchmark (`make bench-cost`), the MOS characterisation and its fit (`make characterise`) and the design runs of the core (`make core-runs`) |
+| scripts/ | the install script, the bench-run benchmark (`make bench-cost`), the MOS characterisation and its fit (`make characterise`) and the design runs of the core (`make core-runs`) and of vref and ramp (`make ramp-runs`) |
 | doc/ | design notes and the design review |
 | build/ | everything that make generates, never committed |
 
