@@ -7,6 +7,11 @@
 * is 0.5 C of calibrated error, so the solution is held to 1e-5
 .option reltol=1e-5
 
+* Dynamic gmin stepping can end on a false operating point of the core, with EC near
+* -2.5e8 V and no current. A shunt of 1 TOhm on every node removes it and moves the
+* ramp time by 5e-5.
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vhalf half 0 {vdd/2}
@@ -22,8 +27,8 @@ bprobe ramp 0 i={probe}*1e-2*(v(ramp)-v(vref)/2)
 
 xcore vdd vss pwrup pg ptat_core
 
-* A zero-current guess can land the core in its dead state, so PG is guided to the live one
-.nodeset v(pg)={vdd-1.35}
+* guesses near the live operating point of the core
+.nodeset v(pg)={vdd-1.35} v(xcore.ea)=0.7 v(xcore.eb)=0.7 v(xcore.ec)=0.65
 xvref vdd vss pg vref vref
 xramp vdd vss pwrup pg rst trim trim trim trim trim trim trim ramp ramp
 

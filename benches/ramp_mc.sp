@@ -6,6 +6,11 @@
 * is 0.5 C of calibrated error, so the solution is held to 1e-5
 .option reltol=1e-5
 
+* Dynamic gmin stepping can end on a false operating point of the core, with EC near
+* -2.5e8 V and no current. A shunt of 1 TOhm on every node removes it and moves the
+* ramp time by 5e-5.
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vhalf half 0 {vdd/2}
@@ -18,13 +23,14 @@ vt4 trim4 0 {b4*vdd}
 vt5 trim5 0 {b5*vdd}
 vt6 trim6 0 {b6*vdd}
 
-* RST is high at each operating point, so every transient starts from one with C_T empty
+* RST is high at each operating point, so every transient starts from one with C_T
+* empty, and the core current is read at each
 vrst rst 0 pwl(0 {vdd} 20n {vdd} 22n 0)
 
 xcore vdd vss pwrup pg ptat_core
 
-* A zero-current guess can land the core in its dead state, so PG is guided to the live one
-.nodeset v(pg)={vdd-1.35}
+* guesses near the live operating point of the core
+.nodeset v(pg)={vdd-1.35} v(xcore.ea)=0.7 v(xcore.eb)=0.7 v(xcore.ec)=0.65
 
 xvref vdd vss pg vref vref
 xramp vdd vss pwrup pg rst trim0 trim1 trim2 trim3 trim4 trim5 trim6 ramp ramp
@@ -54,6 +60,7 @@ alterparam b6=0
 reset
 option temp=27
 tran 0.5n 0.3u 0 1n
+meas tran iptat_zero_ua avg v(icore) from=0 to=20n
 meas tran tcross_zero_s when v(ramp)=v(vref) rise=1
 
 * The ramp time is linear in the switched capacitance, so two codes give the code for
@@ -95,31 +102,37 @@ alterparam b6 = $&bit6
 reset
 option temp=27
 tran 0.5n 0.3u 0 1n
+meas tran iptat_trim_ua avg v(icore) from=0 to=20n
 meas tran tcross_trim_s when v(ramp)=v(vref) rise=1
 
 reset
 option temp=0
 tran 0.5n 0.3u 0 1n
+meas tran iptat_0c_ua avg v(icore) from=0 to=20n
 meas tran tcross_0c_s when v(ramp)=v(vref) rise=1
 
 reset
 option temp=17.5
 tran 0.5n 0.3u 0 1n
+meas tran iptat_17p5c_ua avg v(icore) from=0 to=20n
 meas tran tcross_17p5c_s when v(ramp)=v(vref) rise=1
 
 reset
 option temp=35
 tran 0.5n 0.3u 0 1n
+meas tran iptat_35c_ua avg v(icore) from=0 to=20n
 meas tran tcross_35c_s when v(ramp)=v(vref) rise=1
 
 reset
 option temp=52.5
 tran 0.5n 0.3u 0 1n
+meas tran iptat_52p5c_ua avg v(icore) from=0 to=20n
 meas tran tcross_52p5c_s when v(ramp)=v(vref) rise=1
 
 reset
 option temp=70
 tran 0.5n 0.3u 0 1n
+meas tran iptat_70c_ua avg v(icore) from=0 to=20n
 meas tran tcross_70c_s when v(ramp)=v(vref) rise=1
 .endc
 

@@ -124,7 +124,10 @@ if {"leak" in ${-steps}} {
 
 # the run without mismatch, then the mismatch samples at tt with fixed seeds
 if {"mismatch" in ${-steps}} {
-    set predicted [thrsize::size::predict_current tt 3.3 27 typical $sizing_file]
+    set predicted {}
+    foreach temperature [list 27 {*}[dict keys $thrsize::bench::calibration]] {
+        dict set predicted $temperature [thrsize::size::predict_current tt 3.3 $temperature typical $sizing_file]
+    }
 
     # signoff empties the folder at each call, so the nominal run is read before the samples run
     set log [file join [simulate signoff/wake33_runs.toml ramp_mc --corner tt] tt run.log]

@@ -208,6 +208,18 @@ test ramp-4.5 {a sizing without the ramp's mirror fails} -body {
 } -result {the sizing has no number ramp_units}
 
 # the mismatch run's arithmetic
+
+# the sizer's current at 27 C and at each calibration point, or one value at all of them
+proc predicted {{at27 {}}} {
+    set result {}
+    foreach temperature {27 0 17.5 35 52.5 70} {
+        dict set result $temperature [thrsize::size::predict_current tt 3.3 $temperature typical $::sizing_file]
+    }
+    if {$at27 ne ""} {
+        dict set result 27 $at27
+    }
+    return $result
+}
 test ramp-5.1 {calibrated error of a straight line is zero, a bow by hand} -body {
     # line through 2.0 and 2.7 MHz at 0.01 MHz/C, 0.02 MHz above it at 35 C is 2 C
     list [thrsize::bench::calibrated_error {0 35 70} {2.0 2.35 2.7}] \
@@ -243,28 +255,40 @@ test ramp-5.5 {statistics by hand, least and greatest in both orders} -body {
     {statistics of 1 values} {statistics of 'x'}}
 
 test ramp-5.6 {a mismatch log by hand} -body {
-    # f at code 64: 1 / (2 (266.1859 - 21 + 10) ns) = 1.95935 MHz
-    set sample [thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt 1.9991]
-    list [within [dict get $sample f_mid_mhz] 1.95935 1e-4] [dict get $sample code] \
-        [within [dict get $sample code_solved] 43.8429 1e-3] [expr {[dict get $sample err_0_70_c] < 0.5}] \
+    # f at code 64: 1 / (2 (266.1756 - 21 + 10) ns) = 1.95943 MHz
+    set sample [thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt [predicted]]
+    list [within [dict get $sample f_mid_mhz] 1.95943 1e-5] [dict get $sample code] \
+        [within [dict get $sample code_solved] 43.8494 1e-3] [expr {[dict get $sample err_0_70_c] < 0.5}] \
         [llength [dict get $sample f_cal_mhz]]
 } -result {1 44 1 1 5}
 
-test ramp-5.7 {a core 29 % off the sizing passes, 31 % off fails} -body {
-    # 2.002391 uA against 1.55 uA is 29.2 % off, against 1.528 uA 31.0 %
-    list [dict exists [thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt 1.55] code] \
-        [error_of {thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt 1.528}]
-} -result {1 {tests/cases/ramp_mc_tt.txt: the core carries 2.002391e+00 uA, 31.0 % from the sizing's 1.528 uA}}
+test ramp-5.7 {a core 29 % off the sizing passes, 31 % off fails, above and below} -body {
+    # 2.002399 uA against 1.55 uA is 29.2 % off, against 1.528 uA 31.0 %, 2.82 uA 29.0 %, 2.91 uA 31.2 %
+    list [dict exists [thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt [predicted 1.55]] code] \
+        [error_of {thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt [predicted 1.528]}] \
+        [dict exists [thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt [predicted 2.82]] code] \
+        [error_of {thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt [predicted 2.91]}]
+} -result {1 {tests/cases/ramp_mc_tt.txt: iptat_ua is 2.002399e+00 uA, 31.0 % from the sizing's 1.528 uA} 1\
+    {tests/cases/ramp_mc_tt.txt: iptat_ua is 2.002399e+00 uA, 31.2 % from the sizing's 2.91 uA}}
+
+test ramp-5.10 {a dead core at one calibration point fails, as does a missing prediction} -body {
+    set folder [ramp_folder mc_dead ramp_mc_tt.txt [list [lindex [regexp -inline -line {^iptat_35c_ua\s+=\s+(\S+)} \
+        [slurp tests/cases/ramp_mc_tt.txt]] 1] 8.109209e-06]]
+    set short [predicted]
+    dict unset short 52.5
+    list [error_of {thrsize::bench::mc_sample [file join $folder run.log] [predicted]}] \
+        [error_of {thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt $short}]
+} -match glob -result {{*/mc_dead/run.log: iptat_35c_ua is 8.109209e-06 uA, 100.0 % from the sizing's *} {no predicted current at 52.5 C}}
 
 test ramp-5.8 {a deck whose code disagrees with its ramp times fails, as does a missing measure} -body {
     set folder [ramp_folder mc_code ramp_mc_tt.txt {{code = 4.4} {code = 4.5}}]
     set short [ramp_folder mc_short ramp_mc_tt.txt {tcross_35c_s tcross_36c_s}]
-    list [error_of {thrsize::bench::mc_sample [file join $folder run.log] 1.9991}] \
-        [error_of {thrsize::bench::mc_sample [file join $short run.log] 1.9991}]
+    list [error_of {thrsize::bench::mc_sample [file join $folder run.log] [predicted]}] \
+        [error_of {thrsize::bench::mc_sample [file join $short run.log] [predicted]}]
 } -match glob -result {{*: the deck trimmed to code 4.5*e+01, not 44} {* prints no tcross_35c_s}}
 
 test ramp-5.9 {the record's summary names every figure} -body {
-    set sample [thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt 1.9991]
+    set sample [thrsize::bench::mc_sample tests/cases/ramp_mc_tt.txt [predicted]]
     set other [dict replace $sample f_mid_mhz 2.0 err_0_70_c 0.3]
     lmap line [thrsize::bench::mc_summary [list $sample $other]] {lindex $line 0}
 } -result {f_mid_mhz code_solved vref_v f_trim_mhz err_0_70_c iptat_ua}
@@ -280,7 +304,7 @@ test ramp-6.1 {the bench copies of a mirror unit have the sizing's W and L} -bod
 test ramp-6.2 {the mismatch deck measures at the calibration points that the record reads} -body {
     set text [slurp benches/ramp_mc.sp]
     lmap {temperature name} $thrsize::bench::calibration {
-        regexp "option temp=$temperature\ntran \\S+ \\S+ 0 1n\nmeas tran tcross_${name}_s when" $text
+        regexp "option temp=$temperature\ntran \\S+ \\S+ 0 1n\nmeas tran iptat_${name}_ua avg v\\(icore\\) from=0 to=20n\nmeas tran tcross_${name}_s when" $text
     }
 } -result {1 1 1 1 1}
 

@@ -835,16 +835,28 @@ proc thrsize::bench::statistics {values} {
         least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]
 }
 
-# One run of the mismatch deck: the core checked, the deck's code checked, and f and
-# the calibrated error of the trimmed code
+# One run of the mismatch deck: the core at every operating point against the sizing's
+# current at its temperature (a dict), the deck's code checked, and f and the calibrated
+# error of the trimmed code
 proc thrsize::bench::mc_sample {log predicted} {
     variable core_window_pct
     variable calibration
-    set current [read_figure $log iptat_ua]
-    set off [expr {100.0 * abs($current - $predicted) / $predicted}]
-    if {$off > $core_window_pct} {
-        error "$log: the core carries $current uA, [format %.1f $off] % from the sizing's $predicted uA"
+    set currents {27 iptat_ua 27 iptat_zero_ua 27 iptat_trim_ua}
+    foreach {temperature name} $calibration {
+        lappend currents $temperature iptat_${name}_ua
     }
+    foreach {temperature key} $currents {
+        if {![dict exists $predicted $temperature]} {
+            error "no predicted current at $temperature C"
+        }
+        set expected [dict get $predicted $temperature]
+        set current [read_figure $log $key]
+        set off [expr {100.0 * abs($current - $expected) / $expected}]
+        if {$off > $core_window_pct} {
+            error "$log: $key is $current uA, [format %.1f $off] % from the sizing's $expected uA"
+        }
+    }
+    set current [read_figure $log iptat_ua]
     set release [read_figure $log trelease_s]
     set zero [expr {[read_figure $log tcross_zero_s] - $release}]
     set middle [expr {[read_figure $log tcross_mid_s] - $release}]
