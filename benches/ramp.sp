@@ -3,14 +3,10 @@
 .param vdd=3.3
 .param code=0
 .param probe=0
+
 * At the default reltol of 1e-3 the crossing moves by up to 0.1 % from run to run, which
 * is 0.5 C of calibrated error, so the solution is held to 1e-5
 .option reltol=1e-5
-
-* Dynamic gmin stepping can end on a false operating point of the core, with EC near
-* -2.5e8 V and no current. A shunt of 1 TOhm on every node removes it and moves the
-* ramp time by 5e-5.
-.option rshunt=1e12
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -27,8 +23,13 @@ bprobe ramp 0 i={probe}*1e-2*(v(ramp)-v(vref)/2)
 
 xcore vdd vss pwrup pg ptat_core
 
-* guesses near the live operating point of the core
-.nodeset v(pg)={vdd-1.35} v(xcore.ea)=0.7 v(xcore.eb)=0.7 v(xcore.ec)=0.65
+* Dynamic gmin stepping from a poor guess can end on a false operating point of the
+* core, with EC near -2.5e8 V and no current. The first guess is the live point at tt,
+* and each operating point is the guess for the next one.
+.param guess_pg={vdd-1.35} guess_ea=0.68 guess_eb=0.68 guess_ec=0.63 guess_x=1.11 guess_vs=1.8
+.nodeset v(pg)={guess_pg} v(xcore.ea)={guess_ea} v(xcore.eb)={guess_eb} v(xcore.ec)={guess_ec}
++ v(xcore.x)={guess_x} v(xcore.vs)={guess_vs}
+
 xvref vdd vss pg vref vref
 xramp vdd vss pwrup pg rst trim trim trim trim trim trim trim ramp ramp
 
@@ -49,6 +50,12 @@ meas tran tcross_low_s when v(ramp)=v(vref) rise=1
 meas tran vcross_low_v find v(vref) when v(ramp)=v(vref) rise=1
 
 alterparam code=1
+foreach net ea eb ec x vs
+  let guess = v(xcore.$net)[0]
+  alterparam guess_$net = $&guess
+end
+let guess = v(pg)[0]
+alterparam guess_pg = $&guess
 reset
 tran 0.5n 0.6u 0 1n
 meas tran iptat_top_ua avg v(icore) from=0 to=20n
@@ -58,6 +65,12 @@ meas tran tcross_top_s when v(ramp)=v(vref) rise=1
 meas tran vcross_top_v find v(vref) when v(ramp)=v(vref) rise=1
 
 alterparam probe=1
+foreach net ea eb ec x vs
+  let guess = v(xcore.$net)[0]
+  alterparam guess_$net = $&guess
+end
+let guess = v(pg)[0]
+alterparam guess_pg = $&guess
 reset
 op
 let iramp_ua = 1e4*(v(ramp)-v(vref)/2)

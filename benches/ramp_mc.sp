@@ -6,11 +6,6 @@
 * is 0.5 C of calibrated error, so the solution is held to 1e-5
 .option reltol=1e-5
 
-* Dynamic gmin stepping can end on a false operating point of the core, with EC near
-* -2.5e8 V and no current. A shunt of 1 TOhm on every node removes it and moves the
-* ramp time by 5e-5.
-.option rshunt=1e12
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 vhalf half 0 {vdd/2}
@@ -29,8 +24,12 @@ vrst rst 0 pwl(0 {vdd} 20n {vdd} 22n 0)
 
 xcore vdd vss pwrup pg ptat_core
 
-* guesses near the live operating point of the core
-.nodeset v(pg)={vdd-1.35} v(xcore.ea)=0.7 v(xcore.eb)=0.7 v(xcore.ec)=0.65
+* Dynamic gmin stepping from a poor guess can end on a false operating point of the
+* core, with EC near -2.5e8 V and no current. The first guess is the live point at tt,
+* and each operating point is the guess for the next one.
+.param guess_pg={vdd-1.35} guess_ea=0.68 guess_eb=0.68 guess_ec=0.63 guess_x=1.11 guess_vs=1.8
+.nodeset v(pg)={guess_pg} v(xcore.ea)={guess_ea} v(xcore.eb)={guess_eb} v(xcore.ec)={guess_ec}
++ v(xcore.x)={guess_x} v(xcore.vs)={guess_vs}
 
 xvref vdd vss pg vref vref
 xramp vdd vss pwrup pg rst trim0 trim1 trim2 trim3 trim4 trim5 trim6 ramp ramp
@@ -57,6 +56,12 @@ set middle = $&tcross_mid_s
 
 * code 0 at 27 C
 alterparam b6=0
+foreach net ea eb ec x vs
+  let guess = v(xcore.$net)[0]
+  alterparam guess_$net = $&guess
+end
+let guess = v(pg)[0]
+alterparam guess_pg = $&guess
 reset
 option temp=27
 tran 0.5n 0.3u 0 1n
@@ -99,36 +104,72 @@ alterparam b5 = $&bit5
 alterparam b6 = $&bit6
 
 * the trimmed code at 27 C, then over 0 to 70 C
+foreach net ea eb ec x vs
+  let guess = v(xcore.$net)[0]
+  alterparam guess_$net = $&guess
+end
+let guess = v(pg)[0]
+alterparam guess_pg = $&guess
 reset
 option temp=27
 tran 0.5n 0.3u 0 1n
 meas tran iptat_trim_ua avg v(icore) from=0 to=20n
 meas tran tcross_trim_s when v(ramp)=v(vref) rise=1
 
+foreach net ea eb ec x vs
+  let guess = v(xcore.$net)[0]
+  alterparam guess_$net = $&guess
+end
+let guess = v(pg)[0]
+alterparam guess_pg = $&guess
 reset
 option temp=0
 tran 0.5n 0.3u 0 1n
 meas tran iptat_0c_ua avg v(icore) from=0 to=20n
 meas tran tcross_0c_s when v(ramp)=v(vref) rise=1
 
+foreach net ea eb ec x vs
+  let guess = v(xcore.$net)[0]
+  alterparam guess_$net = $&guess
+end
+let guess = v(pg)[0]
+alterparam guess_pg = $&guess
 reset
 option temp=17.5
 tran 0.5n 0.3u 0 1n
 meas tran iptat_17p5c_ua avg v(icore) from=0 to=20n
 meas tran tcross_17p5c_s when v(ramp)=v(vref) rise=1
 
+foreach net ea eb ec x vs
+  let guess = v(xcore.$net)[0]
+  alterparam guess_$net = $&guess
+end
+let guess = v(pg)[0]
+alterparam guess_pg = $&guess
 reset
 option temp=35
 tran 0.5n 0.3u 0 1n
 meas tran iptat_35c_ua avg v(icore) from=0 to=20n
 meas tran tcross_35c_s when v(ramp)=v(vref) rise=1
 
+foreach net ea eb ec x vs
+  let guess = v(xcore.$net)[0]
+  alterparam guess_$net = $&guess
+end
+let guess = v(pg)[0]
+alterparam guess_pg = $&guess
 reset
 option temp=52.5
 tran 0.5n 0.3u 0 1n
 meas tran iptat_52p5c_ua avg v(icore) from=0 to=20n
 meas tran tcross_52p5c_s when v(ramp)=v(vref) rise=1
 
+foreach net ea eb ec x vs
+  let guess = v(xcore.$net)[0]
+  alterparam guess_$net = $&guess
+end
+let guess = v(pg)[0]
+alterparam guess_pg = $&guess
 reset
 option temp=70
 tran 0.5n 0.3u 0 1n

@@ -55,11 +55,17 @@ proc simulate {config bench args} {
     set times [file join build ramp-runs $bench.time]
     file mkdir [file dirname $times]
     puts "ramp runs: [join $command { }]"
-    if {[catch {exec /usr/bin/time -f "%U %S" -o $times {*}$command 2>@1} output]} {
+
+    # signoff sim exits 1 on a missed row as well, which is no failure of these runs
+    if {[catch {exec /usr/bin/time -f "%U %S" -o $times {*}$command 2>@1} output]
+            && ![regexp -line {^row \S+, missed} $output]} {
         error "[join $command { }] failed:\n$output"
     }
     puts $output
-    lassign [split [string trim [slurp $times]] " "] user system
+    lassign [split [lindex [split [string trim [slurp $times]] \n] end] " "] user system
+    if {![string is double -strict $user] || ![string is double -strict $system]} {
+        error "no CPU time of [join $command { }] in $times"
+    }
     set spent [expr {[dict exists $cpu $bench] ? [dict get $cpu $bench] : 0.0}]
     dict set cpu $bench [expr {$spent + $user + $system}]
     if {$::netlist eq "extracted" && [regexp {Schematic of ([^;]+);} $output -> cells]} {
