@@ -52,6 +52,14 @@ proc thrsize::cells::ramp {sizing} {
         lappend switches MT$bit
     }
 
+    # An off bit's bottom plate would float in power-down, so PDB ties each to VSS.
+    # They see the ramp while running, so they take hold_l too.
+    set clamps {}
+    for {set bit 0} {$bit < $trim_bits} {incr bit} {
+        lappend devices [nmos MZ$bit [list d B$bit g PDB s VSS b VSS] 0.42 $hold_l]
+        lappend clamps MZ$bit
+    }
+
     # MiM units: the fixed part, then the bank from its top bit down
     set units {}
     for {set i 1} {$i <= $ct_fixed_units} {incr i} {
@@ -95,6 +103,7 @@ proc thrsize::cells::ramp {sizing} {
         placement [list \
             [list array ct $array] \
             [list row nmos [list MNB MNC MNP MND MRS {*}$switches]] \
+            [list row clamps $clamps] \
             [list row cascode [list {*}$cascodes MPP]] \
             [list row mirror $mirror]]
 }
