@@ -135,10 +135,13 @@ test ramp-2.4 {a top code without a crossing prints failing figures, not an erro
     list [figure $figures f_top_code_mhz] [figure $figures vref_kick_mv]
 } -result {1000 1000}
 
-# C_T from the netlists
-test ramp-3.1 {the schematic's C_T by hand} -body {
+# C_T from the netlists. The recorded design runs were made on the schematic of 8d16cc9,
+# so their hand figures take that netlist.
+set run_netlist tests/cases/ramp_schematic_8d16cc9.spice
+
+test ramp-3.1 {the schematic's C_T by hand, at the design runs' commit} -body {
     # 2.0 fF/um2 x (1.97 + 0.15) um x (1.97 + 0.15) um = 8.9888 fF a unit
-    set capacitance [thrsize::bench::ramp_capacitance build/netlist/ramp.spice typical]
+    set capacitance [thrsize::bench::ramp_capacitance $run_netlist typical]
     list [dict get $capacitance fixed_units] [dict get $capacitance bank_units] \
         [within [dict get $capacitance fixed_ff] [expr {110 * 8.9888}] 1e-6] \
         [within [dict get $capacitance bank_ff] [expr {127 * 8.9888}] 1e-6] [dict get $capacitance wiring_ff]
@@ -176,7 +179,7 @@ proc hand_log {name mirror_ua ratio} {
 
 test ramp-4.1 {the tt log by hand} -body {
     # 2130.35 fF x 1.215012 V / 7.82434 uA = 330.81 ns against 353.4084 - 21 = 332.41 ns
-    set hand [thrsize::bench::ramp_hand tests/cases/ramp_run_tt.txt build/netlist/ramp.spice typical $sizing]
+    set hand [thrsize::bench::ramp_hand tests/cases/ramp_run_tt.txt $run_netlist typical $sizing]
     list [within [dict get $hand top hand_ns] 330.81 0.01] [within [dict get $hand top bench_ns] 332.408 0.001] \
         [within [dict get $hand mirror_ratio] [expr {7.8243368 / (4 * 2.002391)}] 1e-6] [dict get $hand met]
 } -result {1 1 1 1}
@@ -184,7 +187,7 @@ test ramp-4.1 {the tt log by hand} -body {
 test ramp-4.2 {a bench 1.9 % off the hand figure is met, 2.1 % off is not, above and below} -body {
     lmap ratio {1.019 1.021 0.981 0.979} {
         set folder [hand_log hand_$ratio 7.8243368068 $ratio]
-        dict get [thrsize::bench::ramp_hand [file join $folder run.log] build/netlist/ramp.spice typical $sizing] met
+        dict get [thrsize::bench::ramp_hand [file join $folder run.log] $run_netlist typical $sizing] met
     }
 } -result {1 0 1 0}
 
@@ -192,14 +195,14 @@ test ramp-4.3 {a mirror 4.9 % off M I is met, 5.1 % off is not, above and below}
     # M I = 4 x 2.002391 uA = 8.009564 uA
     lmap factor {0.951 0.949 1.049 1.051} {
         set folder [hand_log mirror_$factor [expr {8.009564 * $factor}] 1.0]
-        dict get [thrsize::bench::ramp_hand [file join $folder run.log] build/netlist/ramp.spice typical $sizing] met
+        dict get [thrsize::bench::ramp_hand [file join $folder run.log] $run_netlist typical $sizing] met
     }
 } -result {1 0 1 0}
 
 test ramp-4.4 {a log without the mirror's current, or a garbled one, fails} -body {
     set folder [ramp_folder hand_garbled ramp_run_tt.txt {7.8243368068e+00 7.82#3e+00}]
-    list [error_of {thrsize::bench::ramp_hand tests/cases/core_run_tt.txt build/netlist/ramp.spice typical $sizing}] \
-        [error_of {thrsize::bench::ramp_hand [file join $folder run.log] build/netlist/ramp.spice typical $sizing}]
+    list [error_of {thrsize::bench::ramp_hand tests/cases/core_run_tt.txt $run_netlist typical $sizing}] \
+        [error_of {thrsize::bench::ramp_hand [file join $folder run.log] $run_netlist typical $sizing}]
 } -match glob -result {{* prints no iramp_ua} {*: iramp_ua reads '7.82#3e+00', not a number}}
 
 test ramp-4.5 {a sizing without the ramp's mirror fails} -body {
