@@ -1,5 +1,8 @@
 # wake33, temperature sensor for the 3.3 V always-on domain
 
+# ramp_gain, ramp_wiring and bank_off come from the extracted ramp bench (signoff sim of
+# the ramp bench) at d18735c.
+
 dict create \
     name wake33 \
     supply {min {3.0 V} typ {3.3 V} max {3.6 V}} \
@@ -52,6 +55,9 @@ dict create \
         trim_residual {0.7 %}
         trim_spare {5 %}
         trim_mismatch {4.5 %}
+        ramp_gain 0.977
+        ramp_wiring {188 fF}
+        bank_off {69 fF}
         vref_mismatch {5.6 %}
         string_units 24
         mim_columns 28

@@ -107,6 +107,9 @@ foreach {case expected} {
     delay_low          {targets comparator_delay -0.1 ns is below 0 ns}
     residual_low       {targets trim_residual 0.009 % is below 0.01 %}
     mismatch_high      {targets vref_mismatch 50.1 % is above 50 %}
+    gain_high          {targets ramp_gain 1.51 is above 1.5}
+    wiring_low         {targets ramp_wiring -0.1 fF is below 0 fF}
+    off_high           {targets bank_off 10000.1 fF is above 10000 fF}
     columns_low        {targets mim_columns 1 is below 2}
 } {
     set file tests/cases/spec_$case.tcl

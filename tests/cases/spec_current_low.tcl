@@ -52,6 +52,9 @@ dict create \
         trim_residual {0.7 %}
         trim_spare {5 %}
         trim_mismatch {4.5 %}
+        ramp_gain 0.977
+        ramp_wiring {188 fF}
+        bank_off {69 fF}
         vref_mismatch {5.6 %}
         string_units 24
         mim_columns 16

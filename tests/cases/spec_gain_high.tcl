@@ -1,0 +1,69 @@
+# Ramp gain just above 1.5
+
+dict create \
+    name wake33 \
+    supply {min {3.0 V} typ {3.3 V} max {3.6 V}} \
+    temperature {min {-40 C} max {125 C}} \
+    limits {
+        frequency {min {1.7 MHz} max {3.1 MHz}}
+        active_current {max {100 uA}}
+        leakage {max {1 nA}}
+        startup {max {10 us}}
+        area {max {50000 um2}}
+        calibrated_error {max {3.0 C} from {0 C} to {70 C} stretch 0}
+        calibrated_error_full {max {1.5 C} from {-40 C} to {125 C} stretch 1}
+        iptat_prediction {max {10 %}}
+        frequency_prediction {max {15 %}}
+    } \
+    targets {
+        temperature {27 C}
+        branch_current {2.0 uA}
+        frequency {2.2 MHz}
+        ctat_ratio 18.6
+        r1_units 2
+        r3_units 5
+        sense_voltage {1.9 V}
+        mirror_w {4.0 um}
+        mirror_l {8.0 um}
+        tail_w {1.0 um}
+        tail_l {20.0 um}
+        pair_w {2.0 um}
+        pair_l {8.0 um}
+        load_w {2.0 um}
+        load_l {8.0 um}
+        stage2_l {4.0 um}
+        comp_w {12.0 um}
+        comp_l {12.0 um}
+        sense_w {4.0 um}
+        sense_l {1.0 um}
+        pullup_w {0.42 um}
+        pullup_l {20.0 um}
+        kick_w {0.42 um}
+        kick_l {20.0 um}
+        switch_w {1.0 um}
+        switch_l {0.5 um}
+        hold_l {2.0 um}
+        reference_voltage {1.21 V}
+        reference_ratio 1
+        ramp_ratio 4
+        comparator_delay {10 ns}
+        vref_bow {0.05 %}
+        delay_bow {0.1 ns}
+        trim_residual {0.7 %}
+        trim_spare {5 %}
+        trim_mismatch {4.5 %}
+        ramp_gain 1.51
+        ramp_wiring {188 fF}
+        bank_off {69 fF}
+        vref_mismatch {5.6 %}
+        string_units 24
+        mim_columns 16
+        cascode_w {4.0 um}
+        cascode_l {1.0 um}
+        bias_w {4.0 um}
+        bias_l {2.0 um}
+        reset_w {4.0 um}
+        reset_l {0.5 um}
+        trim_switch_w {8.0 um}
+        trim_switch_l {0.5 um}
+    }
