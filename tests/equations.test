@@ -290,50 +290,102 @@ test equations-9.8 {no choice inside the window is refused, naming the nearest} 
 } -result {no R_A keeps the card-TC frequencies inside the window, the nearest is 20 at -0.50 %}
 
 # trim
-test equations-10.1 {trim span widens the extreme corners, in either order} -body {
-    # 0.774 x 0.955 x 0.95 = 0.7022115, 1.331 x 1.045 x 1.05 = 1.4604398
-    lmap ratios {{1 0.774 1.331} {1.331 1 0.774}} {
-        set span [thrsize::eq::trim_span {tt slow_cold fast_hot} $ratios 0.045 0.05]
-        list [within [dict get $span low] 0.7022115 1e-7] [within [dict get $span high] 1.4604398 1e-7]
+# Hand figures of this group were worked in a separate Python calculation. At 2.10 um a unit
+# is 2.0 x 2.25^2 = 10.125 fF typical, 2.23 x 2.345^2 = 12.262826 fF high and
+# 1.78 x 2.155^2 = 8.266365 fF low.
+set bank_caps {typical high low}
+set bank_lows {1270e-15 1104e-15 1494e-15}
+set bank_highs {1536e-15 1336e-15 1806e-15}
+
+test equations-10.1 {trim span is g C_T widened at each corner, in either order} -body {
+    # 0.977 x 1.2 pF = 1.1724 pF, x 0.955 x 0.95 = 1.0636599 pF; 0.977 x 1.7 pF x 1.045 x 1.05 = 1.8224225 pF
+    set result {}
+    foreach {names capacitances} {{tt slow_cold fast_hot} {1.4e-12 1.2e-12 1.7e-12} {fast_hot slow_cold tt} {1.7e-12 1.2e-12 1.4e-12}} {
+        set span [thrsize::eq::trim_span $names $capacitances 0.977 0.045 0.05]
+        set slow [lsearch $names slow_cold]
+        set fast [lsearch $names fast_hot]
+        lappend result [within [lindex [dict get $span targets] $slow] 1.1724e-12 1e-19] \
+            [within [lindex [dict get $span lows] $slow] 1.0636599e-12 1e-19] \
+            [within [lindex [dict get $span highs] $fast] 1.8224225e-12 1e-19]
     }
-} -result {{1 1} {1 1}}
+    set result
+} -result {1 1 1 1 1 1}
 
-test equations-10.2 {bits are the least whose half step meets the residual, just past either side} -body {
-    # 0.69 to 1.48: 0.79 / 63 / 2 / 0.69 = 0.9086726 % with six bits, 0.4507589 % with seven
-    list [dict get [thrsize::eq::trim_bits 0.69 1.48 0.007] value] \
-        [dict get [thrsize::eq::trim_bits 0.69 1.48 0.0090868] value] \
-        [dict get [thrsize::eq::trim_bits 0.69 1.48 0.0090867] value] \
-        [within [dict get [thrsize::eq::trim_bits 0.69 1.48 0.007] residual] 0.00450759 1e-8]
-} -result {7 6 7 1}
+test equations-10.2 {C_eff at a code holds the wiring, the off bits' bottom plates and the units on} -body {
+    # 188 + 69 x (127 - 37) / 127 + 10.125 x (69 + 37) = 188 + 48.897638 + 1073.25 = 1310.147638 fF,
+    # 188 + 69 + 69 x 10.125 = 955.625 fF at code 0, 188 + 196 x 10.125 = 2172.5 fF at 127
+    lmap code {37 0 127} {
+        format %.6f [expr {1e15 * [dict get [thrsize::eq::ramp_capacitance $code 7 69 10.125e-15 188e-15 69e-15] value]}]
+    }
+} -result {1310.147638 955.625000 2172.500000}
 
-test equations-10.3 {bank unit, square and fixed part against a hand calculation} -body {
-    # (2.261 - 0.934) pF / 127 = 10.4488 fF, sqrt(10.4488 / 2) - 0.15 = 2.1357 um, 2.14 on the grid,
-    # 2 x 2.29^2 = 10.4882 fF; floor(934 / 10.4882) = 89, (89 + 127) x 10.4882 = 2265.45 fF covers
-    # 2261 fF; half a step 10.4882 / 2 / 934 = 0.561467 %
-    set bank [thrsize::eq::trim_bank 934e-15 2261e-15 7 0.007]
-    list [dict get $bank side] [dict get $bank fixed] [within [dict get $bank value] 10.4882e-15 1e-20] \
-        [within [dict get $bank residual] 0.00561467 1e-8]
-} -result {2.14 89 1 1}
+test equations-10.3 {bank square, fixed part and residual against a hand calculation} -body {
+    # 7 bits. At 2.09 um (10.0352, 12.158462, 8.189825 fF) F = floor(min((1104 - 257) / 12.158462,
+    # ...)) = floor(69.66) = 69, and 69 + 127 = 196 falls short of (1806 - 188) / 8.189825 = 197.56.
+    # At 2.10 um F = floor((1104 - 257) / 12.262826) = floor(69.07) = 69 and 196 reaches 195.73.
+    # Half an effective step: (12.262826 - 69 / 127) / 2 / 1104 = 0.530775 % at slow_cold,
+    # 0.377232 % at tt, 0.258469 % at fast_hot.
+    set bank [thrsize::eq::trim_bank 7 {tt slow_cold fast_hot} $bank_caps $bank_lows $bank_highs 188e-15 69e-15]
+    list [dict get $bank side] [dict get $bank fixed] [within [lindex [dict get $bank value] 1] 12.262826e-15 1e-21] \
+        [within [dict get $bank residual] 0.00530775 1e-8] [dict get $bank worst] \
+        [lmap value [dict get $bank residuals] {format %.5f [expr {100 * $value}]}]
+} -result {2.10 69 1 1 slow_cold {0.37723 0.53078 0.25847}}
 
-test equations-10.4 {the square grows a grid step when the rounded-down fixed part leaves the top short} -body {
-    # unit 9.245 fF (2.00 um), low 100.99 units: 100 fixed + 127 reach 2098.6 fF against 2107.8 fF,
-    # so 2.01 um: 9.3312 fF, 100 fixed + 127 reach 2118.2 fF
-    set unit 9.245e-15
-    set bank [thrsize::eq::trim_bank [expr {100.99 * $unit}] [expr {227.99 * $unit}] 7 0.007]
-    list [dict get $bank side] [dict get $bank fixed]
-} -result {2.01 100}
+test equations-10.4 {bits are the least whose bank meets the residual, just past either side} -body {
+    # 7 bits leave 0.5307753 % at slow_cold and 6 bits (2.98 um, 36 fixed) 1.0008223 %
+    set names {tt slow_cold fast_hot}
+    lmap residual {0.005307754 0.005307752 0.010008224 0.010008222} {
+        dict get [thrsize::eq::trim_bits $names $bank_caps $bank_lows $bank_highs 188e-15 69e-15 $residual] value
+    }
+} -result {7 8 6 7}
 
-test equations-10.5 {a unit under the least MiM square or past the residual is refused} -body {
-    # sqrt(9.1 / 2) - 0.15 = 1.9831 um takes 1.99 on the grid, sqrt(9.2 / 2) - 0.15 = 1.9948 um takes 2.00
-    list [error_of {thrsize::eq::trim_bank 1e-12 1.5e-12 7 0.007}] \
-        [error_of {thrsize::eq::trim_bank 0.1e-12 2e-12 7 0.007}] \
-        [error_of {thrsize::eq::trim_bank 1e-12 [expr {1e-12 + 127 * 9.1e-15}] 7 0.007}] \
-        [dict get [thrsize::eq::trim_bank 1e-12 [expr {1e-12 + 127 * 9.2e-15}] 7 0.007] side]
-} -result {{trim: a unit of 3.937 fF needs a 1.26 um square, under the least 2.00 um of cap_mim_m3_1}\
-    {trim: a unit of 15.12 fF leaves +/-7.562 % against +/-0.70 %}\
-    {trim: a unit of 9.100 fF needs a 1.99 um square, under the least 2.00 um of cap_mim_m3_1} 2.00}
+test equations-10.5 {a corner whose lowest code misses the low end leaves fewer fixed units, in either order} -body {
+    # tt alone: 2.00 um (9.245 fF), F = floor((1270 - 257) / 9.245) = 109. At slow_cold that puts
+    # the lowest code at 257 + 109 x 11.239256 = 1482.1 fF, above 1104 fF, so slow_cold binds:
+    # F = floor((1104 - 257) / 11.239256) = floor(75.36) = 75, 1099.94 fF against 1104 fF
+    set alone [thrsize::eq::trim_bank 7 tt typical 1270e-15 1536e-15 188e-15 69e-15]
+    set both [thrsize::eq::trim_bank 7 {tt slow_cold} {typical high} {1270e-15 1104e-15} {1536e-15 1336e-15} 188e-15 69e-15]
+    set reversed [thrsize::eq::trim_bank 7 {slow_cold tt} {high typical} {1104e-15 1270e-15} {1336e-15 1536e-15} 188e-15 69e-15]
+    set unit [lindex [dict get $both value] 1]
+    list [dict get $alone side] [dict get $alone fixed] [dict get $both side] [dict get $both fixed] \
+        [dict get $reversed fixed] [expr {257e-15 + 75 * $unit <= 1104e-15}] [expr {257e-15 + 76 * $unit > 1104e-15}]
+} -result {2.00 109 2.00 75 75 1 1}
 
-test equations-10.6 {comparator range widens the least and greatest VREF, in either order} -body {
+test equations-10.6 {a corner whose top code misses the high end takes a larger square, in either order} -body {
+    # tt alone: 2.00 um and 109 fixed reach 188 + 236 x 7.516985 = 1962.0 fF at a low-MiM corner,
+    # short of 2200 fF. At 2.23 um (11.3288 and 9.293781 fF) F = floor((1270 - 257) / 11.3288) = 89
+    # and 216 falls short of (2200 - 188) / 9.293781 = 216.49; at 2.24 um (11.4242 and 9.375305 fF)
+    # F = floor(88.67) = 88 and 215 reaches 214.61.
+    set both [thrsize::eq::trim_bank 7 {tt fast_hot} {typical low} {1270e-15 1300e-15} {1536e-15 2200e-15} 188e-15 69e-15]
+    set reversed [thrsize::eq::trim_bank 7 {fast_hot tt} {low typical} {1300e-15 1270e-15} {2200e-15 1536e-15} 188e-15 69e-15]
+    list [dict get $both side] [dict get $both fixed] [dict get $reversed side] [dict get $reversed fixed]
+} -result {2.24 88 2.24 88}
+
+test equations-10.7 {the residual is the worst corner's, in either order, and a narrow span takes the least square} -body {
+    set forward [thrsize::eq::trim_bank 7 {tt slow_cold fast_hot} $bank_caps $bank_lows $bank_highs 188e-15 69e-15]
+    set backward [thrsize::eq::trim_bank 7 {fast_hot slow_cold tt} [lreverse $bank_caps] [lreverse $bank_lows] \
+        [lreverse $bank_highs] 188e-15 69e-15]
+    set narrow [thrsize::eq::trim_bank 7 tt typical 1270e-15 1300e-15 188e-15 69e-15]
+    list [expr {[dict get $forward residual] == [dict get $backward residual]}] [dict get $backward worst] \
+        [dict get $backward side] [dict get $backward fixed] [dict get $narrow side]
+} -result {1 slow_cold 2.10 69 2.00}
+
+test equations-10.8 {trim code is the nearest, either side of half a step} -body {
+    # step = 10.125 - 69 / 127 = 9.581693 fF; code 0 at 257 + 69 x 10.125 = 955.625 fF, so
+    # 46.4 steps is 1400.2156 fF and 46.6 steps 1402.1319 fF
+    set names {a b}
+    set codes [thrsize::eq::trim_code $names {1400.2156e-15 1402.1319e-15} {10.125e-15 10.125e-15} 7 69 188e-15 69e-15]
+    dict get $codes value
+} -result {46 47}
+
+test equations-10.9 {a wiring and bank past a low end, or a residual that 16 bits miss, is refused} -body {
+    # 16 bits keep the least square, (11.239256 - 69 / 65535) / 2 / 1104 = 0.50898 % at slow_cold
+    list [error_of {thrsize::eq::trim_bank 7 {tt slow_cold} {typical high} {1270e-15 250e-15} {1536e-15 1336e-15} 188e-15 69e-15}] \
+        [error_of {thrsize::eq::trim_bits {tt slow_cold fast_hot} $bank_caps $bank_lows $bank_highs 188e-15 69e-15 0.001}]
+} -result {{trim: W + C_off = 257.0 fF is above the low end 250.0 fF at slow_cold}\
+    {trim: 16 bits still leave +/-0.509 % at slow_cold against +/-0.10 %}}
+
+test equations-10.10 {comparator range widens the least and greatest VREF, in either order} -body {
     # 1.0 x (1 - 3 x 5.6 %) = 0.832 V, 1.3 x (1 + 3 x 5.6 %) = 1.5184 V
     lmap vrefs {{1.2 1.0 1.3} {1.3 1.2 1.0}} {
         set range [thrsize::eq::comparator_range $vrefs 0.056]

@@ -176,10 +176,10 @@ test size-7.0 {thrsize size prints each equation beside its number and writes th
 (47) tt (tt, typical passives), card TC, *
 (48) slow_cold (ss, high passives), card TC, *
 (49) fast_hot (ff, low passives), card TC, *
-(50) trim span = drawn C_T / C_T(tt) trimmed at each corner: tt 1.000, slow_cold *, fast_hot *, widened by (1 -/+ 4.5 %) (1 -/+ 5.0 %) to * to *
-(51) bits = least n with (high - low) / (2^n - 1) / 2 / low <= 0.70 %: 7 bits leave *, 6 would leave *
-(52) unit = (high - low) / (2^7 - 1) = *: a 2.14 um square, *; fixed part * = 89 units, *
-(53) trim code for the target at the design temperature, sign-off model: tt *, slow_cold *, fast_hot * of 0 to 127
+(50) trim span = g C_T (1 -/+ 4.5 %) (1 -/+ 5.0 %) at each corner: tt 0.977 x 1.433 pF = 1.400 pF, 1.270 pF to 1.536 pF; slow_cold 0.977 x *; fast_hot 0.977 x *
+(51) bits = least n with (u - C_off / (2^n - 1)) / 2 / low <= 0.70 % at every corner: 7 bits leave +/-0.531 % at slow_cold, 6 would leave +/-1.* % at slow_cold
+(52) unit and fixed part: a 2.10 um square, u = ca (w + dw)^2 = tt 10.12 fF, slow_cold 12.26 fF, fast_hot 8.266 fF; F = * = 69 units with W = 188.0 fF and C_off = 69.00 fF, F + 127 = 196 >= max (high - W) / u = *; C_eff from W + C_off + u F to W + u (F + 127): tt *
+(53) trim code = (g C_T - W - C_off - u F) / (u - C_off / N) at the design temperature, sign-off model: tt *, so 46 *, slow_cold *, so 10 *, fast_hot *, so 106 * of 0 to 127
 (54) comparator input = VREF (1 -/+ 3 sigma) = *} -result {*/build/test/printed.tcl 1} -cleanup {
     file delete $out
 }
@@ -600,29 +600,38 @@ test size-14.5 {the pick has the least budget of the table} -body {
     list [lindex [dict get $sizing ra_choices_r1] $least] [expr {[dict get $sizing ra_units] / [dict get $sizing r1_units]}]
 } -result {20 20}
 
-test size-14.6 {drawn C_T ratios of the corners and the span} -body {
-    # each corner's C_T over its own MiM square, 2.14 um: typical 2.0 x 2.29^2 = 10.4882 fF,
-    # high 2.23 x 2.385^2 = 12.684742 fF, low 1.78 x 2.195^2 = 8.576055 fF
-    lassign [dict get $sizing ct_corner_ff] tt cold hot
-    set slow [expr {$cold / 12.684742 / ($tt / 10.4882)}]
-    set fast [expr {$hot / 8.576055 / ($tt / 10.4882)}]
-    lassign [dict get $sizing ct_corner_ratio] - stored_slow stored_fast
-    list [dict get $sizing mim_w] [dict get $sizing mim_l] [within $stored_slow $slow 1e-5] [within $stored_fast $fast 1e-5] \
-        [within [dict get $sizing trim_low] [expr {$slow * 0.955 * 0.95}] 1e-5] \
-        [within [dict get $sizing trim_high] [expr {$fast * 1.045 * 1.05}] 1e-5]
-} -result {2.14 2.14 1 1 1 1}
+test size-14.6 {effective C and the span at each corner} -body {
+    # g C_T with g = 0.977, widened by 0.955 x 0.95 and 1.045 x 1.05
+    set result {}
+    foreach capacitance [dict get $sizing ct_corner_ff] effective [dict get $sizing ct_effective_ff] \
+            low [dict get $sizing trim_low_ff] high [dict get $sizing trim_high_ff] {
+        lappend result [within $effective [expr {0.977 * $capacitance}] 0.01] \
+            [within $low [expr {0.977 * $capacitance * 0.955 * 0.95}] 0.01] \
+            [within $high [expr {0.977 * $capacitance * 1.045 * 1.05}] 0.01]
+    }
+    list $result [dict get $sizing ramp_gain] [dict get $sizing ramp_wiring_ff] [dict get $sizing bank_off_ff]
+} -result {{1 1 1 1 1 1 1 1 1} 0.977 188 69}
 
-test size-14.7 {seven bits meet the residual where six would not, and the bank covers the span} -body {
-    set low [dict get $sizing trim_low]
-    set high [dict get $sizing trim_high]
-    set tt [dict get $sizing ct_tt_ff]
-    set unit [dict get $sizing ct_unit_ff]
+test size-14.7 {seven bits of a 2.10 um square and 69 fixed units cover every corner, 2.09 um would not} -body {
+    # units at 2.10 um: 2.0 x 2.25^2, 2.23 x 2.345^2 and 1.78 x 2.155^2 fF
+    set units [list [expr {2.0 * 2.25 * 2.25}] [expr {2.23 * 2.345 * 2.345}] [expr {1.78 * 2.155 * 2.155}]]
+    set smaller [list [expr {2.0 * 2.24 * 2.24}] [expr {2.23 * 2.335 * 2.335}] [expr {1.78 * 2.145 * 2.145}]]
     set fixed [dict get $sizing ct_fixed_units]
-    list [dict get $sizing trim_bits] [expr {($high - $low) / 63 / 2 / $low > 0.007}] \
-        [expr {($high - $low) / 127 / 2 / $low <= 0.007}] [within $unit [expr {2 * 2.29 * 2.29}] 1e-4] \
-        [expr {$fixed * $unit <= $low * $tt}] [expr {($fixed + 1) * $unit > $low * $tt}] \
-        [expr {($fixed + 127) * $unit >= $high * $tt}] [expr {[dict get $sizing trim_residual_pct] <= 0.7}] $fixed
-} -result {7 1 1 1 1 1 1 1 89}
+    set lows [dict get $sizing trim_low_ff]
+    set highs [dict get $sizing trim_high_ff]
+    set result {}
+    foreach unit $units stored [dict get $sizing ct_unit_corner_ff] low $lows high $highs {
+        lappend result [within $stored $unit 1e-4] [expr {188 + 69 + $unit * $fixed <= $low}] \
+            [expr {188 + $unit * ($fixed + 127) >= $high}] [expr {($unit - 69 / 127.0) / 2 / $low <= 0.007}]
+    }
+
+    # one more fixed unit misses slow_cold's low end, and at 2.09 um the top misses fast_hot's high end
+    set slow [expr {min(([lindex $lows 1] - 257) / [lindex $smaller 1], ([lindex $lows 0] - 257) / [lindex $smaller 0])}]
+    lappend result [expr {188 + 69 + [lindex $units 1] * ($fixed + 1) > [lindex $lows 1]}] \
+        [expr {188 + [lindex $smaller 2] * (int(floor($slow)) + 127) < [lindex $highs 2]}]
+    list [dict get $sizing trim_bits] [dict get $sizing mim_w] $fixed $result \
+        [within [dict get $sizing trim_residual_pct] [expr {100 * ([lindex $units 1] - 69 / 127.0) / 2 / [lindex $lows 1]}] 1e-3]
+} -result {7 2.10 69 {1 1 1 1 1 1 1 1 1 1 1 1 1 1} 1}
 
 test size-14.8 {comparator input range is VREF's span widened by 3 sigma} -body {
     # 1 -/+ 3 x 5.6 %
@@ -636,13 +645,14 @@ test size-14.8 {comparator input range is VREF's span widened by 3 sigma} -body 
 
 # ramp prediction
 test size-15.1 {prediction at tt and 27 C with tt's trim code against a hand calculation} -body {
-    # C_T = (89 + 48) x 10.4882 fF = 1436.88 fF, f = 1 / (2 (C_T VREF / (4 I) + 10 ns))
-    set capacitance [expr {(89 + 48) * 10.4882e-15}]
-    set expected [expr {1e-6 / (2 * ($capacitance * [dict get $sizing vref_v] / (4e-6 * [dict get $sizing iptat_ua]) + 10e-9))}]
-    set predicted [thrsize::size::predict_ramp tt 3.3 27 typical typical 48 $sizing_file]
+    # C_eff = 188 + 69 x (127 - 46) / 127 + 10.125 x (69 + 46) = 1396.384 fF,
+    # f = 1 / (2 (C_eff VREF / (0.977 x 4 I) + 10 ns))
+    set capacitance [expr {(188 + 69 * 81 / 127.0 + 10.125 * 115) * 1e-15}]
+    set expected [expr {1e-6 / (2 * ($capacitance * [dict get $sizing vref_v] / (0.977 * 4e-6 * [dict get $sizing iptat_ua]) + 10e-9))}]
+    set predicted [thrsize::size::predict_ramp tt 3.3 27 typical typical 46 $sizing_file]
     list [dict get $sizing trim_code_corner] [within $predicted $expected 2e-5] \
         [expr {abs($predicted - 2.2) / 2.2 <= [dict get $sizing trim_residual_pct] / 100}]
-} -result {{48 9 107} 1 1}
+} -result {{46 10 106} 1 1}
 
 test size-15.2 {each corner's code trims it to 2.2 MHz within half a step} -body {
     set result {}
@@ -656,8 +666,8 @@ test size-15.2 {each corner's code trims it to 2.2 MHz within half a step} -body
 test size-15.3 {a higher code and a higher MiM run slower} -body {
     set low [thrsize::size::predict_ramp tt 3.3 27 typical typical 0 $sizing_file]
     set top [thrsize::size::predict_ramp tt 3.3 27 typical typical 127 $sizing_file]
-    set high [thrsize::size::predict_ramp tt 3.3 27 typical high 48 $sizing_file]
-    set thin [thrsize::size::predict_ramp tt 3.3 27 typical low 48 $sizing_file]
+    set high [thrsize::size::predict_ramp tt 3.3 27 typical high 46 $sizing_file]
+    set thin [thrsize::size::predict_ramp tt 3.3 27 typical low 46 $sizing_file]
     list [expr {$top < 2.2 && 2.2 < $low}] [expr {$high < $thin}] \
         [expr {[thrsize::size::predict_ramp tt 3.3 27 typical typical 010 $sizing_file] \
             == [thrsize::size::predict_ramp tt 3.3 27 typical typical 10 $sizing_file]}]
@@ -673,6 +683,40 @@ test size-15.4 {the ramp prediction refuses a code past the bank, a garbled code
     {trim code '1.5' is outside 0 to 127} {trim code '' is outside 0 to 127}\
     {unknown corner 'nominal', expected one of typical, high, low} {supply '3.61' is outside 3.0 V to 3.6 V}\
     {temperature 130.01 C is outside*}}
+
+test size-15.5 {the lowest and the top code at 27 C reach past the ramp bench's rows at every corner} -body {
+    # rows: at least 2.31 MHz at code 0 and at most 2.09 MHz at code 127
+    lmap {process vdd res} {tt 3.3 typical ss 3.0 high ff 3.6 low} {
+        list [expr {[thrsize::size::predict_ramp $process $vdd 27 $res $res 0 $sizing_file] >= 2.31}] \
+            [expr {[thrsize::size::predict_ramp $process $vdd 27 $res $res 127 $sizing_file] <= 2.09}]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test size-15.6 {the prediction at both ends of the bank is the stored C_eff over g M I} -body {
+    # slow_cold at 27 C: C_eff 1103.13 fF at code 0, 2591.51 fF at code 127, stored to six digits
+    set kelvin 300.15
+    set current [dict get [thrsize::eq::corner_current $kelvin $sizing signoff ss high] value]
+    set unit [dict get [thrsize::eq::unit_resistor [dict get $sizing r1_l] $kelvin signoff high ss] value]
+    set vref [dict get [thrsize::eq::vref $current [expr {40 * $unit}] [expr {38 * $unit}] $kelvin ss high] value]
+    lmap code {0 127} capacitance [lmap index {ct_low_code_ff ct_top_code_ff} {lindex [dict get $sizing $index] 1}] {
+        set expected [expr {1e-6 / (2 * ($capacitance * 1e-15 * $vref / (0.977 * 4 * $current) + 10e-9))}]
+        within [thrsize::size::predict_ramp ss 3.0 27 high high $code $sizing_file] $expected 3e-5
+    }
+} -result {1 1}
+
+test size-15.7 {a sizing without the ramp's gain, wiring or off bank is refused} -body {
+    set file [file join [temporaryDirectory] no_gain.tcl]
+    set result {}
+    foreach key {ramp_gain ramp_wiring_ff bank_off_ff} {
+        thrsize::size::save [dict remove $sizing $key] $file specs/wake33.tcl
+        lappend result [error_of {thrsize::size::predict_ramp tt 3.3 27 typical typical 46 $file}]
+    }
+    thrsize::size::save [dict replace $sizing ramp_gain high] $file specs/wake33.tcl
+    lappend result [error_of {thrsize::size::predict_ramp tt 3.3 27 typical typical 46 $file}]
+    file delete $file
+    set result
+} -match glob -result {{*: no number ramp_gain for the ramp prediction} {*: no number ramp_wiring_ff for the ramp prediction}\
+    {*: no number bank_off_ff for the ramp prediction} {*: no number ramp_gain for the ramp prediction}}
 
 file delete $sizing_file
 cleanupTests

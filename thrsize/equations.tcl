@@ -640,74 +640,140 @@ proc thrsize::eq::mim_capacitance {width length {cap typical}} {
     expr {1e-15 * [dict get $corner ca] * ($width + [dict get $corner dw]) * ($length + [dict get $corner dw])}
 }
 
-# Drawn C_T that the trim must reach, relative to tt's: each corner's own, widened at both
-# ends by the mismatch and the spare
-proc thrsize::eq::trim_span {names ratios mismatch spare} {
-    set low [expr {[tcl::mathfunc::min {*}$ratios] * (1 - $mismatch) * (1 - $spare)}]
-    set high [expr {[tcl::mathfunc::max {*}$ratios] * (1 + $mismatch) * (1 + $spare)}]
-    set parts [lmap name $names ratio $ratios {format "%s %.3f" $name $ratio}]
-    dict create value [list $low $high] low $low high $high line \
-        "trim span = drawn C_T / C_T(tt) trimmed at each corner: [join $parts {, }], widened by\
-        (1 -/+ [format %.1f [expr {100 * $mismatch}]] %) (1 -/+ [format %.1f [expr {100 * $spare}]] %)\
-        to [format %.3f $low] to [format %.3f $high]"
+# Effective C on RAMP that trims each corner to the target, g C_T with C_T the timing
+# capacitor for M I, widened at both ends by the mismatch and the spare
+proc thrsize::eq::trim_span {names capacitances gain mismatch spare} {
+    set targets {}
+    set lows {}
+    set highs {}
+    set parts {}
+    foreach name $names capacitance $capacitances {
+        set target [expr {$capacitance * $gain}]
+        set low [expr {$target * (1 - $mismatch) * (1 - $spare)}]
+        set high [expr {$target * (1 + $mismatch) * (1 + $spare)}]
+        lappend targets $target
+        lappend lows $low
+        lappend highs $high
+        lappend parts "$name [format %.3f $gain] x [si $capacitance F] = [si $target F], [si $low F] to [si $high F]"
+    }
+    dict create value [list $lows $highs] targets $targets lows $lows highs $highs line \
+        "trim span = g C_T (1 -/+ [format %.1f [expr {100 * $mismatch}]] %) (1 -/+ [format %.1f [expr {100 * $spare}]] %)\
+        at each corner: [join $parts {; }]"
 }
 
-# Least number of bits whose half step, relative to the least C_T, stays within the residual
-proc thrsize::eq::trim_bits {low high residual} {
+# C on RAMP at a trim code: the wiring, the bottom plates of the bits that are off, and the
+# units of the fixed part and of the bits that are on
+proc thrsize::eq::ramp_capacitance {code bits fixed unit wiring off} {
+    set top [expr {(1 << $bits) - 1}]
+    set value [expr {$wiring + $off * ($top - $code) / double($top) + $unit * ($fixed + $code)}]
+    dict create value $value line \
+        "C_eff = W + C_off (N - code) / N + u (F + code) = [si $wiring F] + [si $off F] x ($top - $code) / $top\
+        + [si $unit F] x ($fixed + $code) = [si $value F]"
+}
+
+# The binary-weighted bank of BITS over each corner's LOWS to HIGHS, with the unit at the
+# corner's MiM (CAPS). The fixed part F is the most units that keep the lowest code under
+# every low end, and the unit is the least square on the MiM grid whose top code then
+# reaches every high end.
+proc thrsize::eq::trim_bank {bits names caps lows highs wiring off} {
+    set codes [expr {(1 << $bits) - 1}]
+    set grid $::thrsize::kit::mim_grid
+    foreach name $names low $lows {
+        if {$wiring + $off > $low} {
+            error "trim: W + C_off = [si [expr {$wiring + $off}] F] is above the low end [si $low F] at $name"
+        }
+    }
+
+    # The scan starts at the least square, or higher where a corner's own span needs
+    # N u >= high - low + C_off.
+    set steps [expr {int(round($::thrsize::kit::mim_least_side / $grid))}]
+    foreach cap $caps low $lows high $highs {
+        set corner [corner mim_corners $cap]
+        set needed [expr {($high - $low + $off) / $codes}]
+        set side [expr {sqrt($needed / (1e-15 * [dict get $corner ca])) - [dict get $corner dw]}]
+        set steps [expr {max($steps, int(ceil($side / $grid - 1e-6)))}]
+    }
+    set limit [expr {int(round(1000.0 / $grid))}]
+    while 1 {
+        set side [expr {$steps * $grid}]
+        set units [lmap cap $caps {mim_capacitance $side $side $cap}]
+        set floors [lmap low $lows unit $units {expr {($low - $wiring - $off) / $unit}}]
+        set fixed [expr {int(floor([tcl::mathfunc::min {*}$floors]))}]
+        set tops [lmap high $highs unit $units {expr {($high - $wiring) / $unit}}]
+        if {$fixed + $codes >= [tcl::mathfunc::max {*}$tops]} {
+            break
+        }
+        if {[incr steps] > $limit} {
+            error "trim: no MiM square up to [format %.0f [expr {$limit * $grid}]] um covers the span with $bits bits"
+        }
+    }
+
+    # half an effective step, since a bit that turns on takes its share of C_off off RAMP
+    set residuals [lmap unit $units low $lows {expr {($unit - $off / double($codes)) / 2.0 / $low}}]
+    set residual [tcl::mathfunc::max {*}$residuals]
+    set worst [lindex $names [lsearch -exact $residuals $residual]]
+
+    set parts [lmap name $names unit $units {string cat "$name " [si $unit F]}]
+    set low_parts [lmap name $names value $floors {format "%s %.2f" $name $value}]
+    set high_parts [lmap name $names value $tops {format "%s %.2f" $name $value}]
+    set reach [lmap name $names unit $units {
+        set bottom [expr {$wiring + $off + $unit * $fixed}]
+        set top [expr {$wiring + $unit * ($fixed + $codes)}]
+        string cat "$name " [si $bottom F] " to " [si $top F]
+    }]
+    dict create value $units side [format %.2f $side] fixed $fixed \
+        residual $residual residuals $residuals worst $worst line \
+        "unit and fixed part: a [format %.2f $side] um square, u = ca (w + dw)^2 = [join $parts {, }];\
+        F = floor(min (low - W - C_off) / u) = floor(min([join $low_parts {, }])) = $fixed units\
+        with W = [si $wiring F] and C_off = [si $off F], F + $codes = [expr {$fixed + $codes}]\
+        >= max (high - W) / u = max([join $high_parts {, }]); C_eff from W + C_off + u F to W + u (F + $codes):\
+        [join $reach {, }]"
+}
+
+# Least number of bits whose bank leaves half an effective step, (u - C_off / (2^n - 1)) / 2,
+# within the residual of the low end at every corner
+proc thrsize::eq::trim_bits {names caps lows highs wiring off residual} {
     set value 0
-    set left {}
+    set banks {}
     for {set bits 1} {$bits <= 16} {incr bits} {
-        set half [expr {($high - $low) / ((1 << $bits) - 1) / 2.0 / $low}]
-        lappend left $half
-        if {$half <= $residual} {
+        set bank [trim_bank $bits $names $caps $lows $highs $wiring $off]
+        lappend banks $bank
+        if {[dict get $bank residual] <= $residual} {
             set value $bits
             break
         }
     }
     if {!$value} {
-        error "trim: 16 bits still leave +/-[format %.2f [expr {100 * $half}]] % against +/-[format %.2f [expr {100 * $residual}]] %"
+        error "trim: 16 bits still leave +/-[format %.3f [expr {100 * [dict get $bank residual]}]] % at\
+            [dict get $bank worst] against +/-[format %.2f [expr {100 * $residual}]] %"
     }
-    set line "bits = least n with (high - low) / (2^n - 1) / 2 / low <= [format %.2f [expr {100 * $residual}]] %:\
-        $value bits leave +/-[format %.3f [expr {100 * $half}]] %"
+    set line "bits = least n with (u - C_off / (2^n - 1)) / 2 / low <= [format %.2f [expr {100 * $residual}]] %\
+        at every corner: $value bits leave +/-[format %.3f [expr {100 * [dict get $bank residual]}]] % at\
+        [dict get $bank worst]"
     if {$value > 1} {
-        append line ", [expr {$value - 1}] would leave +/-[format %.3f [expr {100 * [lindex $left end-1]}]] %"
+        set fewer [lindex $banks end-1]
+        append line ", [expr {$value - 1}] would leave +/-[format %.3f [expr {100 * [dict get $fewer residual]}]] % at\
+            [dict get $fewer worst]"
     }
-    dict create value $value residual $half line $line
+    dict create value $value bank $bank residual [dict get $bank residual] line $line
 }
 
-# The binary-weighted bank over LOW to HIGH (farads at the typical MiM). The unit is the
-# least square on the MiM grid that reaches (HIGH - LOW) / (2^bits - 1) and, with the fixed
-# part rounded down to cover the low end, still reaches the high end.
-proc thrsize::eq::trim_bank {low high bits residual {cap typical}} {
-    set corner [corner mim_corners $cap]
-    set codes [expr {(1 << $bits) - 1}]
-    set needed [expr {($high - $low) / $codes}]
-    set grid $::thrsize::kit::mim_grid
-    set side [expr {ceil((sqrt($needed / (1e-15 * [dict get $corner ca])) - [dict get $corner dw]) / $grid - 1e-6) * $grid}]
-    set least $::thrsize::kit::mim_least_side
-    if {$side < $least - 1e-9} {
-        error "trim: a unit of [si $needed F] needs a [format %.2f $side] um square, under the least\
-            [format %.2f $least] um of cap_mim_m3_1"
+# The code whose C_eff lies nearest the effective C that trims each corner to the target
+proc thrsize::eq::trim_code {names targets units bits fixed wiring off} {
+    set top [expr {(1 << $bits) - 1}]
+    set codes {}
+    set parts {}
+    foreach name $names target $targets unit $units {
+        set step [expr {$unit - $off / double($top)}]
+        set exact [expr {($target - $wiring - $off - $unit * $fixed) / $step}]
+        set code [expr {max(0, min($top, int(round($exact))))}]
+        set reached [dict get [ramp_capacitance $code $bits $fixed $unit $wiring $off] value]
+        lappend codes $code
+        lappend parts "$name [format %.2f $exact], so $code ([si $reached F] against [si $target F])"
     }
-    while 1 {
-        set unit [mim_capacitance $side $side $cap]
-        set fixed [expr {int(floor($low / $unit))}]
-        if {($fixed + $codes) * $unit >= $high} {
-            break
-        }
-        set side [expr {$side + $grid}]
-    }
-    set half [expr {$unit / 2 / $low}]
-    if {$half > $residual} {
-        error "trim: a unit of [si $unit F] leaves +/-[format %.3f [expr {100 * $half}]] %\
-            against +/-[format %.2f [expr {100 * $residual}]] %"
-    }
-    set top [expr {($fixed + $codes) * $unit}]
-    dict create value $unit side [format %.2f $side] fixed $fixed residual $half line \
-        "unit = (high - low) / (2^$bits - 1) = ([si $high F] - [si $low F]) / $codes = [si $needed F]:\
-        a [format %.2f $side] um square, ca (w + dw)^2 = [si $unit F]; fixed part floor([si $low F] / [si $unit F])\
-        = $fixed units, so C_T runs from [si [expr {$fixed * $unit}] F] to [si $top F] in steps of\
-        +/-[format %.3f [expr {100 * $half}]] % of the low end"
+    dict create value $codes line \
+        "trim code = (g C_T - W - C_off - u F) / (u - C_off / N) at the design temperature, sign-off model:\
+        [join $parts {, }] of 0 to $top"
 }
 
 # Comparator input range: VREF's extremes widened by 3 sigma of its mismatch

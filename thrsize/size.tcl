@@ -593,51 +593,56 @@ proc thrsize::size::ra_table {sizing points design} {
         ra_budget_c [lmap row $rows {format %.4f [dict get $row budget]}]
 }
 
-# The trim bank from the C_T that trims at the design temperature at each corner. Each
-# corner's MiM has its own ca and dw, so the drawn ratios depend on the unit square and
-# the two are solved together.
+# The trim bank from the C_T that trims each corner at the design temperature. The ramp
+# mirror delivers g M I, and RAMP carries the wiring W and the bottom plates of the bits
+# that are off (C_off with every bit off) beside the MiM units.
 proc thrsize::size::trim {targets tables} {
     variable corners
     set names [dict keys $corners]
+    set caps [lmap name $names {dict get $corners $name cap}]
     set mismatch [expr {[number $targets trim_mismatch] / 100.0}]
     set spare [expr {[number $targets trim_spare] / 100.0}]
     set residual [expr {[number $targets trim_residual] / 100.0}]
-    set typical [dict get $tables tt capacitance]
+    set gain [number $targets ramp_gain]
+    set wiring [expr {[number $targets ramp_wiring] * 1e-15}]
+    set off [expr {[number $targets bank_off] * 1e-15}]
+    set capacitances [lmap name $names {dict get $tables $name capacitance}]
 
-    set side $::thrsize::kit::mim_least_side
-    for {set pass 0} {$pass < 10} {incr pass} {
-        set drawn [lmap name $names {
-            expr {[dict get $tables $name capacitance]
-                  / [thrsize::eq::mim_capacitance $side $side [dict get $corners $name cap]]}
-        }]
-        set ratios [lmap units $drawn {expr {$units / [lindex $drawn 0]}}]
-        set span [thrsize::eq::trim_span $names $ratios $mismatch $spare]
-        set bits [thrsize::eq::trim_bits [dict get $span low] [dict get $span high] $residual]
-        set bank [thrsize::eq::trim_bank [expr {$typical * [dict get $span low]}] \
-            [expr {$typical * [dict get $span high]}] [dict get $bits value] $residual]
-        if {[dict get $bank side] == $side} {
-            break
-        }
-        set side [dict get $bank side]
-    }
-    if {[dict get $bank side] != $side} {
-        error "trim: the unit square does not settle, [format %.2f $side] um after $pass passes"
-    }
-
+    set span [thrsize::eq::trim_span $names $capacitances $gain $mismatch $spare]
+    set lows [dict get $span lows]
+    set highs [dict get $span highs]
+    set bits [thrsize::eq::trim_bits $names $caps $lows $highs $wiring $off $residual]
+    set count [dict get $bits value]
+    set bank [dict get $bits bank]
     set fixed [dict get $bank fixed]
-    set top [expr {(1 << [dict get $bits value]) - 1}]
-    set codes [lmap units $drawn {expr {round($units - $fixed)}}]
-    set parts [lmap name $names code $codes {string cat "$name " $code}]
-    set lines [list [dict get $span line] [dict get $bits line] [dict get $bank line] \
-        "trim code for the target at the design temperature, sign-off model: [join $parts {, }] of 0 to $top"]
-    dict create lines $lines unit [dict get $bank value] stored [dict create \
-        trim_bits [dict get $bits value] ct_fixed_units $fixed \
-        mim_w [dict get $bank side] mim_l [dict get $bank side] \
-        ct_corner_ff [lmap name $names {format %.6g [expr {1e15 * [dict get $tables $name capacitance]}]}] \
-        ct_corner_ratio [lmap ratio $ratios {format %.5f $ratio}] \
-        trim_low [format %.5f [dict get $span low]] trim_high [format %.5f [dict get $span high]] \
+    set side [dict get $bank side]
+    set units [dict get $bank value]
+    set codes [thrsize::eq::trim_code $names [dict get $span targets] $units $count $fixed $wiring $off]
+    set top [expr {(1 << $count) - 1}]
+    set ends {}
+    foreach unit $units {
+        foreach code [list 0 $top] {
+            dict lappend ends $code [dict get [thrsize::eq::ramp_capacitance $code $count $fixed $unit $wiring $off] value]
+        }
+    }
+
+    dict create lines [list [dict get $span line] [dict get $bits line] [dict get $bank line] [dict get $codes line]] \
+        unit [thrsize::eq::mim_capacitance $side $side typical] stored [dict create \
+        trim_bits $count ct_fixed_units $fixed mim_w $side mim_l $side \
+        ramp_gain $gain ramp_wiring_ff [format %.6g [expr {1e15 * $wiring}]] bank_off_ff [format %.6g [expr {1e15 * $off}]] \
+        ct_corner_ff [femto $capacitances] \
+        ct_effective_ff [femto [dict get $span targets]] \
+        trim_low_ff [femto $lows] trim_high_ff [femto $highs] \
+        ct_unit_corner_ff [femto $units] \
+        ct_low_code_ff [femto [dict get $ends 0]] ct_top_code_ff [femto [dict get $ends $top]] \
         trim_residual_pct [format %.4f [expr {100 * [dict get $bank residual]}]] \
-        trim_code_corner $codes]
+        trim_residual_corner_pct [lmap value [dict get $bank residuals] {format %.4f [expr {100 * $value}]}] \
+        trim_code_corner [dict get $codes value]]
+}
+
+# Capacitances in fF, as stored
+proc thrsize::size::femto {values} {
+    lmap value $values {format %.6g [expr {1e15 * $value}]}
 }
 
 # Number of an entry, without its unit
@@ -729,12 +734,19 @@ proc thrsize::size::predict_current {process vdd temp_c res {file build/sizing/w
 }
 
 # f_OSC in MHz at one corner and trim code, in the sign-off model, for the benches' post
-# scripts. C_T is the fixed part and CODE units of the bank at the corner's MiM.
+# scripts. The ramp takes g M I, and C_eff at the code holds the wiring, the bottom plates
+# of the bits that are off, the fixed part and the bits that are on, at the corner's MiM.
 proc thrsize::size::predict_ramp {process vdd temp_c res cap code {file build/sizing/wake33.tcl}} {
     set sizing [load $file]
+    foreach key {ramp_gain ramp_wiring_ff bank_off_ff} {
+        if {![dict exists $sizing $key] || ![thrsize::spec::is_number [dict get $sizing $key]]} {
+            error "sizing $file: no number $key for the ramp prediction"
+        }
+    }
     set kelvin [predicted_corner $sizing $process $vdd $temp_c $res]
     thrsize::eq::corner mim_corners $cap
-    set top [expr {(1 << [dict get $sizing trim_bits]) - 1}]
+    set bits [dict get $sizing trim_bits]
+    set top [expr {(1 << $bits) - 1}]
 
     # scan reads 010 as ten, where expr would take it for an octal 8
     if {![regexp {^[0-9]+$} $code] || [scan $code %d number] != 1 || $number > $top} {
@@ -747,9 +759,10 @@ proc thrsize::size::predict_ramp {process vdd temp_c res cap code {file build/si
         [expr {[dict get $sizing ra_units] * $unit}] [expr {[dict get $sizing rb_units] * $unit}] \
         $kelvin $process $res] value]
     set square [thrsize::eq::mim_capacitance [dict get $sizing mim_w] [dict get $sizing mim_l] $cap]
-    set capacitance [expr {([dict get $sizing ct_fixed_units] + $number) * $square}]
-    set ramp [dict get [thrsize::eq::ramp_time $capacitance $vref [expr {[dict get $sizing ramp_units] / 2.0}] \
-        $current] value]
+    set capacitance [dict get [thrsize::eq::ramp_capacitance $number $bits [dict get $sizing ct_fixed_units] $square \
+        [expr {1e-15 * [dict get $sizing ramp_wiring_ff]}] [expr {1e-15 * [dict get $sizing bank_off_ff]}]] value]
+    set ratio [expr {[dict get $sizing ramp_gain] * [dict get $sizing ramp_units] / 2.0}]
+    set ramp [dict get [thrsize::eq::ramp_time $capacitance $vref $ratio $current] value]
     expr {1e-6 * [dict get [thrsize::eq::frequency $ramp [expr {1e-9 * [dict get $sizing td_ns]}]] value]}
 }
 
