@@ -177,9 +177,9 @@ test size-7.0 {thrsize size prints each equation beside its number and writes th
 (48) slow_cold (ss, high passives), card TC, *
 (49) fast_hot (ff, low passives), card TC, *
 (50) trim span = g C_T (1 -/+ 4.5 %) (1 -/+ 5.0 %) at each corner: tt 0.977 x 1.433 pF = 1.400 pF, 1.270 pF to 1.536 pF; slow_cold 0.977 x *; fast_hot 0.977 x *
-(51) bits = least n with (u - C_off / (2^n - 1)) / 2 / low <= 0.70 % at every corner: 7 bits leave +/-0.531 % at slow_cold, 6 would leave +/-1.* % at slow_cold
-(52) unit and fixed part: a 2.10 um square, u = ca (w + dw)^2 = tt 10.12 fF, slow_cold 12.26 fF, fast_hot 8.266 fF; F = * = 69 units with W = 188.0 fF and C_off = 69.00 fF, F + 127 = 196 >= max (high - W) / u = *; C_eff from W + C_off + u F to W + u (F + 127): tt *
-(53) trim code = (g C_T - W - C_off - u F) / (u - C_off / N) at the design temperature, sign-off model: tt *, so 46 *, slow_cold *, so 10 *, fast_hot *, so 106 * of 0 to 127
+(51) bits = least n with (u - C_off / (2^n - 1)) / 2 / low <= 0.70 % at every corner: 7 bits leave +/-0.567 % at slow_cold, 6 would leave +/-0.9* % at slow_cold
+(52) unit and fixed part: a 2.00 um square, u = ca (w + dw)^2 = tt 9.245 fF, slow_cold 11.24 fF, fast_hot 7.517 fF; F = * = 81 units with W = 355.0 fF and C_off = -163.0 fF, F + 127 = 208 >= max (high - W) / u = *; C_eff from W + C_off + u F to W + u (F + 127): tt *
+(53) trim code = (g C_T - W - C_off - u F) / (u - C_off / N) at the design temperature, sign-off model: tt *, so 44 *, slow_cold *, so 9 *, fast_hot *, so 96 * of 0 to 127
 (54) comparator input = VREF (1 -/+ 3 sigma) = *} -result {*/build/test/printed.tcl 1} -cleanup {
     file delete $out
 }
@@ -610,28 +610,25 @@ test size-14.6 {effective C and the span at each corner} -body {
             [within $high [expr {0.977 * $capacitance * 1.045 * 1.05}] 0.01]
     }
     list $result [dict get $sizing ramp_gain] [dict get $sizing ramp_wiring_ff] [dict get $sizing bank_off_ff]
-} -result {{1 1 1 1 1 1 1 1 1} 0.977 188 69}
+} -result {{1 1 1 1 1 1 1 1 1} 0.977 355 -163}
 
-test size-14.7 {seven bits of a 2.10 um square and 69 fixed units cover every corner, 2.09 um would not} -body {
-    # units at 2.10 um: 2.0 x 2.25^2, 2.23 x 2.345^2 and 1.78 x 2.155^2 fF
-    set units [list [expr {2.0 * 2.25 * 2.25}] [expr {2.23 * 2.345 * 2.345}] [expr {1.78 * 2.155 * 2.155}]]
-    set smaller [list [expr {2.0 * 2.24 * 2.24}] [expr {2.23 * 2.335 * 2.335}] [expr {1.78 * 2.145 * 2.145}]]
+test size-14.7 {seven bits of a 2.00 um square, the least, and 81 fixed units cover every corner} -body {
+    # units at 2.00 um: 2.0 x 2.15^2, 2.23 x 2.245^2 and 1.78 x 2.055^2 fF
+    set units [list [expr {2.0 * 2.15 * 2.15}] [expr {2.23 * 2.245 * 2.245}] [expr {1.78 * 2.055 * 2.055}]]
     set fixed [dict get $sizing ct_fixed_units]
     set lows [dict get $sizing trim_low_ff]
     set highs [dict get $sizing trim_high_ff]
     set result {}
     foreach unit $units stored [dict get $sizing ct_unit_corner_ff] low $lows high $highs {
-        lappend result [within $stored $unit 1e-4] [expr {188 + 69 + $unit * $fixed <= $low}] \
-            [expr {188 + $unit * ($fixed + 127) >= $high}] [expr {($unit - 69 / 127.0) / 2 / $low <= 0.007}]
+        lappend result [within $stored $unit 1e-4] [expr {355 - 163 + $unit * $fixed <= $low}] \
+            [expr {355 + $unit * ($fixed + 127) >= $high}] [expr {($unit + 163 / 127.0) / 2 / $low <= 0.007}]
     }
 
-    # one more fixed unit misses slow_cold's low end, and at 2.09 um the top misses fast_hot's high end
-    set slow [expr {min(([lindex $lows 1] - 257) / [lindex $smaller 1], ([lindex $lows 0] - 257) / [lindex $smaller 0])}]
-    lappend result [expr {188 + 69 + [lindex $units 1] * ($fixed + 1) > [lindex $lows 1]}] \
-        [expr {188 + [lindex $smaller 2] * (int(floor($slow)) + 127) < [lindex $highs 2]}]
+    # one more fixed unit misses slow_cold's low end
+    lappend result [expr {355 - 163 + [lindex $units 1] * ($fixed + 1) > [lindex $lows 1]}]
     list [dict get $sizing trim_bits] [dict get $sizing mim_w] $fixed $result \
-        [within [dict get $sizing trim_residual_pct] [expr {100 * ([lindex $units 1] - 69 / 127.0) / 2 / [lindex $lows 1]}] 1e-3]
-} -result {7 2.10 69 {1 1 1 1 1 1 1 1 1 1 1 1 1 1} 1}
+        [within [dict get $sizing trim_residual_pct] [expr {100 * ([lindex $units 1] + 163 / 127.0) / 2 / [lindex $lows 1]}] 1e-3]
+} -result {7 2.00 81 {1 1 1 1 1 1 1 1 1 1 1 1 1} 1}
 
 test size-14.8 {comparator input range is VREF's span widened by 3 sigma} -body {
     # 1 -/+ 3 x 5.6 %
@@ -645,14 +642,14 @@ test size-14.8 {comparator input range is VREF's span widened by 3 sigma} -body 
 
 # ramp prediction
 test size-15.1 {prediction at tt and 27 C with tt's trim code against a hand calculation} -body {
-    # C_eff = 188 + 69 x (127 - 46) / 127 + 10.125 x (69 + 46) = 1396.384 fF,
+    # C_eff = 355 - 163 x (127 - 44) / 127 + 9.245 x (81 + 44) = 1404.098 fF,
     # f = 1 / (2 (C_eff VREF / (0.977 x 4 I) + 10 ns))
-    set capacitance [expr {(188 + 69 * 81 / 127.0 + 10.125 * 115) * 1e-15}]
+    set capacitance [expr {(355 - 163 * 83 / 127.0 + 9.245 * 125) * 1e-15}]
     set expected [expr {1e-6 / (2 * ($capacitance * [dict get $sizing vref_v] / (0.977 * 4e-6 * [dict get $sizing iptat_ua]) + 10e-9))}]
-    set predicted [thrsize::size::predict_ramp tt 3.3 27 typical typical 46 $sizing_file]
+    set predicted [thrsize::size::predict_ramp tt 3.3 27 typical typical 44 $sizing_file]
     list [dict get $sizing trim_code_corner] [within $predicted $expected 2e-5] \
         [expr {abs($predicted - 2.2) / 2.2 <= [dict get $sizing trim_residual_pct] / 100}]
-} -result {{46 10 106} 1 1}
+} -result {{44 9 96} 1 1}
 
 test size-15.2 {each corner's code trims it to 2.2 MHz within half a step} -body {
     set result {}
@@ -666,8 +663,8 @@ test size-15.2 {each corner's code trims it to 2.2 MHz within half a step} -body
 test size-15.3 {a higher code and a higher MiM run slower} -body {
     set low [thrsize::size::predict_ramp tt 3.3 27 typical typical 0 $sizing_file]
     set top [thrsize::size::predict_ramp tt 3.3 27 typical typical 127 $sizing_file]
-    set high [thrsize::size::predict_ramp tt 3.3 27 typical high 46 $sizing_file]
-    set thin [thrsize::size::predict_ramp tt 3.3 27 typical low 46 $sizing_file]
+    set high [thrsize::size::predict_ramp tt 3.3 27 typical high 44 $sizing_file]
+    set thin [thrsize::size::predict_ramp tt 3.3 27 typical low 44 $sizing_file]
     list [expr {$top < 2.2 && 2.2 < $low}] [expr {$high < $thin}] \
         [expr {[thrsize::size::predict_ramp tt 3.3 27 typical typical 010 $sizing_file] \
             == [thrsize::size::predict_ramp tt 3.3 27 typical typical 10 $sizing_file]}]

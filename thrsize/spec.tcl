@@ -68,7 +68,7 @@ namespace eval thrsize::spec {
             trim_mismatch {number % 0 50}
             ramp_gain {number {} 0.5 1.5}
             ramp_wiring {number fF 0 10000}
-            bank_off {number fF 0 10000}
+            bank_off {number fF -10000 10000}
             vref_mismatch {number % 0 50}
             string_units {integer 1 256}
             mim_columns {integer 2 64}

@@ -44,31 +44,34 @@ proc thrsize::cells::ramp {sizing} {
     lappend devices [nmos MNC {d VC g PDB s VSS b VSS} $switch_w $switch_l]
     lappend devices [nmos MND {d RAMP g PDB s VSS b VSS} $switch_w $hold_l]
 
-    # trim switches, widths in proportion to the bank down to the kit's least
+    # Trim switches join each bank to RAMP, widths in proportion to the bank down to
+    # the kit's least. With the switches on the VSS side, an off bank stayed on RAMP
+    # through its node's own capacitance, so the small bits weighed far less than their
+    # units and the step at code 32 was five units.
     set switches {}
     for {set bit 0} {$bit < $trim_bits} {incr bit} {
         set width [expr {max(0.42, $trim_switch_w * (1 << $bit) / double(1 << ($trim_bits - 1)))}]
-        lappend devices [nmos MT$bit [list d B$bit g TRIM$bit s VSS b VSS] [format %.2f $width] $trim_switch_l]
+        lappend devices [nmos MT$bit [list d RAMP g TRIM$bit s B$bit b VSS] [format %.2f $width] $trim_switch_l]
         lappend switches MT$bit
     }
 
-    # An off bit's bottom plate would float in power-down, so PDB ties each to VSS.
-    # They see the ramp while running, so they take hold_l too.
+    # An off bank's plate would float, so PDB ties each to VSS in power-down. The
+    # clamps see the ramp while their bit is on, so they take hold_l too.
     set clamps {}
     for {set bit 0} {$bit < $trim_bits} {incr bit} {
         lappend devices [nmos MZ$bit [list d B$bit g PDB s VSS b VSS] 0.42 $hold_l]
         lappend clamps MZ$bit
     }
 
-    # MiM units: the fixed part, then the bank from its top bit down
+    # MiM units, top plates on VSS: the fixed part, then the bank from its top bit down
     set units {}
     for {set i 1} {$i <= $ct_fixed_units} {incr i} {
-        lappend devices [capacitor CF$i {c0 RAMP c1 VSS} $mim_w $mim_l]
+        lappend devices [capacitor CF$i {c0 VSS c1 RAMP} $mim_w $mim_l]
         lappend units CF$i
     }
     for {set bit [expr {$trim_bits - 1}]} {$bit >= 0} {incr bit -1} {
         for {set i 1} {$i <= (1 << $bit)} {incr i} {
-            lappend devices [capacitor CB${bit}_$i [list c0 RAMP c1 B$bit] $mim_w $mim_l]
+            lappend devices [capacitor CB${bit}_$i [list c0 VSS c1 B$bit] $mim_w $mim_l]
             lappend units CB${bit}_$i
         }
     }
