@@ -135,26 +135,27 @@ test ramp-2.4 {a top code without a crossing prints failing figures, not an erro
     list [figure $figures f_top_code_mhz] [figure $figures vref_kick_mv]
 } -result {1000 1000}
 
-# C_T from the netlists. The recorded design runs were made on the schematic of 8d16cc9,
-# so their hand figures take that netlist.
-set run_netlist tests/cases/ramp_schematic_8d16cc9.spice
+# C_T from the netlists, on the schematic of e22f75b and its bench log at tt
+set run_netlist tests/cases/ramp_schematic_e22f75b.spice
 
-test ramp-3.1 {the schematic's C_T by hand, at the design runs' commit} -body {
-    # 2.0 fF/um2 x (1.97 + 0.15) um x (1.97 + 0.15) um = 8.9888 fF a unit
+test ramp-3.1 {the schematic's C_T by hand} -body {
+    # 2.0 fF/um2 x (2.00 + 0.15) um x (2.00 + 0.15) um = 9.245 fF a unit
     set capacitance [thrsize::bench::ramp_capacitance $run_netlist typical]
     list [dict get $capacitance fixed_units] [dict get $capacitance bank_units] \
-        [within [dict get $capacitance fixed_ff] [expr {110 * 8.9888}] 1e-6] \
-        [within [dict get $capacitance bank_ff] [expr {127 * 8.9888}] 1e-6] [dict get $capacitance wiring_ff]
-} -result {110 127 1 1 0.0}
+        [within [dict get $capacitance fixed_ff] [expr {81 * 9.245}] 1e-6] \
+        [within [dict get $capacitance bank_ff] [expr {127 * 9.245}] 1e-6] [dict get $capacitance wiring_ff] \
+        [dict get $capacitance bank_wiring_ff]
+} -result {81 127 1 1 0.0 0.0}
 
 test ramp-3.2 {an extracted form: continuation lines, m=2, wiring with and without suffix, at high MiM} -body {
-    # 2.23 fF/um2 x 2.215 um x 2.215 um = 10.941 fF a unit, 3 fixed and 1 in the bank, 10.5 + 2 fF wiring
+    # 2.23 fF/um2 x 2.215 um x 2.215 um = 10.941 fF a unit, 3 fixed and 1 in the bank, 10.5 + 2 + 1 fF
+    # wiring on RAMP (the last from the bank node) and 3 fF from the bank node to VSS
     set capacitance [thrsize::bench::ramp_capacitance tests/cases/ramp_extracted.spice high]
     list [dict get $capacitance fixed_units] [dict get $capacitance bank_units] \
         [within [dict get $capacitance fixed_ff] [expr {3 * 2.23 * 2.215 * 2.215}] 1e-9] \
         [within [dict get $capacitance bank_ff] [expr {2.23 * 2.215 * 2.215}] 1e-9] \
-        [within [dict get $capacitance wiring_ff] 12.5 1e-9]
-} -result {3 1 1 1 1}
+        [within [dict get $capacitance wiring_ff] 13.5 1e-9] [within [dict get $capacitance bank_wiring_ff] 3.0 1e-9]
+} -result {3 1 1 1 1 1}
 
 test ramp-3.3 {a missing or garbled netlist, one without the cell and unknown passives fail} -body {
     list [error_of {thrsize::bench::ramp_capacitance tests/cases/no_such.spice typical}] \
@@ -170,37 +171,38 @@ test ramp-3.4 {SPICE numbers with their suffixes} -body {
 } -result {1 2e-15 1500000.0 {'1..5f' is not a number}}
 
 # the hand calculation against the bench
-# C_T at the top code 237 x 8.9888 fF, VREF 1.215012 V and the mirror's current give the hand figure
+# C_T at the top code 208 x 9.245 fF, VREF 1.206844 V and the mirror's current give the hand figure
 proc hand_log {name mirror_ua ratio} {
-    set hand_s [expr {237 * 8.9888e-15 * 1.215012 / ($mirror_ua * 1e-6)}]
+    set hand_s [expr {208 * 9.245e-15 * 1.206844 / ($mirror_ua * 1e-6)}]
     set cross [format %.7e [expr {21e-9 + $ratio * $hand_s}]]
-    ramp_folder $name ramp_run_tt.txt [list 3.534084e-07 $cross 7.8243368068e+00 [format %.10e $mirror_ua]]
+    ramp_folder $name ramp_run_tt_switched.txt [list 3.243049e-07 $cross 7.8243257877e+00 [format %.10e $mirror_ua]]
 }
 
 test ramp-4.1 {the tt log by hand} -body {
-    # 2130.35 fF x 1.215012 V / 7.82434 uA = 330.81 ns against 353.4084 - 21 = 332.41 ns
-    set hand [thrsize::bench::ramp_hand tests/cases/ramp_run_tt.txt $run_netlist typical $sizing]
-    list [within [dict get $hand top hand_ns] 330.81 0.01] [within [dict get $hand top bench_ns] 332.408 0.001] \
-        [within [dict get $hand mirror_ratio] [expr {7.8243368 / (4 * 2.002391)}] 1e-6] [dict get $hand met]
-} -result {1 1 1 1}
+    # 1922.96 fF x 1.206844 V / 7.824326 uA = 296.60 ns against 324.3049 - 21 = 303.30 ns. The
+    # schematic carries no wiring, and the junctions on RAMP put the bench 2.3 % above.
+    set hand [thrsize::bench::ramp_hand tests/cases/ramp_run_tt_switched.txt $run_netlist typical $sizing]
+    list [within [dict get $hand top hand_ns] 296.60 0.01] [within [dict get $hand top bench_ns] 303.3049 0.001] \
+        [within [dict get $hand mirror_ratio] [expr {7.8243258 / (4 * 2.002390)}] 1e-6] [dict get $hand met]
+} -result {1 1 1 0}
 
 test ramp-4.2 {a bench 1.9 % off the hand figure is met, 2.1 % off is not, above and below} -body {
     lmap ratio {1.019 1.021 0.981 0.979} {
-        set folder [hand_log hand_$ratio 7.8243368068 $ratio]
+        set folder [hand_log hand_$ratio 7.8243257877 $ratio]
         dict get [thrsize::bench::ramp_hand [file join $folder run.log] $run_netlist typical $sizing] met
     }
 } -result {1 0 1 0}
 
 test ramp-4.3 {a mirror 4.9 % off M I is met, 5.1 % off is not, above and below} -body {
-    # M I = 4 x 2.002391 uA = 8.009564 uA
+    # M I = 4 x 2.002390 uA = 8.00956 uA
     lmap factor {0.951 0.949 1.049 1.051} {
-        set folder [hand_log mirror_$factor [expr {8.009564 * $factor}] 1.0]
+        set folder [hand_log mirror_$factor [expr {8.00956 * $factor}] 1.0]
         dict get [thrsize::bench::ramp_hand [file join $folder run.log] $run_netlist typical $sizing] met
     }
 } -result {1 0 1 0}
 
 test ramp-4.4 {a log without the mirror's current, or a garbled one, fails} -body {
-    set folder [ramp_folder hand_garbled ramp_run_tt.txt {7.8243368068e+00 7.82#3e+00}]
+    set folder [ramp_folder hand_garbled ramp_run_tt_switched.txt {7.8243257877e+00 7.82#3e+00}]
     list [error_of {thrsize::bench::ramp_hand tests/cases/core_run_tt.txt $run_netlist typical $sizing}] \
         [error_of {thrsize::bench::ramp_hand [file join $folder run.log] $run_netlist typical $sizing}]
 } -match glob -result {{* prints no iramp_ua} {*: iramp_ua reads '7.82#3e+00', not a number}}

@@ -627,7 +627,8 @@ proc thrsize::bench::spice_number {text} {
     expr {$number * [dict get $scales [string tolower $suffix]]}
 }
 
-# MiM units and wiring on RAMP in the ramp cell's netlist, schematic or extracted
+# MiM units and wiring on RAMP in the ramp cell's netlist, schematic or extracted. The
+# trim switches join the banks to RAMP.
 proc thrsize::bench::ramp_capacitance {netlist passives} {
     if {![file isfile $netlist]} {
         error "no netlist $netlist"
@@ -650,8 +651,7 @@ proc thrsize::bench::ramp_capacitance {netlist passives} {
     }
     set inside 0
     set found 0
-    set result [dict create fixed_ff 0.0 bank_ff 0.0 fixed_units 0 bank_units 0 wiring_ff 0.0]
-    dict with ::thrsize::kit::mim_corners $passives {}
+    set devices {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
@@ -664,24 +664,54 @@ proc thrsize::bench::ramp_capacitance {netlist passives} {
             set inside 0
             continue
         }
-        if {!$inside || [llength $words] < 4} {
-            continue
+        if {$inside && [llength $words] >= 4} {
+            lappend devices $words
         }
+    }
+
+    # Bank nodes: the far side of each switch with one end on RAMP and none on VSS
+    set banks {}
+    foreach words $devices {
+        lassign $words name drain gate source
+        if {[string match -nocase x* $name] && [llength $words] >= 6
+                && [string match -nocase *nfet* [lindex $words 5]] && "RAMP" in [list $drain $source]} {
+            set far [expr {$drain eq "RAMP" ? $source : $drain}]
+            if {$far ni {RAMP VSS}} {
+                lappend banks $far
+            }
+        }
+    }
+
+    set result [dict create fixed_ff 0.0 bank_ff 0.0 fixed_units 0 bank_units 0 wiring_ff 0.0 bank_wiring_ff 0.0]
+    dict with ::thrsize::kit::mim_corners $passives {}
+    foreach words $devices {
         lassign $words name a b
 
-        # wiring capacitance with one end on RAMP
+        # Wiring with one end on RAMP, and on the bank nodes apart from RAMP and each
+        # other, which the top code joins to RAMP
         if {[string match -nocase c* $name]} {
+            set farads [expr {1e15 * [spice_number [lindex $words 3]]}]
             if {($a eq "RAMP") != ($b eq "RAMP")} {
-                dict set result wiring_ff [expr {[dict get $result wiring_ff] + 1e15 * [spice_number [lindex $words 3]]}]
+                dict set result wiring_ff [expr {[dict get $result wiring_ff] + $farads}]
+            } elseif {($a in $banks) != ($b in $banks) && "RAMP" ni [list $a $b]} {
+                dict set result bank_wiring_ff [expr {[dict get $result bank_wiring_ff] + $farads}]
             }
             continue
         }
 
-        # MiM units: RAMP to VSS is the fixed part, RAMP to a switch the bank
+        # MiM units: RAMP to VSS is the fixed part, a bank node to VSS the bank
         if {![string match -nocase x* $name] || [string tolower [lindex $words 3]] ne "sky130_fd_pr__cap_mim_m3_1"} {
             continue
         }
-        if {"RAMP" ni [list $a $b]} {
+        if {"VSS" ni [list $a $b]} {
+            continue
+        }
+        set plate [expr {$a eq "VSS" ? $b : $a}]
+        if {$plate eq "RAMP"} {
+            set part fixed
+        } elseif {$plate in $banks} {
+            set part bank
+        } else {
             continue
         }
         set parameters [dict create w {} l {} m 1 mult 1]
@@ -698,7 +728,6 @@ proc thrsize::bench::ramp_capacitance {netlist passives} {
         }
         set count [expr {int(round([dict get $parameters m] * [dict get $parameters mult]))}]
         set unit [expr {$ca * ([dict get $parameters w] + $dw) * ([dict get $parameters l] + $dw)}]
-        set part [expr {[lsearch -exact [list $a $b] VSS] >= 0 ? "fixed" : "bank"}]
         dict set result ${part}_ff [expr {[dict get $result ${part}_ff] + $count * $unit}]
         dict set result ${part}_units [expr {[dict get $result ${part}_units] + $count}]
     }
@@ -736,7 +765,7 @@ proc thrsize::bench::ramp_hand {log netlist passives sizing} {
         set vref [read_figure $log vref_${code}_v]
         set farads [expr {1e-15 * ([dict get $capacitance fixed_ff] + [dict get $capacitance wiring_ff])}]
         if {$code eq "top"} {
-            set farads [expr {$farads + 1e-15 * [dict get $capacitance bank_ff]}]
+            set farads [expr {$farads + 1e-15 * ([dict get $capacitance bank_ff] + [dict get $capacitance bank_wiring_ff])}]
         }
         set hand_s [expr {$farads * $vref / (1e-6 * $mirror_ua)}]
         set plan_s [expr {$farads * $vref / (1e-6 * $ratio * $current_ua)}]
@@ -747,15 +776,16 @@ proc thrsize::bench::ramp_hand {log netlist passives sizing} {
     }
 
     # The top code is held, where the devices on RAMP that the hand calculation leaves
-    # out (about 20 fF of junctions and overlap) weigh least
+    # out (junctions and overlap) weigh least
     set hand [dict get $result top hand_pct]
     set mirror [expr {100.0 * abs([dict get $result mirror_ratio] - 1)}]
     dict set result met [expr {abs($hand) <= $hand_limit_pct && $mirror <= $mirror_limit_pct}]
     dict set result lines [list \
-        [format "C_T %.1f fF fixed (%d units) + %.1f fF bank (%d units) + %.1f fF wiring on RAMP, MiM %s" \
+        [format "C_T %.1f fF fixed (%d units) + %.1f fF bank (%d units) + %.1f fF wiring on RAMP\
+            + %.1f fF on the bank nodes, MiM %s" \
             [dict get $capacitance fixed_ff] [dict get $capacitance fixed_units] \
             [dict get $capacitance bank_ff] [dict get $capacitance bank_units] \
-            [dict get $capacitance wiring_ff] $passives] \
+            [dict get $capacitance wiring_ff] [dict get $capacitance bank_wiring_ff] $passives] \
         [format "mirror %.4f uA against M I = %.3f x %.4f uA: ratio %.4f, %s (within %.0f %%)" \
             $mirror_ua $ratio $current_ua [dict get $result mirror_ratio] \
             [expr {$mirror <= $mirror_limit_pct ? "met" : "missed"}] $mirror_limit_pct] \
