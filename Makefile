@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := pnp_array ptat_core vref ramp
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all install size design emit netlist layout check-layout characterise core-runs ramp-leak ramp-runs bench bench-cost signoff test clean
+.PHONY: all install size design emit netlist layout check-layout characterise core-runs ramp-leak ramp-runs ramp-codes bench bench-cost signoff test clean
 
 all: install signoff
 
@@ -73,6 +73,10 @@ ramp-leak: netlist layout
 
 ramp-runs: netlist layout
 	tclsh scripts/ramp_runs.tcl -netlist $(RAMP_NETLIST) -record tests/cases/ramp_runs.txt
+
+# the ramp time at every trim code on the extracted cells, recorded in tests/cases
+ramp-codes: netlist layout
+	tclsh scripts/ramp_codes.tcl
 
 # the core bench over the corners on the schematic, while designing
 bench: $(SIZING) $(NETLISTS)

@@ -322,4 +322,52 @@ test ramp-7.1 {an unknown netlist, too few samples, an unknown step and a partia
     {1 {ramp runs: -samples '1' is not a whole number of at least 2}} {1 {ramp runs: unknown step 'drc'}}\
     {1 {ramp runs: a record needs every step}}}
 
+# the trim bank's steps
+test ramp-8.1 {ramp times of every code are read, a missing, garbled or dead code fails} -body {
+    set dir [file join $work codes]
+    file mkdir $dir
+    set garbled [file join $dir garbled.txt]
+    set handle [open $garbled w]
+    puts $handle "ramp_ns_0 = 100\nramp_ns_1 = 1#4"
+    close $handle
+    set dead [file join $dir dead.txt]
+    set handle [open $dead w]
+    puts $handle "ramp_ns_0 = 100\nramp_ns_1 = 0"
+    close $handle
+    list [thrsize::bench::ramp_codes_read tests/cases/ramp_codes_log.txt 4] \
+        [error_of {thrsize::bench::ramp_codes_read tests/cases/ramp_codes_log.txt 5}] \
+        [error_of {thrsize::bench::ramp_codes_read $garbled 2}] [error_of {thrsize::bench::ramp_codes_read $dead 2}] \
+        [error_of {thrsize::bench::ramp_codes_read tests/cases/no_such_codes.txt 2}]
+} -match glob -result {{100 104 103 110} {tests/cases/ramp_codes_log.txt prints no ramp_ns_4}\
+    {*: ramp_ns_1 reads '1#4', not a number} {*: ramp_ns_1 is 0, no ramp} {no run output tests/cases/no_such_codes.txt}}
+
+test ramp-8.2 {steps and gaps by hand, a step down found, in both orders} -body {
+    # steps 4, -1, 7, mean 10 / 3; sorted 100 103 104 110, gaps 3 / 110, 1 / 113, 6 / 114 of
+    # the half period with 10 ns
+    set up [thrsize::bench::ramp_codes_steps {100 104 103 110} 10]
+    set down [thrsize::bench::ramp_codes_steps {110 103 104 100} 10]
+    list [dict get $up least_ns] [dict get $up least_code] [dict get $up greatest_ns] [dict get $up greatest_code] \
+        [within [dict get $up gap_pct] [expr {600.0 / 114}] 1e-9] [dict get $up gap_at_ns] \
+        [within [dict get $up residual_pct] [expr {300.0 / 114}] 1e-9] [within [dict get $up mean_ns] [expr {10.0 / 3}] 1e-9] \
+        [dict get $down least_ns] [dict get $down greatest_ns] [within [dict get $down gap_pct] [expr {600.0 / 114}] 1e-9]
+} -result {-1 1 7 2 1 104 1 1 -7 1 1}
+
+test ramp-8.3 {a single code has no step} -body {
+    error_of {thrsize::bench::ramp_codes_steps {100} 10}
+} -result {1 codes, at least 2 are needed}
+
+# A listed miss: the drawn bank leaves gaps between neighbouring codes wider than twice
+# the residual of 0.7 %, from the capacitance of the bank nodes (see the ramp notes).
+test ramp-8.4 {the recorded code sweep leaves no gap over twice the residual} -constraints knownMiss -body {
+    set times {}
+    set handle [open tests/cases/ramp_codes.txt]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^code \d+: ramp_ns = (\S+)$} $line -> value]} {
+            lappend times $value
+        }
+    }
+    close $handle
+    expr {[llength $times] == 128 && [dict get [thrsize::bench::ramp_codes_steps $times 10] gap_pct] <= 1.4}
+} -result 1
+
 cleanupTests

@@ -927,3 +927,49 @@ proc thrsize::bench::mc_summary {samples} {
     }
     return $lines
 }
+
+# The trim bank's steps
+
+# Ramp time of every code, in ns, from a log of benches/ramp_codes.sp
+proc thrsize::bench::ramp_codes_read {log codes} {
+    set times {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set value [read_figure $log ramp_ns_$code]
+        if {$value <= 0} {
+            error "$log: ramp_ns_$code is $value, no ramp"
+        }
+        lappend times $value
+    }
+    return $times
+}
+
+# Steps between codes and gaps between the reachable periods. A gap is the distance
+# between neighbouring ramp times, sorted, as a share of the half period (ramp time
+# plus t_d), so half the greatest gap is the residual that some target is left with.
+proc thrsize::bench::ramp_codes_steps {times delay_ns} {
+    if {[llength $times] < 2} {
+        error "[llength $times] codes, at least 2 are needed"
+    }
+    set steps {}
+    for {set code 1} {$code < [llength $times]} {incr code} {
+        lappend steps [expr {[lindex $times $code] - [lindex $times $code-1]}]
+    }
+    set mean [expr {double([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}]
+    set least [tcl::mathfunc::min {*}$steps]
+    set greatest [tcl::mathfunc::max {*}$steps]
+
+    set sorted [lsort -real $times]
+    set gap 0.0
+    set at {}
+    for {set index 1} {$index < [llength $sorted]} {incr index} {
+        set below [lindex $sorted $index-1]
+        set share [expr {100.0 * ([lindex $sorted $index] - $below) / ($below + $delay_ns)}]
+        if {$share > $gap} {
+            set gap $share
+            set at $below
+        }
+    }
+    dict create mean_ns $mean least_ns $least least_code [lsearch -exact $steps $least] \
+        greatest_ns $greatest greatest_code [lsearch -exact $steps $greatest] \
+        gap_pct $gap gap_at_ns $at residual_pct [expr {$gap / 2}]
+}
