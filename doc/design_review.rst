@@ -4,7 +4,9 @@ Design review of the wake33 plan
 The design review of the plan looked for failures in ordinary operation, at limits and mode
 changes, and in the budgets (R1 to R8). A second reading of the plan added three cases
 (S1 to S3). The review of the CTAT-leg revision and a second simulation of the drawn core
-added R9 to R14. Each finding is kept
+added R9 to R14, and the study of the oscillator before its cells and a review of the work
+orders added R15 to R24. R19, R22 and R24 belong to the comparator and the top cell and are
+added with them. Each finding is kept
 here with the case that fails, its severity, what the design now does about it, and the
 test or run that covers it. "Not yet covered" names the part of the work that will cover it.
 
@@ -55,9 +57,9 @@ Findings
    * - R4
      - A code chosen from one gate window can leave the frequency 1.45 % off.
      - low
-     - The reader counts over at least 8 windows and the trim has six bits.
-     - Not yet covered: the trim bank comes with the ramp cell, the procedure with the
-       datasheet.
+     - The reader counts over at least 8 windows. The trim has seven bits (R16, R23).
+     - ``thrsize size`` line (51) prints the modelled residual, +/-0.57 % with seven bits.
+       The drawn bank misses it (see R16). The procedure is not yet covered (the datasheet).
    * - R5
      - With Celsius in kT/q, a rebuild meets the log of a negative number and crashes,
        which is no catch for the celsius_kt fault.
@@ -116,9 +118,11 @@ Findings
      - The drawn core's mismatch is about twice the 10 mV offset budget (6.5 mV sigma in five
        samples), and the current spreads by 9.4 % sigma.
      - medium
-     - The trim range is sized from 20 mismatch samples of the core with vref and ramp, and
-       the OTA and mirror are resized where the budget is missed.
-     - Not yet covered: that run comes with the vref and ramp cells.
+     - The trim range is sized from 20 mismatch samples of the core with vref and ramp.
+     - ``make ramp-runs`` (benches/ramp_mc.sp, 20 samples of the extracted cells at tt, record
+       at commit 3696cbd): I spreads by 5.1 % sigma, f before trim by 1.47 %, so 3 sigma
+       (4.4 %) lies inside the 4.5 % that the bank is sized for. The OTA and mirror are
+       kept. The osc and cal benches with mismatch samples are not yet covered.
    * - R13
      - With PWRUP low, MNI at 0.5 um holds the whole supply and puts the core over 1 nA at ff,
        3.6 V and 125 C. At tt most of the quoted leakage was ngspice's default gmin.
@@ -139,6 +143,53 @@ Findings
        from VS and the RS string to the OTA and mirror nets. The core's start-up run on the
        extracted netlist gives 1.44 to 1.50 us at commit 6e8b3cb. The startup row waits for
        the startup bench on the extracted wake33.
+   * - R15
+     - The reset edge reaches PG and VREF through the ramp mirror's gate-drain capacitance,
+       and VREF moved by 60 mV in the study.
+     - medium
+     - Each ramp mirror unit drives RAMP through a PMOS cascode with its gate on a diode fed
+       by one more mirror unit. PG, VC and RAMP are routed between supply tracks.
+     - The row vref_kick (ramp.vref_kick_mv at most 1.2 mV at every corner) holds on the
+       extracted cells: 0.60, 0.21 and 1.10 mV at tt, slow_cold and fast_hot (``signoff sim``
+       at commit b225703). The osc transient over temperature is not yet covered.
+   * - R16
+     - The trim bank was narrower than the corners need, and six bits left +/-0.9 %.
+     - medium
+     - The sizer spans the C_T that trims each corner at 27 C, with the mirror's gain and the
+       wiring on RAMP, widened by 3 sigma of mismatch and 5 %. Seven bits, 81 fixed units.
+     - The rows ramp_low_code and ramp_top_code hold on the extracted cells (2.428 MHz at
+       slow_cold, 1.916 MHz at fast_hot, both at 27 C). The drawn bank's steps miss the
+       residual: the greatest gap between codes is 3.5 % against 1.4 % (``make ramp-codes``
+       at commit 3696cbd, listed miss ramp-8.4 in tests/ramp.test).
+   * - R17
+     - VREF follows the core current, so mismatch spreads it over the comparator's input.
+     - low
+     - The sizer names the comparator's input range, VREF's extremes widened by 3 sigma of
+       5.6 %: 0.995 to 1.422 V.
+     - ``thrsize size`` line (54), and the row vref_range (1.0 to 1.42 V). The mismatch run
+       gives 1.124 to 1.296 V and 3.98 % sigma (record at commit 3696cbd). The comparator's
+       own bench is not yet covered.
+   * - R18
+     - The extracted core has a non-physical DC solution with no current.
+     - low
+     - Every bench that starts from an operating point checks the core current against the
+       sizer and prints failing figures when it is more than 30 % off. The ramp decks guess
+       PG and the emitters near the live point.
+     - benches/ramp_post.tcl, with tests/ramp.test at 29 and 31 % off in both directions.
+       The ramp decks and the mismatch run read the current at every operating point.
+   * - R20
+     - The trim-range rows were held at the corner temperatures, where a fixed code runs
+       8 % faster at 125 C.
+     - high
+     - The rows ramp_low_code and ramp_top_code are held at 27 C at every corner.
+     - signoff/wake33.toml, ``at = {temp = [27]}`` on both rows.
+   * - R21
+     - A free choice of R_A can spend the error budget.
+     - medium
+     - The sizer picks R_A by the least budgeted error over 0 to 70 C among the values whose
+       card-TC frequencies stay inside the window. It picks 20 R1 (1.393 C, 0.64 % margin).
+     - ``thrsize size`` lines (26) to (39). tests/equations.test 9.6 and 9.7 give the rule
+       unequal budgets in both orders and a least budget outside the window.
    * - S1
      - The frequency window is given up on silicon, though the client's devices can hold
        it: a charging current of dVBE/R1 + VBE/(18.6 R1) with a flat VREF spans 1.15

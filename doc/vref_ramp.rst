@@ -84,3 +84,186 @@ columns wide, with the fixed part in the middle rows, the banks in the rows that
 alternate above and below it, and a ring of dummies with both plates on VSS. Bottom
 plates of one net in a row share a metal3 strap, and top plates join metal4 lines beside
 each column.
+
+Sizing
+------
+
+``thrsize size`` sizes both cells in lines (25) to (54). The figures below are from
+commit b225703.
+
+R_A is picked from a table of 20 to 56 R1 by the least budgeted error over 0 to 70 C,
+among the values whose card-TC frequencies stay inside the window (design review R21).
+The budgeted error is the core's own error plus the budget's VREF bow (0.05 % of f) and t_d
+bow (0.1 ns) divided by the sensitivity at that R_A.
+
+.. list-table:: R_A table, sign-off model, worst corner (``thrsize size`` lines 26 to 35)
+   :header-rows: 1
+
+   * - R_A
+     - Core error, 0 to 70 C
+     - Sensitivity
+     - Budgeted error
+     - Card-TC margin
+   * - 20 R1
+     - 0.421 C
+     - 0.0965 %/K
+     - 1.393 C
+     - 0.64 %
+   * - 24 R1
+     - 0.299 C
+     - 0.0844 %/K
+     - 1.411 C
+     - 1.76 %
+   * - 32 R1
+     - 0.143 C
+     - 0.0675 %/K
+     - 1.533 C
+     - 3.29 %
+   * - 56 R1
+     - 0.031 C
+     - 0.0424 %/K
+     - 2.250 C
+     - 5.50 %
+
+The rule picks 20 R1 (40 units), and R_B = 38 units brings VREF to 1.213 V at tt. The
+optimum is flat. 24 R1 costs only 0.018 C more and would leave 1.76 % of card-TC margin
+against 0.64 %, with f reaching 3.080 MHz at slow_cold and 125 C in the card model. The
+rule has no margin term, so the thin margin is taken as it comes. The resistor TC study
+(pending) will show whether the card's figure holds.
+
+With M = 4 and t_d = 10 ns, C_T = M I (1 / (2 f) - t_d) / VREF = 1.433 pF for 2.2 MHz at
+tt, a ramp time of 217.3 ns. Trimmed at 27 C, f runs from 2.061 MHz at -40 C to 2.415 MHz
+at 125 C at every corner in the sign-off model, with a calibrated error of 0.42 C over 0
+to 70 C and 2.37 C over -40 to 125 C. With the card's TC, f spans 1.750 to 3.080 MHz.
+
+The ramp mirror delivers 0.977 of M I, because its drains sit near 2.2 V against the core
+mirror's 0.68 V. RAMP also carries wiring and switch junctions. The trim bank is sized with
+both, from the extracted ramp bench at tt: C_eff(code) = W + C_off (127 - code) / 127 +
+u (F + code), with W = 355 fF at the top code and C_off = -163 fF (an on bank brings its
+node's wiring). The span covers the C_T that trims each corner at 27 C, widened by the
+mismatch (4.5 %, 3 sigma) and 5 % to spare. Seven bits of a 2.00 um unit (9.245 fF, the
+least square of the MiM) leave a modelled residual of +/-0.57 % at slow_cold, where six would
+leave +/-0.97 %. The fixed part is 81 units. The sizer's trim codes at 27 C are 44 (tt),
+9 (slow_cold) and 96 (fast_hot). The comparator must take 0.995 to 1.422 V, VREF's extremes
+widened by 3 sigma of 5.6 %.
+
+Ramp bench
+----------
+
+benches/ramp.sp runs the extracted ptat_core, vref and ramp. It finds the operating point
+with RST high, checks the core current against the sizer (within 30 %, design review R18)
+and starts both transients from it. RST is released at 21 ns, once with every TRIM low and
+once with every TRIM high, and the time to the ramp's crossing of VREF gives f = 1 / (2
+(ramp time + 10 ns)). The kick is VREF at the crossing less VREF in reset. The figures are
+from ``signoff sim signoff/wake33.toml ramp`` at commit b225703.
+
+.. list-table:: Ramp bench, extracted
+   :header-rows: 1
+
+   * - Corner
+     - VREF at 27 C and at the corner
+     - f, lowest code, 27 C (at least 2.31 MHz)
+     - f, top code, 27 C (at most 2.09 MHz)
+     - Kick at the corner (at most 1.2 mV)
+   * - tt
+     - 1.2068 V
+     - 3.224 MHz
+     - 1.384 MHz
+     - 0.60 mV
+   * - slow_cold
+     - 1.2044 V and 1.2100 V
+     - 2.428 MHz
+     - 1.024 MHz
+     - 0.21 mV
+   * - fast_hot
+     - 1.2094 V and 1.1903 V
+     - 4.358 MHz
+     - 1.916 MHz
+     - 1.10 mV
+
+The kick at fast_hot leaves only 8 % of its row. The extraction couples RAMP to VC by
+28 fF, because the router keeps the shielded nets PG, VC and RAMP side by side between their
+supply tracks.
+
+Design runs
+-----------
+
+``make ramp-runs`` runs three design decks through ``signoff sim`` on the extracted cells
+and writes tests/cases/ramp_runs.txt, which the tests read. The figures are from that
+record, made at commit 3696cbd.
+
+The ramp time at tt by hand, with the MiM model's C at the code, the wiring on RAMP and on
+the bank nodes from the extracted netlist, VREF from the bench and the mirror's own current
+(measured with RAMP held at VREF / 2), is 345.1 ns at the top code against 351.3 ns in the
+bench (+1.8 %, within the 2 % that the check holds). At the lowest code the bench runs 3.2 %
+above the hand figure, which leaves out the junctions of the devices on RAMP. With M I in
+place of the mirror's own current the top code is 4.2 % off.
+
+With PWRUP low and gmin at 1e-15 S (benches/ramp_leak.sp and benches/core_leak.sp), vref
+and ramp draw 0.13 pA at tt and the core 0.11 pA, 0.24 pA together against the budget of
+0.2 nA. At fast_hot they draw 55.7 and 49.9 pA, 105.6 pA together.
+
+The mismatch run (benches/ramp_mc.sp) takes 20 samples of the extracted cells at tt with
+the fixed seeds of ``signoff sim``. Each sample runs codes 64 and 0 at 27 C, solves the code
+for 2.2 MHz from the two, and runs that code at 0, 17.5, 35, 52.5 and 70 C.
+
+.. list-table:: 20 mismatch samples at tt, extracted
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - f at code 64, 27 C
+     - 1.927 MHz
+     - 1.47 %
+     - 1.877 MHz
+     - 1.992 MHz
+   * - Code solved for 2.2 MHz
+     - 44.3
+     - 2.03
+     - 40.7
+     - 49.0
+   * - VREF
+     - 1.209 V
+     - 3.98 %
+     - 1.124 V
+     - 1.296 V
+   * - I
+     - 2.003 uA
+     - 5.10 %
+     - 1.805 uA
+     - 2.203 uA
+   * - f at the solved code, 27 C
+     - 2.106 MHz
+     - 0.78 %
+     - 2.086 MHz
+     - 2.158 MHz
+   * - Calibrated error, 0 to 70 C
+     - 0.31 C
+     -
+     - 0.18 C
+     - 0.45 C
+
+3 sigma of f is 4.4 %, inside the 4.5 % that the bank is sized for, and VREF's 3.98 % sigma
+is inside the 5.6 % that the comparator range assumes. Both spec targets stay as they are.
+The solved codes miss 2.2 MHz by 2 to 5 %, because the drawn bank is not linear in the
+code (below).
+
+Steps of the trim bank
+----------------------
+
+``make ramp-codes`` runs benches/ramp_codes.sp at every code at tt and 27 C on the extracted
+cells and writes tests/cases/ramp_codes.txt. At commit 3696cbd the mean step is 1.62 ns,
+but the step from code 31 to 32 is -11.3 ns and the greatest is +6.2 ns. The greatest gap
+between reachable ramp times is 3.5 % of the half period, at the lowest code, and 1.3 to
+2.7 % over the codes that the corners need, against twice the residual of 0.7 %. The bank
+misses its residual, and tests/ramp.test lists the case (ramp-8.4) as a known miss.
+
+The cause is the capacitance of each bank node. The extraction gives b0 29 fF and b6 95 fF
+apart from their own plates, much of it coupling between neighbouring bank nets, so each bit
+that turns on adds 2^k units plus a roughly constant parasitic that is worth one to three
+units. With the switches on the VSS side, as first drawn, an off bank stayed on RAMP through
+the same capacitance and the small bits weighed less than their units. The repair is to
+keep the bank nodes short and apart, with the long wiring on RAMP.
