@@ -56,8 +56,14 @@ proc simulate {config bench args} {
     file mkdir [file dirname $times]
     puts "ramp runs: [join $command { }]"
 
+    # GNU time, not the shell's, for the CPU time of signoff sim and its children
+    set timer [auto_execok time]
+    if {$timer eq ""} {
+        error "no time command on PATH for the CPU time of [join $command { }]"
+    }
+
     # signoff sim exits 1 on a missed row as well, which is no failure of these runs
-    if {[catch {exec /usr/bin/time -f "%U %S" -o $times {*}$command 2>@1} output]
+    if {[catch {exec {*}$timer -f "%U %S" -o $times {*}$command 2>@1} output]
             && ![regexp -line {^row \S+, missed} $output]} {
         error "[join $command { }] failed:\n$output"
     }
