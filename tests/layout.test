@@ -252,6 +252,43 @@ test layout-4.1 {the sense string couples less than 2 fF to each net of the OTA 
     list $over [expr {[coupling $deck VS VSS] > 10.0}] [expr {[coupling $deck VS VDD] > 10.0}]
 } -result {{} 1 1}
 
+# ramp as drawn in layout-1.5, extracted the same way
+proc extracted_ramp {} {
+    set directory [file join $::work extracted_ramp]
+    set deck [file join $directory ramp.spice]
+    if {![file isfile $deck]} {
+        set drawn [file join $::work ramp ramp.gds]
+        if {![file isfile $drawn]} {
+            thrsize::layout::run -cell ramp -sizing $::sizing -out [file dirname $drawn]
+        }
+        file mkdir $directory
+        set config [file join $directory ramp.toml]
+        spill $config [join [list \
+            {include = "signoff/wake33.limits.toml"} \
+            {name = "layout_test"} \
+            {[library]} \
+            {cells = ["ramp"]} \
+            "layout = \"[file dirname $drawn]/{cell}.gds\"" \
+            {schematic = "build/netlist/{cell}.spice"}] \n]\n
+        exec signoff extract $config ramp --to $directory --out [file join $directory log] 2>@1
+    }
+    return $deck
+}
+
+# Routed through the channels, B0 alone carried 29 fF
+test layout-4.6 {each bank node of ramp carries less than 2 fF and 1 fF a unit of wiring} -body {
+    set deck [extracted_ramp]
+    set sizing_dict [thrsize::size::load $sizing]
+    set over {}
+    for {set bit 0} {$bit < [dict get $sizing_dict trim_bits]} {incr bit} {
+        set value [coupling $deck B$bit *]
+        if {$value >= 2.0 + (1 << $bit)} {
+            lappend over B$bit [format %.2f $value]
+        }
+    }
+    list $over [expr {[coupling $deck B0 VSS] > 0.5}]
+} -result {{} 1}
+
 test layout-4.2 {a shielded net moves between the supplies and the rest keep their order} -body {
     list [thrsize::layout::shield_order {EA VSS EB VS Y VDD} {VDD VSS} VS] \
         [thrsize::layout::shield_order {VS PG EA VDD} {VDD VSS} VS] \
@@ -359,6 +396,27 @@ test layout-5.8 {a column of five bottom nets runs out of tracks} -body {
     set column [by_name {*}[lmap bit {0 1 2 3 4} {unit C$bit RAMP B$bit}]]
     thrsize::layout::measure_array {C0 C1 C2 C3 C4} $column
 } -returnCodes error -result {no free metal2 track under the array for B3}
+
+# Devices at the pads: the refusals come before any device is generated
+test layout-5.9 {devices for a net with no bottom plate in the array are refused} -body {
+    thrsize::layout::measure_array $rows $small {B7 M1}
+} -returnCodes error -result {B7: no bottom plate of the array is on it}
+
+test layout-5.10 {a device with no pin on the net of its pad is refused} -body {
+    thrsize::layout::measure_array $rows $small {B0 M1}
+} -returnCodes error -result {M1: no pin on B0, whose pad it stands on}
+
+test layout-5.11 {an unknown device at a pad is refused} -body {
+    thrsize::layout::measure_array $rows $small {B1 {M9}}
+} -returnCodes error -result {M9: no such device for the pad of B1}
+
+# A2 and A3 of B1 in different columns leave B1 no track under both
+test layout-5.12 {devices at a net whose plates share no track are refused} -body {
+    dict set small M1 pins {d B1 g B s VSS b VSS}
+    thrsize::layout::measure_array {{X1 X2 X3 X4} {X5 A2 F1 X6} {X7 A1 A3 X8}} $small {B1 M1}
+} -cleanup {
+    dict set small M1 pins {d A g B s VSS b VSS}
+} -returnCodes error -result {B1: its plates share no metal2 track, so its devices have no single pad}
 
 test layout-6.1 {a Magic log with a nameless label counts as a failed draw} -body {
     thrsize::layout::log_errors "Loading cell\nCan't have null label name.\nWriting GDS"

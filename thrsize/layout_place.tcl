@@ -15,7 +15,9 @@ proc thrsize::layout::measure {entry devices parent} {
             set item [measure_grid [lindex $entry 2] [dict get [lrange $entry 3 end] ring] $devices]
         }
         array {
-            set item [measure_array [lindex $entry 2] $devices]
+            set options [lrange $entry 3 end]
+            set attached [expr {[dict exists $options devices] ? [dict get $options devices] : {}}]
+            set item [measure_array [lindex $entry 2] $devices $attached $parent]
         }
         default {
             error "unknown placement item '$kind'"
@@ -416,7 +418,12 @@ proc thrsize::layout::guard_ring {x0 y0 x1 y1 width} {
 # strapped along a row on metal3 and reach the top edge on metal2 under the
 # plates, top plates meet on metal4 lines in the gaps between columns, and a
 # dummy has its two plates tied in its metal3 tab.
-proc thrsize::layout::measure_array {rows devices} {
+#
+# Devices given with the array for a bottom-plate net stand over its pad,
+# stacked upward in the given order, each with its pin on that net straight
+# above the pad. One metal2 wire joins the pad and those pins, so the net
+# never reaches a channel.
+proc thrsize::layout::measure_array {rows devices {attached {}} {parent ""}} {
     variable cuts
     set count [llength $rows]
     set columns [llength [lindex $rows 0]]
@@ -544,18 +551,47 @@ proc thrsize::layout::measure_array {rows devices} {
         lappend runs $run
     }
 
-    # The top plates take the track nearest the middle for their pad
-    set nearest 0
-    for {set index 1} {$index < [llength $positions]} {incr index} {
-        if {abs([lindex $positions $index] - $span / 2.0) < abs([lindex $positions $nearest] - $span / 2.0) - 1e-6} {
+    # Devices at the pads, and the tracks that their stacks leave to other nets
+    set used [dict create]
+    set assigned [dict create]
+    set stacks {}
+    if {[dict size $attached]} {
+        set bottoms [lsort -unique [lmap run $runs {dict get $run net}]]
+        set stacks [array_stacks $attached $devices $bottoms $runs $positions \
+            [expr {$pad + $reach + [rule ring_space]}] $parent]
+        foreach stack $stacks {
+            dict set assigned [dict get $stack net] [dict get $stack index]
+            dict set used [dict get $stack index] [dict get $stack net]
+        }
+        for {set index 0} {$index < [llength $positions]} {incr index} {
+            set x [lindex $positions $index]
+            foreach stack $stacks {
+                lassign [dict get $stack extent] x0 y0 x1 y1
+                if {$x > $x0 - [rule margin] && $x < $x1 + [rule margin] && ![dict exists $used $index]} {
+                    dict set used $index ""
+                }
+            }
+        }
+    }
+
+    # The top plates take the free track nearest the middle for their pad
+    set nearest ""
+    for {set index 0} {$index < [llength $positions]} {incr index} {
+        if {[dict exists $used $index]} {
+            continue
+        }
+        if {$nearest eq "" || abs([lindex $positions $index] - $span / 2.0) < abs([lindex $positions $nearest] - $span / 2.0) - 1e-6} {
             set nearest $index
         }
     }
-    set used [dict create $nearest $top]
+    if {$nearest eq ""} {
+        error "no free metal2 track under the array for the top plates"
+    }
+    dict set used $nearest $top
     set xpad [lindex $positions $nearest]
     set terminals [list [list $top $xpad $pad]]
 
-    set tracks [array_tracks $runs $positions $used $pad]
+    set tracks [array_tracks $runs $positions $used $pad $assigned]
     lappend terminals {*}[dict get $tracks terminals]
 
     # Column lines, the bar halfway to the pads and the riser to the pad
@@ -574,11 +610,192 @@ proc thrsize::layout::measure_array {rows devices} {
     set rise [expr {[lindex [dict get $cuts via3] 0] / 2.0}]
     set metal3 [list [expr {$xpad - $landing}] [expr {$pad - $rise}] [expr {$xpad + $landing}] [expr {$pad + $rise}]]
 
-    dict create width $span height [expr {$pad + $reach}] units $units plates $plates \
+    set extents [list [list 0.0 0.0 $span [expr {$pad + $reach}]]]
+    foreach stack $stacks {
+        lappend extents [dict get $stack extent]
+    }
+    lassign [bounds $extents] x0 y0 x1 y1
+    dict create width $x1 height $y1 units $units plates $plates \
         straps $straps ties $ties vias [dict get $tracks vias] metal2 [dict get $tracks metal2] \
         metal3 [list $metal3] metal4 $metal4 \
-        pad [list $xpad $pad] terminals $terminals
+        pad [list $xpad $pad] terminals $terminals stacks $stacks
 }
+
+# Stacks of devices over the pads, given as bottom-plate nets with the devices
+# on each. The runs of such a net must share a track. Stacks go left to right,
+# the one whose places end first going first, each over the first place that
+# leaves it clear of the stack before.
+proc thrsize::layout::array_stacks {attached devices bottoms runs positions base parent} {
+    set members [dict create]
+    dict for {net names} $attached {
+        if {$net ni $bottoms} {
+            error "$net: no bottom plate of the array is on it"
+        }
+        foreach name $names {
+            if {![dict exists $devices $name]} {
+                error "$name: no such device for the pad of $net"
+            }
+            if {$net ni [dict values [dict get $devices $name pins]]} {
+                error "$name: no pin on $net, whose pad it stands on"
+            }
+            dict lappend members $net $name
+        }
+    }
+
+    set reach [rule via2_reach]
+    set places [dict create]
+    dict for {net names} $members {
+        set common {}
+        for {set index 0} {$index < [llength $positions]} {incr index} {
+            set x [lindex $positions $index]
+            set under 1
+            foreach run $runs {
+                if {[dict get $run net] eq $net && ($x < [dict get $run left] + $reach - 1e-6 || $x > [dict get $run right] - $reach + 1e-6)} {
+                    set under 0
+                    break
+                }
+            }
+            if {$under} {
+                lappend common $index
+            }
+        }
+        if {![llength $common]} {
+            error "$net: its plates share no metal2 track, so its devices have no single pad"
+        }
+        dict set places $net $common
+    }
+    set order [lsort -command [list apply {{places a b} {
+        expr {[lindex [dict get $places $a] end] - [lindex [dict get $places $b] end]}
+    }} $places] [dict keys $members]]
+
+    set stacks {}
+    set cursor 0.0
+    set previous {}
+    foreach net $order {
+        set stack [measure_stack [dict get $members $net] $net $devices $parent]
+        set bulks [dict get $stack bulks]
+        set gap 0.0
+        if {[llength $previous]} {
+            set gap [expr {[llength [lsort -unique [concat $previous $bulks]]] == 1 ? [rule ring_space] : [rule device_gap]}]
+        }
+        set index ""
+        foreach candidate [dict get $places $net] {
+            if {[lindex $positions $candidate] - [dict get $stack left] >= $cursor + $gap - 1e-6} {
+                set index $candidate
+                break
+            }
+        }
+        if {$index eq ""} {
+            error "$net: no room over the array for [join [dict get $members $net] {, }]"
+        }
+        set x [lindex $positions $index]
+        lassign [dict get $stack bounds] sx0 sy0 sx1 sy1
+        dict set stack net $net
+        dict set stack index $index
+        dict set stack x $x
+        dict set stack y $base
+        dict set stack extent [list [expr {$x + $sx0}] [expr {$base + $sy0}] [expr {$x + $sx1}] [expr {$base + $sy1}]]
+        set cursor [expr {$x + [dict get $stack right]}]
+        set previous $bulks
+        lappend stacks $stack
+    }
+    return $stacks
+}
+
+# Devices stacked upward on their fixed boxes, each with its pin on the net at
+# x = 0. Every other terminal is taken to rise from its landing to the top of
+# the stack, and the metal2 of different nets must keep apart.
+proc thrsize::layout::measure_stack {names net devices parent} {
+    set parts {}
+    set y 0.0
+    set previous ""
+    set extents {}
+    set left 0.0
+    set right 0.0
+    set bulks {}
+    foreach name $names {
+        set device [dict get $devices $name]
+        set kind [dict get $device kind]
+        if {$kind ni {nfet pfet}} {
+            error "$name: a $kind has no place at a pad of the array"
+        }
+        if {[dict get $device nf] != 1} {
+            error "$name: only one finger is drawn"
+        }
+        set bulk [dict get $device pins b]
+        set params [list w [dict get $device w] l [dict get $device l] nf 1 guard 1]
+        set geometry [generate [thrsize::kit::device $kind gencell] $params $parent]
+        set pins [mos_pins $geometry]
+        set pin ""
+        foreach candidate {d s g} {
+            if {[dict get $device pins $candidate] eq $net} {
+                set pin $candidate
+                break
+            }
+        }
+        if {$pin eq ""} {
+            error "$name: only its bulk is on $net, whose pad it stands on"
+        }
+        if {$previous ne ""} {
+            set y [expr {$y + ($bulk eq $previous ? [rule ring_space] : [rule device_gap])}]
+        }
+        lassign [dict get $geometry fixed] fx0 fy0 fx1 fy1
+        lassign [dict get $pins $pin] px py
+        set origin [list [expr {-$px}] [expr {$y - $fy0}]]
+        lappend parts [dict create device $device geometry $geometry origin $origin first 1]
+        lappend extents [shift [dict get $geometry bbox] {*}$origin]
+        set left [expr {max($left, $px - $fx0)}]
+        set right [expr {max($right, $fx1 - $px)}]
+        set y [expr {$y + $fy1 - $fy0}]
+        set previous $bulk
+        lappend bulks $bulk
+    }
+    lassign [bounds $extents] x0 y0 x1 y1
+    set parts [lmap part $parts {
+        lassign [dict get $part origin] dx dy
+        dict set part origin [list $dx [expr {$dy - $y0}]]
+    }]
+    set height [expr {$y1 - $y0}]
+
+    # Pins on the net, and a landing with a riser for every other terminal
+    set wire [expr {[rule wire] / 2.0}]
+    set half [expr {[rule ring_contact] / 2.0}]
+    set levels {}
+    set shapes {}
+    foreach part $parts {
+        set device [dict get $part device]
+        set geometry [dict get $part geometry]
+        lassign [dict get $part origin] ox oy
+        set points {}
+        dict for {pin point} [mos_pins $geometry] {
+            lappend points [dict get $device pins $pin] [expr {$ox + [lindex $point 0]}] [expr {$oy + [lindex $point 1]}]
+        }
+        lassign [ring_of $geometry] rx0 ry0 rx1 ry1
+        lappend points [dict get $device pins b] [expr {$ox + $rx0 + $half}] [expr {$oy + $ry1 - $half}]
+        foreach {name x y} $points {
+            if {$name eq $net} {
+                lappend levels $y
+            } else {
+                lappend shapes $name [list [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]]
+                lappend shapes $name [list [expr {$x - $wire}] $y [expr {$x + $wire}] $height]
+            }
+        }
+    }
+    lappend shapes $net [list [expr {-$wire}] 0.0 $wire [tcl::mathfunc::max {*}$levels]]
+    set count [expr {[llength $shapes] / 2}]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lrange $shapes [expr {2 * $i}] [expr {2 * $i + 1}]] first a
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lrange $shapes [expr {2 * $j}] [expr {2 * $j + 1}]] second b
+            if {$first ne $second && [distance $a $b] < [rule m2_space] - 1e-6} {
+                error "metal2 of $first and $second too close at the pad of $net"
+            }
+        }
+    }
+    dict create parts $parts pins $levels bulks $bulks left $left right $right \
+        bounds [list $x0 0.0 $x1 $height]
+}
+
 
 proc thrsize::layout::draw_array {item x y} {
     set cover [rule mim_cover]
@@ -608,16 +825,43 @@ proc thrsize::layout::draw_array {item x y} {
     lassign [dict get $item pad] px py
     stack m2 m4 [expr {$x + $px}] [expr {$y + $py}]
 
+    set pads [dict create]
     foreach entry [dict get $item terminals] {
         lassign $entry net px py
-        terminal $net [expr {$x + $px}] [expr {$y + $py}] m2
+        dict set pads $net [terminal $net [expr {$x + $px}] [expr {$y + $py}] m2]
+    }
+
+    # Stacks at the pads, their pins joined to the pad by one metal2 wire
+    variable terminals
+    set wire [expr {[rule wire] / 2.0}]
+    foreach stack [dict get $item stacks] {
+        set net [dict get $stack net]
+        set sx [expr {$x + [dict get $stack x]}]
+        set sy [expr {$y + [dict get $stack y]}]
+        set first [llength $terminals]
+        set parts [lmap part [dict get $stack parts] {
+            lassign [dict get $part origin] dx dy
+            dict set part origin [list [expr {$sx + $dx - $x}] [expr {$sy + $dy - $y}]]
+        }]
+        draw_line [dict create parts $parts] $x $y
+        set box [list [expr {$sx - $wire}] [expr {$y + [lindex [dict get $item pad] 1]}] \
+            [expr {$sx + $wire}] [expr {$sy + [tcl::mathfunc::max {*}[dict get $stack pins]]}]]
+        rect m2 {*}$box
+        foreach level [dict get $stack pins] {
+            via via1 $sx [expr {$sy + $level}]
+        }
+        for {set index $first} {$index < [llength $terminals]} {incr index} {
+            if {[dict get [lindex $terminals $index] net] eq $net} {
+                joint [dict get $pads $net] $index m2 $box
+            }
+        }
     }
 }
 
 # Metal2 tracks for the bottom plates of an array, from its runs of plates on
 # one net and the places for a track. Nets with the fewest places go first,
 # and each takes the free track under most of its runs until none is left.
-proc thrsize::layout::array_tracks {runs positions used pad} {
+proc thrsize::layout::array_tracks {runs positions used pad {assigned {}}} {
     set reach [rule via2_reach]
     set nets [dict create]
     foreach run $runs {
@@ -648,16 +892,21 @@ proc thrsize::layout::array_tracks {runs positions used pad} {
         while {[llength $open]} {
             set best {}
             set most 0
-            foreach index [lsort -integer -unique [concat {*}[lmap run $open {dict get $run places}]]] {
-                if {[dict exists $used $index]} {
-                    continue
-                }
-                set hits [llength [lmap run $open {expr {$index in [dict get $run places] ? 1 : [continue]}}]]
-                if {$hits > $most} {
-                    set most $hits
-                    set best [list $index]
-                } elseif {$hits == $most} {
-                    lappend best $index
+            if {[dict exists $assigned $net]} {
+                set best [list [dict get $assigned $net]]
+                set most [llength [lmap run $open {expr {[lindex $best 0] in [dict get $run places] ? 1 : [continue]}}]]
+            } else {
+                foreach index [lsort -integer -unique [concat {*}[lmap run $open {dict get $run places}]]] {
+                    if {[dict exists $used $index]} {
+                        continue
+                    }
+                    set hits [llength [lmap run $open {expr {$index in [dict get $run places] ? 1 : [continue]}}]]
+                    if {$hits > $most} {
+                        set most $hits
+                        set best [list $index]
+                    } elseif {$hits == $most} {
+                        lappend best $index
+                    }
                 }
             }
             if {!$most} {
