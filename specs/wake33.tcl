@@ -1,10 +1,10 @@
 # wake33, temperature sensor for the 3.3 V always-on domain
 
 # ramp_gain, ramp_wiring and bank_off come from the extracted ramp bench (signoff sim of
-# the ramp bench) at tt, on the drawing that they size (81 fixed units of 2.00 um). With
-# the trim switches between RAMP and the banks, an on bank brings its node's wiring, so
-# the bank adds less at the lowest code than the line through the top code gives, and
-# bank_off is negative.
+# the ramp bench) at tt, on the drawing that they size (83 fixed units of 2.00 um in 32
+# columns, each bank's switch and clamp over its pad). With the trim switches between
+# RAMP and the banks, an on bank brings its node's wiring, so the bank adds less at the
+# lowest code than the line through the top code gives, and bank_off is negative.
 
 dict create \
     name wake33 \
@@ -59,11 +59,11 @@ dict create \
         trim_spare {5 %}
         trim_mismatch {4.5 %}
         ramp_gain 0.977
-        ramp_wiring {355 fF}
-        bank_off {-163 fF}
+        ramp_wiring {270 fF}
+        bank_off {-109 fF}
         vref_mismatch {5.6 %}
         string_units 24
-        mim_columns 28
+        mim_columns 32
         cascode_w {4.0 um}
         cascode_l {1.0 um}
         bias_w {4.0 um}

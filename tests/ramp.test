@@ -356,9 +356,7 @@ test ramp-8.3 {a single code has no step} -body {
     error_of {thrsize::bench::ramp_codes_steps {100} 10}
 } -result {1 codes, at least 2 are needed}
 
-# A listed miss: the drawn bank leaves gaps between neighbouring codes wider than twice
-# the residual of 0.7 %, from the capacitance of the bank nodes (see the ramp notes).
-test ramp-8.4 {the recorded code sweep leaves no gap over twice the residual} -constraints knownMiss -body {
+test ramp-8.4 {the recorded code sweep leaves no gap over twice the residual} -body {
     set times {}
     set handle [open tests/cases/ramp_codes.txt]
     foreach line [split [read $handle] \n] {

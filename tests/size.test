@@ -177,9 +177,9 @@ test size-7.0 {thrsize size prints each equation beside its number and writes th
 (48) slow_cold (ss, high passives), card TC, *
 (49) fast_hot (ff, low passives), card TC, *
 (50) trim span = g C_T (1 -/+ 4.5 %) (1 -/+ 5.0 %) at each corner: tt 0.977 x 1.433 pF = 1.400 pF, 1.270 pF to 1.536 pF; slow_cold 0.977 x *; fast_hot 0.977 x *
-(51) bits = least n with (u - C_off / (2^n - 1)) / 2 / low <= 0.70 % at every corner: 7 bits leave +/-0.567 % at slow_cold, 6 would leave +/-0.9* % at slow_cold
-(52) unit and fixed part: a 2.00 um square, u = ca (w + dw)^2 = tt 9.245 fF, slow_cold 11.24 fF, fast_hot 7.517 fF; F = * = 81 units with W = 355.0 fF and C_off = -163.0 fF, F + 127 = 208 >= max (high - W) / u = *; C_eff from W + C_off + u F to W + u (F + 127): tt *
-(53) trim code = (g C_T - W - C_off - u F) / (u - C_off / N) at the design temperature, sign-off model: tt *, so 44 *, slow_cold *, so 9 *, fast_hot *, so 96 * of 0 to 127
+(51) bits = least n with (u - C_off / (2^n - 1)) / 2 / low <= 0.70 % at every corner: 7 bits leave +/-0.548 % at slow_cold, 6 would leave +/-0.9* % at slow_cold
+(52) unit and fixed part: a 2.00 um square, u = ca (w + dw)^2 = tt 9.245 fF, slow_cold 11.24 fF, fast_hot 7.517 fF; F = * = 83 units with W = 270.0 fF and C_off = -109.0 fF, F + 127 = 210 >= max (high - W) / u = *; C_eff from W + C_off + u F to W + u (F + 127): tt *
+(53) trim code = (g C_T - W - C_off - u F) / (u - C_off / N) at the design temperature, sign-off model: tt *, so 47 *, slow_cold *, so 10 *, fast_hot *, so 103 * of 0 to 127
 (54) comparator input = VREF (1 -/+ 3 sigma) = *} -result {*/build/test/printed.tcl 1} -cleanup {
     file delete $out
 }
@@ -610,9 +610,9 @@ test size-14.6 {effective C and the span at each corner} -body {
             [within $high [expr {0.977 * $capacitance * 1.045 * 1.05}] 0.01]
     }
     list $result [dict get $sizing ramp_gain] [dict get $sizing ramp_wiring_ff] [dict get $sizing bank_off_ff]
-} -result {{1 1 1 1 1 1 1 1 1} 0.977 355 -163}
+} -result {{1 1 1 1 1 1 1 1 1} 0.977 270 -109}
 
-test size-14.7 {seven bits of a 2.00 um square, the least, and 81 fixed units cover every corner} -body {
+test size-14.7 {seven bits of a 2.00 um square, the least, and 83 fixed units cover every corner} -body {
     # units at 2.00 um: 2.0 x 2.15^2, 2.23 x 2.245^2 and 1.78 x 2.055^2 fF
     set units [list [expr {2.0 * 2.15 * 2.15}] [expr {2.23 * 2.245 * 2.245}] [expr {1.78 * 2.055 * 2.055}]]
     set fixed [dict get $sizing ct_fixed_units]
@@ -620,15 +620,15 @@ test size-14.7 {seven bits of a 2.00 um square, the least, and 81 fixed units co
     set highs [dict get $sizing trim_high_ff]
     set result {}
     foreach unit $units stored [dict get $sizing ct_unit_corner_ff] low $lows high $highs {
-        lappend result [within $stored $unit 1e-4] [expr {355 - 163 + $unit * $fixed <= $low}] \
-            [expr {355 + $unit * ($fixed + 127) >= $high}] [expr {($unit + 163 / 127.0) / 2 / $low <= 0.007}]
+        lappend result [within $stored $unit 1e-4] [expr {270 - 109 + $unit * $fixed <= $low}] \
+            [expr {270 + $unit * ($fixed + 127) >= $high}] [expr {($unit + 109 / 127.0) / 2 / $low <= 0.007}]
     }
 
     # one more fixed unit misses slow_cold's low end
-    lappend result [expr {355 - 163 + [lindex $units 1] * ($fixed + 1) > [lindex $lows 1]}]
+    lappend result [expr {270 - 109 + [lindex $units 1] * ($fixed + 1) > [lindex $lows 1]}]
     list [dict get $sizing trim_bits] [dict get $sizing mim_w] $fixed $result \
-        [within [dict get $sizing trim_residual_pct] [expr {100 * ([lindex $units 1] + 163 / 127.0) / 2 / [lindex $lows 1]}] 1e-3]
-} -result {7 2.00 81 {1 1 1 1 1 1 1 1 1 1 1 1 1} 1}
+        [within [dict get $sizing trim_residual_pct] [expr {100 * ([lindex $units 1] + 109 / 127.0) / 2 / [lindex $lows 1]}] 1e-3]
+} -result {7 2.00 83 {1 1 1 1 1 1 1 1 1 1 1 1 1} 1}
 
 test size-14.8 {comparator input range is VREF's span widened by 3 sigma} -body {
     # 1 -/+ 3 x 5.6 %
@@ -642,14 +642,14 @@ test size-14.8 {comparator input range is VREF's span widened by 3 sigma} -body 
 
 # ramp prediction
 test size-15.1 {prediction at tt and 27 C with tt's trim code against a hand calculation} -body {
-    # C_eff = 355 - 163 x (127 - 44) / 127 + 9.245 x (81 + 44) = 1404.098 fF,
+    # C_eff = 270 - 109 x (127 - 47) / 127 + 9.245 x (83 + 47) = 1403.189 fF,
     # f = 1 / (2 (C_eff VREF / (0.977 x 4 I) + 10 ns))
-    set capacitance [expr {(355 - 163 * 83 / 127.0 + 9.245 * 125) * 1e-15}]
+    set capacitance [expr {(270 - 109 * 80 / 127.0 + 9.245 * 130) * 1e-15}]
     set expected [expr {1e-6 / (2 * ($capacitance * [dict get $sizing vref_v] / (0.977 * 4e-6 * [dict get $sizing iptat_ua]) + 10e-9))}]
-    set predicted [thrsize::size::predict_ramp tt 3.3 27 typical typical 44 $sizing_file]
+    set predicted [thrsize::size::predict_ramp tt 3.3 27 typical typical 47 $sizing_file]
     list [dict get $sizing trim_code_corner] [within $predicted $expected 2e-5] \
         [expr {abs($predicted - 2.2) / 2.2 <= [dict get $sizing trim_residual_pct] / 100}]
-} -result {{44 9 96} 1 1}
+} -result {{47 10 103} 1 1}
 
 test size-15.2 {each corner's code trims it to 2.2 MHz within half a step} -body {
     set result {}

@@ -51,7 +51,7 @@ proc thrsize::cells::ramp {sizing} {
     set switches {}
     for {set bit 0} {$bit < $trim_bits} {incr bit} {
         set width [expr {max(0.42, $trim_switch_w * (1 << $bit) / double(1 << ($trim_bits - 1)))}]
-        lappend devices [nmos MT$bit [list d RAMP g TRIM$bit s B$bit b VSS] [format %.2f $width] $trim_switch_l]
+        lappend devices [nmos MT$bit [list d B$bit g TRIM$bit s RAMP b VSS] [format %.2f $width] $trim_switch_l]
         lappend switches MT$bit
     }
 
@@ -59,23 +59,26 @@ proc thrsize::cells::ramp {sizing} {
     # clamps see the ramp while their bit is on, so they take hold_l too.
     set clamps {}
     for {set bit 0} {$bit < $trim_bits} {incr bit} {
-        lappend devices [nmos MZ$bit [list d B$bit g PDB s VSS b VSS] 0.42 $hold_l]
+        lappend devices [nmos MZ$bit [list d VSS g PDB s B$bit b VSS] 0.42 $hold_l]
         lappend clamps MZ$bit
     }
 
-    # MiM units, top plates on VSS: the fixed part, then the bank from its top bit down
-    set units {}
+    # MiM units, top plates on VSS: the fixed part and the bank bit by bit
+    set fixed {}
     for {set i 1} {$i <= $ct_fixed_units} {incr i} {
         lappend devices [capacitor CF$i {c0 VSS c1 RAMP} $mim_w $mim_l]
-        lappend units CF$i
+        lappend fixed CF$i
     }
-    for {set bit [expr {$trim_bits - 1}]} {$bit >= 0} {incr bit -1} {
+    set banks {}
+    for {set bit 0} {$bit < $trim_bits} {incr bit} {
+        set bank {}
         for {set i 1} {$i <= (1 << $bit)} {incr i} {
             lappend devices [capacitor CB${bit}_$i [list c0 VSS c1 B$bit] $mim_w $mim_l]
-            lappend units CB${bit}_$i
+            lappend bank CB${bit}_$i
         }
+        lappend banks $bank
     }
-    set array [mim_array $units $mim_columns]
+    set array [ct_array $fixed $banks $mim_columns]
     set count 0
     foreach row $array {
         foreach name $row {
@@ -97,6 +100,17 @@ proc thrsize::cells::ramp {sizing} {
         }
     }]
 
+    # Each bank's clamp and switch stand over its pad at the top of the array,
+    # so that a bank node is its plates and a short wire. Routed through the
+    # channels, the bank nets ran side by side across the cell and each carried
+    # two to ten units of wiring. Drain and source are named so that the clamp
+    # below reaches its bank on its right and the switch on its left, which
+    # keeps the risers of both clear of each other.
+    set stacks {}
+    foreach switch $switches clamp $clamps {
+        lappend stacks B[string range $switch 2 end] [list $clamp $switch]
+    }
+
     set trims [lmap bit [lsort -integer [lmap name $switches {string range $name 2 end}]] {string cat TRIM $bit}]
     dict create \
         name ramp \
@@ -104,32 +118,59 @@ proc thrsize::cells::ramp {sizing} {
         devices $devices \
         shielded {PG VC RAMP} \
         placement [list \
-            [list array ct $array] \
-            [list row nmos [list MNB MNC MNP MND MRS {*}$switches]] \
-            [list row clamps $clamps] \
+            [list array ct $array devices $stacks] \
+            [list row nmos {MNB MNC MNP MND MRS}] \
             [list row cascode [list {*}$cascodes MPP]] \
             [list row mirror $mirror]]
 }
 
-# Rows of unit names, the first units in the middle rows and the rest in rows
-# that alternate above and below, inside a ring of dummies (empty names)
-proc thrsize::cells::mim_array {units columns} {
-    set count [expr {([llength $units] + $columns - 1) / $columns}]
-    set order {}
-    for {set i 0} {$i < $count} {incr i} {
-        set offset [expr {($i + 1) / 2}]
-        lappend order [expr {$count / 2 + ($i % 2 ? -$offset : $offset)}]
+# Rows of unit names inside a ring of dummies (empty names). A bit of at least
+# 2^m units, for the largest 2^m within the columns, takes whole rows of 2^m
+# below the top row, where the smaller bits share one row. Bit 0 leads the top
+# row and the largest of the smaller bits follows it, which leaves the bits to
+# its right room for their switches over their own plates. A dummy before bit 0
+# keeps its switch clear of the track that the dummies of the left side need.
+# The fixed units fill the rest of each row and then rows of their own,
+# right-aligned.
+proc thrsize::cells::ct_array {fixed banks columns} {
+    set width 1
+    while {2 * $width <= $columns && 2 * $width <= [llength [lindex $banks end]]} {
+        set width [expr {2 * $width}]
     }
-    set rows [lrepeat $count {}]
-    set next 0
-    foreach index $order {
-        set row [lrange $units $next [expr {$next + $columns - 1}]]
-        incr next $columns
-        while {[llength $row] < $columns} {
-            lappend row ""
+    set small {}
+    set large {}
+    foreach bank $banks {
+        if {[llength $bank] < $width} {
+            lappend small $bank
+        } else {
+            lappend large $bank
         }
-        lset rows $index [list "" {*}$row ""]
     }
+    if {[llength $small] > 2} {
+        set small [list [lindex $small 0] [lindex $small end] {*}[lrange $small 1 end-1]]
+    }
+
+    set rows [list [concat {*}$small]]
+    if {[llength [lindex $rows 0]] < $columns} {
+        lset rows 0 [list "" {*}[lindex $rows 0]]
+    }
+    foreach bank $large {
+        for {set start 0} {$start < [llength $bank]} {incr start $width} {
+            lappend rows [lrange $bank $start [expr {$start + $width - 1}]]
+        }
+    }
+    set rows [lmap row $rows {
+        set room [expr {$columns - [llength $row]}]
+        set row [concat $row [lrange $fixed 0 [expr {$room - 1}]]]
+        set fixed [lrange $fixed $room end]
+        concat $row [lrepeat [expr {$columns - [llength $row]}] ""]
+    }]
+    while {[llength $fixed]} {
+        set row [lrange $fixed 0 [expr {$columns - 1}]]
+        set fixed [lrange $fixed $columns end]
+        lappend rows [concat [lrepeat [expr {$columns - [llength $row]}] ""] $row]
+    }
+
     set edge [lrepeat [expr {$columns + 2}] ""]
-    list $edge {*}$rows $edge
+    list $edge {*}[lmap row $rows {list "" {*}$row ""}] $edge
 }
