@@ -139,23 +139,28 @@ test ramp-2.4 {a top code without a crossing prints failing figures, not an erro
 set run_netlist tests/cases/ramp_schematic_e22f75b.spice
 
 test ramp-3.1 {the schematic's C_T by hand} -body {
-    # 2.0 fF/um2 x (2.00 + 0.15) um x (2.00 + 0.15) um = 9.245 fF a unit
+    # 2.0 fF/um2 x (2.00 + 0.15) um x (2.00 + 0.15) um = 9.245 fF a unit. On RAMP, nfet drains
+    # of 21.34 um at (0.054 + 0.30674) fF/um and pfet drains of 32 um at (0.146 + 0.19771) fF/um,
+    # 18.697 fF, with no diffusion areas in a schematic
     set capacitance [thrsize::bench::ramp_capacitance $run_netlist typical]
     list [dict get $capacitance fixed_units] [dict get $capacitance bank_units] \
         [within [dict get $capacitance fixed_ff] [expr {81 * 9.245}] 1e-6] \
         [within [dict get $capacitance bank_ff] [expr {127 * 9.245}] 1e-6] [dict get $capacitance wiring_ff] \
-        [dict get $capacitance bank_wiring_ff]
-} -result {81 127 1 1 0.0 0.0}
+        [dict get $capacitance bank_wiring_ff] [within [dict get $capacitance devices_ff] 18.6969116 1e-6]
+} -result {81 127 1 1 0.0 0.0 1}
 
 test ramp-3.2 {an extracted form: continuation lines, m=2, wiring with and without suffix, at high MiM} -body {
     # 2.23 fF/um2 x 2.215 um x 2.215 um = 10.941 fF a unit, 3 fixed and 1 in the bank, 10.5 + 2 + 1 fF
-    # wiring on RAMP (the last from the bank node) and 3 fF from the bank node to VSS
+    # wiring on RAMP (the last from the bank node) and 3 fF from the bank node to VSS. The reset
+    # drain 0.8512 x 1.16 + 0.085204 x (8.58 - 4) + (0.054 + 0.30674) x 4 and the switch's source
+    # 0.8512 x 0.12 + 0.085204 x (1.4 - 0.42) + (0.054 + 0.30674) x 0.42 give 3.15774 fF
     set capacitance [thrsize::bench::ramp_capacitance tests/cases/ramp_extracted.spice high]
     list [dict get $capacitance fixed_units] [dict get $capacitance bank_units] \
         [within [dict get $capacitance fixed_ff] [expr {3 * 2.23 * 2.215 * 2.215}] 1e-9] \
         [within [dict get $capacitance bank_ff] [expr {2.23 * 2.215 * 2.215}] 1e-9] \
-        [within [dict get $capacitance wiring_ff] 13.5 1e-9] [within [dict get $capacitance bank_wiring_ff] 3.0 1e-9]
-} -result {3 1 1 1 1 1}
+        [within [dict get $capacitance wiring_ff] 13.5 1e-9] [within [dict get $capacitance bank_wiring_ff] 3.0 1e-9] \
+        [within [dict get $capacitance devices_ff] 3.15774104 1e-8]
+} -result {3 1 1 1 1 1 1}
 
 test ramp-3.3 {a missing or garbled netlist, one without the cell and unknown passives fail} -body {
     list [error_of {thrsize::bench::ramp_capacitance tests/cases/no_such.spice typical}] \
@@ -171,20 +176,21 @@ test ramp-3.4 {SPICE numbers with their suffixes} -body {
 } -result {1 2e-15 1500000.0 {'1..5f' is not a number}}
 
 # the hand calculation against the bench
-# C_T at the top code 208 x 9.245 fF, VREF 1.206844 V and the mirror's current give the hand figure
+# C_T at the top code 208 x 9.245 fF and 18.697 fF on RAMP's devices, VREF 1.206844 V and the
+# mirror's current give the hand figure
 proc hand_log {name mirror_ua ratio} {
-    set hand_s [expr {208 * 9.245e-15 * 1.206844 / ($mirror_ua * 1e-6)}]
+    set hand_s [expr {(208 * 9.245 + 18.6969116) * 1e-15 * 1.206844 / ($mirror_ua * 1e-6)}]
     set cross [format %.7e [expr {21e-9 + $ratio * $hand_s}]]
     ramp_folder $name ramp_run_tt_switched.txt [list 3.243049e-07 $cross 7.8243257877e+00 [format %.10e $mirror_ua]]
 }
 
 test ramp-4.1 {the tt log by hand} -body {
-    # 1922.96 fF x 1.206844 V / 7.824326 uA = 296.60 ns against 324.3049 - 21 = 303.30 ns. The
-    # schematic carries no wiring, and the junctions on RAMP put the bench 2.3 % above.
+    # (1922.96 + 18.697) fF x 1.206844 V / 7.824326 uA = 299.487 ns against 324.3049 - 21 =
+    # 303.30 ns, 1.27 % above. The schematic carries no wiring and no diffusion areas.
     set hand [thrsize::bench::ramp_hand tests/cases/ramp_run_tt_switched.txt $run_netlist typical $sizing]
-    list [within [dict get $hand top hand_ns] 296.60 0.01] [within [dict get $hand top bench_ns] 303.3049 0.001] \
+    list [within [dict get $hand top hand_ns] 299.487 0.001] [within [dict get $hand top bench_ns] 303.3049 0.001] \
         [within [dict get $hand mirror_ratio] [expr {7.8243258 / (4 * 2.002390)}] 1e-6] [dict get $hand met]
-} -result {1 1 1 0}
+} -result {1 1 1 1}
 
 test ramp-4.2 {a bench 1.9 % off the hand figure is met, 2.1 % off is not, above and below} -body {
     lmap ratio {1.019 1.021 0.981 0.979} {

@@ -682,10 +682,38 @@ proc thrsize::bench::ramp_capacitance {netlist passives} {
         }
     }
 
-    set result [dict create fixed_ff 0.0 bank_ff 0.0 fixed_units 0 bank_units 0 wiring_ff 0.0 bank_wiring_ff 0.0]
+    set result [dict create fixed_ff 0.0 bank_ff 0.0 fixed_units 0 bank_units 0 wiring_ff 0.0 bank_wiring_ff 0.0 \
+        devices_ff 0.0]
     dict with ::thrsize::kit::mim_corners $passives {}
     foreach words $devices {
         lassign $words name a b
+
+        # The junction and gate overlap of each MOS terminal on RAMP, at zero bias. A
+        # schematic gives no diffusion areas or perimeters, so only the gate-side edge
+        # and the overlap count there.
+        if {[string match -nocase x* $name] && [llength $words] >= 6 && [regexp -nocase {(n|p)fet} [lindex $words 5] -> type]} {
+            set parameters [dict create w {} ad 0 pd 0 as 0 ps 0]
+            foreach word [lrange $words 6 end] {
+                if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                    error "$netlist: $name has '$word'"
+                }
+                dict set parameters [string tolower $key] [spice_number $value]
+            }
+            if {[dict get $parameters w] eq ""} {
+                error "$netlist: $name has no W"
+            }
+            dict with ::thrsize::kit::mos_junction [string tolower $type]fet {}
+            set width [dict get $parameters w]
+            foreach {net area perimeter} [list [lindex $words 1] ad pd [lindex $words 3] as ps] {
+                if {$net ne "RAMP"} {
+                    continue
+                }
+                set side [expr {max([dict get $parameters $perimeter] - $width, 0.0)}]
+                dict set result devices_ff [expr {[dict get $result devices_ff] + $cj * [dict get $parameters $area] \
+                    + $cjsw * $side + $cjswg * $width + $cgo * $width}]
+            }
+            continue
+        }
 
         # Wiring with one end on RAMP, and on the bank nodes apart from RAMP and each
         # other, which the top code joins to RAMP
@@ -763,7 +791,8 @@ proc thrsize::bench::ramp_hand {log netlist passives sizing} {
     foreach code {low top} {
         set bench_s [expr {[read_figure $log tcross_${code}_s] - [read_figure $log trelease_${code}_s]}]
         set vref [read_figure $log vref_${code}_v]
-        set farads [expr {1e-15 * ([dict get $capacitance fixed_ff] + [dict get $capacitance wiring_ff])}]
+        set farads [expr {1e-15 * ([dict get $capacitance fixed_ff] + [dict get $capacitance wiring_ff] \
+            + [dict get $capacitance devices_ff])}]
         if {$code eq "top"} {
             set farads [expr {$farads + 1e-15 * ([dict get $capacitance bank_ff] + [dict get $capacitance bank_wiring_ff])}]
         }
@@ -775,17 +804,18 @@ proc thrsize::bench::ramp_hand {log netlist passives sizing} {
             plan_pct [expr {100.0 * ($bench_s - $plan_s) / $plan_s}]]
     }
 
-    # The top code is held, where the devices on RAMP that the hand calculation leaves
-    # out (junctions and overlap) weigh least
+    # The top code is held. The junctions are taken at zero bias, which weighs least
+    # there.
     set hand [dict get $result top hand_pct]
     set mirror [expr {100.0 * abs([dict get $result mirror_ratio] - 1)}]
     dict set result met [expr {abs($hand) <= $hand_limit_pct && $mirror <= $mirror_limit_pct}]
     dict set result lines [list \
         [format "C_T %.1f fF fixed (%d units) + %.1f fF bank (%d units) + %.1f fF wiring on RAMP\
-            + %.1f fF on the bank nodes, MiM %s" \
+            + %.1f fF on the bank nodes + %.1f fF of device junctions and overlap on RAMP, MiM %s" \
             [dict get $capacitance fixed_ff] [dict get $capacitance fixed_units] \
             [dict get $capacitance bank_ff] [dict get $capacitance bank_units] \
-            [dict get $capacitance wiring_ff] [dict get $capacitance bank_wiring_ff] $passives] \
+            [dict get $capacitance wiring_ff] [dict get $capacitance bank_wiring_ff] \
+            [dict get $capacitance devices_ff] $passives] \
         [format "mirror %.4f uA against M I = %.3f x %.4f uA: ratio %.4f, %s (within %.0f %%)" \
             $mirror_ua $ratio $current_ua [dict get $result mirror_ratio] \
             [expr {$mirror <= $mirror_limit_pct ? "met" : "missed"}] $mirror_limit_pct] \

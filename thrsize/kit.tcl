@@ -154,6 +154,14 @@ namespace eval thrsize::kit {
     }
     variable epsrox 3.9
 
+    # Zero-bias junction and overlap capacitance of the thick-oxide MOS, from
+    # libs.ref/sky130_fd_pr/spice/sky130_fd_pr__{n,p}fet_g5v0d10v5.pm3.spice (cjs,
+    # cjsws, cjswgs, cgdo), in fF/um2 and fF/um
+    variable mos_junction {
+        nfet {cj 0.8512  cjsw 0.085204 cjswg 0.054 cgo 0.30674}
+        pfet {cj 0.77547 cjsw 0.098717 cjswg 0.146 cgo 0.19771}
+    }
+
     # cap_mim_m3_1, models_capacitors.spice with parameters_cap_{nom,high,low}.spice:
     # C = ca (w + dw) (l + dw), ca in fF/um2 and dw in um
     variable mim_corners {
