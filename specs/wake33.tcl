@@ -57,11 +57,11 @@ dict create \
         delay_bow {0.1 ns}
         trim_residual {0.7 %}
         trim_spare {5 %}
-        trim_mismatch {4.5 %}
+        trim_mismatch {5.1 %}
         ramp_gain 0.977
         ramp_wiring {270 fF}
         bank_off {-109 fF}
-        vref_mismatch {5.6 %}
+        vref_mismatch {4.8 %}
         string_units 24
         mim_columns 32
         cascode_w {4.0 um}

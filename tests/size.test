@@ -176,8 +176,8 @@ test size-7.0 {thrsize size prints each equation beside its number and writes th
 (47) tt (tt, typical passives), card TC, *
 (48) slow_cold (ss, high passives), card TC, *
 (49) fast_hot (ff, low passives), card TC, *
-(50) trim span = g C_T (1 -/+ 4.5 %) (1 -/+ 5.0 %) at each corner: tt 0.977 x 1.433 pF = 1.400 pF, 1.270 pF to 1.536 pF; slow_cold 0.977 x *; fast_hot 0.977 x *
-(51) bits = least n with (u - C_off / (2^n - 1)) / 2 / low <= 0.70 % at every corner: 7 bits leave +/-0.548 % at slow_cold, 6 would leave +/-0.9* % at slow_cold
+(50) trim span = g C_T (1 -/+ 5.1 %) (1 -/+ 5.0 %) at each corner: tt 0.977 x 1.433 pF = 1.400 pF, 1.262 pF to 1.545 pF; slow_cold 0.977 x *; fast_hot 0.977 x *
+(51) bits = least n with (u - C_off / (2^n - 1)) / 2 / low <= 0.70 % at every corner: 7 bits leave +/-0.551 % at slow_cold, 6 would leave +/-1.00* % at slow_cold
 (52) unit and fixed part: a 2.00 um square, u = ca (w + dw)^2 = tt 9.245 fF, slow_cold 11.24 fF, fast_hot 7.517 fF; F = * = 83 units with W = 270.0 fF and C_off = -109.0 fF, F + 127 = 210 >= max (high - W) / u = *; C_eff from W + C_off + u F to W + u (F + 127): tt *
 (53) trim code = (g C_T - W - C_off - u F) / (u - C_off / N) at the design temperature, sign-off model: tt *, so 47 *, slow_cold *, so 10 *, fast_hot *, so 103 * of 0 to 127
 (54) comparator input = VREF (1 -/+ 3 sigma) = *} -result {*/build/test/printed.tcl 1} -cleanup {
@@ -601,13 +601,13 @@ test size-14.5 {the pick has the least budget of the table} -body {
 } -result {20 20}
 
 test size-14.6 {effective C and the span at each corner} -body {
-    # g C_T with g = 0.977, widened by 0.955 x 0.95 and 1.045 x 1.05
+    # g C_T with g = 0.977, widened by 0.949 x 0.95 and 1.051 x 1.05
     set result {}
     foreach capacitance [dict get $sizing ct_corner_ff] effective [dict get $sizing ct_effective_ff] \
             low [dict get $sizing trim_low_ff] high [dict get $sizing trim_high_ff] {
         lappend result [within $effective [expr {0.977 * $capacitance}] 0.01] \
-            [within $low [expr {0.977 * $capacitance * 0.955 * 0.95}] 0.01] \
-            [within $high [expr {0.977 * $capacitance * 1.045 * 1.05}] 0.01]
+            [within $low [expr {0.977 * $capacitance * 0.949 * 0.95}] 0.01] \
+            [within $high [expr {0.977 * $capacitance * 1.051 * 1.05}] 0.01]
     }
     list $result [dict get $sizing ramp_gain] [dict get $sizing ramp_wiring_ff] [dict get $sizing bank_off_ff]
 } -result {{1 1 1 1 1 1 1 1 1} 0.977 270 -109}
@@ -631,14 +631,14 @@ test size-14.7 {seven bits of a 2.00 um square, the least, and 83 fixed units co
 } -result {7 2.00 83 {1 1 1 1 1 1 1 1 1 1 1 1 1} 1}
 
 test size-14.8 {comparator input range is VREF's span widened by 3 sigma} -body {
-    # 1 -/+ 3 x 5.6 %
+    # 1 -/+ 3 x 4.8 %
     set stored [concat {*}[dict get $sizing vref_signoff_v] {*}[dict get $sizing vref_card_v]]
-    list [within [dict get $sizing comp_in_min_v] [expr {0.832 * [dict get $sizing vref_min_v]}] 1e-5] \
-        [within [dict get $sizing comp_in_max_v] [expr {1.168 * [dict get $sizing vref_max_v]}] 1e-5] \
+    list [within [dict get $sizing comp_in_min_v] [expr {0.856 * [dict get $sizing vref_min_v]}] 1e-5] \
+        [within [dict get $sizing comp_in_max_v] [expr {1.144 * [dict get $sizing vref_max_v]}] 1e-5] \
         [expr {[dict get $sizing vref_min_v] <= [tcl::mathfunc::min {*}$stored] + 1e-5}] \
         [expr {[dict get $sizing vref_max_v] >= [tcl::mathfunc::max {*}$stored] - 1e-5}] \
         [format %.2f [dict get $sizing comp_in_min_v]] [format %.2f [dict get $sizing comp_in_max_v]]
-} -result {1 1 1 1 1.00 1.42}
+} -result {1 1 1 1 1.02 1.39}
 
 # ramp prediction
 test size-15.1 {prediction at tt and 27 C with tt's trim code against a hand calculation} -body {
