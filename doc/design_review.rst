@@ -58,8 +58,9 @@ Findings
      - A code chosen from one gate window can leave the frequency 1.45 % off.
      - low
      - The reader counts over at least 8 windows. The trim has seven bits (R16, R23).
-     - ``thrsize size`` line (51) prints the modelled residual, +/-0.57 % with seven bits.
-       The drawn bank misses it (see R16). The procedure is not yet covered (the datasheet).
+     - ``thrsize size`` line (51) prints the modelled residual, +/-0.55 % with seven bits,
+       and the code sweep of the drawn bank gives +/-0.65 % (see R16). The procedure is not
+       yet covered (the datasheet).
    * - R5
      - With Celsius in kT/q, a rebuild meets the log of a negative number and crashes,
        which is no catch for the celsius_kt fault.
@@ -120,9 +121,9 @@ Findings
      - medium
      - The trim range is sized from 20 mismatch samples of the core with vref and ramp.
      - ``make ramp-runs`` (benches/ramp_mc.sp, 20 samples of the extracted cells at tt, record
-       at commit 3696cbd): I spreads by 5.1 % sigma, f before trim by 1.47 %, so 3 sigma
-       (4.4 %) lies inside the 4.5 % that the bank is sized for. The OTA and mirror are
-       kept. The osc and cal benches with mismatch samples are not yet covered.
+       at commit 13fcaa4): I spreads by 6.4 % sigma and f before trim by 1.69 %. The bank is
+       sized for that 3 sigma (5.1 %) and 5 % to spare, and the ramp rows hold. The OTA and
+       mirror are kept. The osc and cal benches with mismatch samples are not yet covered.
    * - R13
      - With PWRUP low, MNI at 0.5 um holds the whole supply and puts the core over 1 nA at ff,
        3.6 V and 125 C. At tt most of the quoted leakage was ngspice's default gmin.
@@ -150,25 +151,27 @@ Findings
      - Each ramp mirror unit drives RAMP through a PMOS cascode with its gate on a diode fed
        by one more mirror unit. PG, VC and RAMP are routed between supply tracks.
      - The row vref_kick (ramp.vref_kick_mv at most 1.2 mV at every corner) holds on the
-       extracted cells: 0.60, 0.21 and 1.10 mV at tt, slow_cold and fast_hot (``signoff sim``
-       at commit b225703). The osc transient over temperature is not yet covered.
+       extracted cells: 0.47, 0.21 and 0.80 mV at tt, slow_cold and fast_hot (``signoff sim``
+       at commit 060e6d2). The osc transient over temperature is not yet covered.
    * - R16
      - The trim bank was narrower than the corners need, and six bits left +/-0.9 %.
      - medium
      - The sizer spans the C_T that trims each corner at 27 C, with the mirror's gain and the
-       wiring on RAMP, widened by 3 sigma of mismatch and 5 %. Seven bits, 81 fixed units.
-     - The rows ramp_low_code and ramp_top_code hold on the extracted cells (2.428 MHz at
-       slow_cold, 1.916 MHz at fast_hot, both at 27 C). The drawn bank's steps miss the
-       residual: the greatest gap between codes is 3.5 % against 1.4 % (``make ramp-codes``
-       at commit 3696cbd, listed miss ramp-8.4 in tests/ramp.test).
+       wiring on RAMP, widened by 3 sigma of mismatch and 5 %. Seven bits, 83 fixed units.
+       Each bank's switch stands at its pad, so no bank node runs in a routing channel.
+     - The rows ramp_low_code and ramp_top_code hold on the extracted cells (2.446 MHz at
+       slow_cold, 1.985 MHz at fast_hot, both at 27 C, ``signoff sim`` at commit 060e6d2).
+       ``make ramp-codes`` at commit d5eca76 gives a greatest gap of 1.30 % between codes,
+       which tests/ramp.test 8.4 holds to 1.4 %. One step, at code 64, is -0.7 of a mean
+       step.
    * - R17
      - VREF follows the core current, so mismatch spreads it over the comparator's input.
      - low
      - The sizer names the comparator's input range, VREF's extremes widened by 3 sigma of
-       5.6 %: 0.995 to 1.422 V.
-     - ``thrsize size`` line (54), and the row vref_range (1.0 to 1.42 V). The mismatch run
-       gives 1.124 to 1.296 V and 3.98 % sigma (record at commit 3696cbd). The comparator's
-       own bench is not yet covered.
+       the mismatch run's 4.8 %: 1.024 to 1.392 V.
+     - ``thrsize size`` line (54), and the row vref_range (1.03 to 1.39 V). The mismatch run
+       gives 1.093 to 1.326 V (record at commit 13fcaa4). The comparator's own bench is not
+       yet covered.
    * - R18
      - The extracted core has a non-physical DC solution with no current.
      - low

@@ -47,12 +47,12 @@ Circuits
      - diode on VC, fed by MB
    * - ramp
      - CF units, CB0 to CB6 banks, CX dummies
-     - C_T, one array of MiM units. Top plates on RAMP, the fixed part's bottom plates on VSS
+     - C_T, one array of MiM units. Top plates on VSS, the fixed part's bottom plates on RAMP
        and each bank's on its switch
    * - ramp
      - MT0 to MT6
-     - bank switches to VSS, driven from TRIM0 to TRIM6, widths in proportion to the bank
-       (8 um for the top bit) down to 0.42 um
+     - bank switches between RAMP and each bank, driven from TRIM0 to TRIM6, widths in
+       proportion to the bank (8 um for the top bit) down to 0.42 um
    * - ramp
      - MRS
      - reset across C_T, driven from RST
@@ -79,17 +79,25 @@ Layout
 ------
 
 Both cells are drawn by ``thrsize layout`` from the same cell files as their schematics.
-The mirror rows are ABCBA with a dummy at each end. C_T is one array of MiM units, 28
-columns wide, with the fixed part in the middle rows, the banks in the rows that
-alternate above and below it, and a ring of dummies with both plates on VSS. Bottom
-plates of one net in a row share a metal3 strap, and top plates join metal4 lines beside
-each column.
+The mirror rows are ABCBA with a dummy at each end. C_T is one array of MiM units, 32
+columns wide, inside a ring of dummies with both plates on VSS. The small bits share the
+top row, bit 5 has one whole row and bit 6 two, and the fixed units fill the rest. Bottom
+plates of one net in a row share a metal3 strap, and the top plates join metal4 lines
+beside each column. Each bank's switch and clamp stand over its pad at the array's edge,
+joined to it by one metal2 wire, so a bank node never runs in a routing channel, and the
+long wiring is on RAMP, whose capacitance is the same at every code.
+
+The bank nodes were first routed like any other net, on metal3 tracks side by side across
+the whole cell. Each then carried 29 to 95 fF, mostly to the neighbouring bank nets, against
+a unit of 9.2 fF, and the bank was far from binary (see the steps below). With the switches
+at the pads the extraction gives 2.6 fF on B0 up to 48.7 fF on B6, most of it to VSS and in
+rough proportion to the bit.
 
 Sizing
 ------
 
 ``thrsize size`` sizes both cells in lines (25) to (54). The figures below are from
-commit b225703.
+commit 060e6d2.
 
 R_A is picked from a table of 20 to 56 R1 by the least budgeted error over 0 to 70 C,
 among the values whose card-TC frequencies stay inside the window (design review R21).
@@ -137,15 +145,16 @@ at 125 C at every corner in the sign-off model, with a calibrated error of 0.42 
 to 70 C and 2.37 C over -40 to 125 C. With the card's TC, f spans 1.750 to 3.080 MHz.
 
 The ramp mirror delivers 0.977 of M I, because its drains sit near 2.2 V against the core
-mirror's 0.68 V. RAMP also carries wiring and switch junctions. The trim bank is sized with
-both, from the extracted ramp bench at tt: C_eff(code) = W + C_off (127 - code) / 127 +
-u (F + code), with W = 355 fF at the top code and C_off = -163 fF (an on bank brings its
-node's wiring). The span covers the C_T that trims each corner at 27 C, widened by the
-mismatch (4.5 %, 3 sigma) and 5 % to spare. Seven bits of a 2.00 um unit (9.245 fF, the
-least square of the MiM) leave a modelled residual of +/-0.57 % at slow_cold, where six would
-leave +/-0.97 %. The fixed part is 81 units. The sizer's trim codes at 27 C are 44 (tt),
-9 (slow_cold) and 96 (fast_hot). The comparator must take 0.995 to 1.422 V, VREF's extremes
-widened by 3 sigma of 5.6 %.
+mirror's 0.68 V. RAMP also carries wiring and device junctions. The trim bank is sized with
+both, from the extracted ramp bench at tt on the present drawing: C_eff(code) = W + C_off
+(127 - code) / 127 + u (F + code), with W = 270 fF at the top code and C_off = -109 fF,
+negative because an on bank brings its own node's wiring. The span covers the C_T that trims
+each corner at 27 C, widened by the mismatch run's 3 sigma of f (5.1 %) and 5 % to spare.
+Seven bits of a 2.00 um unit (9.245 fF, the least square of the MiM) leave a modelled
+residual of +/-0.55 % at slow_cold, where six would leave +/-1.00 %. The fixed part is 83
+units. The sizer's trim codes at 27 C are 47 (tt), 10 (slow_cold) and 103 (fast_hot). The
+comparator must take 1.024 to 1.392 V, VREF's extremes widened by 3 sigma of the mismatch
+run's 4.8 %.
 
 Ramp bench
 ----------
@@ -155,7 +164,7 @@ with RST high, checks the core current against the sizer (within 30 %, design re
 and starts both transients from it. RST is released at 21 ns, once with every TRIM low and
 once with every TRIM high, and the time to the ramp's crossing of VREF gives f = 1 / (2
 (ramp time + 10 ns)). The kick is VREF at the crossing less VREF in reset. The figures are
-from ``signoff sim signoff/wake33.toml ramp`` at commit b225703.
+from ``signoff sim signoff/wake33.toml ramp`` at commit 060e6d2.
 
 .. list-table:: Ramp bench, extracted
    :header-rows: 1
@@ -167,40 +176,41 @@ from ``signoff sim signoff/wake33.toml ramp`` at commit b225703.
      - Kick at the corner (at most 1.2 mV)
    * - tt
      - 1.2068 V
-     - 3.224 MHz
-     - 1.384 MHz
-     - 0.60 mV
+     - 3.265 MHz
+     - 1.424 MHz
+     - 0.47 mV
    * - slow_cold
      - 1.2044 V and 1.2100 V
-     - 2.428 MHz
-     - 1.024 MHz
+     - 2.446 MHz
+     - 1.048 MHz
      - 0.21 mV
    * - fast_hot
      - 1.2094 V and 1.1903 V
-     - 4.358 MHz
-     - 1.916 MHz
-     - 1.10 mV
+     - 4.439 MHz
+     - 1.985 MHz
+     - 0.80 mV
 
-The kick at fast_hot leaves only 8 % of its row. The extraction couples RAMP to VC by
-28 fF, because the router keeps the shielded nets PG, VC and RAMP side by side between their
-supply tracks.
+The core current lies within 0.5 % of the sizer at every run. The extraction couples RAMP
+to VC by 15 fF, because the router keeps the shielded nets PG, VC and RAMP side by side
+between their supply tracks. The kick stays within its row at every corner.
 
 Design runs
 -----------
 
 ``make ramp-runs`` runs three design decks through ``signoff sim`` on the extracted cells
 and writes tests/cases/ramp_runs.txt, which the tests read. The figures are from that
-record, made at commit 3696cbd.
+record, made at commit 13fcaa4 on the present drawing.
 
-The ramp time at tt by hand, with the MiM model's C at the code, the wiring on RAMP and on
-the bank nodes from the extracted netlist, VREF from the bench and the mirror's own current
-(measured with RAMP held at VREF / 2), is 345.1 ns at the top code against 351.3 ns in the
-bench (+1.8 %, within the 2 % that the check holds). At the lowest code the bench runs 3.2 %
-above the hand figure, which leaves out the junctions of the devices on RAMP. With M I in
-place of the mirror's own current the top code is 4.2 % off.
+The ramp time at tt by hand takes C_T at the code from the MiM model, the wiring on RAMP
+and, at the top code, on the bank nodes from the extracted netlist, the junctions and gate
+overlap of the devices on RAMP at zero bias from the kit's figures, VREF from the bench and
+the mirror's own current (measured with RAMP held at VREF / 2). It gives 338.9 ns at the top
+code against 341.1 ns in the bench (+0.65 %, within the 2 % that the check holds), and
+144.4 ns against 143.2 ns at the lowest code (-0.84 %). With M I in place of the mirror's
+own current the top code is 3.0 % off.
 
 With PWRUP low and gmin at 1e-15 S (benches/ramp_leak.sp and benches/core_leak.sp), vref
-and ramp draw 0.13 pA at tt and the core 0.11 pA, 0.24 pA together against the budget of
+and ramp draw 0.12 pA at tt and the core 0.11 pA, 0.23 pA together against the budget of
 0.2 nA. At fast_hot they draw 55.7 and 49.9 pA, 105.6 pA together.
 
 The mismatch run (benches/ramp_mc.sp) takes 20 samples of the extracted cells at tt with
@@ -216,54 +226,52 @@ for 2.2 MHz from the two, and runs that code at 0, 17.5, 35, 52.5 and 70 C.
      - Least
      - Greatest
    * - f at code 64, 27 C
-     - 1.927 MHz
-     - 1.47 %
-     - 1.877 MHz
-     - 1.992 MHz
+     - 1.987 MHz
+     - 1.69 %
+     - 1.916 MHz
+     - 2.042 MHz
    * - Code solved for 2.2 MHz
-     - 44.3
-     - 2.03
-     - 40.7
-     - 49.0
+     - 48.2
+     - 2.47
+     - 43.0
+     - 52.3
    * - VREF
-     - 1.209 V
-     - 3.98 %
-     - 1.124 V
-     - 1.296 V
+     - 1.212 V
+     - 4.80 %
+     - 1.093 V
+     - 1.326 V
    * - I
-     - 2.003 uA
-     - 5.10 %
-     - 1.805 uA
-     - 2.203 uA
+     - 1.999 uA
+     - 6.40 %
+     - 1.748 uA
+     - 2.226 uA
    * - f at the solved code, 27 C
-     - 2.106 MHz
-     - 0.78 %
-     - 2.086 MHz
-     - 2.158 MHz
+     - 2.180 MHz
+     - 0.28 %
+     - 2.173 MHz
+     - 2.192 MHz
    * - Calibrated error, 0 to 70 C
-     - 0.31 C
+     - 0.33 C
      -
-     - 0.18 C
-     - 0.45 C
+     - 0.23 C
+     - 0.48 C
 
-3 sigma of f is 4.4 %, inside the 4.5 % that the bank is sized for, and VREF's 3.98 % sigma
-is inside the 5.6 % that the comparator range assumes. Both spec targets stay as they are.
-The solved codes miss 2.2 MHz by 2 to 5 %, because the drawn bank is not linear in the
-code (below).
+3 sigma of f (5.1 %) and VREF's sigma (4.8 %) are the spec's trim_mismatch and
+vref_mismatch, so the bank and the comparator range above are sized from this run. The
+solved codes land about 1 % below 2.2 MHz, because the step from two far codes does not
+hold exactly (below). The range of VREF, 1.093 to 1.326 V, lies inside the comparator's.
 
 Steps of the trim bank
 ----------------------
 
 ``make ramp-codes`` runs benches/ramp_codes.sp at every code at tt and 27 C on the extracted
-cells and writes tests/cases/ramp_codes.txt. At commit 3696cbd the mean step is 1.62 ns,
-but the step from code 31 to 32 is -11.3 ns and the greatest is +6.2 ns. The greatest gap
-between reachable ramp times is 3.5 % of the half period, at the lowest code, and 1.3 to
-2.7 % over the codes that the corners need, against twice the residual of 0.7 %. The bank
-misses its residual, and tests/ramp.test lists the case (ramp-8.4) as a known miss.
+cells and writes tests/cases/ramp_codes.txt. At commit d5eca76, the present drawing, the mean
+step is 1.56 ns, the greatest 1.99 ns, and one step is negative, -1.10 ns from code 63 to
+64. The greatest gap between reachable ramp times is 1.30 % of the half period, so every
+target within the range can be trimmed to within +/-0.65 %. tests/ramp.test 8.4 holds the
+record to twice the 0.7 % residual.
 
-The cause is the capacitance of each bank node. The extraction gives b0 29 fF and b6 95 fF
-apart from their own plates, much of it coupling between neighbouring bank nets, so each bit
-that turns on adds 2^k units plus a roughly constant parasitic that is worth one to three
-units. With the switches on the VSS side, as first drawn, an off bank stayed on RAMP through
-the same capacitance and the small bits weighed less than their units. The repair is to
-keep the bank nodes short and apart, with the long wiring on RAMP.
+The step at code 64 comes from the part of each bank node's capacitance that does not grow
+with the bit (its wire, its pad and the switch and clamp junctions). Bits 0 to 5 together
+carry about one unit more of it than bit 6. A trim that searches the code, rather than
+solving it from two codes, finds the best one.
