@@ -101,7 +101,8 @@ Findings
      - The osc and cal transients start from the core's operating point with the ramp held
        in reset, and only the startup bench measures start-up.
      - Not yet covered: the osc and cal benches. Each issue records ``signoff run`` pinned to
-       two cores. With the core bench alone it took 16.4 s at commit 6e8b3cb.
+       two cores. With the core bench alone it took 16.4 s at commit 6e8b3cb, and with the
+       core and ramp benches and four drawn cells 34.3 s (54 s of CPU) at commit 9d4ed96.
    * - R10
      - A count taken from the edges inside the window stays within one count of Tw f for any
        periodic OSC, so a step the wrong way or OSC at half rate passes.
