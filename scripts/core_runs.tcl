@@ -11,10 +11,7 @@ set record tests/cases/core_runs.txt
 
 exec signoff extract signoff/wake33.toml ptat_core >@ stdout 2>@ stderr
 
-set commit [exec git rev-parse --short HEAD]
-if {[exec git status --porcelain --untracked-files=no] ne ""} {
-    append commit " with uncommitted changes"
-}
+set commit [thrsize::bench::run_commit]
 
 set lines [list "# Written by make core-runs (scripts/core_runs.tcl) on the extracted ptat_core at $commit"]
 foreach {bench corners} {

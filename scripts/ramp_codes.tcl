@@ -11,28 +11,11 @@ set sizing [thrsize::size::load build/sizing/wake33.tcl]
 set codes [expr {1 << [dict get $sizing trim_bits]}]
 set delay_ns [dict get $sizing td_ns]
 
-set command {signoff sim signoff/wake33_runs.toml ramp_codes --corner tt}
-puts "ramp codes: [join $command { }]"
-if {[catch {exec {*}$command 2>@1} output]} {
-    puts stderr "ramp codes: [join $command { }] failed:\n$output"
-    exit 1
-}
-if {[regexp {Schematic of ([^;]+);} $output -> cells]} {
-    puts stderr "ramp codes: signoff sim simulated the schematic of $cells"
-    exit 1
-}
-if {![regexp -line {runs in (\S+)$} $output -> folder]} {
-    puts stderr "ramp codes: signoff sim names no folder of its runs"
-    exit 1
-}
-set times [thrsize::bench::ramp_codes_read [file join $folder ramp_codes tt run.log] $codes]
+set run [thrsize::bench::design_sim extracted signoff/wake33_runs.toml ramp_codes --corner tt]
+set times [thrsize::bench::ramp_codes_read [file join [dict get $run folder] tt run.log] $codes]
 set steps [thrsize::bench::ramp_codes_steps $times $delay_ns]
 
-set commit [string trim [exec git rev-parse --short HEAD]]
-if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
-    append commit " with uncommitted changes"
-}
-set lines [list "# Written by make ramp-codes (scripts/ramp_codes.tcl) on the extracted ptat_core, vref and ramp at $commit"]
+set lines [list "# Written by make ramp-codes (scripts/ramp_codes.tcl) on the extracted ptat_core, vref and ramp at [thrsize::bench::run_commit]"]
 for {set code 0} {$code < $codes} {incr code} {
     lappend lines [format "code %d: ramp_ns = %.4f" $code [lindex $times $code]]
 }

@@ -44,50 +44,13 @@ set sizing_file build/sizing/wake33.tcl
 set sizing [thrsize::size::load $sizing_file]
 set cpu {}
 
-# One bench through signoff sim, timed, returning the folder of its runs. The
-# schematic is taken only when asked for.
+# One bench through signoff sim, timed, returning the folder of its runs
 proc simulate {config bench args} {
     global cpu
-    set command [list signoff sim $config $bench {*}$args]
-    if {$::netlist eq "schematic"} {
-        lappend command --schematic
-    }
-    set times [file join build ramp-runs $bench.time]
-    file mkdir [file dirname $times]
-    puts "ramp runs: [join $command { }]"
-
-    # GNU time, not the shell's, for the CPU time of signoff sim and its children
-    set timer [auto_execok time]
-    if {$timer eq ""} {
-        error "no time command on PATH for the CPU time of [join $command { }]"
-    }
-
-    # signoff sim exits 1 on a missed row as well, which is no failure of these runs
-    if {[catch {exec {*}$timer -f "%U %S" -o $times {*}$command 2>@1} output]
-            && ![regexp -line {^row \S+, missed} $output]} {
-        error "[join $command { }] failed:\n$output"
-    }
-    puts $output
-    lassign [split [lindex [split [string trim [slurp $times]] \n] end] " "] user system
-    if {![string is double -strict $user] || ![string is double -strict $system]} {
-        error "no CPU time of [join $command { }] in $times"
-    }
+    set run [thrsize::bench::design_sim $::netlist $config $bench {*}$args]
     set spent [expr {[dict exists $cpu $bench] ? [dict get $cpu $bench] : 0.0}]
-    dict set cpu $bench [expr {$spent + $user + $system}]
-    if {$::netlist eq "extracted" && [regexp {Schematic of ([^;]+);} $output -> cells]} {
-        error "[join $command { }] simulated the schematic of $cells"
-    }
-    if {![regexp -line {runs in (\S+)$} $output -> folder]} {
-        error "[join $command { }] names no folder of its runs"
-    }
-    file join $folder $bench
-}
-
-proc slurp {file} {
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    return $text
+    dict set cpu $bench [expr {$spent + [dict get $run cpu_s]}]
+    dict get $run folder
 }
 
 set netlist ${-netlist}
@@ -175,11 +138,7 @@ if {"mismatch" in ${-steps}} {
 lappend lines "cpu: [join [lmap {bench seconds} $cpu {format {%s %.0f s} $bench $seconds}] {, }]"
 
 if {${-record} ne ""} {
-    set commit [exec git rev-parse --short HEAD]
-    if {[exec git status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
-    }
-    set header "# Written by make ramp-runs (scripts/ramp_runs.tcl) on the ${-netlist} ptat_core, vref and ramp at $commit"
+    set header "# Written by make ramp-runs (scripts/ramp_runs.tcl) on the ${-netlist} ptat_core, vref and ramp at [thrsize::bench::run_commit]"
     set handle [open ${-record} w]
     puts $handle [join [list $header {*}$lines] \n]
     close $handle

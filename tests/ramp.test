@@ -374,4 +374,13 @@ test ramp-8.4 {the recorded code sweep leaves no gap over twice the residual} -b
     expr {[llength $times] == 128 && [dict get [thrsize::bench::ramp_codes_steps $times 10] gap_pct] <= 1.4}
 } -result 1
 
+# design-run plumbing
+test ramp-9.1 {a record names the checked-out commit} -body {
+    string match "[string trim [exec git rev-parse --short HEAD]]*" [thrsize::bench::run_commit]
+} -result 1
+
+test ramp-9.2 {a design run on an unknown kind of netlist is refused before it runs} -body {
+    error_of {thrsize::bench::design_sim layout signoff/wake33_runs.toml ramp_codes}
+} -result {netlist 'layout', expected extracted or schematic}
+
 cleanupTests

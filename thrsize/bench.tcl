@@ -1003,3 +1003,55 @@ proc thrsize::bench::ramp_codes_steps {times delay_ns} {
         greatest_ns $greatest greatest_code [lsearch -exact $steps $greatest] \
         gap_pct $gap gap_at_ns $at residual_pct [expr {$gap / 2}]
 }
+
+# One bench of a design run through signoff sim, timed with GNU time. Returns the
+# folder of its runs and the CPU time. A run on extracted netlists that fell back
+# to a schematic fails, and the schematic is taken only when asked for.
+proc thrsize::bench::design_sim {netlist config bench args} {
+    if {$netlist ni {extracted schematic}} {
+        error "netlist '$netlist', expected extracted or schematic"
+    }
+    set command [list signoff sim $config $bench {*}$args]
+    if {$netlist eq "schematic"} {
+        lappend command --schematic
+    }
+    set times [file join build design-runs $bench.time]
+    file mkdir [file dirname $times]
+    puts "design run: [join $command { }]"
+
+    # GNU time, not the shell's, for the CPU time of signoff sim and its children
+    set timer [auto_execok time]
+    if {$timer eq ""} {
+        error "no time command on PATH for the CPU time of [join $command { }]"
+    }
+
+    # signoff sim exits 1 on a missed row as well, which is no failure of a design run
+    if {[catch {exec {*}$timer -f "%U %S" -o $times {*}$command 2>@1} output]
+            && ![regexp -line {^row \S+, missed} $output]} {
+        error "[join $command { }] failed:\n$output"
+    }
+    puts $output
+    set handle [open $times]
+    set text [string trim [read $handle]]
+    close $handle
+    lassign [split [lindex [split $text \n] end] " "] user system
+    if {![string is double -strict $user] || ![string is double -strict $system]} {
+        error "no CPU time of [join $command { }] in $times"
+    }
+    if {$netlist eq "extracted" && [regexp {Schematic of ([^;]+);} $output -> cells]} {
+        error "[join $command { }] simulated the schematic of $cells"
+    }
+    if {![regexp -line {runs in (\S+)$} $output -> folder]} {
+        error "[join $command { }] names no folder of its runs"
+    }
+    dict create folder [file join $folder $bench] cpu_s [expr {$user + $system}]
+}
+
+# The commit that a design-run record names, and whether the tree differed from it
+proc thrsize::bench::run_commit {} {
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
