@@ -636,19 +636,8 @@ proc thrsize::bench::ramp_capacitance {netlist passives} {
     if {![dict exists $::thrsize::kit::mim_corners $passives]} {
         error "no MiM corner '$passives'"
     }
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-
-    # continuation lines joined, then the ramp subcircuit only
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    # the ramp subcircuit only
+    set lines [thrsize::emit::spice_lines $netlist]
     set inside 0
     set found 0
     set devices {}

@@ -539,12 +539,11 @@ proc thrsize::emit::netlists {args} {
 
 # Netlist reading
 
-proc thrsize::emit::read_netlist {file} {
+# Lines of a SPICE file with the continuation lines joined
+proc thrsize::emit::spice_lines {file} {
     set handle [open $file]
     set text [read $handle]
     close $handle
-
-    # join continuation lines
     set lines {}
     foreach line [split $text \n] {
         if {[string match +* $line] && [llength $lines]} {
@@ -553,7 +552,11 @@ proc thrsize::emit::read_netlist {file} {
             lappend lines $line
         }
     }
+    return $lines
+}
 
+proc thrsize::emit::read_netlist {file} {
+    set lines [spice_lines $file]
     set subcircuits {}
     set current ""
     foreach line $lines {
