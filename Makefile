@@ -2,7 +2,7 @@
 
 THRSIZE := tclsh thrsize/cli.tcl
 PYTHON_EXE ?= python3
-CELLS := pnp_array ptat_core vref ramp
+CELLS := pnp_array ptat_core vref ramp comparator
 PACKAGE := $(wildcard thrsize/*.tcl thrsize/cells/*.tcl)
 
 SIZING := build/sizing/wake33.tcl
@@ -45,12 +45,15 @@ build/layout/pnp_array.gds: $(SIZING) $(PACKAGE)
 build/layout/ptat_core.gds: $(SIZING) $(PACKAGE) build/layout/pnp_array.gds
 	$(THRSIZE) layout -cell ptat_core -sizing $(SIZING) -out build/layout
 
-# vref and ramp hold no subcell
+# vref, ramp and comparator hold no subcell
 build/layout/vref.gds: $(SIZING) $(PACKAGE)
 	$(THRSIZE) layout -cell vref -sizing $(SIZING) -out build/layout
 
 build/layout/ramp.gds: $(SIZING) $(PACKAGE)
 	$(THRSIZE) layout -cell ramp -sizing $(SIZING) -out build/layout
+
+build/layout/comparator.gds: $(SIZING) $(PACKAGE)
+	$(THRSIZE) layout -cell comparator -sizing $(SIZING) -out build/layout
 
 check-layout: build/layout/pnp_array.gds
 	$(PYTHON_EXE) thrsize/check_guard_ring.py build/layout/pnp_array.gds --cell pnp_array

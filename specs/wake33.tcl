@@ -68,8 +68,24 @@ dict create \
         cascode_l {1.0 um}
         bias_w {4.0 um}
         bias_l {2.0 um}
-        reset_w {4.0 um}
+        reset_w {10.0 um}
         reset_l {0.5 um}
         trim_switch_w {8.0 um}
         trim_switch_l {0.5 um}
+        cmp_tail_w {1.0 um}
+        cmp_tail_l {2.0 um}
+        cmp_tail_units 8
+        cmp_pair_w {5.0 um}
+        cmp_pair_l {0.5 um}
+        cmp_load_w {0.5 um}
+        cmp_load_l {0.5 um}
+        cmp_stage_units 8
+        comparator_headroom {150 mV}
+        logic_w {0.5 um}
+        logic_l {0.5 um}
+        delay_w {1.0 um}
+        delay_l {2.5 um}
+        delay_stages 4
+        driver_w {2.0 um}
+        reset_residual {3 mV}
     }

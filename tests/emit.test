@@ -56,7 +56,7 @@ test emit-1.1 {emitting twice gives identical files} -body {
         }
     }
     list [lsort [lmap file $first {file tail $file}]] $differ
-} -result {{pnp_array.sch pnp_array.sym ptat_core.sch ptat_core.sym ramp.sch ramp.sym vref.sch vref.sym} {}}
+} -result {{comparator.sch comparator.sym pnp_array.sch pnp_array.sym ptat_core.sch ptat_core.sym ramp.sch ramp.sym vref.sch vref.sym} {}}
 
 test emit-1.2 {every view says that thrsize emit wrote it} -body {
     set missing {}
@@ -238,7 +238,7 @@ test emit-4.1 {a missing sizing file fails} -body {
 
 test emit-4.2 {an unknown cell fails} -body {
     thrsize::emit::run xschem -out [file join $work bad] -sizing $sizing -cells {pnp_array nocell}
-} -returnCodes error -result {unknown cell 'nocell', expected one of {pnp_array ptat_core ramp vref}}
+} -returnCodes error -result {unknown cell 'nocell', expected one of {comparator pnp_array ptat_core ramp vref}}
 
 test emit-4.3 {a device constructor is no cell} -body {
     thrsize::emit::run xschem -out [file join $work bad] -sizing $sizing -cells pmos

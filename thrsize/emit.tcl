@@ -3,7 +3,7 @@
 namespace eval thrsize::emit {
     variable header {xschem version=3.4.7 file_version=1.2}
     variable note "* written by thrsize emit from the cell dict of"
-    variable cells {pnp_array ptat_core vref ramp}
+    variable cells {pnp_array ptat_core vref ramp comparator}
     variable sizing build/sizing/wake33.tcl
 
     # drawing pitch in xschem units

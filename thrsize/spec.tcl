@@ -80,6 +80,22 @@ namespace eval thrsize::spec {
             reset_l {number um 0.5 20}
             trim_switch_w {number um 0.42 100}
             trim_switch_l {number um 0.5 20}
+            cmp_tail_w {number um 0.42 100}
+            cmp_tail_l {number um 0.5 20}
+            cmp_tail_units {integer 1 64}
+            cmp_pair_w {number um 0.42 100}
+            cmp_pair_l {number um 0.5 20}
+            cmp_load_w {number um 0.42 100}
+            cmp_load_l {number um 0.5 20}
+            cmp_stage_units {integer 1 64}
+            comparator_headroom {number mV 0 1000}
+            logic_w {number um 0.42 100}
+            logic_l {number um 0.5 20}
+            delay_w {number um 0.42 100}
+            delay_l {number um 0.5 20}
+            delay_stages {integer 2 16}
+            driver_w {number um 0.42 100}
+            reset_residual {number mV 0.01 100}
         }
     }
 }

@@ -1,0 +1,145 @@
+# Comparator, reset pulse and toggle stage
+
+proc thrsize::cells::comparator {sizing} {
+    set devices {}
+    dict with sizing {}
+    set n $logic_w
+    set l $logic_l
+
+    # Power-down. PD is high with PWRUP low, and MND then holds the whole supply.
+    lappend devices [pmos MPD {d PD g PWRUP s VDD b VDD} [expr {2 * $n}] $l]
+    lappend devices [nmos MND {d PD g PWRUP s VSS b VSS} [expr {2 * $n}] $hold_l]
+
+    # tail copies on PG, dummies at the ends
+    set dummy {d VDD g VDD s VDD b VDD}
+    lappend devices [pmos MTX1 $dummy $cmp_tail_w $cmp_tail_l dummy 1]
+    set tail MTX1
+    for {set i 1} {$i <= $cmp_tail_units} {incr i} {
+        lappend devices [pmos MT$i {d T g PG s VDD b VDD} $cmp_tail_w $cmp_tail_l]
+        lappend tail MT$i
+    }
+    lappend devices [pmos MTX2 $dummy $cmp_tail_w $cmp_tail_l dummy 1]
+    lappend tail MTX2
+
+    # PMOS pair as ABBA in its own well on T. With the wells on VDD the body
+    # effect took most of the tail's headroom at slow_cold.
+    set pair {d T g T s T b T}
+    lappend devices [pmos MIX1 $pair $cmp_pair_w $cmp_pair_l dummy 1]
+    lappend devices [pmos MI1A {d A g RAMP s T b T} $cmp_pair_w $cmp_pair_l]
+    lappend devices [pmos MI2A {d B g VREF s T b T} $cmp_pair_w $cmp_pair_l]
+    lappend devices [pmos MI2B {d B g VREF s T b T} $cmp_pair_w $cmp_pair_l]
+    lappend devices [pmos MI1B {d A g RAMP s T b T} $cmp_pair_w $cmp_pair_l]
+    lappend devices [pmos MIX2 $pair $cmp_pair_w $cmp_pair_l dummy 1]
+
+    # The diode sits on the VREF side, so T stays at VREF plus one VSG while the
+    # ramp runs and resets. On the ramp side, T followed RAMP and kicked VREF.
+    lappend devices [nmos MLB {d B g B s VSS b VSS} $cmp_load_w $cmp_load_l]
+    lappend devices [nmos MLA {d A g B s VSS b VSS} $cmp_load_w $cmp_load_l]
+
+    # second stage against its own copies on PG
+    lappend devices [nmos MN2A {d C g A s VSS b VSS} $cmp_load_w $cmp_load_l]
+    lappend devices [nmos MN2B {d C g A s VSS b VSS} $cmp_load_w $cmp_load_l]
+    lappend devices [pmos MSX1 $dummy $cmp_tail_w $cmp_tail_l dummy 1]
+    set stage MSX1
+    for {set i 1} {$i <= $cmp_stage_units} {incr i} {
+        lappend devices [pmos MS$i {d C g PG s VDD b VDD} $cmp_tail_w $cmp_tail_l]
+        lappend stage MS$i
+    }
+    lappend devices [pmos MSX2 $dummy $cmp_tail_w $cmp_tail_l dummy 1]
+    lappend stage MSX2
+
+    # PG is at VDD in power-down, so A and C are held low here
+    lappend devices [nmos MCA {d A g PD s VSS b VSS} $n $l]
+    lappend devices [nmos MCC {d C g PD s VSS b VSS} $n $l]
+
+    # CMP is high while RAMP is above VREF
+    lappend devices {*}[inverter CB C CB [expr {4 * $n}] [expr {2 * $n}] $l]
+    lappend devices {*}[inverter CM CB CMP [expr {4 * $n}] [expr {2 * $n}] $l]
+
+    # Reset pulse. Q rises with CMP, falls when D follows it through the delay
+    # chain and rises again from its own end for as long as CMP stays high.
+    lappend devices {*}[nor N1 {CMP Q} N1 $n $l]
+    lappend devices {*}[nor NQ {D N1 PD} Q $n $l]
+    set net Q
+    for {set i 1} {$i <= $delay_stages} {incr i} {
+        set next [expr {$i == $delay_stages ? "D" : "D$i"}]
+        lappend devices {*}[inverter DL$i $net $next [expr {2 * $delay_w}] $delay_w $delay_l]
+        set net $next
+    }
+
+    # reset driver
+    lappend devices {*}[inverter RB Q RSTB [expr {2 * $n}] $n $l]
+    lappend devices {*}[inverter RD RSTB RST [expr {2 * $driver_w}] $driver_w $l]
+
+    # Toggle on each reset, a NAND flip-flop with QB fed back to D and PWRUP
+    # as its clear. OSC is held low in power-down.
+    lappend devices {*}[nand F1 {F4 F2} F1 $n $l]
+    lappend devices {*}[nand F2 {F1 PWRUP RST} F2 $n $l]
+    lappend devices {*}[nand F3 {F2 RST F4} F3 $n $l]
+    lappend devices {*}[nand F4 {F3 PWRUP QB} F4 $n $l]
+    lappend devices {*}[nand FQ {F2 QB} QQ $n $l]
+    lappend devices {*}[nand FB {QQ PWRUP F3} QB $n $l]
+    lappend devices {*}[inverter OI QB OSC [expr {4 * $n}] [expr {2 * $n}] $l]
+
+    set gates [lmap device $devices {
+        set name [dict get $device name]
+        if {![regexp {^M[PN](CB|CM|N1|NQ|DL|RB|RD|F|OI)} $name]} {
+            continue
+        }
+        set name
+    }]
+    set pgates [lsearch -all -inline -glob $gates MP*]
+    set ngates [lsearch -all -inline -glob $gates MN*]
+
+    dict create \
+        name comparator \
+        ports {VDD VSS PWRUP PG VREF RAMP RST OSC} \
+        devices $devices \
+        shielded {PG VREF RAMP} \
+        placement [list \
+            [list row nlogic [list {*}$ngates MCA MCC MND]] \
+            [list row plogic [list {*}$pgates MPD]] \
+            [list row nstage {MLB MLA MN2A MN2B}] \
+            [list row pair {MIX1 MI1A MI2A MI2B MI1B MIX2}] \
+            [list row tail [list {*}$tail {*}$stage]]]
+}
+
+# Static CMOS gates. The pull-up or pull-down stack runs from the supply to
+# the output in the order of the inputs.
+proc thrsize::cells::inverter {name in out pw nw l} {
+    list \
+        [pmos MP$name [list d $out g $in s VDD b VDD] $pw $l] \
+        [nmos MN$name [list d $out g $in s VSS b VSS] $nw $l]
+}
+
+proc thrsize::cells::nor {name inputs out nw l} {
+    set count [llength $inputs]
+    set pw [expr {2 * $count * $nw}]
+    set devices {}
+    set net VDD
+    set index 0
+    foreach input $inputs {
+        incr index
+        set next [expr {$index == $count ? $out : "${name}_p$index"}]
+        lappend devices [pmos MP$name$index [list d $next g $input s $net b VDD] $pw $l]
+        lappend devices [nmos MN$name$index [list d $out g $input s VSS b VSS] $nw $l]
+        set net $next
+    }
+    return $devices
+}
+
+proc thrsize::cells::nand {name inputs out nw l} {
+    set count [llength $inputs]
+    set pw [expr {2 * $nw}]
+    set devices {}
+    set net VSS
+    set index 0
+    foreach input $inputs {
+        incr index
+        set next [expr {$index == $count ? $out : "${name}_n$index"}]
+        lappend devices [pmos MP$name$index [list d $out g $input s VDD b VDD] $pw $l]
+        lappend devices [nmos MN$name$index [list d $next g $input s $net b VSS] [expr {$count * $nw}] $l]
+        set net $next
+    }
+    return $devices
+}
