@@ -215,6 +215,12 @@ N 620 -400 720 -400 {lab=VSS}
 N 920 -450 920 -430 {lab=C}
 N 920 -370 920 -350 {lab=VSS}
 N 920 -400 1020 -400 {lab=VSS}
+N 1220 -450 1220 -430 {lab=VSS}
+N 1220 -370 1220 -350 {lab=VSS}
+N 1220 -400 1320 -400 {lab=VSS}
+N 1520 -450 1520 -430 {lab=VSS}
+N 1520 -370 1520 -350 {lab=VSS}
+N 1520 -400 1620 -400 {lab=VSS}
 N 20 -570 20 -550 {lab=T}
 N 20 -650 20 -630 {lab=T}
 N 20 -600 120 -600 {lab=T}
@@ -1117,6 +1123,30 @@ C {devices/lab_pin.sym} 920 -450 0 1 {name=l269 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l270 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 920 -350 0 1 {name=l271 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l272 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -400 0 0 {name=MCF1
+model=nfet_g5v0d10v5
+W=10.0
+L=10.0
+nf=1
+mult=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -450 0 1 {name=l273 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 -400 0 0 {name=l274 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1220 -350 0 1 {name=l275 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 -400 0 1 {name=l276 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -400 0 0 {name=MCF2
+model=nfet_g5v0d10v5
+W=10.0
+L=10.0
+nf=1
+mult=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -450 0 1 {name=l277 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 -400 0 0 {name=l278 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1520 -350 0 1 {name=l279 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 -400 0 1 {name=l280 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -600 0 0 {name=MIX1
 model=pfet_g5v0d10v5
 W=5.0
@@ -1125,10 +1155,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -550 0 1 {name=l273 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l274 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 20 -650 0 1 {name=l275 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 120 -600 0 1 {name=l276 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 20 -550 0 1 {name=l281 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l282 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 20 -650 0 1 {name=l283 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 120 -600 0 1 {name=l284 sig_type=std_logic lab=T}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -600 0 0 {name=MI1A
 model=pfet_g5v0d10v5
 W=5.0
@@ -1137,10 +1167,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -550 0 1 {name=l277 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l278 sig_type=std_logic lab=RAMP}
-C {devices/lab_pin.sym} 320 -650 0 1 {name=l279 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 420 -600 0 1 {name=l280 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 320 -550 0 1 {name=l285 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l286 sig_type=std_logic lab=RAMP}
+C {devices/lab_pin.sym} 320 -650 0 1 {name=l287 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 420 -600 0 1 {name=l288 sig_type=std_logic lab=T}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -600 0 0 {name=MI2A
 model=pfet_g5v0d10v5
 W=5.0
@@ -1149,10 +1179,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -550 0 1 {name=l281 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 580 -600 0 0 {name=l282 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 620 -650 0 1 {name=l283 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 720 -600 0 1 {name=l284 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 620 -550 0 1 {name=l289 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l290 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 620 -650 0 1 {name=l291 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 720 -600 0 1 {name=l292 sig_type=std_logic lab=T}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -600 0 0 {name=MI2B
 model=pfet_g5v0d10v5
 W=5.0
@@ -1161,10 +1191,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -550 0 1 {name=l285 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 880 -600 0 0 {name=l286 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 920 -650 0 1 {name=l287 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 1020 -600 0 1 {name=l288 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 920 -550 0 1 {name=l293 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=l294 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 920 -650 0 1 {name=l295 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1020 -600 0 1 {name=l296 sig_type=std_logic lab=T}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -600 0 0 {name=MI1B
 model=pfet_g5v0d10v5
 W=5.0
@@ -1173,10 +1203,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -550 0 1 {name=l289 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1180 -600 0 0 {name=l290 sig_type=std_logic lab=RAMP}
-C {devices/lab_pin.sym} 1220 -650 0 1 {name=l291 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 1320 -600 0 1 {name=l292 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1220 -550 0 1 {name=l297 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l298 sig_type=std_logic lab=RAMP}
+C {devices/lab_pin.sym} 1220 -650 0 1 {name=l299 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1320 -600 0 1 {name=l300 sig_type=std_logic lab=T}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 0 {name=MIX2
 model=pfet_g5v0d10v5
 W=5.0
@@ -1185,10 +1215,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -550 0 1 {name=l293 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 1480 -600 0 0 {name=l294 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 1520 -650 0 1 {name=l295 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 1620 -600 0 1 {name=l296 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1520 -550 0 1 {name=l301 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1480 -600 0 0 {name=l302 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1520 -650 0 1 {name=l303 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1620 -600 0 1 {name=l304 sig_type=std_logic lab=T}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -800 0 0 {name=MTX1
 model=pfet_g5v0d10v5
 W=1.0
@@ -1197,10 +1227,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -750 0 1 {name=l297 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 -800 0 0 {name=l298 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -850 0 1 {name=l299 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 -800 0 1 {name=l300 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -750 0 1 {name=l305 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=l306 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -850 0 1 {name=l307 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 -800 0 1 {name=l308 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -800 0 0 {name=MT1
 model=pfet_g5v0d10v5
 W=1.0
@@ -1209,10 +1239,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -750 0 1 {name=l301 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 280 -800 0 0 {name=l302 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 320 -850 0 1 {name=l303 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 -800 0 1 {name=l304 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 -750 0 1 {name=l309 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 280 -800 0 0 {name=l310 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 320 -850 0 1 {name=l311 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -800 0 1 {name=l312 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -800 0 0 {name=MT2
 model=pfet_g5v0d10v5
 W=1.0
@@ -1221,10 +1251,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -750 0 1 {name=l305 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 580 -800 0 0 {name=l306 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 620 -850 0 1 {name=l307 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 -800 0 1 {name=l308 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 -750 0 1 {name=l313 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=l314 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 620 -850 0 1 {name=l315 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 -800 0 1 {name=l316 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -800 0 0 {name=MT3
 model=pfet_g5v0d10v5
 W=1.0
@@ -1233,10 +1263,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -750 0 1 {name=l309 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 880 -800 0 0 {name=l310 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 920 -850 0 1 {name=l311 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 -800 0 1 {name=l312 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -750 0 1 {name=l317 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 880 -800 0 0 {name=l318 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 920 -850 0 1 {name=l319 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 -800 0 1 {name=l320 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -800 0 0 {name=MT4
 model=pfet_g5v0d10v5
 W=1.0
@@ -1245,10 +1275,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -750 0 1 {name=l313 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 1180 -800 0 0 {name=l314 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1220 -850 0 1 {name=l315 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 -800 0 1 {name=l316 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 -750 0 1 {name=l321 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1180 -800 0 0 {name=l322 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1220 -850 0 1 {name=l323 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 -800 0 1 {name=l324 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -800 0 0 {name=MT5
 model=pfet_g5v0d10v5
 W=1.0
@@ -1257,10 +1287,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -750 0 1 {name=l317 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 1480 -800 0 0 {name=l318 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1520 -850 0 1 {name=l319 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1620 -800 0 1 {name=l320 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 -750 0 1 {name=l325 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1480 -800 0 0 {name=l326 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1520 -850 0 1 {name=l327 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 -800 0 1 {name=l328 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -800 0 0 {name=MT6
 model=pfet_g5v0d10v5
 W=1.0
@@ -1269,10 +1299,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -750 0 1 {name=l321 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 1780 -800 0 0 {name=l322 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1820 -850 0 1 {name=l323 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1920 -800 0 1 {name=l324 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 -750 0 1 {name=l329 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1780 -800 0 0 {name=l330 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1820 -850 0 1 {name=l331 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 -800 0 1 {name=l332 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -800 0 0 {name=MT7
 model=pfet_g5v0d10v5
 W=1.0
@@ -1281,10 +1311,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -750 0 1 {name=l325 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 2080 -800 0 0 {name=l326 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 2120 -850 0 1 {name=l327 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2220 -800 0 1 {name=l328 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -750 0 1 {name=l333 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 2080 -800 0 0 {name=l334 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2120 -850 0 1 {name=l335 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2220 -800 0 1 {name=l336 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -800 0 0 {name=MT8
 model=pfet_g5v0d10v5
 W=1.0
@@ -1293,10 +1323,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 -750 0 1 {name=l329 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 2380 -800 0 0 {name=l330 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 2420 -850 0 1 {name=l331 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2520 -800 0 1 {name=l332 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 -750 0 1 {name=l337 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 2380 -800 0 0 {name=l338 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2420 -850 0 1 {name=l339 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 -800 0 1 {name=l340 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -800 0 0 {name=MTX2
 model=pfet_g5v0d10v5
 W=1.0
@@ -1305,10 +1335,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -750 0 1 {name=l333 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2680 -800 0 0 {name=l334 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2720 -850 0 1 {name=l335 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2820 -800 0 1 {name=l336 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2720 -750 0 1 {name=l341 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2680 -800 0 0 {name=l342 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2720 -850 0 1 {name=l343 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2820 -800 0 1 {name=l344 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -800 0 0 {name=MSX1
 model=pfet_g5v0d10v5
 W=1.0
@@ -1317,10 +1347,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3020 -750 0 1 {name=l337 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2980 -800 0 0 {name=l338 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3020 -850 0 1 {name=l339 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3120 -800 0 1 {name=l340 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 -750 0 1 {name=l345 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2980 -800 0 0 {name=l346 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 -850 0 1 {name=l347 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3120 -800 0 1 {name=l348 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -800 0 0 {name=MS1
 model=pfet_g5v0d10v5
 W=1.0
@@ -1329,10 +1359,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 -750 0 1 {name=l341 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 3280 -800 0 0 {name=l342 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 3320 -850 0 1 {name=l343 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3420 -800 0 1 {name=l344 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3320 -750 0 1 {name=l349 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 3280 -800 0 0 {name=l350 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 3320 -850 0 1 {name=l351 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3420 -800 0 1 {name=l352 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -800 0 0 {name=MS2
 model=pfet_g5v0d10v5
 W=1.0
@@ -1341,10 +1371,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3620 -750 0 1 {name=l345 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 3580 -800 0 0 {name=l346 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 3620 -850 0 1 {name=l347 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3720 -800 0 1 {name=l348 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3620 -750 0 1 {name=l353 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 3580 -800 0 0 {name=l354 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 3620 -850 0 1 {name=l355 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3720 -800 0 1 {name=l356 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 -800 0 0 {name=MS3
 model=pfet_g5v0d10v5
 W=1.0
@@ -1353,10 +1383,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3920 -750 0 1 {name=l349 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 3880 -800 0 0 {name=l350 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 3920 -850 0 1 {name=l351 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4020 -800 0 1 {name=l352 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3920 -750 0 1 {name=l357 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 3880 -800 0 0 {name=l358 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 3920 -850 0 1 {name=l359 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4020 -800 0 1 {name=l360 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 -800 0 0 {name=MS4
 model=pfet_g5v0d10v5
 W=1.0
@@ -1365,10 +1395,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 -750 0 1 {name=l353 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 4180 -800 0 0 {name=l354 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 4220 -850 0 1 {name=l355 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4320 -800 0 1 {name=l356 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4220 -750 0 1 {name=l361 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 4180 -800 0 0 {name=l362 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 4220 -850 0 1 {name=l363 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4320 -800 0 1 {name=l364 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4500 -800 0 0 {name=MS5
 model=pfet_g5v0d10v5
 W=1.0
@@ -1377,10 +1407,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4520 -750 0 1 {name=l357 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 4480 -800 0 0 {name=l358 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 4520 -850 0 1 {name=l359 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4620 -800 0 1 {name=l360 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4520 -750 0 1 {name=l365 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 4480 -800 0 0 {name=l366 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 4520 -850 0 1 {name=l367 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4620 -800 0 1 {name=l368 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 -800 0 0 {name=MS6
 model=pfet_g5v0d10v5
 W=1.0
@@ -1389,10 +1419,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4820 -750 0 1 {name=l361 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 4780 -800 0 0 {name=l362 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 4820 -850 0 1 {name=l363 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4920 -800 0 1 {name=l364 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4820 -750 0 1 {name=l369 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 4780 -800 0 0 {name=l370 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 4820 -850 0 1 {name=l371 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4920 -800 0 1 {name=l372 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5100 -800 0 0 {name=MS7
 model=pfet_g5v0d10v5
 W=1.0
@@ -1401,10 +1431,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5120 -750 0 1 {name=l365 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 5080 -800 0 0 {name=l366 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 5120 -850 0 1 {name=l367 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 5220 -800 0 1 {name=l368 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5120 -750 0 1 {name=l373 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 5080 -800 0 0 {name=l374 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 5120 -850 0 1 {name=l375 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5220 -800 0 1 {name=l376 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5400 -800 0 0 {name=MS8
 model=pfet_g5v0d10v5
 W=1.0
@@ -1413,10 +1443,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5420 -750 0 1 {name=l369 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 5380 -800 0 0 {name=l370 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 5420 -850 0 1 {name=l371 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 5520 -800 0 1 {name=l372 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5420 -750 0 1 {name=l377 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 5380 -800 0 0 {name=l378 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 5420 -850 0 1 {name=l379 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5520 -800 0 1 {name=l380 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5700 -800 0 0 {name=MSX2
 model=pfet_g5v0d10v5
 W=1.0
@@ -1425,7 +1455,7 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5720 -750 0 1 {name=l373 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 5680 -800 0 0 {name=l374 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 5720 -850 0 1 {name=l375 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 5820 -800 0 1 {name=l376 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5720 -750 0 1 {name=l381 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5680 -800 0 0 {name=l382 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5720 -850 0 1 {name=l383 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5820 -800 0 1 {name=l384 sig_type=std_logic lab=VDD}

@@ -80,6 +80,9 @@ dict create \
         cmp_load_w {0.5 um}
         cmp_load_l {0.5 um}
         cmp_stage_units 8
+        cmp_filter_w {10.0 um}
+        cmp_filter_l {10.0 um}
+        cmp_filter_units 2
         comparator_headroom {150 mV}
         logic_w {0.5 um}
         logic_l {0.5 um}

@@ -30,7 +30,8 @@ namespace eval thrsize::size {
         hold_l r1_units r1_l r3_units r3_l rs_units
         cascode_w cascode_l bias_w bias_l reset_w reset_l trim_switch_w trim_switch_l
         cmp_tail_w cmp_tail_l cmp_tail_units cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l
-        cmp_stage_units logic_w logic_l delay_w delay_l delay_stages driver_w
+        cmp_stage_units cmp_filter_w cmp_filter_l cmp_filter_units logic_w logic_l delay_w
+        delay_l delay_stages driver_w
         string_units mim_columns vref_units ramp_units ra_units rb_units trim_bits
         ct_fixed_units mim_w mim_l
     }
@@ -53,7 +54,8 @@ namespace eval thrsize::size {
         sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l hold_l
         cascode_w cascode_l bias_w bias_l reset_w reset_l trim_switch_w trim_switch_l
         cmp_tail_w cmp_tail_l cmp_tail_units cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l
-        cmp_stage_units logic_w logic_l delay_w delay_l delay_stages driver_w
+        cmp_stage_units cmp_filter_w cmp_filter_l cmp_filter_units logic_w logic_l delay_w
+        delay_l delay_stages driver_w
         string_units mim_columns
     }
 }

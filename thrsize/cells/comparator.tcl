@@ -36,6 +36,12 @@ proc thrsize::cells::comparator {sizing} {
     lappend devices [nmos MLB {d B g B s VSS b VSS} $cmp_load_w $cmp_load_l]
     lappend devices [nmos MLA {d A g B s VSS b VSS} $cmp_load_w $cmp_load_l]
 
+    # VREF has only some tens of femtofarads of its own, and the pair's gate charge
+    # moved it by 5 mV as the ramp crossed. Two gate capacitors hold that under 0.3 mV.
+    for {set i 1} {$i <= $cmp_filter_units} {incr i} {
+        lappend devices [nmos MCF$i {d VSS g VREF s VSS b VSS} $cmp_filter_w $cmp_filter_l]
+    }
+
     # second stage against its own copies on PG
     lappend devices [nmos MN2A {d C g A s VSS b VSS} $cmp_load_w $cmp_load_l]
     lappend devices [nmos MN2B {d C g A s VSS b VSS} $cmp_load_w $cmp_load_l]
@@ -99,7 +105,7 @@ proc thrsize::cells::comparator {sizing} {
         placement [list \
             [list row nlogic [list {*}$ngates MCA MCC MND]] \
             [list row plogic [list {*}$pgates MPD]] \
-            [list row nstage {MLB MLA MN2A MN2B}] \
+            [list row nstage [list MLB MLA MN2A MN2B {*}[lsearch -all -inline -glob [lmap device $devices {dict get $device name}] MCF*]]] \
             [list row pair {MIX1 MI1A MI2A MI2B MI1B MIX2}] \
             [list row tail [list {*}$tail {*}$stage]]]
 }
