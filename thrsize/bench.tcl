@@ -600,6 +600,133 @@ proc thrsize::bench::ramp_post {environment sizing} {
     ramp_figures $values $predicted
 }
 
+# Post script of the comp bench
+
+namespace eval thrsize::bench {
+    # printed in place of every figure that a false operating point or a dead loop voids
+    variable comp_failing {td_ns 1000 duty_pct 0 freq_mhz 0 vref_kick_mv 1000}
+
+    # OSC periods in the mean, and the ramp cycles whose crossing and reset are judged
+    variable comp_periods 8
+    variable comp_cycles {2 3 4 5 6 7 8 9}
+}
+
+# Figures of the comp bench. Each list holds the times or values of the bench's edges in
+# order, empty where a measure found no edge.
+proc thrsize::bench::comp_figures {values predicted} {
+    variable core_window_pct
+    variable comp_failing
+    variable comp_periods
+    variable comp_cycles
+    variable worst_error
+
+    foreach key {iptat_ua vref_v} {
+        if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+            error "$key is missing or not a number"
+        }
+    }
+    foreach key {tcross vcross trst rise fall} {
+        if {![dict exists $values $key]} {
+            error "no $key edges"
+        }
+        foreach value [dict get $values $key] {
+            if {$value ne "" && ![string is double -strict $value]} {
+                error "$key edge reads '$value', not a number"
+            }
+        }
+    }
+    if {![string is double -strict $predicted]} {
+        error "predicted current '$predicted' is not a number"
+    }
+
+    set current [dict get $values iptat_ua]
+    if {$predicted <= 0} {
+        set off $worst_error
+    } else {
+        set off [expr {min($worst_error, 100.0 * abs($current - $predicted) / $predicted)}]
+    }
+    set figures [dict create iptat_pred_ua [format %.5g $predicted] iptat_off_pct [format %.4g $off]]
+    if {$off > $core_window_pct} {
+        return [dict merge $figures $comp_failing]
+    }
+    set figures [dict merge $figures $comp_failing]
+
+    # t_d and the kick of each judged cycle, the reset paired with its crossing
+    dict with values {}
+    set delays {}
+    set kicks {}
+    foreach cycle $comp_cycles {
+        set crossing [lindex $tcross [expr {$cycle - 1}]]
+        set level [lindex $vcross [expr {$cycle - 1}]]
+        set next [lindex $tcross $cycle]
+        if {$crossing eq "" || $level eq ""} {
+            set delays {}
+            break
+        }
+        set reset ""
+        foreach time $trst {
+            if {$time ne "" && $time > $crossing} {
+                set reset $time
+                break
+            }
+        }
+        if {$reset eq "" || ($next ne "" && $reset > $next)} {
+            set delays {}
+            break
+        }
+        lappend delays [expr {$reset - $crossing}]
+        lappend kicks [expr {abs($level - $vref_v)}]
+    }
+    if {[llength $delays]} {
+        dict set figures td_ns [format %.4g [expr {1e9 * [tcl::mathfunc::max {*}$delays]}]]
+        dict set figures vref_kick_mv [format %.4g [expr {1e3 * [tcl::mathfunc::max {*}$kicks]}]]
+    }
+
+    # Periods of OSC from its first rise, which the first reset makes. A high time that
+    # does not end before the next rise is garbled, not a dead loop.
+    set rises [lrange $rise 0 $comp_periods]
+    set falls [lrange $fall 0 [expr {$comp_periods - 1}]]
+    if {[llength $rises] <= $comp_periods || [llength $falls] < $comp_periods
+            || "" in $rises || "" in $falls} {
+        return $figures
+    }
+    set high 0.0
+    for {set k 0} {$k < $comp_periods} {incr k} {
+        set up [lindex $rises $k]
+        set down [lindex $falls $k]
+        if {$down <= $up || $down >= [lindex $rises [expr {$k + 1}]]} {
+            error "OSC falls at [format %.5g $down] s, outside its high time from [format %.5g $up] s"
+        }
+        set high [expr {$high + $down - $up}]
+    }
+    set span [expr {[lindex $rises end] - [lindex $rises 0]}]
+    dict set figures freq_mhz [format %.5g [expr {1e-6 * $comp_periods / $span}]]
+    dict set figures duty_pct [format %.4g [expr {100.0 * $high / $span}]]
+    return $figures
+}
+
+# Post script of the comp bench: the run's edges against the sizing's current
+proc thrsize::bench::comp_post {environment sizing} {
+    variable comp_periods
+    set corner [signoff_corner $environment]
+    set log [file join [dict get $corner folder] run.log]
+    set values [dict create]
+    foreach key {iptat_ua vref_v} {
+        dict set values $key [read_figure $log $key]
+    }
+    set count [expr {$comp_periods + 2}]
+    foreach key {tcross vcross trst rise fall} measure {tcross vcross trst osc_rise osc_fall} {
+        set edges {}
+        for {set edge 1} {$edge <= $count} {incr edge} {
+            lappend edges [read_crossing $log ${measure}_$edge]
+        }
+        dict set values $key $edges
+    }
+    set predicted [thrsize::size::predict_current [dict get $corner process] [dict get $corner vdd] \
+        [dict get $corner temp] [dict get $corner res] $sizing]
+    comp_figures $values $predicted
+}
+
 # Design runs of vref and ramp
 
 namespace eval thrsize::bench {

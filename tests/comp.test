@@ -1,0 +1,124 @@
+# Comp bench post script
+
+package require tcltest 2.5
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root thrsize]
+package require thrsize
+source [file join [file dirname [info script]] helpers.tcl]
+
+set work [file join $root build tests comp]
+file delete -force $work
+file mkdir $work
+
+# Ten cycles of 230 ns with t_d = 8 ns, VREF 0.4 mV above its held value at every
+# crossing, and OSC rising 4 ns after every other crossing and high for 207 ns, so a
+# period of 460 ns (2.1739 MHz) at 45 % duty
+proc edges {args} {
+    set values [dict create iptat_ua 2.0 vref_v 1.2]
+    foreach key {tcross vcross trst rise fall} {
+        dict set values $key {}
+    }
+    for {set k 1} {$k <= 10} {incr k} {
+        set crossing [expr {241e-9 + 230e-9 * ($k - 1)}]
+        dict lappend values tcross $crossing
+        dict lappend values vcross 1.2004
+        dict lappend values trst [expr {$crossing + 8e-9}]
+        dict lappend values rise [expr {241e-9 + 460e-9 * ($k - 1) + 4e-9}]
+        dict lappend values fall [expr {241e-9 + 460e-9 * ($k - 1) + 211e-9}]
+    }
+    foreach {key index value} $args {
+        if {$index eq "all"} {
+            dict set values $key $value
+        } else {
+            set list [dict get $values $key]
+            lset list [expr {$index - 1}] $value
+            dict set values $key $list
+        }
+    }
+    return $values
+}
+
+proc figure {figures name} {
+    dict get $figures $name
+}
+
+set failing {td_ns 1000 duty_pct 0 freq_mhz 0 vref_kick_mv 1000}
+
+proc voided {figures} {
+    expr {[dict remove $figures iptat_pred_ua iptat_off_pct] eq $::failing}
+}
+
+# figures from the edges
+test comp-1.1 {t_d, duty, frequency and kick by hand} -body {
+    # 8 periods over 8 x 460 ns: 2.17391 MHz, 8 x 207 ns high: 45 %, t_d 8 ns, kick 0.4 mV
+    set figures [thrsize::bench::comp_figures [edges] 2.0]
+    list [within [figure $figures td_ns] 8.0 1e-9] [within [figure $figures duty_pct] 45.0 1e-6] \
+        [within [figure $figures freq_mhz] 2.17391 1e-5] [within [figure $figures vref_kick_mv] 0.4 1e-6] \
+        [figure $figures iptat_off_pct]
+} -result {1 1 1 1 0}
+
+test comp-1.2 {the longest t_d is printed, whichever cycle has it} -body {
+    set early [thrsize::bench::comp_figures [edges trst 2 [expr {471e-9 + 9.5e-9}]] 2.0]
+    set late [thrsize::bench::comp_figures [edges trst 9 [expr {2081e-9 + 9.5e-9}]] 2.0]
+    list [figure $early td_ns] [figure $late td_ns]
+} -result {9.5 9.5}
+
+test comp-1.3 {the largest kick is printed, above or below VREF and in either cycle} -body {
+    set above [thrsize::bench::comp_figures [edges vcross 3 1.2011 vcross 8 1.1993] 2.0]
+    set below [thrsize::bench::comp_figures [edges vcross 3 1.1993 vcross 8 1.2011] 2.0]
+    list [figure $above vref_kick_mv] [figure $below vref_kick_mv]
+} -result {1.1 1.1}
+
+test comp-1.4 {the first crossing, which starts from the held ramp, is not judged} -body {
+    figure [thrsize::bench::comp_figures [edges vcross 1 1.21 trst 1 [expr {241e-9 + 15e-9}]] 2.0] td_ns
+} -result 8
+
+test comp-1.5 {a core 29 % off the sizing passes, 31 % off voids every figure, above and below} -body {
+    lmap current {2.58 2.62 1.42 1.38} {
+        voided [thrsize::bench::comp_figures [edges iptat_ua all $current] 2.0]
+    }
+} -result {0 1 0 1}
+
+test comp-1.6 {a dead core and a negative prediction void every figure} -body {
+    list [voided [thrsize::bench::comp_figures [edges iptat_ua all 8e-6] 2.0]] \
+        [voided [thrsize::bench::comp_figures [edges] -0.14]]
+} -result {1 1}
+
+test comp-1.7 {a loop with no edge prints 0 MHz and fails every figure} -body {
+    set dead [edges tcross all [lrepeat 10 ""] vcross all [lrepeat 10 ""] trst all [lrepeat 10 ""] \
+        rise all [lrepeat 10 ""] fall all [lrepeat 10 ""]]
+    voided [thrsize::bench::comp_figures $dead 2.0]
+} -result 1
+
+test comp-1.8 {a ninth rise missing leaves no frequency or duty, and keeps t_d} -body {
+    set figures [thrsize::bench::comp_figures [edges rise 9 "" rise 10 ""] 2.0]
+    list [figure $figures freq_mhz] [figure $figures duty_pct] [figure $figures td_ns]
+} -result {0 0 8}
+
+test comp-1.9 {a crossing that no reset follows before the next crossing fails t_d and the kick} -body {
+    set figures [thrsize::bench::comp_figures [edges trst all [lreplace [dict get [edges] trst] 4 4]] 2.0]
+    list [figure $figures td_ns] [figure $figures vref_kick_mv] [within [figure $figures freq_mhz] 2.17391 1e-5]
+} -result {1000 1000 1}
+
+test comp-1.10 {a reset missing at the last judged crossing fails t_d} -body {
+    figure [thrsize::bench::comp_figures [edges trst 9 "" trst 10 ""] 2.0] td_ns
+} -result 1000
+
+test comp-1.11 {an OSC fall after the next rise is garbled and fails} -body {
+    error_of {thrsize::bench::comp_figures [edges fall 3 [expr {241e-9 + 1380e-9 + 5e-9}]] 2.0}
+} -result {OSC falls at 1.626e-06 s, outside its high time from 1.165e-06 s}
+
+test comp-1.12 {a garbled or missing value fails} -body {
+    set missing [edges]
+    dict unset missing trst
+    list [error_of {thrsize::bench::comp_figures [edges vcross 4 1.2#04] 2.0}] \
+        [error_of {thrsize::bench::comp_figures $missing 2.0}] \
+        [error_of {thrsize::bench::comp_figures [edges vref_v all ""] 2.0}] \
+        [error_of {thrsize::bench::comp_figures [edges] two}]
+} -result {{vcross edge reads '1.2#04', not a number} {no trst edges} {vref_v is missing or not a number} {predicted current 'two' is not a number}}
+
+cleanupTests
