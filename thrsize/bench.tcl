@@ -705,11 +705,9 @@ proc thrsize::bench::comp_figures {values predicted} {
     return $figures
 }
 
-# Post script of the comp bench: the run's edges against the sizing's current
-proc thrsize::bench::comp_post {environment sizing} {
+# Measures of a comp run, each edge list empty where its measure found no edge
+proc thrsize::bench::comp_read {log} {
     variable comp_periods
-    set corner [signoff_corner $environment]
-    set log [file join [dict get $corner folder] run.log]
     set values [dict create]
     foreach key {iptat_ua vref_v} {
         dict set values $key [read_figure $log $key]
@@ -722,6 +720,13 @@ proc thrsize::bench::comp_post {environment sizing} {
         }
         dict set values $key $edges
     }
+    return $values
+}
+
+# Post script of the comp bench: the run's edges against the sizing's current
+proc thrsize::bench::comp_post {environment sizing} {
+    set corner [signoff_corner $environment]
+    set values [comp_read [file join [dict get $corner folder] run.log]]
     set predicted [thrsize::size::predict_current [dict get $corner process] [dict get $corner vdd] \
         [dict get $corner temp] [dict get $corner res] $sizing]
     comp_figures $values $predicted

@@ -1,0 +1,217 @@
+# Design runs of the closed loop of ptat_core, vref, ramp and comparator: power-down,
+# the two start-up states, t_d over temperature and t_d against the sizing. Writes
+# their figures, with the commit they ran on, to the record (make comp-runs).
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root thrsize]
+package require thrsize
+
+set usage "usage: tclsh scripts/comp_runs.tcl ?-netlist extracted|schematic? ?-steps LIST? ?-record FILE?"
+set all_steps {off start temp hand}
+set options [dict create -netlist extracted -steps $all_steps -record {}]
+if {[llength $argv] % 2} {
+    puts stderr $usage
+    exit 2
+}
+foreach {key value} $argv {
+    if {![dict exists $options $key]} {
+        puts stderr "comp runs: unknown option '$key'\n$usage"
+        exit 2
+    }
+    dict set options $key $value
+}
+dict with options {}
+if {${-netlist} ni {extracted schematic}} {
+    puts stderr "comp runs: -netlist '${-netlist}', expected extracted or schematic\n$usage"
+    exit 2
+}
+foreach step ${-steps} {
+    if {$step ni $all_steps} {
+        puts stderr "comp runs: unknown step '$step'\n$usage"
+        exit 2
+    }
+}
+if {${-record} ne "" && [lsort ${-steps}] ne [lsort $all_steps]} {
+    puts stderr "comp runs: a record needs every step"
+    exit 2
+}
+
+set sizing_file build/sizing/wake33.tcl
+set corners {tt slow_cold fast_hot}
+set cpu {}
+set lines {}
+set missed {}
+
+# One bench through signoff sim, timed, returning the folder of its runs
+proc simulate {netlist config bench args} {
+    global cpu
+    set run [thrsize::bench::design_sim $netlist $config $bench {*}$args]
+    set spent [expr {[dict exists $cpu $bench] ? [dict get $cpu $bench] : 0.0}]
+    dict set cpu $bench [expr {$spent + [dict get $run cpu_s]}]
+    dict get $run folder
+}
+
+# process, supply, temperature and resistors of a locked corner, as the sizer takes them
+proc corner_point {corner} {
+    set point [dict get $::thrsize::size::corners $corner]
+    dict with point {}
+    list $process $vdd $temp $res
+}
+
+proc miss {what} {
+    lappend ::missed $what
+}
+
+# Figures of a loop run, from its edges and the sizing's current at the corner. From
+# a start-up state OSC's first edge is either, so a fall before the first rise is dropped.
+proc loop_figures {log corner} {
+    set values [thrsize::bench::comp_read $log]
+    set rises [dict get $values rise]
+    set falls [dict get $values fall]
+    if {[lindex $rises 0] ne "" && [lindex $falls 0] ne "" && [lindex $falls 0] < [lindex $rises 0]} {
+        dict set values fall [lrange $falls 1 end]
+    }
+    set predicted [thrsize::size::predict_current {*}[corner_point $corner] $::sizing_file]
+    thrsize::bench::comp_figures $values $predicted
+}
+
+if {${-netlist} eq "extracted"} {
+    exec signoff extract signoff/wake33.toml ptat_core vref ramp comparator >@ stdout 2>@ stderr
+}
+
+# Power-down on the schematic, where the comparator's own nets can be probed. Every
+# logic net must sit at its level, and the loop's figures must read a dead oscillator.
+if {"off" in ${-steps}} {
+    set levels {pd 1 cb 1 cmp 0 n1 1 q 0 d1 1 d2 0 d3 1 d 0 rstb 1 f1 0 f2 1 f3 1 f4 1 qq 0 qb 1}
+    foreach corner $corners {
+        set log [file join [simulate schematic signoff/wake33_runs.toml comp_off --corner $corner] $corner run.log]
+        set vdd [lindex [corner_point $corner] 1]
+        set wrong {}
+        foreach {net level} $levels {
+            set value [thrsize::bench::read_figure $log net_$net]
+            if {abs($value - $level * $vdd) > 0.1} {
+                lappend wrong "$net at [format %.3g $value] V"
+            }
+        }
+        foreach name {osc_max_v rst_max_v} {
+            if {[thrsize::bench::read_figure $log $name] > 0.1} {
+                lappend wrong "[string range $name 0 2] up to [format %.3g [thrsize::bench::read_figure $log $name]] V"
+            }
+        }
+        set figures [loop_figures $log $corner]
+        if {[dict get $figures freq_mhz] != 0} {
+            lappend wrong "freq_mhz [dict get $figures freq_mhz], not 0"
+        }
+        set line [format "off %s: icomp_pa=%.4g osc_max_v=%.3g rst_max_v=%.3g t=%.3g a=%.3g b=%.3g c=%.3g V, freq_mhz=%s" \
+            $corner [thrsize::bench::read_figure $log icomp_pa] \
+            [thrsize::bench::read_figure $log osc_max_v] [thrsize::bench::read_figure $log rst_max_v] \
+            {*}[lmap net {t a b c} {thrsize::bench::read_figure $log net_$net}] [dict get $figures freq_mhz]]
+        if {[llength $wrong]} {
+            append line ", MISSED: [join $wrong {, }]"
+            miss "power-down at $corner"
+        } else {
+            append line ", every logic net at its level"
+        }
+        lappend lines $line
+    }
+}
+
+# Start-up with VREF held at VSS for 2 us, and with C_T charged to VDD
+if {"start" in ${-steps}} {
+    foreach corner $corners {
+        set log [file join [simulate ${-netlist} signoff/wake33_runs.toml comp_vref_low --corner $corner] $corner run.log]
+        set refire [thrsize::bench::read_crossing $log rst_rise_3]
+        set hold [thrsize::bench::read_figure $log ramp_hold_v]
+
+        set figures [loop_figures $log $corner]
+        set line [format "vref low %s: third reset at %s, ramp_hold_v=%.3g, after the release freq_mhz=%s duty_pct=%s td_ns=%s" \
+            $corner [expr {$refire eq "" ? "none" : [format %.4g $refire]}] $hold \
+            [dict get $figures freq_mhz] [dict get $figures duty_pct] [dict get $figures td_ns]]
+        if {$refire eq "" || $refire > 2e-6 || [dict get $figures freq_mhz] <= 0
+                || [dict get $figures duty_pct] < 30} {
+            append line ", MISSED"
+            miss "start with VREF low at $corner"
+        }
+        lappend lines $line
+
+        set log [file join [simulate ${-netlist} signoff/wake33_runs.toml comp_full --corner $corner] $corner run.log]
+        set start [thrsize::bench::read_figure $log ramp_start_v]
+        set empty [thrsize::bench::read_crossing $log ramp_empty_s]
+        set figures [loop_figures $log $corner]
+        set line [format "full %s: ramp_start_v=%.3g, ramp below 50 mV at %s, freq_mhz=%s duty_pct=%s td_ns=%s" \
+            $corner $start [expr {$empty eq "" ? "none" : [format %.4g $empty]}] \
+            [dict get $figures freq_mhz] [dict get $figures duty_pct] [dict get $figures td_ns]]
+        if {$start < 3.0 || $empty eq "" || [dict get $figures freq_mhz] <= 0
+                || [dict get $figures duty_pct] < 30} {
+            append line ", MISSED"
+            miss "start with C_T full at $corner"
+        }
+        lappend lines $line
+    }
+}
+
+# t_d at 0, 35 and 70 C at tt, its slope and its bow against the sizing's budget
+if {"temp" in ${-steps}} {
+    set folder [simulate ${-netlist} signoff/wake33.toml comp --corner tt --at temp=0,35,70]
+    set delays {}
+    foreach temperature {0 35 70} {
+        set post [file join $folder tt_temp_$temperature.0 post.log]
+        dict set delays $temperature [thrsize::bench::read_figure $post td_ns]
+        lappend lines [format "temp %s C: td_ns=%s freq_mhz=%s duty_pct=%s vref_kick_mv=%s" $temperature \
+            {*}[lmap name {td_ns freq_mhz duty_pct vref_kick_mv} {thrsize::bench::read_figure $post $name}]]
+    }
+    set budget [thrsize::size::number [dict get [thrsize::size::load $sizing_file] targets] delay_bow]
+    set bow [expr {[dict get $delays 35] - ([dict get $delays 0] + [dict get $delays 70]) / 2.0}]
+    set slope [expr {([dict get $delays 70] - [dict get $delays 0]) / 70.0}]
+    set line [format "temp: t_d slope %.4g ns/K, bow at 35 C %.3g ns against %.3g ns" $slope $bow $budget]
+    if {abs($bow) > $budget} {
+        append line ", MISSED"
+        miss "the t_d bow"
+    } else {
+        append line ", met"
+    }
+    lappend lines $line
+}
+
+# t_d and f of the comp bench at each corner against the sizing, and f against the
+# crossings of the same run
+if {"hand" in ${-steps}} {
+    foreach corner $corners {
+        set folder [file join [simulate ${-netlist} signoff/wake33.toml comp --corner $corner] $corner]
+        set simulated [thrsize::bench::read_figure [file join $folder post.log] td_ns]
+        set frequency [thrsize::bench::read_figure [file join $folder post.log] freq_mhz]
+        set predicted [expr {1e9 * [thrsize::size::predict_delay {*}[corner_point $corner] $sizing_file]}]
+        set values [thrsize::bench::comp_read [file join $folder run.log]]
+        set crossings [lrange [dict get $values tcross] 1 9]
+        if {"" in $crossings} {
+            set from_crossings 0
+        } else {
+            set from_crossings [expr {1e-6 * 8 / (2 * ([lindex $crossings end] - [lindex $crossings 0]))}]
+        }
+        set delay_error [thrsize::bench::percent_error $predicted $simulated]
+        set frequency_error [thrsize::bench::percent_error $from_crossings $frequency]
+        set line [format "hand %s: td_ns=%.4g against %.4g from the sizing (%.3g %%), freq_mhz=%.5g against %.5g from 8 ramp cycles (%.3g %%)" \
+            $corner $simulated $predicted $delay_error $frequency $from_crossings $frequency_error]
+        if {$delay_error > 25 || $frequency_error > 1} {
+            append line ", MISSED"
+            miss "the hand figures at $corner"
+        }
+        lappend lines $line
+    }
+}
+
+lappend lines "cpu: [join [lmap {bench seconds} $cpu {format {%s %.0f s} $bench $seconds}] {, }]"
+
+if {${-record} ne ""} {
+    set header "# Written by make comp-runs (scripts/comp_runs.tcl) on the ${-netlist} cells at [thrsize::bench::run_commit], power-down on the schematic"
+    set handle [open ${-record} w]
+    puts $handle [join [list $header {*}$lines] \n]
+    close $handle
+    puts "wrote ${-record}"
+}
+puts [join $lines \n]
+if {[llength $missed]} {
+    puts stderr "comp runs: missed [join $missed {, }]"
+    exit 1
+}
