@@ -418,6 +418,59 @@ test layout-5.12 {devices at a net whose plates share no track are refused} -bod
     dict set small M1 pins {d A g B s VSS b VSS}
 } -returnCodes error -result {B1: its plates share no metal2 track, so its devices have no single pad}
 
+# Generated cells whose parameters share Magic's hash
+
+# A cell of our own drawn in Magic, from a script that defines it first
+proc draw_own {name body directory} {
+    file mkdir $directory
+    set script [file join $directory $name.tcl]
+    spill $script [string map [list @path@ [list [file join $::root thrsize]] @name@ $name \
+        @body@ [list $body] @sizing@ [list $::sizing] @out@ [list $directory]] {
+set auto_path [linsert $auto_path 0 @path@]
+package require thrsize
+proc thrsize::cells::@name@ {sizing} @body@
+if {[catch {thrsize layout -cell @name@ -sizing @sizing@ -out @out@} message]} {
+    puts stderr $message
+    exit 1
+}
+exit 0
+}]
+    set pdk $thrsize::kit::pdk
+    set magicrc [file join $::env(PDK_ROOT) $pdk libs.tech magic $pdk.magicrc]
+    set home [thrsize::tool_home [file join $directory .home]]
+    set previous [pwd]
+    cd $directory
+    set result [status env HOME=$home magic -dnull -noconsole -rcfile $magicrc $script < /dev/null]
+    cd $previous
+    return $result
+}
+
+# Magic's hash gives both sizes the name sky130_fd_pr__pfet_g5v0d10v5_N6X67R
+test layout-6.3 {a W 2 and a W 3 pfet whose Magic hashes agree are each drawn with their pins} -body {
+    set directory [file join $work collision]
+    lassign [draw_own collision {
+        dict create name collision ports {VDD A B G} \
+            devices [list \
+                [thrsize::cells::pmos MW2 {d A g G s VDD b VDD} 2.0 0.5] \
+                [thrsize::cells::pmos MW3 {d B g G s VDD b VDD} 3.0 0.5]] \
+            placement {{row pair {MW2 MW3}}}
+    } $directory] code output
+    set widths {}
+    foreach file [lsort [glob -nocomplain -directory $directory sky130_fd_pr__pfet_*.mag]] {
+        set geometry [thrsize::layout::read_mag $file]
+        thrsize::layout::mos_pins $geometry
+        lassign [thrsize::layout::bounds [dict get $geometry layers mvpdiff]] x0 y0 x1 y1
+        lappend widths [format %.1f [expr {$y1 - $y0}]]
+    }
+    list $code [lsort -real $widths] [file isfile [file join $directory collision.gds]]
+} -result {0 {2.0 3.0} 1}
+
+test layout-6.4 {generated cells are named after their parameters, one name a size} -body {
+    list [thrsize::layout::cell_name sky130_fd_pr__pfet_g5v0d10v5 {w 2.0 l 0.5 nf 1 guard 1}] \
+        [thrsize::layout::cell_name sky130_fd_pr__pfet_g5v0d10v5 {w 3.0 l 0.5 nf 1 guard 1 glc 0}] \
+        [thrsize::layout::cell_name sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 12.25 nx 1 guard 1}]
+} -result {sky130_fd_pr__pfet_g5v0d10v5_w2_l0p5_nf1_guard1 sky130_fd_pr__pfet_g5v0d10v5_w3_l0p5_nf1_guard1_glc0 sky130_fd_pr__res_xhigh_po_0p35_w0p35_l12p25_nx1_guard1}
+
 test layout-6.1 {a Magic log with a nameless label counts as a failed draw} -body {
     thrsize::layout::log_errors "Loading cell\nCan't have null label name.\nWriting GDS"
 } -result {{Can't have null label name.}}

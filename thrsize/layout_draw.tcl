@@ -315,6 +315,18 @@ proc thrsize::layout::res_ends {geometry} {
     return $pieces
 }
 
+# Name of a generated cell, made from the parameters that the writer sets
+proc thrsize::layout::cell_name {gencell params} {
+    set parts {}
+    foreach {key value} $params {
+        if {[string is double -strict $value]} {
+            set value [format %.12g $value]
+        }
+        lappend parts $key[string map {. p - m} $value]
+    }
+    return ${gencell}_[join $parts _]
+}
+
 proc thrsize::layout::generate {gencell params parent} {
     variable generated
     variable outdir
@@ -330,7 +342,13 @@ proc thrsize::layout::generate {gencell params parent} {
             error "the $gencell generator turns $name $value into [dict get $checked $name]"
         }
     }
-    set def [magic::gencell_makecell sky130::$gencell {*}$checked]
+    # Magic names a generated cell by a 30-bit hash of its parameter values,
+    # and draws over a cell of that name already made in the session. Two
+    # sizes of one device can share a hash (pfet W 2.0 and W 3.0 with glc 0),
+    # so each cell is renamed at once after the parameters we asked for.
+    set made [magic::gencell_makecell sky130::$gencell {*}$checked]
+    set def [cell_name $gencell $params]
+    cellname rename $made $def
     load $def
     cellname filepath $def $outdir
     save
