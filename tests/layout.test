@@ -471,6 +471,35 @@ test layout-6.4 {generated cells are named after their parameters, one name a si
         [thrsize::layout::cell_name sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 12.25 nx 1 guard 1}]
 } -result {sky130_fd_pr__pfet_g5v0d10v5_w2_l0p5_nf1_guard1 sky130_fd_pr__pfet_g5v0d10v5_w3_l0p5_nf1_guard1_glc0 sky130_fd_pr__res_xhigh_po_0p35_w0p35_l12p25_nx1_guard1}
 
+# Merged polygons of one GDS layer over the whole cell, as their point counts
+proc layer_polygons {file layer datatype} {
+    set script {
+import sys
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+region = db.Region(top.begin_shapes_rec(layout.layer(int(sys.argv[2]), int(sys.argv[3])))).merged()
+print(" ".join(str(polygon.num_points()) for polygon in region.each()))
+}
+    exec $::env(PYTHON_EXE) - $file $layer $datatype << $script
+}
+
+# Without the fill the W 1 device left a notch 1.18 um wide between the wells of the W 3 devices
+test layout-6.5 {a short PMOS between taller ones on one ring shares a rectangular well} -body {
+    set directory [file join $work notch]
+    lassign [draw_own notch {
+        dict create name notch ports {VDD A G} \
+            devices [list \
+                [thrsize::cells::pmos MW1 {d A g G s VDD b VDD} 3.0 0.5] \
+                [thrsize::cells::pmos MW2 {d A g G s VDD b VDD} 1.0 0.5] \
+                [thrsize::cells::pmos MW3 {d A g G s VDD b VDD} 3.0 0.5]] \
+            placement {{row tall {MW1 MW2 MW3}}}
+    } $directory] code output
+    list $code [layer_polygons [file join $directory notch.gds] 64 20]
+} -result {0 4}
+
 test layout-6.1 {a Magic log with a nameless label counts as a failed draw} -body {
     thrsize::layout::log_errors "Loading cell\nCan't have null label name.\nWriting GDS"
 } -result {{Can't have null label name.}}

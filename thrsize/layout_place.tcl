@@ -165,6 +165,7 @@ proc thrsize::layout::draw_item {item x y} {
 
 proc thrsize::layout::draw_line {item x y} {
     set previous ""
+    set wells {}
     foreach part [dict get $item parts] {
         set device [dict get $part device]
         set geometry [dict get $part geometry]
@@ -173,6 +174,14 @@ proc thrsize::layout::draw_line {item x y} {
         set ox [expr {$x + $dx}]
         set oy [expr {$y + $dy}]
         place [dict get $geometry def] [dict get $device name] $ox $oy
+
+        if {[dict get $part first]} {
+            fill_well $wells
+            set wells {}
+        }
+        foreach box [shapes $geometry nwell] {
+            lappend wells [shift $box $ox $oy]
+        }
 
         # Ring tap through its upper left corner
         if {[dict get $part first]} {
@@ -193,6 +202,16 @@ proc thrsize::layout::draw_line {item x y} {
                 set previous [draw_strip $geometry $pins $ox $oy $previous]
             }
         }
+    }
+    fill_well $wells
+}
+
+# Devices that share ring sides share one well, drawn as a single rectangle.
+# A short PMOS between taller ones would otherwise leave a notch in the well
+# narrower than the HV well spacing (nwell.8, 2.0 um).
+proc thrsize::layout::fill_well {boxes} {
+    if {[llength $boxes] > 1} {
+        rect nwell {*}[bounds $boxes]
     }
 }
 
