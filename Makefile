@@ -7,7 +7,7 @@ PACKAGE := $(wildcard thrsize/*.tcl thrsize/cells/*.tcl)
 
 SIZING := build/sizing/wake33.tcl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := pnp_array ptat_core vref ramp
+DRAWN := pnp_array ptat_core vref ramp comparator
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all install size design emit netlist layout check-layout characterise core-runs ramp-leak ramp-runs ramp-codes bench bench-cost signoff test clean
