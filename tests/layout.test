@@ -508,4 +508,46 @@ test layout-6.2 {a clean Magic log holds no failure} -body {
     thrsize::layout::log_errors "Loading cell\nGenerating output for cell vref\n"
 } -result {}
 
+# Placement: every device exactly once
+
+proc placed_cell {placement} {
+    dict create name small placement $placement devices [lmap name {M1 M2 M3} {dict create name $name}]
+}
+
+test layout-7.2 {a placement that leaves a device out fails} -body {
+    thrsize::layout::check_placement [placed_cell {{row a {M1 M3}}}]
+} -returnCodes error -result {small: devices not placed: M2}
+
+test layout-7.3 {a device placed in two rows fails} -body {
+    thrsize::layout::check_placement [placed_cell {{row a {M1 M2}} {row b {M3 M1}}}]
+} -returnCodes error -result {small: device M1 is placed twice}
+
+test layout-7.4 {a device placed twice in one row fails} -body {
+    thrsize::layout::check_placement [placed_cell {{row a {M1 M2 M3 M2}}}]
+} -returnCodes error -result {small: device M2 is placed twice}
+
+test layout-7.5 {a placement that names an unknown device fails} -body {
+    thrsize::layout::check_placement [placed_cell {{row a {M1 M2 M3 M4}}}]
+} -returnCodes error -result {small: placement names unknown device M4}
+
+test layout-7.6 {an unknown placement item fails} -body {
+    thrsize::layout::check_placement [placed_cell {{column a {M1 M2 M3}}}]
+} -returnCodes error -result {unknown placement item 'column'}
+
+test layout-7.7 {units, the devices at an array's pads, blocks and grids all count as placed} -body {
+    thrsize::layout::placed {{array ct {{C1 C2} {C3 C4}} devices {B0 {M1 M2}}} {block pnp XARR} {grid q {{Q1}} ring VSS} {string r {R1 R2}}}
+} -result {C1 C2 C3 C4 M1 M2 XARR Q1 R1 R2}
+
+test layout-7.8 {a cell that leaves a device out is not drawn} -body {
+    set directory [file join $work unplaced]
+    lassign [draw_own unplaced {
+        dict create name unplaced ports {VDD A G} \
+            devices [list \
+                [thrsize::cells::pmos MW1 {d A g G s VDD b VDD} 1.0 0.5] \
+                [thrsize::cells::pmos MW2 {d A g G s VDD b VDD} 1.0 0.5]] \
+            placement {{row r {MW1}}}
+    } $directory] code output
+    list $code [string match {*unplaced: devices not placed: MW2*} $output] [file exists [file join $directory unplaced.gds]]
+} -result {1 1 0}
+
 cleanupTests

@@ -410,6 +410,7 @@ proc thrsize::layout::draw_cell {name sizing} {
 
     clear $name $outdir
     set cell [thrsize::cells::$name $sizing]
+    check_placement $cell
     set devices [dict create]
     foreach device [dict get $cell devices] {
         dict set devices [dict get $device name] $device

@@ -1,5 +1,58 @@
 # Layout writer: placement items and how each is drawn
 
+# Devices that a placement names, item by item, with those stacked at an
+# array's pads after its units
+proc thrsize::layout::placed {placement} {
+    set names {}
+    foreach entry $placement {
+        lassign $entry kind label members
+        switch $kind {
+            row - string {
+                lappend names {*}$members
+            }
+            block {
+                lappend names $members
+            }
+            grid {
+                lappend names {*}[concat {*}$members]
+            }
+            array {
+                lappend names {*}[concat {*}$members]
+                set options [lrange $entry 3 end]
+                if {[dict exists $options devices]} {
+                    dict for {net stack} [dict get $options devices] {
+                        lappend names {*}$stack
+                    }
+                }
+            }
+            default {
+                error "unknown placement item '$kind'"
+            }
+        }
+    }
+    return $names
+}
+
+# Every device of a cell is placed exactly once. A device left out would only
+# show in LVS, and one placed twice would be drawn twice.
+proc thrsize::layout::check_placement {cell} {
+    set devices [lmap device [dict get $cell devices] {dict get $device name}]
+    set seen [dict create]
+    foreach name [placed [dict get $cell placement]] {
+        if {$name ni $devices} {
+            error "[dict get $cell name]: placement names unknown device $name"
+        }
+        if {[dict exists $seen $name]} {
+            error "[dict get $cell name]: device $name is placed twice"
+        }
+        dict set seen $name 1
+    }
+    set missing [lmap name $devices {expr {[dict exists $seen $name] ? [continue] : $name}}]
+    if {[llength $missing]} {
+        error "[dict get $cell name]: devices not placed: [join $missing {, }]"
+    }
+}
+
 # Placement items, measured with their lower left corner at the origin
 
 proc thrsize::layout::measure {entry devices parent} {
