@@ -418,6 +418,16 @@ test layout-5.12 {devices at a net whose plates share no track are refused} -bod
     dict set small M1 pins {d A g B s VSS b VSS}
 } -returnCodes error -result {B1: its plates share no metal2 track, so its devices have no single pad}
 
+# Magic logs
+
+test layout-6.1 {a Magic log with a nameless label counts as a failed draw} -body {
+    thrsize::layout::log_errors "Loading cell\nCan't have null label name.\nWriting GDS"
+} -result {{Can't have null label name.}}
+
+test layout-6.2 {a clean Magic log holds no failure} -body {
+    thrsize::layout::log_errors "Loading cell\nGenerating output for cell vref\n"
+} -result {}
+
 # Generated cells whose parameters share Magic's hash
 
 # A cell of our own drawn in Magic, from a script that defines it first
@@ -471,6 +481,8 @@ test layout-6.4 {generated cells are named after their parameters, one name a si
         [thrsize::layout::cell_name sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 12.25 nx 1 guard 1}]
 } -result {sky130_fd_pr__pfet_g5v0d10v5_w2_l0p5_nf1_guard1 sky130_fd_pr__pfet_g5v0d10v5_w3_l0p5_nf1_guard1_glc0 sky130_fd_pr__res_xhigh_po_0p35_w0p35_l12p25_nx1_guard1}
 
+# Wells of PMOS rows
+
 # Merged polygons of one GDS layer over the whole cell, as their point counts
 proc layer_polygons {file layer datatype} {
     set script {
@@ -500,13 +512,18 @@ test layout-6.5 {a short PMOS between taller ones on one ring shares a rectangul
     list $code [layer_polygons [file join $directory notch.gds] 64 20]
 } -result {0 4}
 
-test layout-6.1 {a Magic log with a nameless label counts as a failed draw} -body {
-    thrsize::layout::log_errors "Loading cell\nCan't have null label name.\nWriting GDS"
-} -result {{Can't have null label name.}}
-
-test layout-6.2 {a clean Magic log holds no failure} -body {
-    thrsize::layout::log_errors "Loading cell\nGenerating output for cell vref\n"
-} -result {}
+test layout-6.6 {PMOS on two bulks keep a well each} -body {
+    set directory [file join $work wells]
+    lassign [draw_own wells {
+        dict create name wells ports {VDD T A G} \
+            devices [list \
+                [thrsize::cells::pmos MW1 {d A g G s VDD b VDD} 3.0 0.5] \
+                [thrsize::cells::pmos MW2 {d A g G s T b T} 1.0 0.5] \
+                [thrsize::cells::pmos MW3 {d A g G s T b T} 3.0 0.5]] \
+            placement {{row tall {MW1 MW2 MW3}}}
+    } $directory] code output
+    list $code [layer_polygons [file join $directory wells.gds] 64 20]
+} -result {0 {4 4}}
 
 # Placement: every device exactly once
 
