@@ -531,6 +531,15 @@ proc placed_cell {placement} {
     dict create name small placement $placement devices [lmap name {M1 M2 M3} {dict create name $name}]
 }
 
+test layout-7.1 {the comparator places each of its devices exactly once} -body {
+    set cell [thrsize::cells::comparator [thrsize::size::load $sizing]]
+    thrsize::layout::check_placement $cell
+    set names [lmap device [dict get $cell devices] {dict get $device name}]
+    set placed [thrsize::layout::placed [dict get $cell placement]]
+    list [expr {[llength $placed] == [llength $names]}] [expr {[lsort $placed] eq [lsort $names]}] \
+        [expr {[llength [lsort -unique $placed]] == [llength $placed]}]
+} -result {1 1 1}
+
 test layout-7.2 {a placement that leaves a device out fails} -body {
     thrsize::layout::check_placement [placed_cell {{row a {M1 M3}}}]
 } -returnCodes error -result {small: devices not placed: M2}

@@ -38,8 +38,10 @@ proc thrsize::cells::comparator {sizing} {
 
     # VREF has only some tens of femtofarads of its own, and the pair's gate charge
     # moved it by 5 mV as the ramp crossed. Two gate capacitors hold that under 0.3 mV.
+    set filters {}
     for {set i 1} {$i <= $cmp_filter_units} {incr i} {
         lappend devices [nmos MCF$i {d VSS g VREF s VSS b VSS} $cmp_filter_w $cmp_filter_l]
+        lappend filters MCF$i
     }
 
     # second stage against its own copies on PG
@@ -67,9 +69,11 @@ proc thrsize::cells::comparator {sizing} {
     lappend devices {*}[nor N1 {CMP Q} N1 $n $l]
     lappend devices {*}[nor NQ {D N1 PD} Q $n $l]
     set net Q
+    set pulse {N1 NQ}
     for {set i 1} {$i <= $delay_stages} {incr i} {
         set next [expr {$i == $delay_stages ? "D" : "D$i"}]
         lappend devices {*}[inverter DL$i $net $next [expr {2 * $delay_w}] $delay_w $delay_l]
+        lappend pulse DL$i
         set net $next
     }
 
@@ -87,27 +91,46 @@ proc thrsize::cells::comparator {sizing} {
     lappend devices {*}[nand FB {QQ PWRUP F3} QB $n $l]
     lappend devices {*}[inverter OI QB OSC [expr {4 * $n}] [expr {2 * $n}] $l]
 
-    set gates [lmap device $devices {
-        set name [dict get $device name]
-        if {![regexp {^M[PN](CB|CM|N1|NQ|DL|RB|RD|F|OI)} $name]} {
-            continue
-        }
-        set name
-    }]
-    set pgates [lsearch -all -inline -glob $gates MP*]
-    set ngates [lsearch -all -inline -glob $gates MN*]
+    # Rows from the bottom, packed into bands as wide as the tail row, with the
+    # gates in the order of the signal. MCA and MCC sit with the stage so that A
+    # runs in one channel. With MCA among the gates, A went to a trunk beside C
+    # and took 17 fF of Miller coupling from it. The VREF capacitors go first in
+    # their row, so that no riser of VREF passes under the track of C.
+    set placement [list \
+        [list row tail [list {*}$tail {*}$stage]] \
+        [list row pair {MIX1 MI1A MI2A MI2B MI1B MIX2}] \
+        [list row nstage [list {*}$filters MLB MLA MCA MN2A MN2B MCC]] \
+        [list row ninput [list {*}[gate_devices $devices N {CB CM}] MND]] \
+        [list row pinput [list {*}[gate_devices $devices P {CB CM}] MPD]]]
+    foreach {group gates} [list \
+        pulse $pulse \
+        reset {RB RD F1 F2 F3} \
+        toggle {F4 FQ FB OI}] {
+        lappend placement \
+            [list row n$group [gate_devices $devices N $gates]] \
+            [list row p$group [gate_devices $devices P $gates]]
+    }
 
     dict create \
         name comparator \
         ports {VDD VSS PWRUP PG VREF RAMP RST OSC} \
         devices $devices \
         shielded {PG VREF RAMP} \
-        placement [list \
-            [list row nlogic [list {*}$ngates MCA MCC MND]] \
-            [list row plogic [list {*}$pgates MPD]] \
-            [list row nstage [list MLB MLA MN2A MN2B {*}[lsearch -all -inline -glob [lmap device $devices {dict get $device name}] MCF*]]] \
-            [list row pair {MIX1 MI1A MI2A MI2B MI1B MIX2}] \
-            [list row tail [list {*}$tail {*}$stage]]]
+        placement $placement
+}
+
+# Devices of a side (N or P) of the named gates, gate by gate in input order
+proc thrsize::cells::gate_devices {devices side gates} {
+    set names [lmap device $devices {dict get $device name}]
+    set result {}
+    foreach gate $gates {
+        set found [lsearch -all -inline -regexp $names "^M$side$gate\\d*\$"]
+        if {![llength $found]} {
+            error "no devices of gate $gate"
+        }
+        lappend result {*}$found
+    }
+    return $result
 }
 
 # Static CMOS gates. The pull-up or pull-down stack runs from the supply to
