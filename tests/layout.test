@@ -418,6 +418,8 @@ test layout-5.12 {devices at a net whose plates share no track are refused} -bod
     dict set small M1 pins {d A g B s VSS b VSS}
 } -returnCodes error -result {B1: its plates share no metal2 track, so its devices have no single pad}
 
+# Magic logs
+
 test layout-6.1 {a Magic log with a nameless label counts as a failed draw} -body {
     thrsize::layout::log_errors "Loading cell\nCan't have null label name.\nWriting GDS"
 } -result {{Can't have null label name.}}
@@ -425,5 +427,153 @@ test layout-6.1 {a Magic log with a nameless label counts as a failed draw} -bod
 test layout-6.2 {a clean Magic log holds no failure} -body {
     thrsize::layout::log_errors "Loading cell\nGenerating output for cell vref\n"
 } -result {}
+
+# Generated cells whose parameters share Magic's hash
+
+# A cell of our own drawn in Magic, from a script that defines it first
+proc draw_own {name body directory} {
+    file mkdir $directory
+    set script [file join $directory $name.tcl]
+    spill $script [string map [list @path@ [list [file join $::root thrsize]] @name@ $name \
+        @body@ [list $body] @sizing@ [list $::sizing] @out@ [list $directory]] {
+set auto_path [linsert $auto_path 0 @path@]
+package require thrsize
+proc thrsize::cells::@name@ {sizing} @body@
+if {[catch {thrsize layout -cell @name@ -sizing @sizing@ -out @out@} message]} {
+    puts stderr $message
+    exit 1
+}
+exit 0
+}]
+    set pdk $thrsize::kit::pdk
+    set magicrc [file join $::env(PDK_ROOT) $pdk libs.tech magic $pdk.magicrc]
+    set home [thrsize::tool_home [file join $directory .home]]
+    set previous [pwd]
+    cd $directory
+    set result [status env HOME=$home magic -dnull -noconsole -rcfile $magicrc $script < /dev/null]
+    cd $previous
+    return $result
+}
+
+# Magic's hash gives both sizes the name sky130_fd_pr__pfet_g5v0d10v5_N6X67R
+test layout-6.3 {a W 2 and a W 3 pfet whose Magic hashes agree are each drawn with their pins} -body {
+    set directory [file join $work collision]
+    lassign [draw_own collision {
+        dict create name collision ports {VDD A B G} \
+            devices [list \
+                [thrsize::cells::pmos MW2 {d A g G s VDD b VDD} 2.0 0.5] \
+                [thrsize::cells::pmos MW3 {d B g G s VDD b VDD} 3.0 0.5]] \
+            placement {{row pair {MW2 MW3}}}
+    } $directory] code output
+    set widths {}
+    foreach file [lsort [glob -nocomplain -directory $directory sky130_fd_pr__pfet_*.mag]] {
+        set geometry [thrsize::layout::read_mag $file]
+        thrsize::layout::mos_pins $geometry
+        lassign [thrsize::layout::bounds [dict get $geometry layers mvpdiff]] x0 y0 x1 y1
+        lappend widths [format %.1f [expr {$y1 - $y0}]]
+    }
+    list $code [lsort -real $widths] [file isfile [file join $directory collision.gds]]
+} -result {0 {2.0 3.0} 1}
+
+test layout-6.4 {generated cells are named after their parameters, one name a size} -body {
+    list [thrsize::layout::cell_name sky130_fd_pr__pfet_g5v0d10v5 {w 2.0 l 0.5 nf 1 guard 1}] \
+        [thrsize::layout::cell_name sky130_fd_pr__pfet_g5v0d10v5 {w 3.0 l 0.5 nf 1 guard 1 glc 0}] \
+        [thrsize::layout::cell_name sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 12.25 nx 1 guard 1}]
+} -result {sky130_fd_pr__pfet_g5v0d10v5_w2_l0p5_nf1_guard1 sky130_fd_pr__pfet_g5v0d10v5_w3_l0p5_nf1_guard1_glc0 sky130_fd_pr__res_xhigh_po_0p35_w0p35_l12p25_nx1_guard1}
+
+# Wells of PMOS rows
+
+# Merged polygons of one GDS layer over the whole cell, as their point counts
+proc layer_polygons {file layer datatype} {
+    set script {
+import sys
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+region = db.Region(top.begin_shapes_rec(layout.layer(int(sys.argv[2]), int(sys.argv[3])))).merged()
+print(" ".join(str(polygon.num_points()) for polygon in region.each()))
+}
+    exec $::env(PYTHON_EXE) - $file $layer $datatype << $script
+}
+
+# Without the fill the W 1 device left a notch 1.18 um wide between the wells of the W 3 devices
+test layout-6.5 {a short PMOS between taller ones on one ring shares a rectangular well} -body {
+    set directory [file join $work notch]
+    lassign [draw_own notch {
+        dict create name notch ports {VDD A G} \
+            devices [list \
+                [thrsize::cells::pmos MW1 {d A g G s VDD b VDD} 3.0 0.5] \
+                [thrsize::cells::pmos MW2 {d A g G s VDD b VDD} 1.0 0.5] \
+                [thrsize::cells::pmos MW3 {d A g G s VDD b VDD} 3.0 0.5]] \
+            placement {{row tall {MW1 MW2 MW3}}}
+    } $directory] code output
+    list $code [layer_polygons [file join $directory notch.gds] 64 20]
+} -result {0 4}
+
+test layout-6.6 {PMOS on two bulks keep a well each} -body {
+    set directory [file join $work wells]
+    lassign [draw_own wells {
+        dict create name wells ports {VDD T A G} \
+            devices [list \
+                [thrsize::cells::pmos MW1 {d A g G s VDD b VDD} 3.0 0.5] \
+                [thrsize::cells::pmos MW2 {d A g G s T b T} 1.0 0.5] \
+                [thrsize::cells::pmos MW3 {d A g G s T b T} 3.0 0.5]] \
+            placement {{row tall {MW1 MW2 MW3}}}
+    } $directory] code output
+    list $code [layer_polygons [file join $directory wells.gds] 64 20]
+} -result {0 {4 4}}
+
+# Placement: every device exactly once
+
+proc placed_cell {placement} {
+    dict create name small placement $placement devices [lmap name {M1 M2 M3} {dict create name $name}]
+}
+
+test layout-7.1 {the comparator places each of its devices exactly once} -body {
+    set cell [thrsize::cells::comparator [thrsize::size::load $sizing]]
+    thrsize::layout::check_placement $cell
+    set names [lmap device [dict get $cell devices] {dict get $device name}]
+    set placed [thrsize::layout::placed [dict get $cell placement]]
+    list [expr {[llength $placed] == [llength $names]}] [expr {[lsort $placed] eq [lsort $names]}] \
+        [expr {[llength [lsort -unique $placed]] == [llength $placed]}]
+} -result {1 1 1}
+
+test layout-7.2 {a placement that leaves a device out fails} -body {
+    thrsize::layout::check_placement [placed_cell {{row a {M1 M3}}}]
+} -returnCodes error -result {small: devices not placed: M2}
+
+test layout-7.3 {a device placed in two rows fails} -body {
+    thrsize::layout::check_placement [placed_cell {{row a {M1 M2}} {row b {M3 M1}}}]
+} -returnCodes error -result {small: device M1 is placed twice}
+
+test layout-7.4 {a device placed twice in one row fails} -body {
+    thrsize::layout::check_placement [placed_cell {{row a {M1 M2 M3 M2}}}]
+} -returnCodes error -result {small: device M2 is placed twice}
+
+test layout-7.5 {a placement that names an unknown device fails} -body {
+    thrsize::layout::check_placement [placed_cell {{row a {M1 M2 M3 M4}}}]
+} -returnCodes error -result {small: placement names unknown device M4}
+
+test layout-7.6 {an unknown placement item fails} -body {
+    thrsize::layout::check_placement [placed_cell {{column a {M1 M2 M3}}}]
+} -returnCodes error -result {unknown placement item 'column'}
+
+test layout-7.7 {units, the devices at an array's pads, blocks and grids all count as placed} -body {
+    thrsize::layout::placed {{array ct {{C1 C2} {C3 C4}} devices {B0 {M1 M2}}} {block pnp XARR} {grid q {{Q1}} ring VSS} {string r {R1 R2}}}
+} -result {C1 C2 C3 C4 M1 M2 XARR Q1 R1 R2}
+
+test layout-7.8 {a cell that leaves a device out is not drawn} -body {
+    set directory [file join $work unplaced]
+    lassign [draw_own unplaced {
+        dict create name unplaced ports {VDD A G} \
+            devices [list \
+                [thrsize::cells::pmos MW1 {d A g G s VDD b VDD} 1.0 0.5] \
+                [thrsize::cells::pmos MW2 {d A g G s VDD b VDD} 1.0 0.5]] \
+            placement {{row r {MW1}}}
+    } $directory] code output
+    list $code [string match {*unplaced: devices not placed: MW2*} $output] [file exists [file join $directory unplaced.gds]]
+} -result {1 1 0}
 
 cleanupTests

@@ -1,5 +1,58 @@
 # Layout writer: placement items and how each is drawn
 
+# Devices that a placement names, item by item, with those stacked at an
+# array's pads after its units
+proc thrsize::layout::placed {placement} {
+    set names {}
+    foreach entry $placement {
+        lassign $entry kind label members
+        switch $kind {
+            row - string {
+                lappend names {*}$members
+            }
+            block {
+                lappend names $members
+            }
+            grid {
+                lappend names {*}[concat {*}$members]
+            }
+            array {
+                lappend names {*}[concat {*}$members]
+                set options [lrange $entry 3 end]
+                if {[dict exists $options devices]} {
+                    dict for {net stack} [dict get $options devices] {
+                        lappend names {*}$stack
+                    }
+                }
+            }
+            default {
+                error "unknown placement item '$kind'"
+            }
+        }
+    }
+    return $names
+}
+
+# Every device of a cell is placed exactly once. A device left out would only
+# show in LVS, and one placed twice would be drawn twice.
+proc thrsize::layout::check_placement {cell} {
+    set devices [lmap device [dict get $cell devices] {dict get $device name}]
+    set seen [dict create]
+    foreach name [placed [dict get $cell placement]] {
+        if {$name ni $devices} {
+            error "[dict get $cell name]: placement names unknown device $name"
+        }
+        if {[dict exists $seen $name]} {
+            error "[dict get $cell name]: device $name is placed twice"
+        }
+        dict set seen $name 1
+    }
+    set missing [lmap name $devices {expr {[dict exists $seen $name] ? [continue] : $name}}]
+    if {[llength $missing]} {
+        error "[dict get $cell name]: devices not placed: [join $missing {, }]"
+    }
+}
+
 # Placement items, measured with their lower left corner at the origin
 
 proc thrsize::layout::measure {entry devices parent} {
@@ -165,6 +218,7 @@ proc thrsize::layout::draw_item {item x y} {
 
 proc thrsize::layout::draw_line {item x y} {
     set previous ""
+    set wells {}
     foreach part [dict get $item parts] {
         set device [dict get $part device]
         set geometry [dict get $part geometry]
@@ -173,6 +227,14 @@ proc thrsize::layout::draw_line {item x y} {
         set ox [expr {$x + $dx}]
         set oy [expr {$y + $dy}]
         place [dict get $geometry def] [dict get $device name] $ox $oy
+
+        if {[dict get $part first]} {
+            fill_well $wells
+            set wells {}
+        }
+        foreach box [shapes $geometry nwell] {
+            lappend wells [shift $box $ox $oy]
+        }
 
         # Ring tap through its upper left corner
         if {[dict get $part first]} {
@@ -193,6 +255,16 @@ proc thrsize::layout::draw_line {item x y} {
                 set previous [draw_strip $geometry $pins $ox $oy $previous]
             }
         }
+    }
+    fill_well $wells
+}
+
+# Devices that share ring sides share one well, drawn as a single rectangle.
+# A short PMOS between taller ones would otherwise leave a notch in the well
+# narrower than the HV well spacing (nwell.8, 2.0 um).
+proc thrsize::layout::fill_well {boxes} {
+    if {[llength $boxes] > 1} {
+        rect nwell {*}[bounds $boxes]
     }
 }
 
