@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := pnp_array ptat_core vref ramp comparator
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all install size design emit netlist layout check-layout characterise core-runs ramp-leak ramp-runs ramp-codes bench bench-cost signoff test clean
+.PHONY: all install size design emit netlist layout check-layout characterise core-runs ramp-leak ramp-runs ramp-codes comp-runs bench bench-cost signoff test clean
 
 all: install signoff
 
@@ -76,6 +76,11 @@ ramp-leak: netlist layout
 
 ramp-runs: netlist layout
 	tclsh scripts/ramp_runs.tcl -netlist $(RAMP_NETLIST) -record tests/cases/ramp_runs.txt
+
+# the closed loop with the comparator: power-down, both start-up states, t_d over
+# temperature and against the sizing, recorded in tests/cases
+comp-runs: netlist layout
+	tclsh scripts/comp_runs.tcl -record tests/cases/comp_runs.txt
 
 # the ramp time at every trim code on the extracted cells, recorded in tests/cases
 ramp-codes: netlist layout
