@@ -151,15 +151,17 @@ if {"start" in ${-steps}} {
     }
 }
 
-# t_d at 0, 35 and 70 C at tt, its slope and its bow against the sizing's budget
+# t_d at 0, 35 and 70 C at tt, its slope and its bow against the sizing's budget. The
+# mean of the eight cycles is taken, since the 0.5 ns step moves single edges by some
+# tenths of a nanosecond.
 if {"temp" in ${-steps}} {
     set folder [simulate ${-netlist} signoff/wake33.toml comp --corner tt --at temp=0,35,70]
     set delays {}
     foreach temperature {0 35 70} {
         set post [file join $folder tt_temp_$temperature.0 post.log]
-        dict set delays $temperature [thrsize::bench::read_figure $post td_ns]
-        lappend lines [format "temp %s C: td_ns=%s freq_mhz=%s duty_pct=%s vref_kick_mv=%s" $temperature \
-            {*}[lmap name {td_ns freq_mhz duty_pct vref_kick_mv} {thrsize::bench::read_figure $post $name}]]
+        dict set delays $temperature [thrsize::bench::read_figure $post td_mean_ns]
+        lappend lines [format "temp %s C: td_ns=%s td_mean_ns=%s freq_mhz=%s duty_pct=%s vref_kick_mv=%s" $temperature \
+            {*}[lmap name {td_ns td_mean_ns freq_mhz duty_pct vref_kick_mv} {thrsize::bench::read_figure $post $name}]]
     }
     set budget [thrsize::size::number [dict get [thrsize::size::load $sizing_file] targets] delay_bow]
     set bow [expr {[dict get $delays 35] - ([dict get $delays 0] + [dict get $delays 70]) / 2.0}]

@@ -46,7 +46,7 @@ proc figure {figures name} {
     dict get $figures $name
 }
 
-set failing {td_ns 1000 duty_pct 0 freq_mhz 0 vref_kick_mv 1000}
+set failing {td_ns 1000 td_mean_ns 1000 duty_pct 0 freq_mhz 0 vref_kick_mv 1000}
 
 proc voided {figures} {
     expr {[dict remove $figures iptat_pred_ua iptat_off_pct] eq $::failing}
@@ -61,11 +61,12 @@ test comp-1.1 {t_d, duty, frequency and kick by hand} -body {
         [figure $figures iptat_off_pct]
 } -result {1 1 1 1 0}
 
-test comp-1.2 {the longest t_d is printed, whichever cycle has it} -body {
-    set early [thrsize::bench::comp_figures [edges trst 2 [expr {471e-9 + 9.5e-9}]] 2.0]
-    set late [thrsize::bench::comp_figures [edges trst 9 [expr {2081e-9 + 9.5e-9}]] 2.0]
-    list [figure $early td_ns] [figure $late td_ns]
-} -result {9.5 9.5}
+test comp-1.2 {the longest t_d is printed, whichever cycle has it, beside the mean of the eight} -body {
+    # mean (7 x 8 + 9.6) / 8 = 8.2 ns
+    set early [thrsize::bench::comp_figures [edges trst 2 [expr {471e-9 + 9.6e-9}]] 2.0]
+    set late [thrsize::bench::comp_figures [edges trst 9 [expr {2081e-9 + 9.6e-9}]] 2.0]
+    list [figure $early td_ns] [figure $late td_ns] [figure $early td_mean_ns] [figure $late td_mean_ns]
+} -result {9.6 9.6 8.2 8.2}
 
 test comp-1.3 {the largest kick is printed, above or below VREF and in either cycle} -body {
     set above [thrsize::bench::comp_figures [edges vcross 3 1.2011 vcross 8 1.1993] 2.0]
@@ -120,5 +121,57 @@ test comp-1.12 {a garbled or missing value fails} -body {
         [error_of {thrsize::bench::comp_figures [edges vref_v all ""] 2.0}] \
         [error_of {thrsize::bench::comp_figures [edges] two}]
 } -result {{vcross edge reads '1.2#04', not a number} {no trst edges} {vref_v is missing or not a number} {predicted current 'two' is not a number}}
+
+# a logged run of the comp bench on the schematic at tt (benches/comp.sp at c89be4c), the
+# measure lines kept
+proc comp_folder {name {replace {}} {drop {}}} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    set text [string map $replace [slurp tests/cases/comp_run_tt.txt]]
+    if {$drop ne ""} {
+        set text [join [lsearch -all -inline -not -regexp [split $text \n] "^$drop\\s"] \n]
+    }
+    spill [file join $folder run.log] $text
+    return $folder
+}
+
+proc environment {folder} {
+    dict create SIGNOFF_PROCESS tt SIGNOFF_VDD 3.3 SIGNOFF_TEMP 27 SIGNOFF_RES typ SIGNOFF_CAP typ \
+        SIGNOFF_DIR $folder
+}
+
+set sizing_file build/sizing/wake33.tcl
+
+test comp-2.1 {the post script at tt against its log by hand} -body {
+    # t_d: trst_6 - tcross_6 = 1.384668 - 1.376397 us = 8.271 ns, the longest of cycles 2 to 9.
+    # kick: |vcross_2 - vref_v| = |1.207113 - 1.206904| V = 0.209 mV.
+    # f: 8 / (osc_rise_9 - osc_rise_1) = 8 / (3.885775 - 0.2421784) us = 2.19563 MHz.
+    set figures [thrsize::bench::comp_post [environment [comp_folder good]] $sizing_file]
+    list [within [figure $figures td_ns] 8.271 1e-3] [within [figure $figures vref_kick_mv] 0.209 1e-3] \
+        [within [figure $figures freq_mhz] 2.19563 1e-4] [within [figure $figures duty_pct] 50.0 0.1] \
+        [expr {[figure $figures iptat_off_pct] < 1}]
+} -result {1 1 1 1 1}
+
+test comp-2.2 {the post script prints its figures, and exits 1 with nothing on stdout on a garbled log} -body {
+    set good [comp_folder script]
+    set bad [comp_folder script_bad {1.384668e-06 1.38#668e-06}]
+    set printed [exec env {*}[lmap {key value} [environment $good] {string cat $key = $value}] \
+        tclsh benches/comp_post.tcl]
+    set failed [catch {exec env {*}[lmap {key value} [environment $bad] {string cat $key = $value}] \
+        tclsh benches/comp_post.tcl 2>/dev/null} output]
+    list [regexp -line {^td_ns = 8\.271$} $printed] [regexp -line {^freq_mhz = 2\.1956$} $printed] \
+        $failed [lindex $::errorCode 0] [string match *td_ns* $output]
+} -result {1 1 1 CHILDSTATUS 0}
+
+test comp-2.3 {a measure that found no edge is a dead edge, and one not printed at all fails} -body {
+    set failed "meas tran osc_rise_9 when v(osc)=vexprint7 rise=9.000000e+00 failed!"
+    set dead [comp_folder dead {} osc_rise_9]
+    set handle [open [file join $dead run.log] a]
+    puts $handle $failed
+    close $handle
+    set figures [thrsize::bench::comp_post [environment $dead] $sizing_file]
+    list [figure $figures freq_mhz] [figure $figures td_ns] \
+        [error_of {thrsize::bench::comp_post [environment [comp_folder missing {} osc_rise_9]] $sizing_file}]
+} -match glob -result {0 8.271 {*prints no osc_rise_9}}
 
 cleanupTests

@@ -604,7 +604,7 @@ proc thrsize::bench::ramp_post {environment sizing} {
 
 namespace eval thrsize::bench {
     # printed in place of every figure that a false operating point or a dead loop voids
-    variable comp_failing {td_ns 1000 duty_pct 0 freq_mhz 0 vref_kick_mv 1000}
+    variable comp_failing {td_ns 1000 td_mean_ns 1000 duty_pct 0 freq_mhz 0 vref_kick_mv 1000}
 
     # OSC periods in the mean, and the ramp cycles whose crossing and reset are judged
     variable comp_periods 8
@@ -679,6 +679,7 @@ proc thrsize::bench::comp_figures {values predicted} {
     }
     if {[llength $delays]} {
         dict set figures td_ns [format %.4g [expr {1e9 * [tcl::mathfunc::max {*}$delays]}]]
+        dict set figures td_mean_ns [format %.4g [expr {1e9 * [::tcl::mathop::+ {*}$delays] / [llength $delays]}]]
         dict set figures vref_kick_mv [format %.4g [expr {1e3 * [tcl::mathfunc::max {*}$kicks]}]]
     }
 
