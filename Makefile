@@ -58,7 +58,8 @@ build/layout/comparator.gds: $(SIZING) $(PACKAGE)
 check-layout: build/layout/pnp_array.gds
 	$(PYTHON_EXE) thrsize/check_guard_ring.py build/layout/pnp_array.gds --cell pnp_array
 
-# the sizer's MOS fit at each locked corner, for mos_fit in thrsize/kit.tcl
+# the sizer's MOS fit at each locked corner and its temperature law at tt, for mos_fit and
+# mos_temperature in thrsize/kit.tcl
 characterise:
 	tclsh scripts/characterise_mos.tcl
 

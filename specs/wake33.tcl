@@ -91,4 +91,5 @@ dict create \
         delay_stages 4
         driver_w {2.0 um}
         reset_residual {3 mV}
+        oscillator_current {40 uA}
     }

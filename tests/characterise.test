@@ -94,10 +94,11 @@ test characterise-1.3 {a deck without its table line, or a column with no device
 }
 
 # The fit of kit.tcl against a fresh characterisation on the kit's models
+set characterised [file join [temporaryDirectory] characterise]
+exec [info nameofexecutable] scripts/characterise_mos.tcl $characterised
+
 test characterise-2.1 {kit.tcl holds the fit of make characterise at every locked corner} -body {
-    set out [file join [temporaryDirectory] characterise]
-    exec [info nameofexecutable] scripts/characterise_mos.tcl $out
-    set fresh [slurp [file join $out mos_fit.tcl]]
+    set fresh [slurp [file join $characterised mos_fit.tcl]]
     set result {}
     foreach {key card} $fresh {
         foreach kind {nfet pfet} {
@@ -111,8 +112,23 @@ test characterise-2.1 {kit.tcl holds the fit of make characterise at every locke
         }
     }
     list [dict keys $fresh] $result
-} -result {{{tt 27} {ss -40} {ff 125}} {}} -cleanup {
-    file delete -force $out
-}
+} -result {{{tt 27} {ss -40} {ff 125}} {}}
+
+test characterise-2.2 {kit.tcl holds the temperature law of make characterise} -body {
+    set fresh [slurp [file join $characterised mos_temperature.tcl]]
+    set result {}
+    foreach kind {nfet pfet} {
+        foreach name {vth0_per_k kp_exponent} {
+            set value [dict get $fresh $kind $name]
+            set kit [dict get $thrsize::kit::mos_temperature $kind $name]
+            if {![within $kit $value [expr {1e-4 * abs($value)}]]} {
+                lappend result "$kind $name: kit $kit, fit $value"
+            }
+        }
+    }
+    list [dict keys $fresh] $result
+} -result {{nfet pfet} {}}
+
+file delete -force $characterised
 
 cleanupTests

@@ -51,11 +51,27 @@ test equations-3.1 {the fit is looked up by process and temperature} -body {
         [dict get [thrsize::eq::mos_card nfet tt 300.15] phi]
 } -result {0.7159 0.00012691 0.8}
 
-test equations-3.2 {a process or temperature with no fit, or an unknown kind, is refused} -body {
-    list [error_of {thrsize::eq::mos_card nfet nokit 300.15}] [error_of {thrsize::eq::mos_card nfet tt 300.16}] \
-        [error_of {thrsize::eq::mos_card resistor tt 300.15}]
-} -match glob -result {{no MOS characterisation at nokit and 27.00 C, only at tt, 27 C; ss, -40 C; ff, 125 C (make characterise)}\
-    {no MOS characterisation at tt and 27.01 C*} {no resistor in the MOS characterisation at tt, 27 C}}
+test equations-3.2 {a process with no fit, or an unknown kind, is refused} -body {
+    list [error_of {thrsize::eq::mos_card nfet nokit 300.15}] [error_of {thrsize::eq::mos_card resistor tt 300.15}] \
+        [error_of {thrsize::eq::mos_card resistor tt 310.15}]
+} -result {{no MOS characterisation at nokit and 27.00 C, only at tt, 27 C; ss, -40 C; ff, 125 C (make characterise)}\
+    {no resistor in the MOS characterisation at tt, 27 C} {no resistor in the MOS characterisation at tt, 27 C}}
+
+test equations-3.9 {between fits the law moves the process's own fit} -body {
+    # ss at 27 C from ss at -40 C: vth0 1.0872 - 1.8058 mV/K x 67 K = 0.9662114 V,
+    # KP 39.087 u x (300.15 / 233.15)^-1.1681 = 29.0997 uA/V2, theta and gamma kept
+    set card [thrsize::eq::mos_card pfet ss 300.15]
+    list [within [dict get $card vth0] 0.9662114 1e-7] [within [dict get $card kp] 29.0997e-6 1e-10] \
+        [dict get $card theta] [dict get $card gamma] [dict get [thrsize::eq::mos_card nfet tt 300.15] vth0]
+} -result {1 1 0.057393 0.6451 0.77816}
+
+test equations-3.10 {a kind without a temperature law is refused off its fit, not taken flat} -body {
+    set saved $::thrsize::kit::mos_temperature
+    dict unset ::thrsize::kit::mos_temperature nfet
+    set result [list [error_of {thrsize::eq::mos_card nfet tt 310.15}] [dict get [thrsize::eq::mos_card nfet tt 300.15] kp]]
+    set ::thrsize::kit::mos_temperature $saved
+    set result
+} -result {{no temperature law for nfet, so no MOS parameters at tt and 37.00 C} 8.7303e-05}
 
 test equations-3.3 {threshold with 1 V of source-body voltage} -body {
     # 0.93074 + 0.65008 (sqrt(1.8) - sqrt(0.8)) = 0.93074 + 0.65008 x 0.447214 = 1.221465 V
@@ -392,5 +408,141 @@ test equations-10.10 {comparator range widens the least and greatest VREF, in ei
         list [format %.4f [dict get $range low]] [format %.4f [dict get $range high]]
     }
 } -result {{0.8320 1.5184} {0.8320 1.5184}}
+
+# comparator and reset
+# Hand figures of this group were worked in a separate Python calculation from the fits
+# quoted at the top and, at ss and -40 C, pfet vth0 1.0872 V, KP 39.087 uA/V2, theta 0.057393 /V.
+test equations-11.1 {copies of the mirror unit scale with W/L and count} -body {
+    # 1/2 on a 4/8 unit: ratio 1, 8 x 1 uA = 8 uA; 2/2: ratio 2, 3 x 2 uA = 6 uA
+    set tail [thrsize::eq::mirror_copies tail 2e-6 4 8 1 2 8]
+    set wide [thrsize::eq::mirror_copies tail 2e-6 4 8 2 2 3]
+    list [within [dict get $tail value] 8e-6 1e-15] [within [dict get $tail each] 1e-6 1e-15] \
+        [within [dict get $wide value] 6e-6 1e-15] [string match {*so 8.000 uA = 4.00 I} [dict get $tail line]]
+} -result {1 1 1 1}
+
+test equations-11.2 {headroom at ss and -40 C against a hand calculation, just either side of its limit} -body {
+    # I = 1.63 uA: unit 4/8 at 0.815 uA, Vov = 291.2003 mV; pair 5/0.5 at Itail / 4 = 1.63 uA,
+    # Vov = 91.5653 mV, T = 1.392 + 1.0872 + 0.0915653 = 2.5707653 V, VSD = 429.2347 mV,
+    # headroom = 429.2347 - 291.2003 = 138.0344 mV
+    set result {}
+    foreach limit {0.1380334 0.1380354} {
+        set headroom [thrsize::eq::comparator_headroom 3.0 1.392 1.63e-6 4 8 6.52e-6 5 0.5 $limit ss 233.15]
+        lappend result [within [dict get $headroom value] 0.1380344 1e-7] \
+            [regexp {: (meets|short by)[^:]*$} [dict get $headroom line] -> verdict] $verdict
+    }
+    set result
+} -result {1 1 meets 1 1 {short by}}
+
+test equations-11.3 {ramp slope is M I over C_T} -body {
+    # 4 x 2 uA / 1.45 pF = 5.517241 mV/ns
+    within [dict get [thrsize::eq::ramp_slope 4 2e-6 1.45e-12] value] 5.517241e6 1
+} -result 1
+
+test equations-11.4 {node capacitance counts gates with their overlaps and drains by their edge} -body {
+    # Cox(nfet) = 3.9 x 8.8541878e-12 / 1.16e-8 = 2.976839 fF/um2: gate 1/0.5 = 1.488420 +
+    # 2 x 0.30674 = 2.101900 fF; pfet drain 2 um (0.146 + 0.19771) x 2 = 0.687420 fF; 2.789320 fF
+    set devices [list \
+        [thrsize::cells::nmos MG {d X g N s VSS b VSS} 1 0.5] \
+        [thrsize::cells::pmos MD {d N g Y s VDD b VDD} 2 0.5] \
+        [thrsize::cells::pmos MF {d VDD g VDD s VDD b VDD} 4 0.5] \
+        [thrsize::cells::capacitor CN {c0 VSS c1 N} 2 2]]
+    set node [thrsize::eq::node_capacitance $devices N]
+    list [within [dict get $node value] 2.789320e-15 1e-21] [dict get $node gates] [dict get $node edges] \
+        [error_of {thrsize::eq::node_capacitance $devices Z}]
+} -result {1 1 1 {no device on net Z}}
+
+test equations-11.5 {gate delay from the effective drive, and a stack as one longer device} -body {
+    # nfet 1/2.5 at 3.3 V: I(3.3, 1.65) = 96.04098 uA, I(1.65, 3.3) = 13.18971 uA, Ieff 54.61534 uA,
+    # 24.59 fF x 3.3 / (2 x 54.61534 uA) = 742.8956 ps. Three pfets 3/0.5 in series are a 3/1.5:
+    # Ieff = (135.6296 + 15.26095) / 2 = 75.44526 uA, 32.81 fF x 3.3 / (2 Ieff) = 717.5600 ps
+    set single [thrsize::eq::gate_delay D1 nfet 1 2.5 1 24.59e-15 3.3]
+    set stack [thrsize::eq::gate_delay Q pfet 3 0.5 3 32.81e-15 3.3]
+    list [within [dict get $single drive] 54.61534e-6 1e-11] [within [dict get $single value] 742.8956e-12 1e-16] \
+        [within [dict get $stack value] 717.5600e-12 1e-16] [string match {Q (3 x pfet 3.00/0.50 um in series, *} [dict get $stack part]]
+} -result {1 1 1 1}
+
+test equations-11.6 {a gate that cannot turn on at its supply is refused} -body {
+    error_of {thrsize::eq::gate_delay X nfet 1 0.5 1 10e-15 0.7}
+} -result {X: the nfet of 1.00/0.50 um has no drive at VDD = 0.70 V}
+
+test equations-11.7 {comparator delay with the second stage taking all of Istage, and before it} -body {
+    # S = 5 mV/ns, Itail = Istage = 8 uA, pair 5/0.5, two loads 0.5/0.5, C_A = 6 fF:
+    # Vov1 = 114.1083 mV, gm1 = 70.10885 uS, Vov2 = 303.0402 mV,
+    # a = gm1 S / (2 C_A Vov2) = 9.639654e16 /s2, x reaches 1 at 1 / sqrt(a) = 3.220841 ns.
+    # C_C = 9 fF: C is at 8 uA / 9 fF x 7/15 x 3.220841 ns = 1.336053 V there, and VDD / 2 at
+    # 3.220841 + (1.65 - 1.336053) / (8 uA / 9 fF) = 3.574032 ns.
+    # C_C = 4 fF: (8 uA / 4 fF) (2 a t^3 / 3 - a^2 t^5 / 5) = 1.65 V at 2.502801 ns, before x = 1.
+    set saturated [thrsize::eq::comparator_delay 5e6 8e-6 8e-6 5 0.5 0.5 0.5 2 6e-15 9e-15 3.3]
+    set early [thrsize::eq::comparator_delay 5e6 8e-6 8e-6 5 0.5 0.5 0.5 2 6e-15 4e-15 3.3]
+    list [within [dict get $saturated gm] 70.10885e-6 1e-11] [within [dict get $saturated vov2] 0.3030402 1e-7] \
+        [within [dict get $saturated value] 3.574032e-9 1e-15] [within [dict get $early value] 2.502801e-9 1e-15] \
+        [string match {*with all of Istage from 3.221 ns} [dict get $saturated line]] \
+        [string match {*before the second stage takes all of Istage*} [dict get $early line]]
+} -result {1 1 1 1 1 1}
+
+test equations-11.8 {a ramp that overdrives the pair past its tail is refused} -body {
+    error_of {thrsize::eq::comparator_delay 5e9 8e-6 8e-6 5 0.5 0.5 0.5 2 6e-15 900e-15 3.3}
+} -match glob -result {comparator: the pair's output current * at the trip is past the tail's 8.000 uA, so the pair slews and this delay does not hold}
+
+test equations-11.9 {paths add their gates, the reset width and t_d add their parts} -body {
+    # chain 3.25 ns + falling 0.76 ns - rising 0.33 ns = 3.68 ns; t_d = 3.6 + 1.14 + 3.68 = 8.42 ns
+    set path [thrsize::eq::path_delay chain [list {value 1e-9 part a} {value 2.25e-9 part b}]]
+    set width [thrsize::eq::reset_width 3.25e-9 0.76e-9 0.33e-9]
+    set sum [thrsize::eq::delay_sum 3.6e-9 1.14e-9 [dict get $width value] "at tt"]
+    list [within [dict get $path value] 3.25e-9 1e-18] [within [dict get $width value] 3.68e-9 1e-18] \
+        [within [dict get $sum value] 8.42e-9 1e-18] [string match {*= 8.420 ns at tt} [dict get $sum line]] \
+        [error_of {thrsize::eq::reset_width 0.2e-9 0.1e-9 0.3e-9}]
+} -result {1 1 1 1 {reset width: the chain's 200.0 ps and RST falling in 100.0 ps do not outlast RST rising in 300.0 ps}}
+
+test equations-11.10 {the greatest is picked in either order and judged just either side of its limit} -body {
+    set result {}
+    foreach {names values} {{tt slow_cold fast_hot} {8.4e-9 8.5e-9 8.8e-9} {fast_hot slow_cold tt} {8.8e-9 8.5e-9 8.4e-9}
+            {tt slow_cold} {2e-3 1e-3} {slow_cold tt} {1e-3 2e-3}} {
+        set pick [thrsize::eq::greatest "t" $names $values s 10e-9]
+        lappend result [dict get $pick worst]
+    }
+    lappend result [string match {*, within 8.800 ns} [dict get [thrsize::eq::greatest t {a b} {8.8e-9 1e-9} s 8.8e-9] line]] \
+        [string match {*, past 8.799 ns} [dict get [thrsize::eq::greatest t {a b} {8.8e-9 1e-9} s 8.799e-9] line]]
+} -result {fast_hot fast_hot tt tt 1 1}
+
+test equations-11.11 {t_d slope and bow against a hand calculation, rising or falling, just either side of the limit} -body {
+    # t_d = 8 ns +/- 20 ps/K x + 0.1 ps/K2 x (70 - x), x = T - 273.15 K: the line through the
+    # ends has a slope of +/-20 ps/K, and the bow is 0.1 ps x 35 x 35 = 122.5 ps at 35 C
+    set kelvins {273.15 290.65 308.15 325.65 343.15}
+    set result {}
+    foreach sense {1 -1} {
+        set delays [lmap x {0 17.5 35 52.5 70} {expr {8e-9 + $sense * 20e-12 * $x + 0.1e-12 * $x * (70 - $x)}}]
+        set bow [thrsize::eq::delay_bow $kelvins $delays 0.1e-9]
+        lappend result [within [dict get $bow value] 122.5e-12 1e-18] [within [dict get $bow slope] [expr {$sense * 20e-12}] 1e-18] \
+            [regexp {(rising|falling) with temperature} [dict get $bow line] -> trend] $trend
+    }
+    foreach limit {122.6e-12 122.4e-12} {
+        lappend result [lindex [regexp -inline {(within|past) [0-9.]+ ns$} \
+            [dict get [thrsize::eq::delay_bow $kelvins $delays $limit] line]] 1]
+    }
+    lappend result [error_of {thrsize::eq::delay_bow {273.15 343.15} {8e-9 9e-9} 1e-10}]
+} -result {1 1 1 rising 1 1 1 falling within past {t_d bow: 2 temperatures and 2 delays, expected three or more of each}}
+
+test equations-11.12 {switch on-resistance against a hand calculation, and a supply under threshold refused} -body {
+    # (1 + 0.0071466 x 2.52184) / (87.303 uA/V2 x 20 x 2.52184 V) = 231.1962 Ohm, ten times for 1/0.5
+    list [within [dict get [thrsize::eq::switch_resistance 10 0.5 3.3] value] 231.1962 1e-3] \
+        [within [dict get [thrsize::eq::switch_resistance 1 0.5 3.3] value] 2311.962 1e-2] \
+        [error_of {thrsize::eq::switch_resistance 10 0.5 0.7}]
+} -result {1 1 {reset switch: VDD = 0.70 V does not turn it on}}
+
+test equations-11.13 {residual after the reset and the level the mirror holds} -body {
+    # 1.392 V x exp(-3.685 ns / (231.2 Ohm x 2.221 pF)) = 1.064163 mV; 8 uA x 231.2 Ohm = 1.8496 mV
+    set residual [thrsize::eq::reset_residual tt 1.392 3.685e-9 231.2 2.221e-12 8e-6]
+    list [within [dict get $residual value] 1.064163e-3 1e-9] [within [dict get $residual held] 1.8496e-3 1e-10]
+} -result {1 1}
+
+test equations-11.14 {logic current and the oscillator budget by hand, either side of the plan} -body {
+    # 262 fF x 3.3 V x 2 x 2.2 MHz = 3.80424 uA; 2 + 8 + 1 + (8 + 8 + 3.8) = 30.8 uA
+    set logic [thrsize::eq::logic_current 262e-15 3.3 2.2e6 30]
+    set budget [thrsize::eq::oscillator_budget 2e-6 8e-6 1e-6 8e-6 8e-6 3.8e-6 40e-6]
+    list [within [dict get $logic value] 3.80424e-6 1e-12] [within [dict get $budget value] 30.8e-6 1e-12] \
+        [within [dict get $budget comparator] 19.8e-6 1e-12] [string match {*, within the plan's 40.00 uA} [dict get $budget line]] \
+        [string match {*, past the plan's 30.79 uA} [dict get [thrsize::eq::oscillator_budget 2e-6 8e-6 1e-6 8e-6 8e-6 3.8e-6 30.79e-6] line]]
+} -result {1 1 1 1 1}
 
 cleanupTests

@@ -96,6 +96,25 @@ test spec-3.7 {stretch flag that is no flag} -body {
     load_error $file
 } -match glob -result {*: limits calibrated_error_full stretch is 'yes', expected 0 or 1}
 
+# the comparator's keys, missing or garbled
+set number 7
+foreach {case change expected} {
+    no_headroom {unset {targets comparator_headroom}} {missing key targets comparator_headroom}
+    no_residual {unset {targets reset_residual}} {missing key targets reset_residual}
+    no_budget {unset {targets oscillator_current}} {missing key targets oscillator_current}
+    no_stages {unset {targets delay_stages}} {missing key targets delay_stages}
+    headroom_volts {set {targets comparator_headroom} {0.15 V}} {targets comparator_headroom has the unit 'V', expected mV}
+    residual_text {set {targets reset_residual} {few mV}} {targets reset_residual is 'few', expected a number in mV}
+    bow_bare {set {targets delay_bow} 0.1} {targets delay_bow is '0.1', expected a number and the unit ns}
+    stages_half {set {targets delay_stages} 4.5} {targets delay_stages is '4.5', expected a whole number}
+    budget_text {set {targets oscillator_current} {forty uA}} {targets oscillator_current is 'forty', expected a number in uA}
+} {
+    set file [spec_case $case $change]
+    test spec-3.[incr number] "comparator key: $case" -body {
+        load_error $file
+    } -result "spec $file: $expected"
+}
+
 # one case just past each range limit
 set number 0
 foreach {case change expected} {
@@ -185,6 +204,14 @@ foreach {case change expected} {
         {targets bank_off 10000.1 fF is above 10000 fF}
     columns_low {set {targets mim_columns} 1}
         {targets mim_columns 1 is below 2}
+    headroom_high {set {targets comparator_headroom} {1000.1 mV}}
+        {targets comparator_headroom 1000.1 mV is above 1000 mV}
+    residual_small {set {targets reset_residual} {0.009 mV}}
+        {targets reset_residual 0.009 mV is below 0.01 mV}
+    stages_low {set {targets delay_stages} 1}
+        {targets delay_stages 1 is below 2}
+    budget_zero {set {targets oscillator_current} {0 uA}}
+        {targets oscillator_current 0 uA must be above 0}
 } {
     set file [spec_case $case $change]
     test spec-4.[incr number] "out of range: $case" -body {

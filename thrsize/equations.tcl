@@ -264,21 +264,44 @@ proc thrsize::eq::unit_length {name resistance units kelvin {res typical} {proce
         = [format %.4f $exact] um, [format %.3f $value] um on the $grid um grid"
 }
 
-# Fitted MOS parameters of one kind at a characterised process and temperature
+# Fitted MOS parameters of one kind at a process and temperature: the fit itself where
+# one was made there, else the fit of that process nearest in temperature moved by the
+# temperature law
 proc thrsize::eq::mos_card {kind process kelvin} {
     set celsius [expr {$kelvin - $::thrsize::kit::zero_celsius}]
+    set nearest {}
     foreach {key card} $::thrsize::kit::mos_fit {
         lassign $key fitted_process fitted_celsius
-        if {$fitted_process eq $process && abs($fitted_celsius - $celsius) < 1e-6} {
-            if {![dict exists $card $kind]} {
-                error "no $kind in the MOS characterisation at $process, $fitted_celsius C"
-            }
-            return [dict merge [dict get $card $kind] [dict create phi [dict get $card phi]]]
+        if {$fitted_process ne $process} {
+            continue
+        }
+        if {![dict exists $card $kind]} {
+            error "no $kind in the MOS characterisation at $process, $fitted_celsius C"
+        }
+        set distance [expr {abs($fitted_celsius - $celsius)}]
+        if {$nearest eq "" || $distance < [lindex $nearest 0]} {
+            set nearest [list $distance $fitted_celsius [dict merge [dict get $card $kind] \
+                [dict create phi [dict get $card phi]]]]
         }
     }
-    set known [lmap {key card} $::thrsize::kit::mos_fit {join $key {, }}]
-    error "no MOS characterisation at $process and [format %.2f $celsius] C, only at\
-        [join $known { C; }] C (make characterise)"
+    if {$nearest eq ""} {
+        set known [lmap {key card} $::thrsize::kit::mos_fit {join $key {, }}]
+        error "no MOS characterisation at $process and [format %.2f $celsius] C, only at\
+            [join $known { C; }] C (make characterise)"
+    }
+    lassign $nearest distance fitted_celsius card
+    if {$distance < 1e-6} {
+        return $card
+    }
+
+    if {![dict exists $::thrsize::kit::mos_temperature $kind]} {
+        error "no temperature law for $kind, so no MOS parameters at $process and [format %.2f $celsius] C"
+    }
+    set law [dict get $::thrsize::kit::mos_temperature $kind]
+    set fitted [expr {$fitted_celsius + $::thrsize::kit::zero_celsius}]
+    dict set card vth0 [expr {[dict get $card vth0] + [dict get $law vth0_per_k] * ($kelvin - $fitted)}]
+    dict set card kp [expr {[dict get $card kp] * pow($kelvin / $fitted, [dict get $law kp_exponent])}]
+    return $card
 }
 
 # Threshold magnitude with the body effect
@@ -785,4 +808,260 @@ proc thrsize::eq::comparator_range {vrefs sigma} {
     dict create value [list $low $high] low $low high $high line \
         "comparator input = VREF (1 -/+ 3 sigma) = [si $least V] x (1 - 3 x [format %.1f [expr {100 * $sigma}]] %)\
         to [si $most V] x (1 + 3 x [format %.1f [expr {100 * $sigma}]] %) = [si $low V] to [si $high V]"
+}
+
+# Comparator and reset
+
+# Copies of the mirror unit (I / 2 in the core's unit W/L) at the same gate voltage
+proc thrsize::eq::mirror_copies {name current unit_width unit_length width length count} {
+    set ratio [expr {($width / double($length)) / ($unit_width / double($unit_length))}]
+    set each [expr {$ratio * $current / 2.0}]
+    set value [expr {$count * $each}]
+    dict create value $value each $each line \
+        "$name = $count copies on PG of [ratio_text $width $length], each (W/L) / (W/L)unit x I / 2 =\
+        [format %.3f $ratio] x [si [expr {$current / 2.0}] A] = [si $each A], so [si $value A]\
+        = [format %.2f [expr {$value / $current}]] I"
+}
+
+# The tail keeps its headroom with VREF at the top of the comparator's input. At the
+# crossing each pair device carries a quarter of the tail, on its own well, so T sits one
+# |VGS| above VREF. The tail copies share PG with the mirror unit at the same current
+# density, so the unit's overdrive is their saturation voltage.
+proc thrsize::eq::comparator_headroom {vdd vref current unit_width unit_length tail pair_width pair_length
+        limit {process tt} {kelvin 300.15}} {
+    set unit [overdrive pfet [expr {$current / 2.0}] $unit_width $unit_length $process $kelvin]
+    set pair [overdrive pfet [expr {$tail / 4.0}] $pair_width $pair_length $process $kelvin]
+    set vgs [expr {[dict get $pair threshold] + [dict get $pair vov]}]
+    set node [expr {$vref + $vgs}]
+    set drop [expr {$vdd - $node}]
+    set saturation [dict get $unit vov]
+    set value [expr {$drop - $saturation}]
+    set verdict [expr {$value >= $limit ? "meets" : "short by [si [expr {$limit - $value}] V]"}]
+    dict create value $value node $node drop $drop saturation $saturation line \
+        "headroom = VDD - (VREF + |VGS| of the pair at Itail / 4) - Vov of the mirror unit at I / 2\
+        = [format %.2f $vdd] V - ([si $vref V] + [si [dict get $pair threshold] V] + [si [dict get $pair vov] V])\
+        - [si $saturation V] = [si $drop V] - [si $saturation V] = [si $value V] at $process,\
+        [kelvin_text $kelvin], against [si $limit V]: $verdict"
+}
+
+# Ramp slope from the mirror current into C_T
+proc thrsize::eq::ramp_slope {ratio current capacitance} {
+    set value [expr {$ratio * $current / $capacitance}]
+    dict create value $value line \
+        "S = M I / C_T = $ratio x [si $current A] / [si $capacitance F] = [format %.3f [expr {1e-6 * $value}]] mV/ns"
+}
+
+# Capacitance on a net at zero bias: each gate with its channel and both overlaps, each
+# drain or source with its gate-side junction edge and overlap. A schematic gives no
+# diffusion areas, as in the ramp's capacitance, so none count here.
+proc thrsize::eq::node_capacitance {devices net} {
+    set value 0.0
+    set gates 0
+    set edges 0
+    foreach device $devices {
+        set kind [dict get $device kind]
+        if {$kind ni {nfet pfet}} {
+            continue
+        }
+        set width [dict get $device w]
+        set length [dict get $device l]
+        set pins [dict get $device pins]
+        dict with ::thrsize::kit::mos_junction $kind {}
+        if {[dict get $pins g] eq $net} {
+            set oxide [expr {1e3 * $::thrsize::kit::epsrox * $::thrsize::kit::epsilon_0 / [set ::thrsize::kit::${kind}_tox]}]
+            set value [expr {$value + $oxide * $width * $length + 2 * $cgo * $width}]
+            incr gates
+        }
+        foreach pin {d s} {
+            if {[dict get $pins $pin] eq $net} {
+                set value [expr {$value + ($cjswg + $cgo) * $width}]
+                incr edges
+            }
+        }
+    }
+    if {!$gates && !$edges} {
+        error "no device on net $net"
+    }
+    set value [expr {1e-15 * $value}]
+    dict create value $value gates $gates edges $edges line \
+        "C($net) = sum (Cox W L + 2 Cgo W) over $gates gates + sum (Cjswg + Cgo) W over $edges drains and sources\
+        = [si $value F]"
+}
+
+# Delay of one gate into its load, from the effective drive current of its pull-up or
+# pull-down: Ieff = (I(VDD, VDD / 2) + I(VDD / 2, VDD)) / 2, for |VGS| and |VDS|, which
+# stands in for the slow edge at its input. A stack of n devices counts as one n times
+# as long.
+proc thrsize::eq::gate_delay {name kind width length stack load vdd {process tt} {kelvin 300.15}} {
+    set stacked [expr {$stack * $length}]
+    set half [expr {$vdd / 2.0}]
+    set high [mos_current $kind $vdd $half 0 $width $stacked $process $kelvin]
+    set low [mos_current $kind $half $vdd 0 $width $stacked $process $kelvin]
+    set drive [expr {($high + $low) / 2.0}]
+    if {$drive <= 0} {
+        error "$name: the $kind of [ratio_text $width $length] has no drive at VDD = [format %.2f $vdd] V"
+    }
+    set value [expr {$load * $vdd / (2.0 * $drive)}]
+    set device [expr {$stack > 1 ? "$stack x $kind [ratio_text $width $length] in series" : "$kind [ratio_text $width $length]"}]
+    dict create name $name value $value drive $drive part \
+        "$name ($device, Ieff [si $drive A] into [si $load F]) [si $value s]" line \
+        "$name: $device into [si $load F], Ieff = ([si $high A] + [si $low A]) / 2 = [si $drive A],\
+        t = C VDD / (2 Ieff) = [si $value s]"
+}
+
+# Comparator from the ramp crossing VREF to C at VDD / 2. The pair's output current
+# gm1 S t charges A, so A falls by gm1 S t^2 / (2 C_A). The second stage then lets
+# Istage (2x - x^2) into C, x = dA / Vov2, and all of Istage once x reaches 1.
+proc thrsize::eq::comparator_delay {slope tail stage pair_width pair_length load_width load_length load_count
+        cap_a cap_c vdd {process tt} {kelvin 300.15}} {
+    set vov1 [dict get [overdrive pfet [expr {$tail / 4.0}] $pair_width $pair_length $process $kelvin] vov]
+    set gm [expr {$tail / $vov1}]
+    set vov2 [dict get [overdrive nfet [expr {$stage / double($load_count)}] $load_width $load_length $process $kelvin] vov]
+    set rate [expr {$gm * $slope / (2.0 * $cap_a * $vov2)}]
+    set full [expr {1.0 / sqrt($rate)}]
+    set scale [expr {$stage / $cap_c}]
+    set reached [expr {$scale * 7.0 / 15.0 * $full}]
+    set target [expr {$vdd / 2.0}]
+    if {$target <= $reached} {
+        set low 0.0
+        set high $full
+        for {set pass 0} {$pass < 60} {incr pass} {
+            set time [expr {($low + $high) / 2.0}]
+            set level [expr {$scale * (2.0 * $rate * $time ** 3 / 3.0 - $rate ** 2 * $time ** 5 / 5.0)}]
+            if {$level < $target} {
+                set low $time
+            } else {
+                set high $time
+            }
+        }
+        set value [expr {($low + $high) / 2.0}]
+        set regime "before the second stage takes all of Istage at [si $full s]"
+    } else {
+        set value [expr {$full + ($target - $reached) / $scale}]
+        set regime "with all of Istage from [si $full s]"
+    }
+    set drive [expr {$gm * $slope * $value}]
+    if {$drive > $tail} {
+        error "comparator: the pair's output current [si $drive A] at the trip is past the tail's [si $tail A],\
+            so the pair slews and this delay does not hold"
+    }
+    dict create value $value gm $gm vov2 $vov2 line \
+        "comparator to C at VDD / 2, S = [format %.3f [expr {1e-6 * $slope}]] mV/ns: gm1 = Itail / Vov1 =\
+        [si $tail A] / [si $vov1 V] = [si $gm S], Vov2 = [si $vov2 V] at Istage / $load_count in\
+        [ratio_text $load_width $load_length], C_A = [si $cap_a F], C_C = [si $cap_c F]; A falls by\
+        gm1 S t^2 / (2 C_A), C rises at Istage (2x - x^2) / C_C, x = dA / Vov2, and reaches\
+        [si $target V] at [si $value s] $regime"
+}
+
+# A chain of gate delays, each a dict of its value and the part that it prints
+proc thrsize::eq::path_delay {name stages} {
+    set value 0.0
+    set parts {}
+    foreach stage $stages {
+        set value [expr {$value + [dict get $stage value]}]
+        lappend parts [dict get $stage part]
+    }
+    dict create value $value line "$name, t = C VDD / (2 Ieff) with Ieff = (I(VDD, VDD / 2) + I(VDD / 2, VDD)) / 2:\
+        [join $parts {, }]; [si $value s] in all"
+}
+
+# RST is high from the end of the logic to RST rising until it falls again: the delay
+# chain, Q falling and the driver falling, less the driver rising
+proc thrsize::eq::reset_width {chain fall rise} {
+    set value [expr {$chain + $fall - $rise}]
+    if {$value <= 0} {
+        error "reset width: the chain's [si $chain s] and RST falling in [si $fall s] do not outlast\
+            RST rising in [si $rise s]"
+    }
+    dict create value $value line \
+        "reset width = delay chain + Q and RST falling - RST rising = [si $chain s] + [si $fall s] - [si $rise s]\
+        = [si $value s]"
+}
+
+# t_d from the ramp reaching VREF until RST falls at VDD / 2 and the ramp starts again
+proc thrsize::eq::delay_sum {comparator logic width {where {}}} {
+    set value [expr {$comparator + $logic + $width}]
+    dict create value $value line \
+        "t_d = comparator + logic to RST rising + reset width = [si $comparator s] + [si $logic s] + [si $width s]\
+        = [si $value s][expr {$where eq "" ? "" : " $where"}]"
+}
+
+# The greatest of a figure over named points, within a limit or past it
+proc thrsize::eq::greatest {what names values unit limit} {
+    set value [tcl::mathfunc::max {*}$values]
+    set worst [lindex $names [lsearch -real -exact $values $value]]
+    set parts [lmap name $names item $values {string cat "$name " [si $item $unit]}]
+    set verdict [expr {$value <= $limit ? "within" : "past"}]
+    dict create value $value worst $worst line \
+        "$what: [join $parts {, }], the greatest [si $value $unit] at $worst, $verdict [si $limit $unit]"
+}
+
+# Slope and bow of t_d over temperature: the line through the end points and the largest
+# distance from it
+proc thrsize::eq::delay_bow {kelvins delays limit} {
+    if {[llength $kelvins] < 3 || [llength $kelvins] != [llength $delays]} {
+        error "t_d bow: [llength $kelvins] temperatures and [llength $delays] delays, expected three or more of each"
+    }
+    set from [lindex $kelvins 0]
+    set to [lindex $kelvins end]
+    set first [lindex $delays 0]
+    set slope [expr {([lindex $delays end] - $first) / double($to - $from)}]
+    set value 0.0
+    foreach kelvin $kelvins delay $delays {
+        set value [expr {max($value, abs($delay - $first - $slope * ($kelvin - $from)))}]
+    }
+    set verdict [expr {$value <= $limit ? "within" : "past"}]
+    set trend [expr {$slope > 0 ? "rising" : $slope < 0 ? "falling" : "flat"}]
+    dict create value $value slope $slope line \
+        "t_d at tt: [join [lmap kelvin $kelvins delay $delays {format "%.3f ns at %.2f K" [expr {1e9 * $delay}] $kelvin}] {, }];\
+        slope [format %+.4f [expr {1e9 * $slope}]] ns/K ($trend with temperature), bow [format %.4f [expr {1e9 * $value}]] ns,\
+        $verdict [format %.2f [expr {1e9 * $limit}]] ns"
+}
+
+# On-resistance of the reset switch, KP W/L Vov / (1 + theta Vov) at VDS = 0
+proc thrsize::eq::switch_resistance {width length vdd {process tt} {kelvin 300.15}} {
+    set card [mos_card nfet $process $kelvin]
+    set vov [expr {$vdd - [dict get $card vth0]}]
+    if {$vov <= 0} {
+        error "reset switch: VDD = [format %.2f $vdd] V does not turn it on"
+    }
+    set value [expr {(1 + [dict get $card theta] * $vov) * $length / ($width * [dict get $card kp] * $vov)}]
+    dict create value $value line \
+        "R_on = (1 + theta Vov) / (KP W/L Vov) = [format %.4f [expr {1 + [dict get $card theta] * $vov}]] /\
+        ([si [dict get $card kp] A/V2] x [format %.2f [expr {$width / $length}]] x [si $vov V]) = [si $value Ohm]\
+        at $process, [format %.2f $vdd] V, [kelvin_text $kelvin]"
+}
+
+# What the reset width leaves on C_T: VREF exp(-t_w / (R_on C)). The mirror keeps
+# running into the switch, so RAMP also holds M I R_on until the switch opens, which no
+# width removes.
+proc thrsize::eq::reset_residual {name vref width resistance capacitance current} {
+    set constant [expr {$resistance * $capacitance}]
+    set value [expr {$vref * exp(-$width / $constant)}]
+    set held [expr {$current * $resistance}]
+    dict create value $value held $held line \
+        "$name: residual = VREF exp(-t_w / (R_on C)) = [si $vref V] x exp(-[si $width s] / ([si $resistance Ohm]\
+        x [si $capacitance F])) = [si $value V], beside M I R_on = [si $current A] x [si $resistance Ohm]\
+        = [si $held V] held while the switch conducts"
+}
+
+# Average logic current: each net charged once a ramp, two ramps an OSC period
+proc thrsize::eq::logic_current {capacitance vdd frequency count} {
+    set value [expr {$capacitance * $vdd * 2 * $frequency}]
+    dict create value $value line \
+        "logic = C VDD 2 f_OSC = [si $capacitance F] over $count nets x [format %.2f $vdd] V x 2 x\
+        [si $frequency Hz] = [si $value A]"
+}
+
+# The comparator's share of the oscillator's budget: VREF, the ramp with its cascode
+# bias unit, and the comparator with its logic
+proc thrsize::eq::oscillator_budget {reference ramp bias tail stage logic budget} {
+    set comparator [expr {$tail + $stage + $logic}]
+    set value [expr {$reference + $ramp + $bias + $comparator}]
+    set verdict [expr {$value <= $budget ? "within" : "past"}]
+    dict create value $value comparator $comparator line \
+        "I(VREF, ramp, comparator) = [si $reference A] + [si $ramp A] + [si $bias A] (bias) + comparator\
+        ([si $tail A] + [si $stage A] + [si $logic A] logic = [si $comparator A],\
+        [format %.0f [expr {100 * $comparator / $budget}]] % of the plan) = [si $value A], $verdict the plan's\
+        [si $budget A]"
 }

@@ -126,8 +126,10 @@ namespace eval thrsize::kit {
         fs {nw_rs_mult 1.9  polycd 0.0}
     }
 
-    # Oxide of pfet_g5v0d10v5, models_fet.spice (toxe of every phv_model bin), m
+    # Oxide of pfet_g5v0d10v5 and nfet_g5v0d10v5, models_fet.spice (toxe of every
+    # phv_model and nhv_model bin), m
     variable pfet_tox 1.175e-8
+    variable nfet_tox 1.16e-8
 
     # MOS model of the sizer, fitted to ngspice on the kit's models by `make characterise`
     # (benches/mos_char.sp, scripts/fit_mos.py) over the core's geometries at each locked
@@ -151,6 +153,15 @@ namespace eval thrsize::kit {
             nfet {vth0 0.6085 kp 5.6844e-05 theta 0.0045184 gamma 0.73108 rms_pct 12.1 max_pct 126 points 4662}
             pfet {vth0 0.7159 kp 2.3224e-05 theta 0.064892 gamma 0.65663 rms_pct 12.2 max_pct 53.5 points 4368}
         }
+    }
+
+    # Temperature law of the fit, from the fits of `make characterise` at tt and -40, 0,
+    # 27, 35, 70 and 125 C: vth0 moves by vth0_per_k, and KP goes as (T / T0)^kp_exponent
+    # (least squares on ln KP against ln T). At a temperature with no fit, the sizer
+    # applies it to the fit of the same process, keeping theta and gamma.
+    variable mos_temperature {
+        nfet {vth0_per_k -0.0014182 kp_exponent -1.6092}
+        pfet {vth0_per_k -0.0018058 kp_exponent -1.1681}
     }
     variable epsrox 3.9
 

@@ -36,6 +36,16 @@ namespace eval thrsize::size {
         ct_fixed_units mim_w mim_l
     }
 
+    # Keys of the comparator cell and its delay
+    variable comparator_keys {
+        mirror_w mirror_l hold_l reset_w reset_l cmp_tail_w cmp_tail_l cmp_tail_units cmp_pair_w
+        cmp_pair_l cmp_load_w cmp_load_l cmp_stage_units cmp_filter_w cmp_filter_l cmp_filter_units
+        logic_w logic_l delay_w delay_l delay_stages driver_w
+    }
+
+    # Nets of the comparator cell that carry bias rather than logic
+    variable analog_nets {VDD VSS PWRUP PD PG VREF RAMP T A B C}
+
     # Temperatures of the VREF and f_OSC lines, C
     variable oscillator_temps {-40 0 27 70 125}
 
@@ -329,18 +339,19 @@ proc thrsize::size::oscillator {spec sizing kelvin current unit} {
     variable corners
     variable oscillator_temps
     set targets [dict get $spec targets]
+    set frequency [expr {[number $targets frequency] * 1e6}]
+    set nominal [design_delay $sizing $kelvin $current [number $targets reference_voltage] $frequency]
     set design [dict create \
         target [number $targets reference_voltage] \
         reference [number $targets reference_ratio] \
         ratio [number $targets ramp_ratio] \
-        frequency [expr {[number $targets frequency] * 1e6}] \
-        delay [expr {[number $targets comparator_delay] * 1e-9}] \
+        frequency $frequency \
+        delay [dict get $nominal value] \
         vref_bow [expr {[number $targets vref_bow] / 100.0}] \
         delay_bow [expr {[number $targets delay_bow] * 1e-9}] \
         at $kelvin]
     set reference [dict get $design reference]
     set ratio [dict get $design ratio]
-    set frequency [dict get $design frequency]
     set delay [dict get $design delay]
     set lines {}
 
@@ -348,7 +359,16 @@ proc thrsize::size::oscillator {spec sizing kelvin current unit} {
     set copies [thrsize::eq::copies $reference $ratio]
     lappend lines [dict get $copies line]
     set stored [dict create vref_units [dict get $copies vref_units] ramp_units [dict get $copies ramp_units] \
-        reference_ratio $reference ramp_ratio $ratio td_ns [format %.6g [expr {1e9 * $delay}]]]
+        reference_ratio $reference ramp_ratio $ratio design_temp_c [number $targets temperature]]
+
+    # t_d at the design point, which C_T and f_OSC take
+    lappend lines {*}[dict get $nominal lines]
+    foreach {key value scale} [list td_ns $delay 1e9 td_comparator_ns [dict get $nominal comparator] 1e9 \
+            td_logic_ns [dict get $nominal logic] 1e9 reset_width_ns [dict get $nominal width] 1e9 \
+            td_slope_mv_ns [dict get $nominal slope] 1e-6 tail_cmp_ua [dict get $nominal tail] 1e6 \
+            stage_cmp_ua [dict get $nominal stage] 1e6] {
+        dict set stored $key [format %.6g [expr {$scale * $value}]]
+    }
 
     # R_A by the rule, R_B for the target VREF
     set points [core_points $spec $sizing]
@@ -412,6 +432,12 @@ proc thrsize::size::oscillator {spec sizing kelvin current unit} {
     # comparator input
     set range [thrsize::eq::comparator_range $vrefs [expr {[number $targets vref_mismatch] / 100.0}]]
     lappend lines [dict get $range line]
+
+    # comparator at the corners and over temperature, the reset's residual and the budget
+    set checks [comparator_checks $targets [dict merge $sizing $stored] $design [dict get $tables signoff] \
+        [dict get $range high] $current $nominal]
+    lappend lines {*}[dict get $checks lines]
+    set stored [dict merge $stored [dict get $checks stored]]
 
     foreach {key value} [list \
             vref_v $vref_v \
@@ -742,6 +768,7 @@ proc thrsize::size::predict_current {process vdd temp_c res {file build/sizing/w
 # f_OSC in MHz at one corner and trim code, in the sign-off model, for the benches' post
 # scripts. The ramp takes g M I, and C_eff at the code holds the wiring, the bottom plates
 # of the bits that are off, the fixed part and the bits that are on, at the corner's MiM.
+# t_d is the sizing's, at the design point, as the trim codes take it.
 proc thrsize::size::predict_ramp {process vdd temp_c res cap code {file build/sizing/wake33.tcl}} {
     set sizing [load $file]
     foreach key {ramp_gain ramp_wiring_ff bank_off_ff} {
@@ -815,4 +842,260 @@ proc thrsize::size::reference {} {
         [format %.1f $ratio] at unit mirror gain, and gives VREF = [thrsize::eq::si [dict get $published_vref value] V]"
     dict create lines $lines current $current vref [dict get $vref value] ratio $ratio \
         published_vref [dict get $published_vref value]
+}
+
+# Gates of the reset path as the comparator cell draws them, each a list of name, kind,
+# width, length, stack depth and the net that it drives, in four groups: the comparator's
+# inverters, the logic to RST rising, the delay chain from Q to D, and Q and RST falling
+proc thrsize::size::reset_gates {sizing} {
+    foreach key {logic_w logic_l delay_w delay_l delay_stages driver_w} {
+        set $key [dict get $sizing $key]
+    }
+    if {$delay_stages % 2} {
+        error "a delay chain of $delay_stages stages leaves D opposite to Q, so the reset never ends"
+    }
+    set n $logic_w
+    set l $logic_l
+    set chain {}
+    for {set i 1} {$i <= $delay_stages} {incr i} {
+        set net [expr {$i == $delay_stages ? "D" : "D$i"}]
+        if {$i % 2} {
+            lappend chain [list "$net falls" nfet $delay_w $delay_l 1 $net]
+        } else {
+            lappend chain [list "$net rises" pfet [expr {2 * $delay_w}] $delay_l 1 $net]
+        }
+    }
+    dict create \
+        comparator [list [list "CB falls" nfet [expr {2 * $n}] $l 1 CB] [list "CMP rises" pfet [expr {4 * $n}] $l 1 CMP]] \
+        logic [list [list "N1 falls" nfet $n $l 1 N1] [list "Q rises" pfet [expr {6 * $n}] $l 3 Q] \
+            [list "RSTB falls" nfet $n $l 1 RSTB] [list "RST rises" pfet [expr {2 * $driver_w}] $l 1 RST]] \
+        chain $chain \
+        fall [list [list "Q falls" nfet $n $l 1 Q] [list "RSTB rises" pfet [expr {2 * $n}] $l 1 RSTB] \
+            [list "RST falls" nfet $driver_w $l 1 RST]]
+}
+
+# Devices on the comparator's nets: the cell's own and the ramp's reset switch on RST
+proc thrsize::size::comparator_devices {sizing} {
+    set devices [dict get [thrsize::cells::comparator $sizing] devices]
+    lappend devices [thrsize::cells::nmos MRS {d RAMP g RST s VSS b VSS} [dict get $sizing reset_w] \
+        [dict get $sizing reset_l]]
+}
+
+# t_d at one point from the comparator cell at the sizing's geometry and the ramp's
+# slope there: the value, its parts and the lines that print it
+proc thrsize::size::delay_at {sizing process vdd kelvin current slope} {
+    variable comparator_keys
+    foreach key $comparator_keys {
+        if {![dict exists $sizing $key] || ![thrsize::spec::is_number [dict get $sizing $key]]} {
+            error "t_d: no number $key in the sizing"
+        }
+        set $key [dict get $sizing $key]
+    }
+    set tail [thrsize::eq::mirror_copies tail $current $mirror_w $mirror_l $cmp_tail_w $cmp_tail_l $cmp_tail_units]
+    set stage [thrsize::eq::mirror_copies "second stage" $current $mirror_w $mirror_l $cmp_tail_w $cmp_tail_l \
+        $cmp_stage_units]
+    set devices [comparator_devices $sizing]
+    set cap_a [thrsize::eq::node_capacitance $devices A]
+    set cap_c [thrsize::eq::node_capacitance $devices C]
+    set comparator [thrsize::eq::comparator_delay $slope [dict get $tail value] [dict get $stage value] \
+        $cmp_pair_w $cmp_pair_l $cmp_load_w $cmp_load_l 2 [dict get $cap_a value] [dict get $cap_c value] \
+        $vdd $process $kelvin]
+
+    set gates [reset_gates $sizing]
+    set paths {}
+    foreach group {comparator logic chain fall} {
+        set stages {}
+        foreach gate [dict get $gates $group] {
+            lassign $gate name kind width length stack net
+            set load [dict get [thrsize::eq::node_capacitance $devices $net] value]
+            lappend stages [thrsize::eq::gate_delay $name $kind $width $length $stack $load $vdd $process $kelvin]
+        }
+        dict set paths $group $stages
+    }
+    set inverters [thrsize::eq::path_delay "comparator's inverters" [dict get $paths comparator]]
+    set logic [thrsize::eq::path_delay "logic to RST rising" [dict get $paths logic]]
+    set chain [thrsize::eq::path_delay "delay chain" [dict get $paths chain]]
+    set fall [thrsize::eq::path_delay "Q and RST falling" [dict get $paths fall]]
+    set rise [expr {[dict get [lindex [dict get $paths logic] 2] value] + [dict get [lindex [dict get $paths logic] 3] value]}]
+    set width [thrsize::eq::reset_width [dict get $chain value] [dict get $fall value] $rise]
+    set total [expr {[dict get $comparator value] + [dict get $inverters value]}]
+    set sum [thrsize::eq::delay_sum $total [dict get $logic value] [dict get $width value] \
+        "at $process, [format %.2f $vdd] V, [thrsize::eq::kelvin_text $kelvin]"]
+    dict create value [dict get $sum value] comparator $total logic [dict get $logic value] \
+        width [dict get $width value] tail [dict get $tail value] stage [dict get $stage value] \
+        lines [lmap part [list $tail $stage $cap_a $cap_c $comparator $inverters $logic $chain $fall $width $sum] {
+            dict get $part line
+        }]
+}
+
+# t_d at the design point. The slope is VREF / (1 / (2 f) - t_d) with VREF at its target,
+# because R_B is not chosen yet, so t_d and the slope are solved over fixed passes.
+proc thrsize::size::design_delay {sizing kelvin current target frequency} {
+    set delay 0.0
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set ramp [expr {1.0 / (2 * $frequency) - $delay}]
+        if {$ramp <= 0} {
+            error "f_OSC = [thrsize::eq::si $frequency Hz] leaves no ramp time beside t_d = [thrsize::eq::si $delay s]"
+        }
+        set slope [expr {$target / $ramp}]
+        set result [delay_at $sizing tt [dict get $sizing supply_typ] $kelvin $current $slope]
+        set delay [dict get $result value]
+    }
+    dict set result slope $slope
+    dict set result lines [linsert [dict get $result lines] 0 \
+        "S = M I / C_T = VREF / (1 / (2 f) - t_d) = [thrsize::eq::si $target V] / ([thrsize::eq::si [expr {1.0 / (2 * $frequency)}] s]\
+        - [thrsize::eq::si $delay s]) = [format %.3f [expr {1e-6 * $slope}]] mV/ns at the design point, with VREF at\
+        its target, and t_d and S solved together over $pass passes"]
+    return $result
+}
+
+# C_T that trims a process and passives to the target at the design temperature in the
+# sign-off model, with the sizing's t_d
+proc thrsize::size::trimmed_capacitance {sizing process res} {
+    set kelvin [kelvin [dict get $sizing design_temp_c] [dict get $sizing spec_temp_min_c] [dict get $sizing spec_temp_max_c]]
+    set current [dict get [thrsize::eq::corner_current $kelvin $sizing signoff $process $res] value]
+    set unit [dict get [thrsize::eq::unit_resistor [dict get $sizing r1_l] $kelvin signoff $res $process] value]
+    set vref [dict get [thrsize::eq::vref [expr {[dict get $sizing reference_ratio] * $current}] \
+        [expr {[dict get $sizing ra_units] * $unit}] [expr {[dict get $sizing rb_units] * $unit}] \
+        $kelvin $process $res] value]
+    dict get [thrsize::eq::timing_capacitor [dict get $sizing fosc_hz] [expr {1e-9 * [dict get $sizing td_ns]}] \
+        $vref [dict get $sizing ramp_ratio] $current] value
+}
+
+# t_d in s at one point, for the benches' post scripts and the margins, in the sign-off
+# model. The ramp runs M I into the C_T that trims this process and these passives at the
+# design temperature. A current in A, the card TC's for one, takes the place of the
+# sign-off model's at the point.
+proc thrsize::size::predict_delay {process vdd temp_c res {current {}} {file build/sizing/wake33.tcl}} {
+    set sizing [load $file]
+    foreach key {td_ns design_temp_c fosc_hz ramp_ratio reference_ratio ra_units rb_units} {
+        if {![dict exists $sizing $key] || ![thrsize::spec::is_number [dict get $sizing $key]]} {
+            error "sizing $file: no number $key for the delay prediction"
+        }
+    }
+    set kelvin [predicted_corner $sizing $process $vdd $temp_c $res]
+    if {$current eq ""} {
+        set current [dict get [thrsize::eq::corner_current $kelvin $sizing signoff $process $res] value]
+    } elseif {![thrsize::spec::is_number $current] || $current <= 0 || $current > 1e-3} {
+        error "current '$current' is not a number of A above 0 and up to 1 mA"
+    }
+    set capacitance [trimmed_capacitance $sizing $process $res]
+    set slope [dict get [thrsize::eq::ramp_slope [dict get $sizing ramp_ratio] $current $capacitance] value]
+    dict get [delay_at $sizing $process $vdd $kelvin $current $slope] value
+}
+
+# The comparator beside the ramp: the tail's headroom at slow_cold with VREF at the top of
+# the input range, t_d at each corner and over the calibration range at tt, what the reset
+# leaves on C_T at each corner with the top code, and the oscillator's current budget
+proc thrsize::size::comparator_checks {targets sizing design tables vref_top current nominal} {
+    variable corners
+    variable calibration
+    variable analog_nets
+    dict with design {}
+    set lines {}
+    set stored {}
+
+    # headroom, ss, 3.0 V and -40 C
+    set cold [dict get $corners slow_cold]
+    set table [dict get $tables slow_cold]
+    set index [pick $table [dict get $cold temp]]
+    set cold_current [lindex [dict get $table currents] $index]
+    set tail [thrsize::eq::mirror_copies tail $cold_current [dict get $sizing mirror_w] [dict get $sizing mirror_l] \
+        [dict get $sizing cmp_tail_w] [dict get $sizing cmp_tail_l] [dict get $sizing cmp_tail_units]]
+    set headroom [thrsize::eq::comparator_headroom [dict get $cold vdd] $vref_top $cold_current \
+        [dict get $sizing mirror_w] [dict get $sizing mirror_l] [dict get $tail value] \
+        [dict get $sizing cmp_pair_w] [dict get $sizing cmp_pair_l] [expr {1e-3 * [number $targets comparator_headroom]}] \
+        [dict get $cold process] [lindex [dict get $table kelvins] $index]]
+    lappend lines "headroom with VREF at the top of the comparator's input range ([thrsize::eq::si $vref_top V], the sizing's,\
+        from VREF's 3 sigma of [number $targets vref_mismatch] %) at slow_cold: [dict get $headroom line]"
+    dict set stored headroom_mv [format %.6g [expr {1e3 * [dict get $headroom value]}]]
+
+    # t_d at each corner, the ramp from the corner's C_T
+    set names {}
+    set delays {}
+    set residuals {}
+    set helds {}
+    set widths {}
+    set residual_lines {}
+    set tops [dict get $sizing ct_top_code_ff]
+    foreach {name corner} $corners top $tops {
+        set table [dict get $tables $name]
+        set index [pick $table [dict get $corner temp]]
+        set kelvin [lindex [dict get $table kelvins] $index]
+        set point [lindex [dict get $table currents] $index]
+        set slope [thrsize::eq::ramp_slope $ratio $point [dict get $table capacitance]]
+        set result [delay_at $sizing [dict get $corner process] [dict get $corner vdd] $kelvin $point \
+            [dict get $slope value]]
+        lappend names $name
+        lappend delays [dict get $result value]
+        lappend widths [dict get $result width]
+        lappend lines "$name: [dict get $slope line]; [lindex [dict get $result lines] end]"
+
+        # what the reset width leaves with the top code
+        set resistance [thrsize::eq::switch_resistance [dict get $sizing reset_w] [dict get $sizing reset_l] \
+            [dict get $corner vdd] [dict get $corner process] $kelvin]
+        set residual [thrsize::eq::reset_residual $name $vref_top [dict get $result width] [dict get $resistance value] \
+            [expr {1e-15 * $top}] [expr {$ratio * $point}]]
+        lappend residual_lines [dict get $resistance line] [dict get $residual line]
+        lappend residuals [dict get $residual value]
+        lappend helds [dict get $residual held]
+    }
+    set worst [thrsize::eq::greatest "t_d at the corners" $names $delays s [expr {1e-9 * [number $targets comparator_delay]}]]
+    lappend lines [dict get $worst line]
+    dict set stored td_corner_ns [lmap value $delays {format %.6g [expr {1e9 * $value}]}]
+    dict set stored reset_width_corner_ns [lmap value $widths {format %.6g [expr {1e9 * $value}]}]
+
+    # t_d over the calibration range at tt, C_T trimmed there
+    set table [dict get $tables tt]
+    set temps [dict get $calibration calibrated_error]
+    set kelvins {}
+    set tt_delays {}
+    foreach celsius $temps {
+        set index [pick $table $celsius]
+        set kelvin [lindex [dict get $table kelvins] $index]
+        set point [lindex [dict get $table currents] $index]
+        set slope [dict get [thrsize::eq::ramp_slope $ratio $point [dict get $table capacitance]] value]
+        lappend kelvins $kelvin
+        lappend tt_delays [dict get [delay_at $sizing tt [dict get $sizing supply_typ] $kelvin $point $slope] value]
+    }
+    set bow [thrsize::eq::delay_bow $kelvins $tt_delays $delay_bow]
+    lappend lines [dict get $bow line]
+    dict set stored td_tt_temps_c $temps
+    dict set stored td_tt_ns [lmap value $tt_delays {format %.6g [expr {1e9 * $value}]}]
+    dict set stored td_slope_ns_k [format %.6g [expr {1e9 * [dict get $bow slope]}]]
+    dict set stored td_bow_ns [format %.6g [expr {1e9 * [dict get $bow value]}]]
+
+    # residual after the reset
+    set limit [expr {1e-3 * [number $targets reset_residual]}]
+    set least [thrsize::eq::greatest "residual at the corners with the top code" $names $residuals V $limit]
+    lappend lines {*}$residual_lines [dict get $least line]
+    dict set stored reset_residual_corner_mv [lmap value $residuals {format %.6g [expr {1e3 * $value}]}]
+    dict set stored reset_held_corner_mv [lmap value $helds {format %.6g [expr {1e3 * $value}]}]
+
+    # budget at the design point
+    set devices [comparator_devices $sizing]
+    set nets {}
+    foreach device $devices {
+        foreach pin {d g s} {
+            set net [dict get $device pins $pin]
+            if {$net ni $analog_nets && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    set capacitance 0.0
+    foreach net $nets {
+        set capacitance [expr {$capacitance + [dict get [thrsize::eq::node_capacitance $devices $net] value]}]
+    }
+    set vdd [dict get $sizing supply_typ]
+    set logic [thrsize::eq::logic_current $capacitance $vdd $frequency [llength $nets]]
+    set budget [thrsize::eq::oscillator_budget [expr {$reference * $current}] [expr {$ratio * $current}] \
+        [expr {$current / 2.0}] [dict get $nominal tail] [dict get $nominal stage] [dict get $logic value] \
+        [expr {1e-6 * [number $targets oscillator_current]}]]
+    lappend lines [dict get $logic line] [dict get $budget line]
+    dict set stored logic_ua [format %.6g [expr {1e6 * [dict get $logic value]}]]
+    dict set stored comparator_ua [format %.6g [expr {1e6 * [dict get $budget comparator]}]]
+    dict set stored oscillator_ua [format %.6g [expr {1e6 * [dict get $budget value]}]]
+
+    dict create lines $lines stored $stored
 }

@@ -99,6 +99,7 @@ namespace eval thrsize::spec {
             delay_stages {integer 2 16}
             driver_w {number um 0.42 100}
             reset_residual {number mV 0.01 100}
+            oscillator_current {positive uA}
         }
     }
 }

@@ -9,7 +9,7 @@ thrsize is a Tcl package that sizes, draws and characterises a duty-cycled tempe
     make ramp-runs     # ramp bench by hand, power-down current and mismatch of the core with vref and ramp, into tests/cases
     make ramp-leak     # the power-down current of the core, vref and ramp alone
     make ramp-codes    # the ramp time at every trim code of the extracted cells, into tests/cases
-    make characterise  # the sizer's MOS fit at each locked corner, for thrsize/kit.tcl
+    make characterise  # the sizer's MOS fit at each locked corner and its temperature law, for thrsize/kit.tcl
 
 `make size` sizes wake33 for the frequency window and temperature range of its spec. The sizer also takes them as options, in Hz and C and inside the spec's own, for example
 
