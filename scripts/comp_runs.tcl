@@ -183,7 +183,7 @@ if {"hand" in ${-steps}} {
         set folder [file join [simulate ${-netlist} signoff/wake33.toml comp --corner $corner] $corner]
         set simulated [thrsize::bench::read_figure [file join $folder post.log] td_ns]
         set frequency [thrsize::bench::read_figure [file join $folder post.log] freq_mhz]
-        set predicted [expr {1e9 * [thrsize::size::predict_delay {*}[corner_point $corner] $sizing_file]}]
+        set predicted [expr {1e9 * [thrsize::size::predict_delay {*}[corner_point $corner] {} $sizing_file]}]
         set values [thrsize::bench::comp_read [file join $folder run.log]]
         set crossings [lrange [dict get $values tcross] 1 9]
         if {"" in $crossings} {
