@@ -99,14 +99,25 @@ if {"off" in ${-steps}} {
                 lappend wrong "[string range $name 0 2] up to [format %.3g [thrsize::bench::read_figure $log $name]] V"
             }
         }
+        # each figure of the loop must fail its row on a number
         set figures [loop_figures $log $corner]
         if {[dict get $figures freq_mhz] != 0} {
             lappend wrong "freq_mhz [dict get $figures freq_mhz], not 0"
         }
-        set line [format "off %s: icomp_pa=%.4g osc_max_v=%.3g rst_max_v=%.3g t=%.3g a=%.3g b=%.3g c=%.3g V, freq_mhz=%s" \
+        if {[dict get $figures duty_pct] >= 30} {
+            lappend wrong "duty_pct [dict get $figures duty_pct] meets its row"
+        }
+        if {[dict get $figures td_ns] <= 10} {
+            lappend wrong "td_ns [dict get $figures td_ns] meets its row"
+        }
+        if {[dict get $figures vref_kick_mv] <= 1.2} {
+            lappend wrong "vref_kick_mv [dict get $figures vref_kick_mv] meets its row"
+        }
+        set line [format "off %s: icomp_pa=%.4g osc_max_v=%.3g rst_max_v=%.3g t=%.3g a=%.3g b=%.3g c=%.3g V, freq_mhz=%s duty_pct=%s td_ns=%s vref_kick_mv=%s" \
             $corner [thrsize::bench::read_figure $log icomp_pa] \
             [thrsize::bench::read_figure $log osc_max_v] [thrsize::bench::read_figure $log rst_max_v] \
-            {*}[lmap net {t a b c} {thrsize::bench::read_figure $log net_$net}] [dict get $figures freq_mhz]]
+            {*}[lmap net {t a b c} {thrsize::bench::read_figure $log net_$net}] \
+            {*}[lmap name {freq_mhz duty_pct td_ns vref_kick_mv} {dict get $figures $name}]]
         if {[llength $wrong]} {
             append line ", MISSED: [join $wrong {, }]"
             miss "power-down at $corner"
