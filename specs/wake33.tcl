@@ -6,6 +6,10 @@
 # RAMP and the banks, an on bank brings its node's wiring, so the bank adds less at the
 # lowest code than the line through the top code gives, and bank_off is negative.
 
+# cmp_wiring is the capacitance that the drawing adds on the comparator's delay path: every
+# capacitor on the net and the diffusion's area and outer sidewall, from signoff extract of
+# the comparator and the ramp (make comp-wiring) on the layout of 285a492 with uncommitted changes.
+
 dict create \
     name wake33 \
     supply {min {3.0 V} typ {3.3 V} max {3.6 V}} \
@@ -90,6 +94,20 @@ dict create \
         delay_l {2.5 um}
         delay_stages 4
         driver_w {2.0 um}
+        cmp_wiring {
+            A {31.3 fF}
+            C {53.5 fF}
+            CB {10.6 fF}
+            CMP {41.3 fF}
+            N1 {43.1 fF}
+            Q {77.8 fF}
+            RSTB {40.9 fF}
+            RST {53.8 fF}
+            D1 {39.1 fF}
+            D2 {37.7 fF}
+            D3 {29.6 fF}
+            D {40.7 fF}
+        }
         reset_residual {3 mV}
         oscillator_current {40 uA}
     }

@@ -890,6 +890,109 @@ proc thrsize::bench::ramp_capacitance {netlist passives} {
     return $result
 }
 
+# Capacitance in fF that the drawing adds on named nets of one subcircuit of an
+# extracted netlist: its wiring and the diffusion of the MOS terminals on it. Nets match
+# in any case, because Magic writes inner nets in lower case.
+proc thrsize::bench::drawn_capacitance {netlist cell nets} {
+    if {![file isfile $netlist]} {
+        error "no netlist $netlist"
+    }
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [thrsize::emit::spice_lines $netlist] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string equal -nocase [lindex $words 1] $cell]}]
+            incr found $inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {$inside && [llength $words] >= 4} {
+            lappend lines $words
+        }
+    }
+    if {$found != 1} {
+        error "$netlist: [expr {$found ? "$found subcircuits" : "no subcircuit"}] named $cell"
+    }
+
+    # the netlist's spelling of each net asked for, and no two spellings of one
+    set spelled {}
+    foreach words $lines {
+        foreach net [lrange $words 1 [expr {[string match -nocase x* [lindex $words 0]] ? 4 : 2}]] {
+            set key [string toupper $net]
+            if {[dict exists $spelled $key] && [dict get $spelled $key] ne $net} {
+                error "$netlist: $cell has both [dict get $spelled $key] and $net"
+            }
+            dict set spelled $key $net
+        }
+    }
+    set result {}
+    foreach net $nets {
+        if {![dict exists $spelled [string toupper $net]]} {
+            error "$netlist: no net $net in $cell"
+        }
+        dict set result $net [dict create wiring 0.0 diffusion 0.0 capacitors 0]
+    }
+    set names [dict create]
+    foreach net $nets {
+        dict set names [dict get $spelled [string toupper $net]] $net
+    }
+
+    # Every capacitor with one end on a net counts whole on it, to ground or to another
+    # net. Of the diffusion only the area and the outer sidewall count, since the gate,
+    # its overlaps and the gate-side edge are the sizer's own.
+    foreach words $lines {
+        set name [lindex $words 0]
+        if {[string match -nocase c* $name]} {
+            set farads [spice_number [lindex $words 3]]
+            foreach end [lsort -unique [lrange $words 1 2]] {
+                if {[dict exists $names $end]} {
+                    set net [dict get $names $end]
+                    dict set result $net wiring [expr {[dict get $result $net wiring] + 1e15 * $farads}]
+                    dict set result $net capacitors [expr {[dict get $result $net capacitors] + 1}]
+                }
+            }
+            continue
+        }
+        if {![string match -nocase x* $name] || [llength $words] < 6
+                || ![regexp -nocase {(n|p)fet} [lindex $words 5] -> type]} {
+            continue
+        }
+        set parameters [dict create w {} ad 0 pd 0 as 0 ps 0]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                error "$netlist: $name has '$word'"
+            }
+            dict set parameters [string tolower $key] [spice_number $value]
+        }
+        if {[dict get $parameters w] eq ""} {
+            error "$netlist: $name has no W"
+        }
+        dict with ::thrsize::kit::mos_junction [string tolower $type]fet {}
+        set width [dict get $parameters w]
+        foreach {end area perimeter} [list [lindex $words 1] ad pd [lindex $words 3] as ps] {
+            if {![dict exists $names $end]} {
+                continue
+            }
+            set net [dict get $names $end]
+            set side [expr {max([dict get $parameters $perimeter] - $width, 0.0)}]
+            dict set result $net diffusion [expr {[dict get $result $net diffusion] \
+                + $cj * [dict get $parameters $area] + $cjsw * $side}]
+        }
+    }
+    foreach net $nets {
+        if {![dict get $result $net capacitors]} {
+            error "$netlist: no capacitor on $net in $cell, so its wiring was not extracted"
+        }
+    }
+    return $result
+}
+
 # The ramp bench at tt by hand: C_T at the code with the wiring on RAMP, charged to VREF
 # by the mirror's own current, and that current against M I
 proc thrsize::bench::ramp_hand {log netlist passives sizing} {

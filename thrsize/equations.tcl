@@ -853,8 +853,9 @@ proc thrsize::eq::ramp_slope {ratio current capacitance} {
 
 # Capacitance on a net at zero bias: each gate with its channel and both overlaps, each
 # drain or source with its gate-side junction edge and overlap. A schematic gives no
-# diffusion areas, as in the ramp's capacitance, so none count here.
-proc thrsize::eq::node_capacitance {devices net} {
+# diffusion areas, as in the ramp's capacitance, so none count here. Wiring in F, when
+# given, adds to the devices and is printed apart.
+proc thrsize::eq::node_capacitance {devices net {wiring {}}} {
     set value 0.0
     set gates 0
     set edges 0
@@ -883,16 +884,20 @@ proc thrsize::eq::node_capacitance {devices net} {
         error "no device on net $net"
     }
     set value [expr {1e-15 * $value}]
-    dict create value $value gates $gates edges $edges line \
-        "C($net) = sum (Cox W L + 2 Cgo W) over $gates gates + sum (Cjswg + Cgo) W over $edges drains and sources\
-        = [si $value F]"
+    set line "C($net) = sum (Cox W L + 2 Cgo W) over $gates gates + sum (Cjswg + Cgo) W over $edges drains and sources"
+    if {$wiring eq ""} {
+        return [dict create value $value devices $value wiring 0.0 gates $gates edges $edges line "$line = [si $value F]"]
+    }
+    set total [expr {$value + $wiring}]
+    dict create value $total devices $value wiring $wiring gates $gates edges $edges line \
+        "$line + wiring = [si $value F] + [si $wiring F] = [si $total F]"
 }
 
 # Delay of one gate into its load, from the effective drive current of its pull-up or
 # pull-down: Ieff = (I(VDD, VDD / 2) + I(VDD / 2, VDD)) / 2, for |VGS| and |VDS|, which
 # stands in for the slow edge at its input. A stack of n devices counts as one n times
-# as long.
-proc thrsize::eq::gate_delay {name kind width length stack load vdd {process tt} {kelvin 300.15}} {
+# as long. The load is the devices' and the wiring in F adds to it.
+proc thrsize::eq::gate_delay {name kind width length stack load vdd {process tt} {kelvin 300.15} {wiring 0.0}} {
     set stacked [expr {$stack * $length}]
     set half [expr {$vdd / 2.0}]
     set high [mos_current $kind $vdd $half 0 $width $stacked $process $kelvin]
@@ -901,16 +906,19 @@ proc thrsize::eq::gate_delay {name kind width length stack load vdd {process tt}
     if {$drive <= 0} {
         error "$name: the $kind of [ratio_text $width $length] has no drive at VDD = [format %.2f $vdd] V"
     }
-    set value [expr {$load * $vdd / (2.0 * $drive)}]
+    set total [expr {$load + $wiring}]
+    set value [expr {$total * $vdd / (2.0 * $drive)}]
     set device [expr {$stack > 1 ? "$stack x $kind [ratio_text $width $length] in series" : "$kind [ratio_text $width $length]"}]
+    set into [expr {$wiring > 0 ? "[si $load F] + [si $wiring F] wiring" : [si $load F]}]
     dict create name $name value $value drive $drive part \
-        "$name ($device, Ieff [si $drive A] into [si $load F]) [si $value s]" line \
-        "$name: $device into [si $load F], Ieff = ([si $high A] + [si $low A]) / 2 = [si $drive A],\
+        "$name ($device, Ieff [si $drive A] into $into) [si $value s]" line \
+        "$name: $device into $into, Ieff = ([si $high A] + [si $low A]) / 2 = [si $drive A],\
         t = C VDD / (2 Ieff) = [si $value s]"
 }
 
 # Comparator from the ramp crossing VREF to C at VDD / 2. The pair's output current
-# gm1 S t charges A, so A falls by gm1 S t^2 / (2 C_A). The second stage then lets
+# gm1 S t charges A, so A falls by gm1 S t^2 / (2 C_A), until it reaches Itail at
+# ts = Itail / (gm1 S) and A falls at Itail / C_A from there. The second stage then lets
 # Istage (2x - x^2) into C, x = dA / Vov2, and all of Istage once x reaches 1.
 proc thrsize::eq::comparator_delay {slope tail stage pair_width pair_length load_width load_length load_count
         cap_a cap_c vdd {process tt} {kelvin 300.15}} {
@@ -918,17 +926,23 @@ proc thrsize::eq::comparator_delay {slope tail stage pair_width pair_length load
     set gm [expr {$tail / $vov1}]
     set vov2 [dict get [overdrive nfet [expr {$stage / double($load_count)}] $load_width $load_length $process $kelvin] vov]
     set rate [expr {$gm * $slope / (2.0 * $cap_a * $vov2)}]
-    set full [expr {1.0 / sqrt($rate)}]
+    set slew [expr {$tail / ($gm * $slope)}]
+    set swing [expr {$tail / ($cap_a * $vov2)}]
+    set at_slew [expr {$rate * $slew ** 2}]
+    if {$at_slew >= 1.0} {
+        set full [expr {1.0 / sqrt($rate)}]
+    } else {
+        set full [expr {$slew + (1.0 - $at_slew) / $swing}]
+    }
     set scale [expr {$stage / $cap_c}]
-    set reached [expr {$scale * 7.0 / 15.0 * $full}]
+    set reached [expr {$scale * [stage_charge $rate $slew $swing $full]}]
     set target [expr {$vdd / 2.0}]
     if {$target <= $reached} {
         set low 0.0
         set high $full
         for {set pass 0} {$pass < 60} {incr pass} {
             set time [expr {($low + $high) / 2.0}]
-            set level [expr {$scale * (2.0 * $rate * $time ** 3 / 3.0 - $rate ** 2 * $time ** 5 / 5.0)}]
-            if {$level < $target} {
+            if {$scale * [stage_charge $rate $slew $swing $time] < $target} {
                 set low $time
             } else {
                 set high $time
@@ -940,17 +954,32 @@ proc thrsize::eq::comparator_delay {slope tail stage pair_width pair_length load
         set value [expr {$full + ($target - $reached) / $scale}]
         set regime "with all of Istage from [si $full s]"
     }
-    set drive [expr {$gm * $slope * $value}]
-    if {$drive > $tail} {
-        error "comparator: the pair's output current [si $drive A] at the trip is past the tail's [si $tail A],\
-            so the pair slews and this delay does not hold"
-    }
-    dict create value $value gm $gm vov2 $vov2 line \
+    set slewing [expr {$slew < $value ? "the pair steers all of Itail from [si $slew s], so A falls at Itail / C_A\
+        from there" : "the pair's output current stays below Itail"}]
+    dict create value $value gm $gm vov2 $vov2 slew $slew line \
         "comparator to C at VDD / 2, S = [format %.3f [expr {1e-6 * $slope}]] mV/ns: gm1 = Itail / Vov1 =\
         [si $tail A] / [si $vov1 V] = [si $gm S], Vov2 = [si $vov2 V] at Istage / $load_count in\
         [ratio_text $load_width $load_length], C_A = [si $cap_a F], C_C = [si $cap_c F]; A falls by\
-        gm1 S t^2 / (2 C_A), C rises at Istage (2x - x^2) / C_C, x = dA / Vov2, and reaches\
+        gm1 S t^2 / (2 C_A) and $slewing; C rises at Istage (2x - x^2) / C_C, x = dA / Vov2, and reaches\
         [si $target V] at [si $value s] $regime"
+}
+
+# Integral of the second stage's share 2x - x^2 from 0 to t, in s, with x = a t^2 up to
+# the slew time ts and x(ts) + b (t - ts) after it, and 1 once x reaches 1
+proc thrsize::eq::stage_charge {rate slew swing time} {
+    set first [expr {min($time, $slew, 1.0 / sqrt($rate))}]
+    set value [expr {2.0 * $rate * $first ** 3 / 3.0 - $rate ** 2 * $first ** 5 / 5.0}]
+    set x [expr {$rate * $first ** 2}]
+    if {$time > $first && $x < 1.0 && $first >= $slew} {
+        set end [expr {min($x + $swing * ($time - $first), 1.0)}]
+        set value [expr {$value + (($end ** 2 - $end ** 3 / 3.0) - ($x ** 2 - $x ** 3 / 3.0)) / $swing}]
+        set first [expr {$first + ($end - $x) / $swing}]
+        set x $end
+    }
+    if {$time > $first} {
+        set value [expr {$value + ($time - $first)}]
+    }
+    return $value
 }
 
 # A chain of gate delays, each a dict of its value and the part that it prints

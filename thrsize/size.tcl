@@ -207,6 +207,9 @@ proc thrsize::size::solve {spec {range {}}} {
     foreach key $geometry_keys {
         dict set sizing $key [number $targets $key]
     }
+    dict set sizing cmp_wiring_ff [concat {*}[lmap {net value} [dict get $targets cmp_wiring] {
+        list $net [lindex $value 0]
+    }]]
     set lines {}
 
     # PTAT core
@@ -874,6 +877,48 @@ proc thrsize::size::reset_gates {sizing} {
             [list "RST falls" nfet $driver_w $l 1 RST]]
 }
 
+# Nets on the delay path: A and C, then each net that a gate of the reset path drives
+proc thrsize::size::path_nets {sizing} {
+    set nets {A C}
+    foreach group {comparator logic chain fall} {
+        foreach gate [dict get [reset_gates $sizing] $group] {
+            set net [lindex $gate end]
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Wiring in F on each net of the delay path, from the sizing's cmp_wiring_ff. A net
+# left out stops the delay, because a bare net would make the drawn loop look fast.
+proc thrsize::size::path_wiring {sizing nets} {
+    if {![dict exists $sizing cmp_wiring_ff]} {
+        error "t_d: no cmp_wiring_ff in the sizing"
+    }
+    set given [dict get $sizing cmp_wiring_ff]
+    if {[catch {dict size $given}] || ![llength $given]} {
+        error "t_d: cmp_wiring_ff is '$given', expected pairs of a net and a number in fF"
+    }
+    dict for {net value} $given {
+        if {$net ni $nets} {
+            error "t_d: wiring given on $net, which is not on the delay path ([join $nets {, }])"
+        }
+        if {![thrsize::spec::is_number $value] || $value < 0} {
+            error "t_d: the wiring on $net is '$value', expected a number in fF, 0 or more"
+        }
+    }
+    set result {}
+    foreach net $nets {
+        if {![dict exists $given $net]} {
+            error "t_d: no wiring on $net, which is on the delay path (cmp_wiring in the spec)"
+        }
+        dict set result $net [expr {1e-15 * [dict get $given $net]}]
+    }
+    return $result
+}
+
 # Devices on the comparator's nets: the cell's own and the ramp's reset switch on RST
 proc thrsize::size::comparator_devices {sizing} {
     set devices [dict get [thrsize::cells::comparator $sizing] devices]
@@ -895,8 +940,9 @@ proc thrsize::size::delay_at {sizing process vdd kelvin current slope} {
     set stage [thrsize::eq::mirror_copies "second stage" $current $mirror_w $mirror_l $cmp_tail_w $cmp_tail_l \
         $cmp_stage_units]
     set devices [comparator_devices $sizing]
-    set cap_a [thrsize::eq::node_capacitance $devices A]
-    set cap_c [thrsize::eq::node_capacitance $devices C]
+    set wiring [path_wiring $sizing [path_nets $sizing]]
+    set cap_a [thrsize::eq::node_capacitance $devices A [dict get $wiring A]]
+    set cap_c [thrsize::eq::node_capacitance $devices C [dict get $wiring C]]
     set comparator [thrsize::eq::comparator_delay $slope [dict get $tail value] [dict get $stage value] \
         $cmp_pair_w $cmp_pair_l $cmp_load_w $cmp_load_l 2 [dict get $cap_a value] [dict get $cap_c value] \
         $vdd $process $kelvin]
@@ -908,7 +954,8 @@ proc thrsize::size::delay_at {sizing process vdd kelvin current slope} {
         foreach gate [dict get $gates $group] {
             lassign $gate name kind width length stack net
             set load [dict get [thrsize::eq::node_capacitance $devices $net] value]
-            lappend stages [thrsize::eq::gate_delay $name $kind $width $length $stack $load $vdd $process $kelvin]
+            lappend stages [thrsize::eq::gate_delay $name $kind $width $length $stack $load $vdd $process $kelvin \
+                [dict get $wiring $net]]
         }
         dict set paths $group $stages
     }

@@ -5,8 +5,9 @@ namespace eval thrsize::spec {
     namespace ensemble create -subcommands {load}
 
     # Leaves: {number UNIT LOW HIGH} with inclusive bounds, {positive UNIT},
-    # {integer LOW HIGH}, {text} and {flag}. A unit of {} means a bare number and a
-    # bound of {} no bound, where a relation to other keys bounds the value instead.
+    # {integer LOW HIGH}, {text}, {flag} and {nets UNIT LOW HIGH}, pairs of a net and a
+    # number in the unit. A unit of {} means a bare number and a bound of {} no bound,
+    # where a relation to other keys bounds the value instead.
     variable schema {
         name {text}
         supply {
@@ -98,6 +99,7 @@ namespace eval thrsize::spec {
             delay_l {number um 0.5 20}
             delay_stages {integer 2 16}
             driver_w {number um 0.42 100}
+            cmp_wiring {nets fF 0 10000}
             reset_residual {number mV 0.01 100}
             oscillator_current {positive uA}
         }
@@ -139,7 +141,7 @@ proc thrsize::spec::read_dict {what file} {
 }
 
 proc thrsize::spec::is_leaf {node} {
-    expr {[lindex $node 0] in {number positive integer text flag}}
+    expr {[lindex $node 0] in {number positive integer text flag nets}}
 }
 
 proc thrsize::spec::check_node {file path schema value} {
@@ -180,6 +182,24 @@ proc thrsize::spec::check_leaf {file path schema value} {
         flag {
             if {$value ni {0 1}} {
                 error "spec $file: $name is '$value', expected 0 or 1"
+            }
+            return
+        }
+        nets {
+            lassign $schema kind unit low high
+            if {[catch {llength $value} count] || !$count || $count % 2} {
+                error "spec $file: $name is '$value', expected pairs of a net and a number in $unit"
+            }
+            set seen {}
+            foreach {net entry} $value {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+                    error "spec $file: $name has the net '$net', expected a net name"
+                }
+                if {[string toupper $net] in $seen} {
+                    error "spec $file: $name gives $net twice"
+                }
+                lappend seen [string toupper $net]
+                check_leaf $file [concat $path [list $net]] [list number $unit $low $high] $entry
             }
             return
         }

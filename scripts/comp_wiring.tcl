@@ -1,0 +1,90 @@
+# The comparator's wiring on the delay path, read from the extracted comparator and ramp,
+# as the spec's cmp_wiring entry (make comp-wiring)
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root thrsize]
+package require thrsize
+
+set usage "usage: tclsh scripts/comp_wiring.tcl ?-spec FILE? ?-extracted FOLDER? ?-write 0|1?"
+set options [dict create -spec specs/wake33.tcl -extracted build/extracted -write 0]
+if {[llength $argv] % 2} {
+    puts stderr $usage
+    exit 2
+}
+foreach {key value} $argv {
+    if {![dict exists $options $key]} {
+        puts stderr "comp wiring: unknown option '$key'\n$usage"
+        exit 2
+    }
+    dict set options $key $value
+}
+dict with options {}
+if {${-write} ni {0 1}} {
+    puts stderr "comp wiring: -write '${-write}', expected 0 or 1\n$usage"
+    exit 2
+}
+
+# The path's nets follow the spec's gates. The spec is read without its checks, so that
+# a stale cmp_wiring does not stop its own refresh.
+if {[catch {
+    set targets [dict get [thrsize::spec::read_dict spec ${-spec}] targets]
+    set geometry {}
+    foreach key {logic_w logic_l delay_w delay_l delay_stages driver_w} {
+        dict set geometry $key [lindex [dict get $targets $key] 0]
+    }
+    set nets [thrsize::size::path_nets $geometry]
+
+    # RST also runs through the ramp to its reset switch
+    set drawn [thrsize::bench::drawn_capacitance [file join ${-extracted} comparator.spice] comparator $nets]
+    set ramp [thrsize::bench::drawn_capacitance [file join ${-extracted} ramp.spice] ramp RST]
+    foreach part {wiring diffusion} {
+        dict set drawn RST $part [expr {[dict get $drawn RST $part] + [dict get $ramp RST $part]}]
+    }
+    set commit [thrsize::bench::run_commit]
+} message]} {
+    puts stderr "comp wiring: $message"
+    exit 1
+}
+
+puts [format "%-6s %10s %10s %10s" net wiring diffusion total]
+set entry {}
+foreach net $nets {
+    set wiring [dict get $drawn $net wiring]
+    set diffusion [dict get $drawn $net diffusion]
+    set total [format %.1f [expr {$wiring + $diffusion}]]
+    puts [format "%-6s %7.2f fF %7.2f fF %7s fF" $net $wiring $diffusion $total]
+    append entry "\n            $net {$total fF}"
+}
+set entry "cmp_wiring {$entry\n        }"
+set comment [join [list \
+    "# cmp_wiring is the capacitance that the drawing adds on the comparator's delay path: every" \
+    "# capacitor on the net and the diffusion's area and outer sidewall, from signoff extract of" \
+    "# the comparator and the ramp (make comp-wiring) on the layout of $commit."] \n]
+
+if {!${-write}} {
+    puts "\n$comment\n\n        $entry"
+    exit 0
+}
+
+# Both the comment and the entry are replaced in place, and a spec without an entry is
+# left alone, so that the refresh never guesses where the key goes.
+set handle [open ${-spec}]
+set text [read $handle]
+close $handle
+set pattern {cmp_wiring \{(?:[^{}]|\{[^{}]*\})*\}}
+if {[regexp -all $pattern $text] != 1} {
+    puts stderr "comp wiring: ${-spec} holds [regexp -all $pattern $text] cmp_wiring entries, expected one"
+    exit 1
+}
+regsub $pattern $text [string map {\\ \\\\ & \\&} $entry] text
+set paragraph {(?n)^# cmp_wiring .*\n(?:#.*\n)*}
+if {[regexp $paragraph $text]} {
+    regsub $paragraph $text [string map {\\ \\\\ & \\&} $comment\n] text
+} else {
+    regsub {(?n)^dict create} $text [string map {\\ \\\\ & \\&} $comment\n\ndict\ create] text
+}
+set handle [open ${-spec} w]
+puts -nonewline $handle $text
+close $handle
+puts "\nwrote cmp_wiring into ${-spec}"
