@@ -1,5 +1,5 @@
-# The comparator's wiring on the delay path, read from the extracted comparator and ramp,
-# as the spec's cmp_wiring entry (make comp-wiring)
+# The comparator's wiring on the delay path, read from the extracted comparator, as the
+# spec's cmp_wiring entry (make comp-wiring)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -35,12 +35,10 @@ if {[catch {
     }
     set nets [thrsize::size::path_nets $geometry]
 
-    # RST also runs through the ramp to its reset switch
+    # The ramp's own piece of RST (1.3 fF on the layout of 285a492) is left out, because
+    # the ramp's layout follows C_T and so t_d, and its extraction fails until the
+    # schematic is emitted again from the same sizing.
     set drawn [thrsize::bench::drawn_capacitance [file join ${-extracted} comparator.spice] comparator $nets]
-    set ramp [thrsize::bench::drawn_capacitance [file join ${-extracted} ramp.spice] ramp RST]
-    foreach part {wiring diffusion} {
-        dict set drawn RST $part [expr {[dict get $drawn RST $part] + [dict get $ramp RST $part]}]
-    }
     set commit [thrsize::bench::run_commit]
 } message]} {
     puts stderr "comp wiring: $message"
@@ -60,7 +58,7 @@ set entry "cmp_wiring {$entry\n        }"
 set comment [join [list \
     "# cmp_wiring is the capacitance that the drawing adds on the comparator's delay path: every" \
     "# capacitor on the net and the diffusion's area and outer sidewall, from signoff extract of" \
-    "# the comparator and the ramp (make comp-wiring) on the layout of $commit."] \n]
+    "# the comparator (make comp-wiring) on the layout of $commit."] \n]
 
 if {!${-write}} {
     puts "\n$comment\n\n        $entry"
