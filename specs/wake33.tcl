@@ -8,7 +8,7 @@
 
 # cmp_wiring is the capacitance that the drawing adds on the comparator's delay path: every
 # capacitor on the net and the diffusion's area and outer sidewall, from signoff extract of
-# the comparator and the ramp (make comp-wiring) on the layout of 285a492 with uncommitted changes.
+# the comparator (make comp-wiring) on the layout of a88917c.
 
 dict create \
     name wake33 \
@@ -102,7 +102,7 @@ dict create \
             N1 {43.1 fF}
             Q {77.8 fF}
             RSTB {40.9 fF}
-            RST {53.8 fF}
+            RST {52.5 fF}
             D1 {39.1 fF}
             D2 {37.7 fF}
             D3 {29.6 fF}
