@@ -480,9 +480,37 @@ test equations-11.7 {comparator delay with the second stage taking all of Istage
         [string match {*before the second stage takes all of Istage*} [dict get $early line]]
 } -result {1 1 1 1 1 1}
 
-test equations-11.8 {a ramp that overdrives the pair past its tail is refused} -body {
-    error_of {thrsize::eq::comparator_delay 5e9 8e-6 8e-6 5 0.5 0.5 0.5 2 6e-15 900e-15 3.3}
-} -match glob -result {comparator: the pair's output current * at the trip is past the tail's 8.000 uA, so the pair slews and this delay does not hold}
+test equations-11.8 {past Itail the pair slews, and A falls at Itail / C_A} -body {
+    # S = 50 mV/ns, C_A = 200 fF, C_C = 59 fF: a = 2.891896e16 /s2, the pair reaches Itail at
+    # ts = 8 uA / (gm1 S) = 2.282166 ns with x = a ts^2 = 0.1506180, then x rises at
+    # b = 8 uA / (C_A Vov2) = 1.319957e8 /s and reaches 1 at 8.717088 ns. C is at
+    # (8 uA / 59 fF) (2 a ts^3 / 3 - a^2 ts^5 / 5 + (G(1) - G(0.1506180)) / b) = 0.6923706 V
+    # there, G(x) = x^2 - x^3 / 3, and VDD / 2 at 15.77960 ns, where without the slew it
+    # would be 15.30498 ns. C_C = 4 fF: VDD / 2 at 3.704331 ns, after ts and before x = 1.
+    set slewing [thrsize::eq::comparator_delay 50e6 8e-6 8e-6 5 0.5 0.5 0.5 2 200e-15 59e-15 3.3]
+    set early [thrsize::eq::comparator_delay 50e6 8e-6 8e-6 5 0.5 0.5 0.5 2 200e-15 4e-15 3.3]
+    list [within [dict get $slewing slew] 2.282166e-9 1e-15] [within [dict get $slewing value] 15.77960e-9 1e-14] \
+        [within [dict get $early value] 3.704331e-9 1e-15] \
+        [string match {*the pair steers all of Itail from 2.282 ns*with all of Istage from 8.717 ns} [dict get $slewing line]]
+} -result {1 1 1 1}
+
+test equations-11.11 {wiring adds to a node, to a gate's load and to C's rise} -body {
+    # the node of equations-11.4 with 50 fF of wiring: 2.789320 + 50 = 52.789320 fF.
+    # D1 falls into 24.59 + 12 fF: 36.59 fF x 3.3 / (2 x 54.61534 uA) = 1.105431 ns.
+    # C_C = 9 + 50 fF with the rest of equations-11.7: C is at 8 uA / 59 fF x 7/15 x 3.220841 ns
+    # = 0.2038046 V when x reaches 1, and VDD / 2 at 3.220841 + (1.65 - 0.2038046) / (8 uA / 59 fF)
+    # = 13.88653 ns, against 3.574032 ns without the wiring.
+    set devices [list \
+        [thrsize::cells::nmos MG {d X g N s VSS b VSS} 1 0.5] \
+        [thrsize::cells::pmos MD {d N g Y s VDD b VDD} 2 0.5]]
+    set node [thrsize::eq::node_capacitance $devices N 50e-15]
+    set gate [thrsize::eq::gate_delay D1 nfet 1 2.5 1 24.59e-15 3.3 tt 300.15 12e-15]
+    set loaded [thrsize::eq::comparator_delay 5e6 8e-6 8e-6 5 0.5 0.5 0.5 2 6e-15 59e-15 3.3]
+    list [within [dict get $node value] 52.789320e-15 1e-21] [within [dict get $node devices] 2.789320e-15 1e-21] \
+        [string match {*+ wiring = 2.789 fF + 50.00 fF = 52.79 fF} [dict get $node line]] \
+        [within [dict get $gate value] 1.105431e-9 1e-15] [string match {*into 24.59 fF + 12.00 fF wiring*} [dict get $gate part]] \
+        [within [dict get $loaded value] 13.88653e-9 1e-14]
+} -result {1 1 1 1 1 1}
 
 test equations-11.9 {paths add their gates, the reset width and t_d add their parts} -body {
     # chain 3.25 ns + falling 0.76 ns - rising 0.33 ns = 3.68 ns; t_d = 3.6 + 1.14 + 3.68 = 8.42 ns

@@ -108,6 +108,14 @@ foreach {case change expected} {
     bow_bare {set {targets delay_bow} 0.1} {targets delay_bow is '0.1', expected a number and the unit ns}
     stages_half {set {targets delay_stages} 4.5} {targets delay_stages is '4.5', expected a whole number}
     budget_text {set {targets oscillator_current} {forty uA}} {targets oscillator_current is 'forty', expected a number in uA}
+    no_wiring {unset {targets cmp_wiring}} {missing key targets cmp_wiring}
+    wiring_text {set {targets cmp_wiring Q} {lots fF}} {targets cmp_wiring Q is 'lots', expected a number in fF}
+    wiring_bare {set {targets cmp_wiring Q} 77.8} {targets cmp_wiring Q is '77.8', expected a number and the unit fF}
+    wiring_farads {set {targets cmp_wiring Q} {77.8 pF}} {targets cmp_wiring Q has the unit 'pF', expected fF}
+    wiring_odd {set {targets cmp_wiring} {A {31.3 fF} C}} {targets cmp_wiring is 'A {31.3 fF} C', expected pairs of a net and a number in fF}
+    wiring_empty {set {targets cmp_wiring} {}} {targets cmp_wiring is '', expected pairs of a net and a number in fF}
+    wiring_twice {set {targets cmp_wiring} {A {31.3 fF} a {27.5 fF}}} {targets cmp_wiring gives a twice}
+    wiring_net {set {targets cmp_wiring} {2A {31.3 fF}}} {targets cmp_wiring has the net '2A', expected a net name}
 } {
     set file [spec_case $case $change]
     test spec-3.[incr number] "comparator key: $case" -body {
@@ -212,6 +220,10 @@ foreach {case change expected} {
         {targets delay_stages 1 is below 2}
     budget_zero {set {targets oscillator_current} {0 uA}}
         {targets oscillator_current 0 uA must be above 0}
+    cmp_wiring_low {set {targets cmp_wiring C} {-0.1 fF}}
+        {targets cmp_wiring C -0.1 fF is below 0 fF}
+    cmp_wiring_high {set {targets cmp_wiring C} {10000.1 fF}}
+        {targets cmp_wiring C 10000.1 fF is above 10000 fF}
 } {
     set file [spec_case $case $change]
     test spec-4.[incr number] "out of range: $case" -body {
