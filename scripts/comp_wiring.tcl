@@ -6,8 +6,8 @@ cd $root
 lappend auto_path [file join $root thrsize]
 package require thrsize
 
-set usage "usage: tclsh scripts/comp_wiring.tcl ?-spec FILE? ?-extracted FOLDER? ?-write 0|1?"
-set options [dict create -spec specs/wake33.tcl -extracted build/extracted -write 0]
+set usage "usage: tclsh scripts/comp_wiring.tcl ?-spec FILE? ?-netlist FILE? ?-write 0|1?"
+set options [dict create -spec specs/wake33.tcl -netlist build/extracted/comparator.spice -write 0]
 if {[llength $argv] % 2} {
     puts stderr $usage
     exit 2
@@ -38,7 +38,7 @@ if {[catch {
     # The ramp's own piece of RST (1.3 fF on the layout of 285a492) is left out, because
     # the ramp's layout follows C_T and so t_d, and its extraction fails until the
     # schematic is emitted again from the same sizing.
-    set drawn [thrsize::bench::drawn_capacitance [file join ${-extracted} comparator.spice] comparator $nets]
+    set drawn [thrsize::bench::drawn_capacitance ${-netlist} comparator $nets]
     set commit [thrsize::bench::run_commit]
 } message]} {
     puts stderr "comp wiring: $message"
@@ -55,10 +55,14 @@ foreach net $nets {
     append entry "\n            $net {$total fF}"
 }
 set entry "cmp_wiring {$entry\n        }"
+if {${-netlist} eq "build/extracted/comparator.spice"} {
+    set source "signoff extract of the comparator (make comp-wiring) on the layout of $commit"
+} else {
+    set source "${-netlist} at $commit"
+}
 set comment [join [list \
     "# cmp_wiring is the capacitance that the drawing adds on the comparator's delay path: every" \
-    "# capacitor on the net and the diffusion's area and outer sidewall, from signoff extract of" \
-    "# the comparator (make comp-wiring) on the layout of $commit."] \n]
+    "# capacitor on the net and the diffusion's area and outer sidewall, from $source."] \n]
 
 if {!${-write}} {
     puts "\n$comment\n\n        $entry"
