@@ -174,4 +174,69 @@ test comp-2.3 {a measure that found no edge is a dead edge, and one not printed 
         [error_of {thrsize::bench::comp_post [environment [comp_folder missing {} osc_rise_9]] $sizing_file}]
 } -match glob -result {0 8.271 {*prints no osc_rise_9}}
 
+# the comparator's wiring from its extraction
+set extracted tests/cases/comparator_extracted.spice
+
+# The case with one change, written under build/tests/comp
+proc wiring_case {name changes} {
+    set file [file join $::work $name.spice]
+    spill $file [string map $changes [slurp $::extracted]]
+    return $file
+}
+
+test comp-5.1 {wiring and diffusion on a net by hand, a capacitor between two nets counted on both} -body {
+    # A: 7.49585 + 3.0264 fF to C = 10.52225 fF, the pair's drain 0.77547 x 1.45 + 0.098717 x
+    # (10.58 - 5) = 1.675272 fF. C: 25.4099 + 3.0264 + 0.979 = 29.4153 fF, MN2A's source
+    # 0.8512 x 0.145 + 0.085204 x (1.58 - 0.5) = 0.2154443 fF. Q: 9.62168 + 0.47505 + 16.0144 +
+    # 10.7795 = 36.89063 fF and no diffusion in the case.
+    set drawn [thrsize::bench::drawn_capacitance $extracted comparator {A C Q RST}]
+    list [within [dict get $drawn A wiring] 10.52225 1e-9] [within [dict get $drawn A diffusion] 1.675272 1e-6] \
+        [within [dict get $drawn C wiring] 29.4153 1e-9] [within [dict get $drawn C diffusion] 0.2154443 1e-7] \
+        [within [dict get $drawn Q wiring] 36.89063 1e-9] [dict get $drawn Q diffusion] \
+        [within [dict get $drawn RST wiring] 4.29078 1e-9]
+} -result {1 1 1 1 1 0.0 1}
+
+test comp-5.2 {the script prints the spec entry of the case, every net of the path} -body {
+    set output [exec [info nameofexecutable] scripts/comp_wiring.tcl -netlist $extracted]
+    set entry [string range $output [string first "cmp_wiring \{" $output] end]
+    list [dict get [lindex $entry 1]] [string match "*from $extracted at *" $output]
+} -result {{A {12.2 fF} C {29.6 fF} CB {4.3 fF} CMP {4.9 fF} N1 {4.4 fF} Q {36.9 fF} RSTB {15.9 fF} RST {4.3 fF}\
+    D1 {4.8 fF} D2 {4.9 fF} D3 {7.3 fF} D {20.2 fF}} 1}
+
+test comp-5.3 {an extraction without a net, a net's capacitors, the subcircuit or a number, or with two spellings of a net, is refused} -body {
+    set result {}
+    lappend result [error_of {thrsize::bench::drawn_capacitance $extracted comparator {A X9}}]
+    set file [wiring_case no_d3 {"Cw138 VSS d3 7.33019e-15\n" ""}]
+    lappend result [error_of {thrsize::bench::drawn_capacitance $file comparator {D3}}]
+    set file [wiring_case bare_a {"Cw130 VSS a 7.49585e-15\n" "" "Cw164 a c 3.0264e-15\n" ""}]
+    lappend result [error_of {thrsize::bench::drawn_capacitance $file comparator {C A}}]
+    set file [wiring_case garbled {"Cw158 VSS q 9.62168e-15" "Cw158 VSS q 9,6e-15"}]
+    lappend result [error_of {thrsize::bench::drawn_capacitance $file comparator {Q}}]
+    set file [wiring_case valueless {"Cw158 VSS q 9.62168e-15" "Cw158 VSS q"}]
+    lappend result [error_of {thrsize::bench::drawn_capacitance $file comparator {Q}}]
+    set file [wiring_case renamed {".subckt comparator" ".subckt comparator2"}]
+    lappend result [error_of {thrsize::bench::drawn_capacitance $file comparator {Q}}]
+    set file [wiring_case twice {"Cw164 a c" "Cw164 A c"}]
+    lappend result [error_of {thrsize::bench::drawn_capacitance $file comparator {Q}}]
+    lappend result [error_of {thrsize::bench::drawn_capacitance nowhere.spice comparator {Q}}]
+    set result
+} -match glob -result {{*: no net X9 in comparator} {*: no net D3 in comparator}\
+    {*: no capacitor on A in comparator, so its wiring was not extracted} {'9,6e-15' is not a number} {*: Cw158 has no value}\
+    {*: no subcircuit named comparator} {*: comparator has both a and A} {no netlist nowhere.spice}}
+
+test comp-5.4 {the script writes the entry and its comment into a spec, and leaves a spec without the entry alone} -body {
+    set file [file join $work spec.tcl]
+    file copy -force specs/wake33.tcl $file
+    exec [info nameofexecutable] scripts/comp_wiring.tcl -netlist $extracted -spec $file -write 1
+    set written [thrsize::spec::load $file]
+    set text [slurp $file]
+    set bare [regsub {cmp_wiring \{(?:[^{}]|\{[^{}]*\})*\}} $text {}]
+    spill $file $bare
+    set refused [catch {exec [info nameofexecutable] scripts/comp_wiring.tcl -netlist $extracted -spec $file -write 1} message]
+    set kept [expr {[slurp $file] eq $bare}]
+    file delete $file
+    list [dict get $written targets cmp_wiring Q] [regexp -all {# cmp_wiring is} $text] \
+        [string match "*from $extracted at *" $text] $refused [string match {*holds 0 cmp_wiring entries, expected one*} $message] $kept
+} -result {{36.9 fF} 1 1 1 1 1}
+
 cleanupTests

@@ -912,7 +912,13 @@ proc thrsize::bench::drawn_capacitance {netlist cell nets} {
             set inside 0
             continue
         }
-        if {$inside && [llength $words] >= 4} {
+        if {!$inside || ![llength $words] || [string match {\**} $first]} {
+            continue
+        }
+        if {[string match c* $first] && [llength $words] < 4} {
+            error "$netlist: [lindex $words 0] has no value"
+        }
+        if {[llength $words] >= 4} {
             lappend lines $words
         }
     }
