@@ -18,11 +18,15 @@ xcomp vdd vss pwrup pg vref ramp rst osc comparator
 
 * The operating point is found with RAMP held empty by a bench conductance of 10 mS,
 * which lets go over 20 to 21 ns, so the loop starts from the core's point with C_T
-* empty. The guesses are the live point at tt, as in the ramp bench, and the toggle
-* starts cleared.
+* empty. The guesses are the live point at tt, as in the ramp bench.
 bhold ramp 0 i=1e-2*v(ramp)*max(0, min(1, 21-time*1e9))
 .nodeset v(pg)={vdd-1.35} v(xcore.ea)=0.68 v(xcore.eb)=0.68 v(xcore.ec)=0.63
-+ v(xcore.x)=1.11 v(xcore.vs)=1.8 v(xcomp.qb)={vdd} v(xcomp.qq)=0
++ v(xcore.x)=1.11 v(xcore.vs)=1.8
+
+* The toggle is bistable at the operating point, and a guess for QB was lost once gmin
+* stepping took over, so QB and QQ are held through the operating point to start it
+* cleared. Powering the comparator up late instead moved VREF's start by some mV.
+.ic v(xcomp.qb)={vdd} v(xcomp.qq)=0
 
 * branch current, read from a bench copy of one mirror unit as in the core bench
 xcopy dcopy pg vcopy vcopy sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8

@@ -75,7 +75,7 @@ dict create \
         cmp_tail_w {1.0 um}
         cmp_tail_l {2.0 um}
         cmp_tail_units 8
-        cmp_pair_w {5.0 um}
+        cmp_pair_w {10.0 um}
         cmp_pair_l {0.5 um}
         cmp_load_w {0.5 um}
         cmp_load_l {0.5 um}

@@ -458,6 +458,7 @@ proc thrsize::layout::draw_cell {name sizing} {
     # A shielded net runs between tracks of the first two supplies
     set flanks [lrange [supply_nets $devices] 0 1]
     set shielded [expr {[dict exists $cell shielded] ? [dict get $cell shielded] : {}}]
+    set lead [expr {[dict exists $cell lead] ? [dict get $cell lead] : {}}]
 
     # Dry pass for the nets of each channel, then the real one
     set plan {}
@@ -491,7 +492,7 @@ proc thrsize::layout::draw_cell {name sizing} {
             incr index
         }
         set plan [route_plan $bands]
-        set channels [shield_channels [channel_nets $plan $band_of] $flanks $shielded]
+        set channels [shield_channels [channel_nets $plan $band_of] $flanks $shielded $lead]
     }
 
     # Tracks and trunks

@@ -59,7 +59,9 @@ proc thrsize::layout::measure {entry devices parent} {
     set kind [lindex $entry 0]
     switch $kind {
         row - string {
-            set item [measure_line [lindex $entry 2] $devices $parent]
+            set options [lrange $entry 3 end]
+            set align [expr {[dict exists $options align] ? [dict get $options align] : "bottom"}]
+            set item [measure_line [lindex $entry 2] $devices $parent $align]
         }
         block {
             set item [measure_block [dict get $devices [lindex $entry 2]]]
@@ -80,7 +82,12 @@ proc thrsize::layout::measure {entry devices parent} {
     return $item
 }
 
-proc thrsize::layout::measure_line {names devices parent} {
+# A row aligns its devices at the bottom, or at the top to bring the pins of the
+# short ones up to the channel above
+proc thrsize::layout::measure_line {names devices parent {align bottom}} {
+    if {$align ni {bottom top}} {
+        error "a row aligns at the bottom or the top, not '$align'"
+    }
     variable shared_rings
     set parts {}
     set x 0.0
@@ -120,11 +127,23 @@ proc thrsize::layout::measure_line {names devices parent} {
         lassign [dict get $geometry fixed] fx0 fy0 fx1 fy1
         set origin [list [expr {$x - $fx0}] [expr {-$fy0}]]
         lappend parts [dict create device $device geometry $geometry origin $origin \
-            first [expr {!$shared}]]
-        lappend extents [shift [dict get $geometry bbox] {*}$origin]
+            first [expr {!$shared}] tall [expr {$fy1 - $fy0}]]
         set x [expr {$x + $fx1 - $fx0}]
         set previous $bulk
     }
+
+    set tallest [tcl::mathfunc::max {*}[lmap part $parts {dict get $part tall}]]
+    set lifted {}
+    foreach part $parts {
+        lassign [dict get $part origin] dx dy
+        if {$align eq "top"} {
+            set dy [expr {$dy + $tallest - [dict get $part tall]}]
+        }
+        dict set part origin [list $dx $dy]
+        lappend extents [shift [dict get $part geometry bbox] $dx $dy]
+        lappend lifted $part
+    }
+    set parts $lifted
 
     lassign [bounds $extents] x0 y0 x1 y1
     set moved {}

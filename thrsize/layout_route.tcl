@@ -81,9 +81,13 @@ proc thrsize::layout::shield_order {nets flanks shielded} {
     return $result
 }
 
-# Channels with the flanking supplies added where a shielded net runs
-proc thrsize::layout::shield_channels {channels flanks shielded} {
+# Channels with the flanking supplies added where a shielded net runs. The lead
+# nets take the tracks nearest the band, in their given order, so that their
+# risers stay short and cross no other track.
+proc thrsize::layout::shield_channels {channels flanks shielded {lead {}}} {
     dict map {index nets} $channels {
+        set first [lmap net $lead {expr {$net in $nets ? $net : [continue]}}]
+        set nets [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
         foreach net $nets {
             if {$net in $shielded} {
                 foreach flank $flanks {

@@ -67,13 +67,15 @@ proc thrsize::cells::comparator {sizing} {
     # Reset pulse. Q rises with CMP, falls when D follows it through the delay
     # chain and rises again from its own end for as long as CMP stays high.
     lappend devices {*}[nor N1 {CMP Q} N1 $n $l]
-    lappend devices {*}[nor NQ {D N1 PD} Q $n $l]
+    lappend devices {*}[nor NQ {D PD N1} Q $n $l]
     set net Q
     set pulse {N1 NQ}
+    set lead {C A CB CMP N1 Q RSTB RST}
     for {set i 1} {$i <= $delay_stages} {incr i} {
         set next [expr {$i == $delay_stages ? "D" : "D$i"}]
         lappend devices {*}[inverter DL$i $net $next [expr {2 * $delay_w}] $delay_w $delay_l]
         lappend pulse DL$i
+        lappend lead $next
         set net $next
     }
 
@@ -91,31 +93,23 @@ proc thrsize::cells::comparator {sizing} {
     lappend devices {*}[nand FB {QQ PWRUP F3} QB $n $l]
     lappend devices {*}[inverter OI QB OSC [expr {4 * $n}] [expr {2 * $n}] $l]
 
-    # Rows from the bottom, packed into bands as wide as the tail row, with the
-    # gates in the order of the signal. MCA and MCC sit with the stage so that A
-    # runs in one channel. With MCA among the gates, A went to a trunk beside C
-    # and took 17 fF of Miller coupling from it. The VREF capacitors go first in
-    # their row, so that no riser of VREF passes under the track of C.
+    # The fast path runs along one row in the order of the signal, top-aligned so
+    # that the short devices reach the channel directly, each gate's devices side
+    # by side. The toggle follows with the gates on RST first.
+    set gates [list CB CM N1 NQ RB RD {*}[lrange $pulse 2 end] F3 F2 F1 F4 FQ FB OI]
+    set fast [list {*}$tail MIX1 MI1A MI2A MI2B MI1B MIX2 MLB MLA MCA MN2A MN2B MCC {*}$stage \
+        {*}[interleave $devices $gates P]]
     set placement [list \
-        [list row tail [list {*}$tail {*}$stage]] \
-        [list row pair {MIX1 MI1A MI2A MI2B MI1B MIX2}] \
-        [list row nstage [list {*}$filters MLB MLA MCA MN2A MN2B MCC]] \
-        [list row ninput [list {*}[gate_devices $devices N {CB CM}] MND]] \
-        [list row pinput [list {*}[gate_devices $devices P {CB CM}] MPD]]]
-    foreach {group gates} [list \
-        pulse $pulse \
-        reset {RB RD F1 F2 F3} \
-        toggle {F4 FQ FB OI}] {
-        lappend placement \
-            [list row n$group [gate_devices $devices N $gates]] \
-            [list row p$group [gate_devices $devices P $gates]]
-    }
+        [list row fast $fast align top] \
+        [list row filters $filters] \
+        [list row power {MND MPD}]]
 
     dict create \
         name comparator \
         ports {VDD VSS PWRUP PG VREF RAMP RST OSC} \
         devices $devices \
         shielded {PG VREF RAMP} \
+        lead $lead \
         placement $placement
 }
 
@@ -129,6 +123,18 @@ proc thrsize::cells::gate_devices {devices side gates} {
             error "no devices of gate $gate"
         }
         lappend result {*}$found
+    }
+    return $result
+}
+
+# Devices of the named gates, each gate's two sides side by side, starting each
+# gate with the side that the gate before it ended on
+proc thrsize::cells::interleave {devices gates side} {
+    set result {}
+    foreach gate $gates {
+        set other [expr {$side eq "P" ? "N" : "P"}]
+        lappend result {*}[gate_devices $devices $side [list $gate]] {*}[gate_devices $devices $other [list $gate]]
+        set side $other
     }
     return $result
 }
