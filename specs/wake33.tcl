@@ -74,18 +74,22 @@ dict create \
         trim_switch_l {0.5 um}
         cmp_tail_w {1.0 um}
         cmp_tail_l {2.0 um}
-        cmp_tail_units 8
+        cmp_tail_units 10
         cmp_pair_w {10.0 um}
         cmp_pair_l {0.5 um}
         cmp_load_w {0.5 um}
         cmp_load_l {0.5 um}
-        cmp_stage_units 8
+        cmp_stage_units 3
+        cmp_stage_w {4.0 um}
         cmp_filter_w {10.0 um}
         cmp_filter_l {10.0 um}
         cmp_filter_units 2
         comparator_headroom {150 mV}
         logic_w {0.5 um}
         logic_l {0.5 um}
+        cb_n_w {2.0 um}
+        cb_p_w {0.42 um}
+        pulse_w {1.0 um}
         delay_w {1.0 um}
         delay_l {2.5 um}
         delay_stages 4

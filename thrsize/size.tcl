@@ -30,7 +30,7 @@ namespace eval thrsize::size {
         hold_l r1_units r1_l r3_units r3_l rs_units
         cascode_w cascode_l bias_w bias_l reset_w reset_l trim_switch_w trim_switch_l
         cmp_tail_w cmp_tail_l cmp_tail_units cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l
-        cmp_stage_units cmp_filter_w cmp_filter_l cmp_filter_units logic_w logic_l delay_w
+        cmp_stage_units cmp_stage_w cmp_filter_w cmp_filter_l cmp_filter_units logic_w logic_l cb_n_w cb_p_w pulse_w delay_w
         delay_l delay_stages driver_w
         string_units mim_columns vref_units ramp_units ra_units rb_units trim_bits
         ct_fixed_units mim_w mim_l
@@ -39,8 +39,8 @@ namespace eval thrsize::size {
     # Keys of the comparator cell and its delay
     variable comparator_keys {
         mirror_w mirror_l hold_l reset_w reset_l cmp_tail_w cmp_tail_l cmp_tail_units cmp_pair_w
-        cmp_pair_l cmp_load_w cmp_load_l cmp_stage_units cmp_filter_w cmp_filter_l cmp_filter_units
-        logic_w logic_l delay_w delay_l delay_stages driver_w
+        cmp_pair_l cmp_load_w cmp_load_l cmp_stage_units cmp_stage_w cmp_filter_w cmp_filter_l cmp_filter_units
+        logic_w logic_l cb_n_w cb_p_w pulse_w delay_w delay_l delay_stages driver_w
     }
 
     # Nets of the comparator cell that carry bias rather than logic
@@ -64,7 +64,7 @@ namespace eval thrsize::size {
         sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l hold_l
         cascode_w cascode_l bias_w bias_l reset_w reset_l trim_switch_w trim_switch_l
         cmp_tail_w cmp_tail_l cmp_tail_units cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l
-        cmp_stage_units cmp_filter_w cmp_filter_l cmp_filter_units logic_w logic_l delay_w
+        cmp_stage_units cmp_stage_w cmp_filter_w cmp_filter_l cmp_filter_units logic_w logic_l cb_n_w cb_p_w pulse_w delay_w
         delay_l delay_stages driver_w
         string_units mim_columns
     }
@@ -848,7 +848,7 @@ proc thrsize::size::reference {} {
 # width, length, stack depth and the net that it drives, in four groups: the comparator's
 # inverters, the logic to RST rising, the delay chain from Q to D, and Q and RST falling
 proc thrsize::size::reset_gates {sizing} {
-    foreach key {logic_w logic_l delay_w delay_l delay_stages driver_w} {
+    foreach key {logic_w logic_l cb_n_w cb_p_w pulse_w delay_w delay_l delay_stages driver_w} {
         set $key [dict get $sizing $key]
     }
     if {$delay_stages % 2} {
@@ -866,11 +866,11 @@ proc thrsize::size::reset_gates {sizing} {
         }
     }
     dict create \
-        comparator [list [list "CB falls" nfet [expr {2 * $n}] $l 1 CB] [list "CMP rises" pfet [expr {4 * $n}] $l 1 CMP]] \
-        logic [list [list "N1 falls" nfet $n $l 1 N1] [list "Q rises" pfet [expr {6 * $n}] $l 3 Q] \
-            [list "RSTB falls" nfet $n $l 1 RSTB] [list "RST rises" pfet [expr {2 * $driver_w}] $l 1 RST]] \
+        comparator [list [list "CB falls" nfet $cb_n_w $l 1 CB] [list "CMP rises" pfet [expr {4 * $n}] $l 1 CMP]] \
+        logic [list [list "N1 falls" nfet $n $l 1 N1] [list "Q rises" pfet [expr {6 * $pulse_w}] $l 3 Q] \
+            [list "RSTB falls" nfet $pulse_w $l 1 RSTB] [list "RST rises" pfet [expr {2 * $driver_w}] $l 1 RST]] \
         chain $chain \
-        fall [list [list "Q falls" nfet $n $l 1 Q] [list "RSTB rises" pfet [expr {2 * $n}] $l 1 RSTB] \
+        fall [list [list "Q falls" nfet $pulse_w $l 1 Q] [list "RSTB rises" pfet [expr {2 * $pulse_w}] $l 1 RSTB] \
             [list "RST falls" nfet $driver_w $l 1 RST]]
 }
 
@@ -892,7 +892,7 @@ proc thrsize::size::delay_at {sizing process vdd kelvin current slope} {
         set $key [dict get $sizing $key]
     }
     set tail [thrsize::eq::mirror_copies tail $current $mirror_w $mirror_l $cmp_tail_w $cmp_tail_l $cmp_tail_units]
-    set stage [thrsize::eq::mirror_copies "second stage" $current $mirror_w $mirror_l $cmp_tail_w $cmp_tail_l \
+    set stage [thrsize::eq::mirror_copies "second stage" $current $mirror_w $mirror_l $cmp_stage_w $cmp_tail_l \
         $cmp_stage_units]
     set devices [comparator_devices $sizing]
     set cap_a [thrsize::eq::node_capacitance $devices A]

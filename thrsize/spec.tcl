@@ -88,11 +88,15 @@ namespace eval thrsize::spec {
             cmp_load_w {number um 0.42 100}
             cmp_load_l {number um 0.5 20}
             cmp_stage_units {integer 1 64}
+            cmp_stage_w {number um 0.42 100}
             cmp_filter_w {number um 0.42 100}
             cmp_filter_l {number um 0.5 20}
             cmp_filter_units {integer 1 64}
             comparator_headroom {number mV 0 1000}
             logic_w {number um 0.42 100}
+            cb_n_w {number um 0.42 100}
+            cb_p_w {number um 0.42 100}
+            pulse_w {number um 0.42 100}
             logic_l {number um 0.5 20}
             delay_w {number um 0.42 100}
             delay_l {number um 0.5 20}

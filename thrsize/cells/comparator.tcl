@@ -47,27 +47,28 @@ proc thrsize::cells::comparator {sizing} {
     # second stage against its own copies on PG
     lappend devices [nmos MN2A {d C g A s VSS b VSS} $cmp_load_w $cmp_load_l]
     lappend devices [nmos MN2B {d C g A s VSS b VSS} $cmp_load_w $cmp_load_l]
-    lappend devices [pmos MSX1 $dummy $cmp_tail_w $cmp_tail_l dummy 1]
+    lappend devices [pmos MSX1 $dummy $cmp_stage_w $cmp_tail_l dummy 1]
     set stage MSX1
     for {set i 1} {$i <= $cmp_stage_units} {incr i} {
-        lappend devices [pmos MS$i {d C g PG s VDD b VDD} $cmp_tail_w $cmp_tail_l]
+        lappend devices [pmos MS$i {d C g PG s VDD b VDD} $cmp_stage_w $cmp_tail_l]
         lappend stage MS$i
     }
-    lappend devices [pmos MSX2 $dummy $cmp_tail_w $cmp_tail_l dummy 1]
+    lappend devices [pmos MSX2 $dummy $cmp_stage_w $cmp_tail_l dummy 1]
     lappend stage MSX2
 
     # PG is at VDD in power-down, so A and C are held low here
     lappend devices [nmos MCA {d A g PD s VSS b VSS} $n $l]
     lappend devices [nmos MCC {d C g PD s VSS b VSS} $n $l]
 
-    # CMP is high while RAMP is above VREF
-    lappend devices {*}[inverter CB C CB [expr {4 * $n}] [expr {2 * $n}] $l]
+    # CMP is high while RAMP is above VREF. CB trips low, so that C rises only
+    # part of the way at the stage's current.
+    lappend devices {*}[inverter CB C CB $cb_p_w $cb_n_w $l]
     lappend devices {*}[inverter CM CB CMP [expr {4 * $n}] [expr {2 * $n}] $l]
 
     # Reset pulse. Q rises with CMP, falls when D follows it through the delay
     # chain and rises again from its own end for as long as CMP stays high.
     lappend devices {*}[nor N1 {CMP Q} N1 $n $l]
-    lappend devices {*}[nor NQ {D PD N1} Q $n $l]
+    lappend devices {*}[nor NQ {D PD N1} Q $pulse_w $l]
     set net Q
     set pulse {N1 NQ}
     set lead {C A CB CMP N1 Q RSTB RST}
@@ -80,7 +81,7 @@ proc thrsize::cells::comparator {sizing} {
     }
 
     # reset driver
-    lappend devices {*}[inverter RB Q RSTB [expr {2 * $n}] $n $l]
+    lappend devices {*}[inverter RB Q RSTB [expr {2 * $pulse_w}] $pulse_w $l]
     lappend devices {*}[inverter RD RSTB RST [expr {2 * $driver_w}] $driver_w $l]
 
     # Toggle on each reset, a NAND flip-flop with QB fed back to D and PWRUP
