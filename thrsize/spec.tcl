@@ -89,6 +89,9 @@ namespace eval thrsize::spec {
             cmp_load_l {number um 0.5 20}
             cmp_stage_units {integer 1 64}
             cmp_stage_w {number um 0.42 100}
+            cmp_sink_w {number um 0.42 100}
+            cmp_sink_l {number um 0.5 20}
+            cmp_sink_units {integer 1 64}
             cmp_filter_w {number um 0.42 100}
             cmp_filter_l {number um 0.5 20}
             cmp_filter_units {integer 1 64}

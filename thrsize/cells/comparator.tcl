@@ -44,9 +44,14 @@ proc thrsize::cells::comparator {sizing} {
         lappend filters MCF$i
     }
 
-    # second stage against its own copies on PG
-    lappend devices [nmos MN2A {d C g A s VSS b VSS} $cmp_load_w $cmp_load_l]
-    lappend devices [nmos MN2B {d C g A s VSS b VSS} $cmp_load_w $cmp_load_l]
+    # Second stage against its own copies on PG. The sink is weaker than the
+    # loads, so C trips with A well above B, where A is at the crossing, rather
+    # than after A has slewed down to B.
+    set sink {}
+    for {set i 1} {$i <= $cmp_sink_units} {incr i} {
+        lappend devices [nmos MN2$i {d C g A s VSS b VSS} $cmp_sink_w $cmp_sink_l]
+        lappend sink MN2$i
+    }
     lappend devices [pmos MSX1 $dummy $cmp_stage_w $cmp_tail_l dummy 1]
     set stage MSX1
     for {set i 1} {$i <= $cmp_stage_units} {incr i} {
@@ -98,7 +103,7 @@ proc thrsize::cells::comparator {sizing} {
     # that the short devices reach the channel directly, each gate's devices side
     # by side. The toggle follows with the gates on RST first.
     set gates [list CB CM N1 NQ RB RD {*}[lrange $pulse 2 end] F3 F2 F1 F4 FQ FB OI]
-    set fast [list {*}$tail MIX1 MI1A MI2A MI2B MI1B MIX2 MLB MLA MCA MN2A MN2B MCC {*}$stage \
+    set fast [list {*}$tail MIX1 MI1A MI2A MI2B MI1B MIX2 MLB MLA MCA {*}$sink MCC {*}$stage \
         {*}[interleave $devices $gates P]]
     set placement [list \
         [list row fast $fast align top] \
