@@ -16,6 +16,7 @@ namespace eval thrsize::layout {
         via2_pitch     0.5
         jog            0.45
         margin         0.5
+        lead_space     0.6
         band_gap       3.0
         item_gap       3.0
         device_gap     3.0
@@ -485,23 +486,23 @@ proc thrsize::layout::draw_cell {name sizing} {
             set top [expr {$y + $height}]
             lappend tops $top
             set count 0
-            if {$plan ne "" && [dict exists $channels $index]} {
-                set count [llength [dict get $channels $index]]
+            if {$plan ne "" && [dict exists $slots $index]} {
+                set count [slot_count [dict get $slots $index]]
             }
             set y [expr {$top + max([rule band_gap], $count ? 2 * [rule margin] + ($count - 1) * [rule track_pitch] : 0)}]
             incr index
         }
         set plan [route_plan $bands]
         set channels [shield_channels [channel_nets $plan $band_of] $flanks $shielded $lead]
+        set slots [channel_slots $channels $plan $band_of $lead]
     }
 
     # Tracks and trunks
     set tracks [dict create]
     dict for {index nets} $channels {
-        set level [expr {[lindex $tops $index] + [rule margin]}]
+        set bottom [expr {[lindex $tops $index] + [rule margin]}]
         foreach net $nets {
-            dict set tracks $index $net $level
-            set level [expr {$level + [rule track_pitch]}]
+            dict set tracks $index $net [expr {$bottom + [dict get $slots $index $net] * [rule track_pitch]}]
         }
     }
     set right [expr {$limit + [rule margin] + [rule trunk_pitch] / 2.0}]

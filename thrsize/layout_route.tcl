@@ -102,6 +102,73 @@ proc thrsize::layout::shield_channels {channels flanks shielded {lead {}}} {
     }
 }
 
+# Track slots of each channel, counted from the band up. The lead nets are
+# packed from the bottom, two sharing a slot where their spans keep clear of
+# each other, and every other net takes a slot of its own above them in the
+# channel's order. A lead net that also runs in another channel reaches the
+# trunks at the right, so it keeps its slot up to the edge.
+proc thrsize::layout::channel_slots {channels plan band_of lead} {
+    variable terminals
+    set presence [dict create]
+    dict for {index nets} $channels {
+        foreach net $nets {
+            dict incr presence $net
+        }
+    }
+    set spans [dict create]
+    dict for {net groups} $plan {
+        foreach group $groups {
+            set index [dict get $band_of [lindex $group 0]]
+            dict lappend spans $index,$net [dict get [lindex $terminals [lindex $group 0]] route]
+        }
+    }
+    set clear [expr {2 * [rule track_overhang] + [rule lead_space]}]
+
+    set result [dict create]
+    dict for {index nets} $channels {
+        set taken {}
+        set slots [dict create]
+        foreach net $nets {
+            if {$net ni $lead} {
+                continue
+            }
+            set xs [dict get $spans $index,$net]
+            set left [tcl::mathfunc::min {*}$xs]
+            set right [expr {[dict get $presence $net] > 1 ? 1e9 : [tcl::mathfunc::max {*}$xs]}]
+            set slot 0
+            while {1} {
+                set free 1
+                foreach entry $taken {
+                    lassign $entry other low high
+                    if {$other == $slot && $left < $high + $clear && $low < $right + $clear} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {
+                    break
+                }
+                incr slot
+            }
+            lappend taken [list $slot $left $right]
+            dict set slots $net $slot
+        }
+        set next [expr {[dict size $slots] ? [slot_count $slots] : 0}]
+        foreach net $nets {
+            if {![dict exists $slots $net]} {
+                dict set slots $net $next
+                incr next
+            }
+        }
+        dict set result $index $slots
+    }
+    return $result
+}
+
+proc thrsize::layout::slot_count {slots} {
+    expr {[tcl::mathfunc::max {*}[dict values $slots]] + 1}
+}
+
 proc thrsize::layout::route_plan {bands} {
     variable terminals
     set plan [dict create]
