@@ -548,7 +548,7 @@ C {devices/lab_pin.sym} 6120 0 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6300 0 0 0 {name=MN21
 model=nfet_g5v0d10v5
 W=0.5
-L=1.0
+L=0.75
 nf=1
 mult=1
 spiceprefix=X

@@ -82,7 +82,7 @@ dict create \
         cmp_stage_units 3
         cmp_stage_w {4.0 um}
         cmp_sink_w {0.5 um}
-        cmp_sink_l {1.0 um}
+        cmp_sink_l {0.75 um}
         cmp_sink_units 1
         cmp_filter_w {10.0 um}
         cmp_filter_l {10.0 um}
