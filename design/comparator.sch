@@ -847,8 +847,8 @@ C {devices/lab_pin.sym} 13520 -50 0 1 {name=l183 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 13620 0 0 1 {name=l184 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 13800 0 0 0 {name=MPDL1
 model=pfet_g5v0d10v5
-W=2.0
-L=2.5
+W=4.0
+L=2.4
 nf=1
 mult=1
 spiceprefix=X
@@ -859,8 +859,8 @@ C {devices/lab_pin.sym} 13820 -50 0 1 {name=l187 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 13920 0 0 1 {name=l188 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 14100 0 0 0 {name=MNDL1
 model=nfet_g5v0d10v5
-W=1.0
-L=2.5
+W=2.0
+L=2.4
 nf=1
 mult=1
 spiceprefix=X
@@ -871,8 +871,8 @@ C {devices/lab_pin.sym} 14120 50 0 1 {name=l191 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 14220 0 0 1 {name=l192 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 14400 0 0 0 {name=MNDL2
 model=nfet_g5v0d10v5
-W=1.0
-L=2.5
+W=2.0
+L=2.4
 nf=1
 mult=1
 spiceprefix=X
@@ -883,8 +883,8 @@ C {devices/lab_pin.sym} 14420 50 0 1 {name=l195 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 14520 0 0 1 {name=l196 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 14700 0 0 0 {name=MPDL2
 model=pfet_g5v0d10v5
-W=2.0
-L=2.5
+W=4.0
+L=2.4
 nf=1
 mult=1
 spiceprefix=X
@@ -895,8 +895,8 @@ C {devices/lab_pin.sym} 14720 -50 0 1 {name=l199 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 14820 0 0 1 {name=l200 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 15000 0 0 0 {name=MPDL3
 model=pfet_g5v0d10v5
-W=2.0
-L=2.5
+W=4.0
+L=2.4
 nf=1
 mult=1
 spiceprefix=X
@@ -907,8 +907,8 @@ C {devices/lab_pin.sym} 15020 -50 0 1 {name=l203 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 15120 0 0 1 {name=l204 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 15300 0 0 0 {name=MNDL3
 model=nfet_g5v0d10v5
-W=1.0
-L=2.5
+W=2.0
+L=2.4
 nf=1
 mult=1
 spiceprefix=X
@@ -919,8 +919,8 @@ C {devices/lab_pin.sym} 15320 50 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 15420 0 0 1 {name=l208 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 15600 0 0 0 {name=MNDL4
 model=nfet_g5v0d10v5
-W=1.0
-L=2.5
+W=2.0
+L=2.4
 nf=1
 mult=1
 spiceprefix=X
@@ -931,8 +931,8 @@ C {devices/lab_pin.sym} 15620 50 0 1 {name=l211 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 15720 0 0 1 {name=l212 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 15900 0 0 0 {name=MPDL4
 model=pfet_g5v0d10v5
-W=2.0
-L=2.5
+W=4.0
+L=2.4
 nf=1
 mult=1
 spiceprefix=X

@@ -93,8 +93,8 @@ dict create \
         cb_n_w {2.0 um}
         cb_p_w {0.42 um}
         pulse_w {1.0 um}
-        delay_w {1.0 um}
-        delay_l {2.5 um}
+        delay_w {2.0 um}
+        delay_l {2.4 um}
         delay_stages 4
         driver_w {2.0 um}
         reset_residual {3 mV}
