@@ -77,16 +77,16 @@ dict create \
         cmp_tail_units 10
         cmp_pair_w {10.0 um}
         cmp_pair_l {0.5 um}
-        cmp_load_w {0.5 um}
+        cmp_load_w {6.0 um}
         cmp_load_l {0.5 um}
         cmp_stage_units 3
         cmp_stage_w {4.0 um}
         cmp_sink_w {0.5 um}
-        cmp_sink_l {0.75 um}
+        cmp_sink_l {0.5 um}
         cmp_sink_units 1
         cmp_filter_w {10.0 um}
         cmp_filter_l {10.0 um}
-        cmp_filter_units 2
+        cmp_filter_units 3
         comparator_headroom {150 mV}
         logic_w {0.5 um}
         logic_l {0.5 um}

@@ -101,13 +101,14 @@ proc thrsize::cells::comparator {sizing} {
 
     # The fast path runs along one row in the order of the signal, top-aligned so
     # that the short devices reach the channel directly, each gate's devices side
-    # by side. The toggle follows with the gates on RST first.
+    # by side. The toggle follows with the gates on RST first. The VREF capacitors
+    # sit beside the pair, since a VREF track out to the trunks ran over the toggle
+    # and took its switching into VREF.
     set gates [list CB CM N1 NQ RB RD {*}[lrange $pulse 2 end] F3 F2 F1 F4 FQ FB OI]
-    set fast [list {*}$tail MIX1 MI1A MI2A MI2B MI1B MIX2 MLB MLA MCA {*}$sink MCC {*}$stage \
+    set fast [list {*}$tail {*}$filters MIX1 MI1A MI2A MI2B MI1B MIX2 MLB MLA MCA {*}$sink MCC {*}$stage \
         {*}[interleave $devices $gates P]]
     set placement [list \
         [list row fast $fast align top] \
-        [list row filters $filters] \
         [list row power {MND MPD}]]
 
     dict create \
