@@ -861,7 +861,7 @@ C {devices/lab_pin.sym} 13820 50 0 1 {name=l187 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 13920 0 0 1 {name=l188 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 14100 0 0 0 {name=MNRD
 model=nfet_g5v0d10v5
-W=2.0
+W=3.0
 L=0.5
 nf=1
 mult=1
@@ -873,7 +873,7 @@ C {devices/lab_pin.sym} 14120 50 0 1 {name=l191 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 14220 0 0 1 {name=l192 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 14400 0 0 0 {name=MPRD
 model=pfet_g5v0d10v5
-W=4.0
+W=6.0
 L=0.5
 nf=1
 mult=1
@@ -886,7 +886,7 @@ C {devices/lab_pin.sym} 14520 0 0 1 {name=l196 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 14700 0 0 0 {name=MPDL1
 model=pfet_g5v0d10v5
 W=4.0
-L=2.4
+L=1.9
 nf=1
 mult=1
 spiceprefix=X
@@ -898,7 +898,7 @@ C {devices/lab_pin.sym} 14820 0 0 1 {name=l200 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 15000 0 0 0 {name=MNDL1
 model=nfet_g5v0d10v5
 W=2.0
-L=2.4
+L=1.9
 nf=1
 mult=1
 spiceprefix=X
@@ -910,7 +910,7 @@ C {devices/lab_pin.sym} 15120 0 0 1 {name=l204 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 15300 0 0 0 {name=MNDL2
 model=nfet_g5v0d10v5
 W=2.0
-L=2.4
+L=1.9
 nf=1
 mult=1
 spiceprefix=X
@@ -922,7 +922,7 @@ C {devices/lab_pin.sym} 15420 0 0 1 {name=l208 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 15600 0 0 0 {name=MPDL2
 model=pfet_g5v0d10v5
 W=4.0
-L=2.4
+L=1.9
 nf=1
 mult=1
 spiceprefix=X
@@ -934,7 +934,7 @@ C {devices/lab_pin.sym} 15720 0 0 1 {name=l212 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 15900 0 0 0 {name=MPDL3
 model=pfet_g5v0d10v5
 W=4.0
-L=2.4
+L=1.9
 nf=1
 mult=1
 spiceprefix=X
@@ -946,7 +946,7 @@ C {devices/lab_pin.sym} 16020 0 0 1 {name=l216 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 16200 0 0 0 {name=MNDL3
 model=nfet_g5v0d10v5
 W=2.0
-L=2.4
+L=1.9
 nf=1
 mult=1
 spiceprefix=X
@@ -958,7 +958,7 @@ C {devices/lab_pin.sym} 16320 0 0 1 {name=l220 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 16500 0 0 0 {name=MNDL4
 model=nfet_g5v0d10v5
 W=2.0
-L=2.4
+L=1.9
 nf=1
 mult=1
 spiceprefix=X
@@ -970,7 +970,7 @@ C {devices/lab_pin.sym} 16620 0 0 1 {name=l224 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 16800 0 0 0 {name=MPDL4
 model=pfet_g5v0d10v5
 W=4.0
-L=2.4
+L=1.9
 nf=1
 mult=1
 spiceprefix=X

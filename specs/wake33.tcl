@@ -68,7 +68,7 @@ dict create \
         cascode_l {1.0 um}
         bias_w {4.0 um}
         bias_l {2.0 um}
-        reset_w {10.0 um}
+        reset_w {16.0 um}
         reset_l {0.5 um}
         trim_switch_w {8.0 um}
         trim_switch_l {0.5 um}
@@ -94,9 +94,9 @@ dict create \
         cb_p_w {0.42 um}
         pulse_w {1.0 um}
         delay_w {2.0 um}
-        delay_l {2.4 um}
+        delay_l {1.9 um}
         delay_stages 4
-        driver_w {2.0 um}
+        driver_w {3.0 um}
         reset_residual {3 mV}
         oscillator_current {40 uA}
     }
