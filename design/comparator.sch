@@ -765,7 +765,7 @@ C {devices/lab_pin.sym} 11420 50 0 1 {name=l155 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 11520 0 0 1 {name=l156 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 11700 0 0 0 {name=MNNQ1
 model=nfet_g5v0d10v5
-W=1.0
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -777,7 +777,7 @@ C {devices/lab_pin.sym} 11720 50 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 11820 0 0 1 {name=l160 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 12000 0 0 0 {name=MNNQ2
 model=nfet_g5v0d10v5
-W=1.0
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -789,7 +789,7 @@ C {devices/lab_pin.sym} 12020 50 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 12120 0 0 1 {name=l164 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 12300 0 0 0 {name=MNNQ3
 model=nfet_g5v0d10v5
-W=1.0
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -801,7 +801,7 @@ C {devices/lab_pin.sym} 12320 50 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 12420 0 0 1 {name=l168 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 12600 0 0 0 {name=MPNQ1
 model=pfet_g5v0d10v5
-W=6.0
+W=9.0
 L=0.5
 nf=1
 mult=1
@@ -813,7 +813,7 @@ C {devices/lab_pin.sym} 12620 -50 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 12720 0 0 1 {name=l172 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 12900 0 0 0 {name=MPNQ2
 model=pfet_g5v0d10v5
-W=6.0
+W=9.0
 L=0.5
 nf=1
 mult=1
@@ -825,7 +825,7 @@ C {devices/lab_pin.sym} 12920 -50 0 1 {name=l175 sig_type=std_logic lab=NQ_p1}
 C {devices/lab_pin.sym} 13020 0 0 1 {name=l176 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 13200 0 0 0 {name=MPNQ3
 model=pfet_g5v0d10v5
-W=6.0
+W=9.0
 L=0.5
 nf=1
 mult=1
@@ -837,7 +837,7 @@ C {devices/lab_pin.sym} 13220 -50 0 1 {name=l179 sig_type=std_logic lab=NQ_p2}
 C {devices/lab_pin.sym} 13320 0 0 1 {name=l180 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 13500 0 0 0 {name=MPRB
 model=pfet_g5v0d10v5
-W=2.0
+W=3.0
 L=0.5
 nf=1
 mult=1
@@ -849,7 +849,7 @@ C {devices/lab_pin.sym} 13520 -50 0 1 {name=l183 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 13620 0 0 1 {name=l184 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 13800 0 0 0 {name=MNRB
 model=nfet_g5v0d10v5
-W=1.0
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -886,7 +886,7 @@ C {devices/lab_pin.sym} 14520 0 0 1 {name=l196 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 14700 0 0 0 {name=MPDL1
 model=pfet_g5v0d10v5
 W=4.0
-L=1.9
+L=1.8
 nf=1
 mult=1
 spiceprefix=X
@@ -898,7 +898,7 @@ C {devices/lab_pin.sym} 14820 0 0 1 {name=l200 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 15000 0 0 0 {name=MNDL1
 model=nfet_g5v0d10v5
 W=2.0
-L=1.9
+L=1.8
 nf=1
 mult=1
 spiceprefix=X
@@ -910,7 +910,7 @@ C {devices/lab_pin.sym} 15120 0 0 1 {name=l204 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 15300 0 0 0 {name=MNDL2
 model=nfet_g5v0d10v5
 W=2.0
-L=1.9
+L=1.8
 nf=1
 mult=1
 spiceprefix=X
@@ -922,7 +922,7 @@ C {devices/lab_pin.sym} 15420 0 0 1 {name=l208 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 15600 0 0 0 {name=MPDL2
 model=pfet_g5v0d10v5
 W=4.0
-L=1.9
+L=1.8
 nf=1
 mult=1
 spiceprefix=X
@@ -934,7 +934,7 @@ C {devices/lab_pin.sym} 15720 0 0 1 {name=l212 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 15900 0 0 0 {name=MPDL3
 model=pfet_g5v0d10v5
 W=4.0
-L=1.9
+L=1.8
 nf=1
 mult=1
 spiceprefix=X
@@ -946,7 +946,7 @@ C {devices/lab_pin.sym} 16020 0 0 1 {name=l216 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 16200 0 0 0 {name=MNDL3
 model=nfet_g5v0d10v5
 W=2.0
-L=1.9
+L=1.8
 nf=1
 mult=1
 spiceprefix=X
@@ -958,7 +958,7 @@ C {devices/lab_pin.sym} 16320 0 0 1 {name=l220 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 16500 0 0 0 {name=MNDL4
 model=nfet_g5v0d10v5
 W=2.0
-L=1.9
+L=1.8
 nf=1
 mult=1
 spiceprefix=X
@@ -970,7 +970,7 @@ C {devices/lab_pin.sym} 16620 0 0 1 {name=l224 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 16800 0 0 0 {name=MPDL4
 model=pfet_g5v0d10v5
 W=4.0
-L=1.9
+L=1.8
 nf=1
 mult=1
 spiceprefix=X

@@ -92,9 +92,9 @@ dict create \
         logic_l {0.5 um}
         cb_n_w {2.0 um}
         cb_p_w {0.42 um}
-        pulse_w {1.0 um}
+        pulse_w {1.5 um}
         delay_w {2.0 um}
-        delay_l {1.9 um}
+        delay_l {1.8 um}
         delay_stages 4
         driver_w {3.0 um}
         reset_residual {3 mV}
