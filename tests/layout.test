@@ -321,6 +321,31 @@ test layout-4.5 {a supply track beside a shielded net with nothing to join it fa
     set thrsize::layout::terminals {}
 } -returnCodes error -result {the VSS track beside VS in channel 0 reaches no VSS terminal}
 
+test layout-4.6 {lead nets take the first tracks of a channel, in their given order} -body {
+    thrsize::layout::shield_channels {0 {EA VSS VS C A} 1 {EA EB}} {VDD VSS} VS {A C EB}
+} -result {0 {A C EA VDD VS VSS} 1 {EB EA}}
+
+# Lead nets A to F, X not: B keeps 2 um clear of A and shares its slot, D comes
+# 0.5 um after B and does not, C overlaps both, E runs on to a trunk from channel
+# 1, so F after it takes the next slot, and X stacks above the lead slots
+test layout-4.7 {lead nets share a slot only where their spans keep clear} -setup {
+    set thrsize::layout::terminals {}
+    foreach {net route} {A 0.0 A 10.0 B 12.0 B 20.0 C 10.5 C 30.0 D 20.5 D 25.0 X 5.0 X 6.0
+            E 35.0 E 1.0 F 50.0 F 55.0} {
+        lappend thrsize::layout::terminals [dict create net $net x $route y 0.0 layer m1 route $route]
+    }
+} -body {
+    set plan {A {0 1} B {2 3} C {4 5} D {6 7} X {8 9} E {10 11} F {12 13}}
+    set band_of {0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 0 8 0 9 0 10 0 11 1 12 0 13 0}
+    thrsize::layout::channel_slots {0 {A B C D X E F} 1 {E}} $plan $band_of {A B C D E F}
+} -cleanup {
+    set thrsize::layout::terminals {}
+} -result {0 {A 0 B 0 C 1 D 2 E 0 F 1 X 3} 1 {E 0}}
+
+test layout-4.8 {a row aligns at the bottom or the top only} -body {
+    thrsize::layout::measure_line {} {} {} middle
+} -returnCodes error -result {a row aligns at the bottom or the top, not 'middle'}
+
 # MiM arrays, measured without Magic
 
 proc unit {name top bottom args} {
