@@ -30,8 +30,8 @@ namespace eval thrsize::size {
         hold_l r1_units r1_l r3_units r3_l rs_units
         cascode_w cascode_l bias_w bias_l reset_w reset_l trim_switch_w trim_switch_l
         cmp_tail_w cmp_tail_l cmp_tail_units cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l
-        cmp_stage_units cmp_stage_w cmp_sink_w cmp_sink_l cmp_sink_units cmp_filter_w cmp_filter_l cmp_filter_units logic_w logic_l cb_n_w cb_p_w pulse_w delay_w
-        delay_l delay_stages driver_w
+        cmp_stage_units cmp_stage_w cmp_sink_w cmp_sink_l cmp_sink_units cmp_filter_w cmp_filter_l
+        cmp_filter_units logic_w logic_l cb_n_w cb_p_w pulse_w delay_w delay_l delay_stages driver_w
         string_units mim_columns vref_units ramp_units ra_units rb_units trim_bits
         ct_fixed_units mim_w mim_l
     }
@@ -39,8 +39,9 @@ namespace eval thrsize::size {
     # Keys of the comparator cell and its delay
     variable comparator_keys {
         mirror_w mirror_l hold_l reset_w reset_l cmp_tail_w cmp_tail_l cmp_tail_units cmp_pair_w
-        cmp_pair_l cmp_load_w cmp_load_l cmp_stage_units cmp_stage_w cmp_sink_w cmp_sink_l cmp_sink_units cmp_filter_w cmp_filter_l cmp_filter_units
-        logic_w logic_l cb_n_w cb_p_w pulse_w delay_w delay_l delay_stages driver_w
+        cmp_pair_l cmp_load_w cmp_load_l cmp_stage_units cmp_stage_w cmp_sink_w cmp_sink_l cmp_sink_units
+        cmp_filter_w cmp_filter_l cmp_filter_units logic_w logic_l cb_n_w cb_p_w pulse_w delay_w delay_l
+        delay_stages driver_w
     }
 
     # Nets of the comparator cell that carry bias rather than logic
@@ -64,8 +65,8 @@ namespace eval thrsize::size {
         sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l hold_l
         cascode_w cascode_l bias_w bias_l reset_w reset_l trim_switch_w trim_switch_l
         cmp_tail_w cmp_tail_l cmp_tail_units cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l
-        cmp_stage_units cmp_stage_w cmp_sink_w cmp_sink_l cmp_sink_units cmp_filter_w cmp_filter_l cmp_filter_units logic_w logic_l cb_n_w cb_p_w pulse_w delay_w
-        delay_l delay_stages driver_w
+        cmp_stage_units cmp_stage_w cmp_sink_w cmp_sink_l cmp_sink_units cmp_filter_w cmp_filter_l
+        cmp_filter_units logic_w logic_l cb_n_w cb_p_w pulse_w delay_w delay_l delay_stages driver_w
         string_units mim_columns
     }
 }
@@ -898,8 +899,8 @@ proc thrsize::size::delay_at {sizing process vdd kelvin current slope} {
     set cap_a [thrsize::eq::node_capacitance $devices A]
     set cap_c [thrsize::eq::node_capacitance $devices C]
     set comparator [thrsize::eq::comparator_delay $slope [dict get $tail value] [dict get $stage value] \
-        $cmp_pair_w $cmp_pair_l $cmp_sink_w $cmp_sink_l $cmp_sink_units [dict get $cap_a value] [dict get $cap_c value] \
-        $vdd $process $kelvin]
+        $cmp_pair_w $cmp_pair_l $cmp_sink_w $cmp_sink_l $cmp_sink_units [dict get $cap_a value] \
+        [dict get $cap_c value] $vdd $process $kelvin]
 
     set gates [reset_gates $sizing]
     set paths {}

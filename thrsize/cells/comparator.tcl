@@ -45,8 +45,10 @@ proc thrsize::cells::comparator {sizing} {
     }
 
     # Second stage against its own copies on PG. The sink is weaker than the
-    # loads, so C trips with A well above B, where A is at the crossing, rather
-    # than after A has slewed down to B.
+    # loads, so C trips with A well above B, near where A already is at the
+    # crossing, rather than after A has come down to B. It must still hold C
+    # well under the CB trip with A at rest, which is lowest at fast_hot with
+    # VREF at the bottom of its range.
     set sink {}
     for {set i 1} {$i <= $cmp_sink_units} {incr i} {
         lappend devices [nmos MN2$i {d C g A s VSS b VSS} $cmp_sink_w $cmp_sink_l]
