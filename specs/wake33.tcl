@@ -72,28 +72,35 @@ dict create \
         cascode_l {1.0 um}
         bias_w {4.0 um}
         bias_l {2.0 um}
-        reset_w {10.0 um}
+        reset_w {16.0 um}
         reset_l {0.5 um}
         trim_switch_w {8.0 um}
         trim_switch_l {0.5 um}
         cmp_tail_w {1.0 um}
         cmp_tail_l {2.0 um}
-        cmp_tail_units 8
-        cmp_pair_w {5.0 um}
+        cmp_tail_units 10
+        cmp_pair_w {10.0 um}
         cmp_pair_l {0.5 um}
-        cmp_load_w {0.5 um}
+        cmp_load_w {6.0 um}
         cmp_load_l {0.5 um}
-        cmp_stage_units 8
+        cmp_stage_units 3
+        cmp_stage_w {4.0 um}
+        cmp_sink_w {0.5 um}
+        cmp_sink_l {0.5 um}
+        cmp_sink_units 1
         cmp_filter_w {10.0 um}
         cmp_filter_l {10.0 um}
-        cmp_filter_units 2
+        cmp_filter_units 3
         comparator_headroom {150 mV}
         logic_w {0.5 um}
         logic_l {0.5 um}
-        delay_w {1.0 um}
-        delay_l {2.5 um}
+        cb_n_w {2.0 um}
+        cb_p_w {0.42 um}
+        pulse_w {1.5 um}
+        delay_w {2.0 um}
+        delay_l {1.8 um}
         delay_stages 4
-        driver_w {2.0 um}
+        driver_w {3.0 um}
         cmp_wiring {
             A {31.3 fF}
             C {53.5 fF}
