@@ -30,8 +30,8 @@ if {${-write} ni {0 1}} {
 if {[catch {
     set targets [dict get [thrsize::spec::read_dict spec ${-spec}] targets]
     set geometry {}
-    foreach key {logic_w logic_l delay_w delay_l delay_stages driver_w} {
-        dict set geometry $key [lindex [dict get $targets $key] 0]
+    dict for {key value} $targets {
+        dict set geometry $key [lindex $value 0]
     }
     set nets [thrsize::size::path_nets $geometry]
 
@@ -62,7 +62,8 @@ if {${-netlist} eq "build/extracted/comparator.spice"} {
 }
 set comment [join [list \
     "# cmp_wiring is the capacitance that the drawing adds on the comparator's delay path: every" \
-    "# capacitor on the net and the diffusion's area and outer sidewall, from $source."] \n]
+    "# capacitor on the net and the diffusion's area and outer sidewall, from" \
+    "# $source."] \n]
 
 if {!${-write}} {
     puts "\n$comment\n\n        $entry"
