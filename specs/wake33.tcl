@@ -7,8 +7,8 @@
 # lowest code than the line through the top code gives, and bank_off is negative.
 
 # cmp_wiring is the capacitance that the drawing adds on the comparator's delay path: every
-# capacitor on the net and the diffusion's area and outer sidewall, from signoff extract of
-# the comparator (make comp-wiring) on the layout of a88917c.
+# capacitor on the net and the diffusion's area and outer sidewall, from
+# signoff extract of the comparator (make comp-wiring) on the layout of d20399d.
 
 dict create \
     name wake33 \
@@ -102,18 +102,18 @@ dict create \
         delay_stages 4
         driver_w {3.0 um}
         cmp_wiring {
-            A {31.3 fF}
-            C {53.5 fF}
-            CB {10.6 fF}
-            CMP {41.3 fF}
-            N1 {43.1 fF}
-            Q {77.8 fF}
-            RSTB {40.9 fF}
-            RST {52.5 fF}
-            D1 {39.1 fF}
-            D2 {37.7 fF}
-            D3 {29.6 fF}
-            D {40.7 fF}
+            A {22.8 fF}
+            C {16.1 fF}
+            CB {7.4 fF}
+            CMP {7.4 fF}
+            N1 {12.3 fF}
+            Q {31.9 fF}
+            RSTB {8.4 fF}
+            RST {26.5 fF}
+            D1 {11.0 fF}
+            D2 {12.8 fF}
+            D3 {11.0 fF}
+            D {21.6 fF}
         }
         reset_residual {3 mV}
         oscillator_current {40 uA}

@@ -916,12 +916,39 @@ proc thrsize::eq::gate_delay {name kind width length stack load vdd {process tt}
         t = C VDD / (2 Ieff) = [si $value s]"
 }
 
-# Comparator from the ramp crossing VREF to C at VDD / 2. The pair's output current
+# Input level at which an inverter's output stands at VDD / 2: the NMOS and the PMOS carry
+# the same current there, found by bisection
+proc thrsize::eq::inverter_trip {nmos_width pmos_width length vdd {process tt} {kelvin 300.15}} {
+    set half [expr {$vdd / 2.0}]
+    set low 0.0
+    set high $vdd
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set level [expr {($low + $high) / 2.0}]
+        set down [mos_current nfet $level $half 0 $nmos_width $length $process $kelvin]
+        set up [mos_current pfet [expr {$vdd - $level}] $half 0 $pmos_width $length $process $kelvin]
+        if {$down < $up} {
+            set low $level
+        } else {
+            set high $level
+        }
+    }
+    set value [expr {($low + $high) / 2.0}]
+    dict create value $value line \
+        "CB's trip, I(nfet [ratio_text $nmos_width $length]) = I(pfet [ratio_text $pmos_width $length]) with the output\
+        at VDD / 2 = [format %.2f $half] V: [si $value V] at $process, [kelvin_text $kelvin]"
+}
+
+# Comparator from the ramp crossing VREF to C at the trip point of the inverter that it
+# drives (VDD / 2 when none is given). The pair's output current
 # gm1 S t charges A, so A falls by gm1 S t^2 / (2 C_A), until it reaches Itail at
 # ts = Itail / (gm1 S) and A falls at Itail / C_A from there. The second stage then lets
 # Istage (2x - x^2) into C, x = dA / Vov2, and all of Istage once x reaches 1.
+#
+# A sink smaller than the loads carries less than Istage with A at B's level, so the second
+# stage already lets start = 1 - Vov(B) / Vov2 of it through at the crossing. balance is the
+# loads' overdrive at Itail / 2, and the charge of C is then summed in fixed steps.
 proc thrsize::eq::comparator_delay {slope tail stage pair_width pair_length load_width load_length load_count
-        cap_a cap_c vdd {process tt} {kelvin 300.15}} {
+        cap_a cap_c vdd {process tt} {kelvin 300.15} {trip {}} {balance {}}} {
     set vov1 [dict get [overdrive pfet [expr {$tail / 4.0}] $pair_width $pair_length $process $kelvin] vov]
     set gm [expr {$tail / $vov1}]
     set vov2 [dict get [overdrive nfet [expr {$stage / double($load_count)}] $load_width $load_length $process $kelvin] vov]
@@ -935,14 +962,34 @@ proc thrsize::eq::comparator_delay {slope tail stage pair_width pair_length load
         set full [expr {$slew + (1.0 - $at_slew) / $swing}]
     }
     set scale [expr {$stage / $cap_c}]
-    set reached [expr {$scale * [stage_charge $rate $slew $swing $full]}]
-    set target [expr {$vdd / 2.0}]
+    set start 0.0
+    if {$balance ne ""} {
+        set start [expr {max(0.0, 1.0 - $balance / $vov2)}]
+    }
+    if {$start > 0} {
+        set full [expr {min($full, [fall_time $rate $slew $swing [expr {1.0 - $start}]])}]
+        set reached [expr {$scale * [stage_charge_from $start $rate $slew $swing $full]}]
+    } else {
+        set reached [expr {$scale * [stage_charge $rate $slew $swing $full]}]
+    }
+    if {$trip eq ""} {
+        set target [expr {$vdd / 2.0}]
+        set level "VDD / 2"
+    } else {
+        set target $trip
+        set level "CB's trip"
+    }
     if {$target <= $reached} {
         set low 0.0
         set high $full
         for {set pass 0} {$pass < 60} {incr pass} {
             set time [expr {($low + $high) / 2.0}]
-            if {$scale * [stage_charge $rate $slew $swing $time] < $target} {
+            if {$start > 0} {
+                set charge [stage_charge_from $start $rate $slew $swing $time]
+            } else {
+                set charge [stage_charge $rate $slew $swing $time]
+            }
+            if {$scale * $charge < $target} {
                 set low $time
             } else {
                 set high $time
@@ -956,11 +1003,12 @@ proc thrsize::eq::comparator_delay {slope tail stage pair_width pair_length load
     }
     set slewing [expr {$slew < $value ? "the pair steers all of Itail from [si $slew s], so A falls at Itail / C_A\
         from there" : "the pair's output current stays below Itail"}]
-    dict create value $value gm $gm vov2 $vov2 slew $slew line \
-        "comparator to C at VDD / 2, S = [format %.3f [expr {1e-6 * $slope}]] mV/ns: gm1 = Itail / Vov1 =\
+    set share [expr {$start > 0 ? "x = [format %.3f $start] + dA / Vov2 (Vov(B) = [si $balance V])" : "x = dA / Vov2"}]
+    dict create value $value gm $gm vov2 $vov2 slew $slew start $start line \
+        "comparator to C at $level, S = [format %.3f [expr {1e-6 * $slope}]] mV/ns: gm1 = Itail / Vov1 =\
         [si $tail A] / [si $vov1 V] = [si $gm S], Vov2 = [si $vov2 V] at Istage / $load_count in\
         [ratio_text $load_width $load_length], C_A = [si $cap_a F], C_C = [si $cap_c F]; A falls by\
-        gm1 S t^2 / (2 C_A) and $slewing; C rises at Istage (2x - x^2) / C_C, x = dA / Vov2, and reaches\
+        gm1 S t^2 / (2 C_A) and $slewing; C rises at Istage (2x - x^2) / C_C, $share, and reaches\
         [si $target V] at [si $value s] $regime"
 }
 
@@ -978,6 +1026,37 @@ proc thrsize::eq::stage_charge {rate slew swing time} {
     }
     if {$time > $first} {
         set value [expr {$value + ($time - $first)}]
+    }
+    return $value
+}
+
+# Time at which A has fallen by the fraction share of Vov2
+proc thrsize::eq::fall_time {rate slew swing share} {
+    if {$rate * $slew ** 2 >= $share} {
+        return [expr {sqrt($share / $rate)}]
+    }
+    expr {$slew + ($share - $rate * $slew ** 2) / $swing}
+}
+
+# The same integral with x starting at start, summed over 2000 steps up to the time
+# where x reaches 1
+proc thrsize::eq::stage_charge_from {start rate slew swing time} {
+    set steps 2000
+    set top [expr {min($time, [fall_time $rate $slew $swing [expr {1.0 - $start}]])}]
+    set step [expr {$top / $steps}]
+    set value 0.0
+    for {set i 0} {$i < $steps} {incr i} {
+        set moment [expr {($i + 0.5) * $step}]
+        if {$moment <= $slew} {
+            set x [expr {$start + $rate * $moment ** 2}]
+        } else {
+            set x [expr {$start + $rate * $slew ** 2 + $swing * ($moment - $slew)}]
+        }
+        set x [expr {min($x, 1.0)}]
+        set value [expr {$value + (2.0 * $x - $x ** 2) * $step}]
+    }
+    if {$time > $top} {
+        set value [expr {$value + ($time - $top)}]
     }
     return $value
 }

@@ -944,9 +944,12 @@ proc thrsize::size::delay_at {sizing process vdd kelvin current slope} {
     set wiring [path_wiring $sizing [path_nets $sizing]]
     set cap_a [thrsize::eq::node_capacitance $devices A [dict get $wiring A]]
     set cap_c [thrsize::eq::node_capacitance $devices C [dict get $wiring C]]
+    set trip [thrsize::eq::inverter_trip $cb_n_w $cb_p_w $logic_l $vdd $process $kelvin]
+    set balance [dict get [thrsize::eq::overdrive nfet [expr {[dict get $tail value] / 2.0}] $cmp_load_w $cmp_load_l \
+        $process $kelvin] vov]
     set comparator [thrsize::eq::comparator_delay $slope [dict get $tail value] [dict get $stage value] \
         $cmp_pair_w $cmp_pair_l $cmp_sink_w $cmp_sink_l $cmp_sink_units [dict get $cap_a value] \
-        [dict get $cap_c value] $vdd $process $kelvin]
+        [dict get $cap_c value] $vdd $process $kelvin [dict get $trip value] $balance]
 
     set gates [reset_gates $sizing]
     set paths {}
@@ -971,7 +974,7 @@ proc thrsize::size::delay_at {sizing process vdd kelvin current slope} {
         "at $process, [format %.2f $vdd] V, [thrsize::eq::kelvin_text $kelvin]"]
     dict create value [dict get $sum value] comparator $total logic [dict get $logic value] \
         width [dict get $width value] tail [dict get $tail value] stage [dict get $stage value] \
-        lines [lmap part [list $tail $stage $cap_a $cap_c $comparator $inverters $logic $chain $fall $width $sum] {
+        lines [lmap part [list $tail $stage $cap_a $cap_c $trip $comparator $inverters $logic $chain $fall $width $sum] {
             dict get $part line
         }]
 }
