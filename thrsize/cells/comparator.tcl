@@ -37,7 +37,8 @@ proc thrsize::cells::comparator {sizing} {
     lappend devices [nmos MLA {d A g B s VSS b VSS} $cmp_load_w $cmp_load_l]
 
     # VREF has only some tens of femtofarads of its own, and the pair's gate charge
-    # moved it by 5 mV as the ramp crossed. Two gate capacitors hold that under 0.3 mV.
+    # moved it by 5 mV as the ramp crossed. Gate capacitors on VREF hold the kick
+    # under 1 mV at every corner of the extracted loop.
     set filters {}
     for {set i 1} {$i <= $cmp_filter_units} {incr i} {
         lappend devices [nmos MCF$i {d VSS g VREF s VSS b VSS} $cmp_filter_w $cmp_filter_l]
