@@ -174,7 +174,7 @@ if {"temp" in ${-steps}} {
         lappend lines [format "temp %s C: td_ns=%s td_mean_ns=%s freq_mhz=%s duty_pct=%s vref_kick_mv=%s" $temperature \
             {*}[lmap name {td_ns td_mean_ns freq_mhz duty_pct vref_kick_mv} {thrsize::bench::read_figure $post $name}]]
     }
-    set budget [thrsize::size::number [dict get [thrsize::size::load $sizing_file] targets] delay_bow]
+    set budget [thrsize::size::number [dict get [thrsize::spec::load specs/wake33.tcl] targets] delay_bow]
     set bow [expr {[dict get $delays 35] - ([dict get $delays 0] + [dict get $delays 70]) / 2.0}]
     set slope [expr {([dict get $delays 70] - [dict get $delays 0]) / 70.0}]
     set line [format "temp: t_d slope %.4g ns/K, bow at 35 C %.3g ns against %.3g ns" $slope $bow $budget]
