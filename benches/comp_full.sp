@@ -26,19 +26,20 @@ vhold hold dcopy 0
 ehold hold 0 xcore.ea 0 1
 bcore icore 0 v=-2e6*i(vhold)
 
+* The loop's edges are measured from 0.5 us, after the resets that empty C_T
 .control
-tran 0.5n 6.2u 0 0.5n
+tran 0.5n 8u 0 0.5n
 meas tran iptat_ua avg v(icore) from=0 to=20n
 meas tran vref_v avg v(vref) from=0 to=20n
 meas tran ramp_start_v find v(ramp) at=0
 meas tran ramp_empty_s when v(ramp)=0.05 fall=1
 let edge = 1
 while edge <= 10
-  meas tran tcross_$&edge when v(ramp)=v(vref) rise=$&edge
-  meas tran vcross_$&edge find v(vref) when v(ramp)=v(vref) rise=$&edge
-  meas tran trst_$&edge when v(rst)=v(half) fall=$&edge
-  meas tran osc_rise_$&edge when v(osc)=v(half) rise=$&edge
-  meas tran osc_fall_$&edge when v(osc)=v(half) fall=$&edge
+  meas tran tcross_$&edge when v(ramp)=v(vref) rise=$&edge td=0.5u
+  meas tran vcross_$&edge find v(vref) when v(ramp)=v(vref) rise=$&edge td=0.5u
+  meas tran trst_$&edge when v(rst)=v(half) fall=$&edge td=0.5u
+  meas tran osc_rise_$&edge when v(osc)=v(half) rise=$&edge td=0.5u
+  meas tran osc_fall_$&edge when v(osc)=v(half) fall=$&edge td=0.5u
   let edge = edge + 1
 end
 .endc

@@ -28,10 +28,12 @@ vhold hold dcopy 0
 ehold hold 0 xcore.ea 0 1
 bcore icore 0 v=-2e6*i(vhold)
 
-* The edges after the release are measured from 2.05 us, and the script drops an OSC
-* fall that comes before the first rise.
+* The reset fires over and over until VREF comes up past the empty ramp, and VREF
+* needs about 1.5 us after the release to come within 2 % of its level, so the loop's
+* edges are measured from 4 us. The script drops an OSC fall that comes before the
+* first rise.
 .control
-tran 0.5n 6.6u 0 0.5n
+tran 0.5n 12u 0 0.5n
 meas tran iptat_ua avg v(icore) from=0 to=20n
 meas tran vref_v avg v(vref) from=4u to=6u
 meas tran vref_hold_v max v(vref) from=100n to=2u
@@ -39,11 +41,11 @@ meas tran ramp_hold_v max v(ramp) from=100n to=2u
 meas tran rst_rise_3 when v(rst)=v(half) rise=3
 let edge = 1
 while edge <= 10
-  meas tran tcross_$&edge when v(ramp)=v(vref) rise=$&edge td=2.05u
-  meas tran vcross_$&edge find v(vref) when v(ramp)=v(vref) rise=$&edge td=2.05u
-  meas tran trst_$&edge when v(rst)=v(half) fall=$&edge td=2.05u
-  meas tran osc_rise_$&edge when v(osc)=v(half) rise=$&edge td=2.05u
-  meas tran osc_fall_$&edge when v(osc)=v(half) fall=$&edge td=2.05u
+  meas tran tcross_$&edge when v(ramp)=v(vref) rise=$&edge td=4u
+  meas tran vcross_$&edge find v(vref) when v(ramp)=v(vref) rise=$&edge td=4u
+  meas tran trst_$&edge when v(rst)=v(half) fall=$&edge td=4u
+  meas tran osc_rise_$&edge when v(osc)=v(half) rise=$&edge td=4u
+  meas tran osc_fall_$&edge when v(osc)=v(half) fall=$&edge td=4u
   let edge = edge + 1
 end
 .endc
