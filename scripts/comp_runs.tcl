@@ -1,5 +1,5 @@
 # Design runs of the closed loop of ptat_core, vref, ramp and comparator: power-down,
-# the two start-up states, t_d over temperature and t_d against the sizing. Writes
+# the two start-up states, t_d over temperature, t_d against the sizing and its parts. Writes
 # their figures, with the commit they ran on, to the record (make comp-runs).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -8,7 +8,7 @@ lappend auto_path [file join $root thrsize]
 package require thrsize
 
 set usage "usage: tclsh scripts/comp_runs.tcl ?-netlist extracted|schematic? ?-steps LIST? ?-record FILE?"
-set all_steps {off start temp hand}
+set all_steps {off start temp hand probe}
 set options [dict create -netlist extracted -steps $all_steps -record {}]
 if {[llength $argv] % 2} {
     puts stderr $usage
@@ -209,6 +209,39 @@ if {"hand" in ${-steps}} {
         if {$delay_error > 25 || $frequency_error > 1} {
             append line ", MISSED"
             miss "the hand figures at $corner"
+        }
+        lappend lines $line
+    }
+}
+
+# The parts of t_d on the comparator's own nets at the top code, and RAMP as the reset
+# ends. What the reset leaves is read with RST still at 90 % of VDD and the switch fully
+# on. The switch's charge injection then pulls RAMP below VSS as it opens, which is
+# printed and not judged.
+if {"probe" in ${-steps}} {
+    set residual_limit 3.0
+    foreach corner $corners {
+        set log [file join [simulate ${-netlist} signoff/wake33_runs.toml comp_probe --corner $corner] $corner run.log]
+        set times {}
+        foreach name {tcross_3 cb_fall_3 cmp_rise_3 rst_rise_3 trst_3} {
+            dict set times $name [thrsize::bench::read_crossing $log $name]
+        }
+        set levels [lmap name {ramp_on_v ramp_rst_v ramp_after_v} {thrsize::bench::read_crossing $log $name}]
+        if {"" in [dict values $times] || "" in $levels} {
+            lappend lines "probe $corner: an edge is missing, MISSED"
+            miss "the probe at $corner"
+            continue
+        }
+        set crossing [dict get $times tcross_3]
+        set parts [lmap name {cb_fall_3 cmp_rise_3 rst_rise_3 trst_3} {
+            format %.3g [expr {1e9 * ([dict get $times $name] - $crossing)}]
+        }]
+        lassign $levels on at_end after
+        set line [format "probe %s, top code: after the crossing CB falls at %s ns, CMP rises at %s ns, RST rises at %s ns and falls at %s ns; RAMP %.3g mV with the switch on, %.3g mV as RST falls and %.3g mV 2 ns later" \
+            $corner {*}$parts [expr {1e3 * $on}] [expr {1e3 * $at_end}] [expr {1e3 * $after}]]
+        if {abs(1e3 * $on) > $residual_limit} {
+            append line ", MISSED"
+            miss "the reset residual at $corner"
         }
         lappend lines $line
     }
