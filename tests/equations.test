@@ -494,6 +494,57 @@ test equations-11.8 {past Itail the pair slews, and A falls at Itail / C_A} -bod
         [string match {*the pair steers all of Itail from 2.282 ns*with all of Istage from 8.717 ns} [dict get $slewing line]]
 } -result {1 1 1 1}
 
+test equations-11.15 {CB's trip where both devices carry the same current, against the square law by hand} -body {
+    # nfet 2/0.5 and pfet 0.42/0.5 at 3.3 V with the output at 1.65 V, both saturated there:
+    # 87.303u x 4 x Vn^2 / (2 (1 + 0.0071466 Vn)) = 30.962u x 0.84 x Vp^2 / (2 (1 + 0.068944 Vp))
+    # with Vn = x - 0.77816 and Vp = 3.3 - x - 0.93074, solved by Newton: x = 1.108557 V,
+    # Vn = 330.397 mV, Vp = 1.260703 V and 19.01547 uA in each
+    set trip [thrsize::eq::inverter_trip 2 0.42 0.5 3.3]
+    set level [dict get $trip value]
+    set down [thrsize::eq::mos_current nfet $level 1.65 0 2 0.5 tt 300.15]
+    set up [thrsize::eq::mos_current pfet [expr {3.3 - $level}] 1.65 0 0.42 0.5 tt 300.15]
+    list [within $level 1.108557 1e-6] [within $down 19.01547e-6 1e-11] [within $down $up 1e-12] \
+        [string match {*at VDD / 2 = 1.65 V: 1.109 V at tt, 300.15 K} [dict get $trip line]]
+} -result {1 1 1 1}
+
+test equations-11.16 {a sink weaker than the loads starts the second stage at 1 - Vov(B) / Vov2} -body {
+    # equations-11.7 with Vov(B) = 30 mV: start s = 1 - 30 / 303.0402 = 0.9010032, and x reaches 1
+    # at sqrt((1 - s) / a) = 1.013397 ns, where C is at (8 uA / 9 fF) ((2s - s^2) t + 2a (1 - s) t^3 / 3
+    # - a^2 t^5 / 5) = 0.8960894 V. C is at VDD / 2 at 1.013397 + (1.65 - 0.8960894) / (8 uA / 9 fF)
+    # = 1.861547 ns, close to the 1.856250 ns of a rise at Istage / C_C from the crossing.
+    set delay [thrsize::eq::comparator_delay 5e6 8e-6 8e-6 5 0.5 0.5 0.5 2 6e-15 9e-15 3.3 tt 300.15 {} 0.03]
+    list [within [dict get $delay start] 0.9010032 1e-7] [within [dict get $delay value] 1.861547e-9 1e-13] \
+        [within [dict get $delay value] 1.85625e-9 0.02e-9] \
+        [string match {*x = 0.901 + dA / Vov2 (Vov(B) = 30.00 mV)*with all of Istage from 1.013 ns} [dict get $delay line]] \
+        [dict get [thrsize::eq::comparator_delay 5e6 8e-6 8e-6 5 0.5 0.5 0.5 2 6e-15 9e-15 3.3 tt 300.15 {} 0.4] start]
+} -result {1 1 1 1 0.0}
+
+test equations-11.17 {C runs to the trip that is given, and to VDD / 2 without one} -body {
+    # with the start of equations-11.16, 1.0 V at 1.013397 + (1.0 - 0.8960894) / (8 uA / 9 fF) = 1.130297 ns
+    set arguments {5e6 8e-6 8e-6 5 0.5 0.5 0.5 2 6e-15 9e-15 3.3 tt 300.15}
+    set bare [thrsize::eq::comparator_delay {*}$arguments {} 0.03]
+    set half [thrsize::eq::comparator_delay {*}$arguments 1.65 0.03]
+    set low [thrsize::eq::comparator_delay {*}$arguments 1.0 0.03]
+    list [expr {[dict get $bare value] == [dict get $half value]}] [within [dict get $low value] 1.130297e-9 1e-13] \
+        [string match {comparator to C at VDD / 2,*reaches 1.650 V at*} [dict get $bare line]] \
+        [string match {comparator to C at CB's trip,*reaches 1.000 V at*} [dict get $low line]]
+} -result {1 1 1 1}
+
+test equations-11.18 {the stepped charge from a start of 0 is the closed form, before and after the slew and past x = 1} -body {
+    # a, ts and b of equations-11.8, where x reaches 1 at 8.717088 ns
+    lmap time {1e-9 5e-9 12e-9} {
+        within [thrsize::eq::stage_charge_from 0 2.891896e16 2.282166e-9 1.319957e8 $time] \
+            [thrsize::eq::stage_charge 2.891896e16 2.282166e-9 1.319957e8 $time] [expr {1e-6 * $time}]
+    }
+} -result {1 1 1}
+
+test equations-11.19 {A falls to a share of Vov2 on the parabola or on the slew} -body {
+    # equations-11.8: x(ts) = a ts^2 = 0.1506181, so 0.1 at sqrt(0.1 / a) = 1.859553 ns and 0.5 at
+    # ts + (0.5 - 0.1506181) / b = 4.929085 ns
+    list [within [thrsize::eq::fall_time 2.891896e16 2.282166e-9 1.319957e8 0.1] 1.859553e-9 1e-15] \
+        [within [thrsize::eq::fall_time 2.891896e16 2.282166e-9 1.319957e8 0.5] 4.929085e-9 1e-15]
+} -result {1 1}
+
 test equations-11.11 {wiring adds to a node, to a gate's load and to C's rise} -body {
     # the node of equations-11.4 with 50 fF of wiring: 2.789320 + 50 = 52.789320 fF.
     # D1 falls into 24.59 + 12 fF: 36.59 fF x 3.3 / (2 x 54.61534 uA) = 1.105431 ns.
