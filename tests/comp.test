@@ -199,7 +199,7 @@ test comp-5.1 {wiring and diffusion on a net by hand, a capacitor between two ne
 test comp-5.2 {the script prints the spec entry of the case, every net of the path} -body {
     set output [exec [info nameofexecutable] scripts/comp_wiring.tcl -netlist $extracted]
     set entry [string range $output [string first "cmp_wiring \{" $output] end]
-    list [dict get [lindex $entry 1]] [string match "*from $extracted at *" $output]
+    list [dict get [lindex $entry 1]] [string match "*from\n# $extracted at *" $output]
 } -result {{A {12.2 fF} C {29.6 fF} CB {4.3 fF} CMP {4.9 fF} N1 {4.4 fF} Q {36.9 fF} RSTB {15.9 fF} RST {4.3 fF}\
     D1 {4.8 fF} D2 {4.9 fF} D3 {7.3 fF} D {20.2 fF}} 1}
 
@@ -236,7 +236,7 @@ test comp-5.4 {the script writes the entry and its comment into a spec, and leav
     set kept [expr {[slurp $file] eq $bare}]
     file delete $file
     list [dict get $written targets cmp_wiring Q] [regexp -all {# cmp_wiring is} $text] \
-        [string match "*from $extracted at *" $text] $refused [string match {*holds 0 cmp_wiring entries, expected one*} $message] $kept
+        [string match "*from\n# $extracted at *" $text] $refused [string match {*holds 0 cmp_wiring entries, expected one*} $message] $kept
 } -result {{36.9 fF} 1 1 1 1 1}
 
 cleanupTests
