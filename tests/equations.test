@@ -530,13 +530,34 @@ test equations-11.17 {C runs to the trip that is given, and to VDD / 2 without o
         [string match {comparator to C at CB's trip,*reaches 1.000 V at*} [dict get $low line]]
 } -result {1 1 1 1}
 
-test equations-11.18 {the stepped charge from a start of 0 is the closed form, before and after the slew and past x = 1} -body {
+test equations-11.18 {the charge from a start of 0 is stage_charge's, before and after the slew and past x = 1} -body {
     # a, ts and b of equations-11.8, where x reaches 1 at 8.717088 ns
     lmap time {1e-9 5e-9 12e-9} {
         within [thrsize::eq::stage_charge_from 0 2.891896e16 2.282166e-9 1.319957e8 $time] \
             [thrsize::eq::stage_charge 2.891896e16 2.282166e-9 1.319957e8 $time] [expr {1e-6 * $time}]
     }
 } -result {1 1 1}
+
+test equations-11.20 {the charge from a start of 0.5 and of 0.9 against a sum over 20000 steps} -body {
+    # a, ts and b of equations-11.8. From 0.5, x reaches 0.6506 at ts, then rises at b and
+    # reaches 1 at ts + 0.3494 / b = 4.929 ns. From 0.9, x reaches 1 on the parabola at
+    # sqrt(0.1 / a) = 1.860 ns, before ts.
+    set rate 2.891896e16
+    set slew 2.282166e-9
+    set swing 1.319957e8
+    lmap {start time} {0.5 1e-9 0.5 4e-9 0.5 8e-9 0.9 1e-9 0.9 3e-9} {
+        set steps 20000
+        set step [expr {$time / $steps}]
+        set sum 0.0
+        for {set i 0} {$i < $steps} {incr i} {
+            set moment [expr {($i + 0.5) * $step}]
+            set x [expr {$moment <= $slew ? $start + $rate * $moment ** 2 : $start + $rate * $slew ** 2 + $swing * ($moment - $slew)}]
+            set x [expr {min($x, 1.0)}]
+            set sum [expr {$sum + (2.0 * $x - $x ** 2) * $step}]
+        }
+        within [thrsize::eq::stage_charge_from $start $rate $slew $swing $time] $sum [expr {1e-5 * $time}]
+    }
+} -result {1 1 1 1 1}
 
 test equations-11.19 {A falls to a share of Vov2 on the parabola or on the slew} -body {
     # equations-11.8: x(ts) = a ts^2 = 0.1506181, so 0.1 at sqrt(0.1 / a) = 1.859553 ns and 0.5 at

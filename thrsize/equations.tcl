@@ -946,7 +946,7 @@ proc thrsize::eq::inverter_trip {nmos_width pmos_width length vdd {process tt} {
 #
 # A sink smaller than the loads carries less than Istage with A at B's level, so the second
 # stage already lets start = 1 - Vov(B) / Vov2 of it through at the crossing. balance is the
-# loads' overdrive at Itail / 2, and the charge of C is then summed in fixed steps.
+# loads' overdrive at Itail / 2.
 proc thrsize::eq::comparator_delay {slope tail stage pair_width pair_length load_width load_length load_count
         cap_a cap_c vdd {process tt} {kelvin 300.15} {trip {}} {balance {}}} {
     set vov1 [dict get [overdrive pfet [expr {$tail / 4.0}] $pair_width $pair_length $process $kelvin] vov]
@@ -1038,25 +1038,20 @@ proc thrsize::eq::fall_time {rate slew swing share} {
     expr {$slew + ($share - $rate * $slew ** 2) / $swing}
 }
 
-# The same integral with x starting at start, summed over 2000 steps up to the time
-# where x reaches 1
+# The same integral with x starting at start: x = start + a t^2 up to the slew time,
+# then linear, and 1 once x reaches 1
 proc thrsize::eq::stage_charge_from {start rate slew swing time} {
-    set steps 2000
-    set top [expr {min($time, [fall_time $rate $slew $swing [expr {1.0 - $start}]])}]
-    set step [expr {$top / $steps}]
-    set value 0.0
-    for {set i 0} {$i < $steps} {incr i} {
-        set moment [expr {($i + 0.5) * $step}]
-        if {$moment <= $slew} {
-            set x [expr {$start + $rate * $moment ** 2}]
-        } else {
-            set x [expr {$start + $rate * $slew ** 2 + $swing * ($moment - $slew)}]
-        }
-        set x [expr {min($x, 1.0)}]
-        set value [expr {$value + (2.0 * $x - $x ** 2) * $step}]
+    set first [expr {min($time, $slew, sqrt(max(0.0, 1.0 - $start) / $rate))}]
+    set value [expr {(2.0 * $start - $start ** 2) * $first + 2.0 * $rate * (1.0 - $start) * $first ** 3 / 3.0
+        - $first ** 5 * $rate ** 2 / 5.0}]
+    set x [expr {$start + $rate * $first ** 2}]
+    if {$time > $first && $x < 1.0 && $first >= $slew} {
+        set end [expr {min($x + $swing * ($time - $first), 1.0)}]
+        set value [expr {$value + (($end ** 2 - $end ** 3 / 3.0) - ($x ** 2 - $x ** 3 / 3.0)) / $swing}]
+        set first [expr {$first + ($end - $x) / $swing}]
     }
-    if {$time > $top} {
-        set value [expr {$value + ($time - $top)}]
+    if {$time > $first} {
+        set value [expr {$value + ($time - $first)}]
     }
     return $value
 }
