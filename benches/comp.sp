@@ -38,7 +38,7 @@ bcore icore 0 v=-2e6*i(vhold)
 * Every edge is measured on its own, so that a missing edge fails its measure alone,
 * and the post script pairs each crossing with the reset that follows it
 .control
-* slow_cold at code 64 runs near 1.4 MHz once extracted, so nine OSC rises need 7 us
+* slow_cold at code 64 runs near 1.3 MHz once extracted, so nine OSC rises need 7 us
 tran 0.5n 7u 0 0.5n
 meas tran iptat_ua avg v(icore) from=0 to=20n
 meas tran vref_v avg v(vref) from=0 to=20n

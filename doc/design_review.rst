@@ -5,8 +5,8 @@ The design review of the plan looked for failures in ordinary operation, at limi
 changes, and in the budgets (R1 to R8). A second reading of the plan added three cases
 (S1 to S3). The review of the CTAT-leg revision and a second simulation of the drawn core
 added R9 to R14, and the study of the oscillator before its cells and a review of the work
-orders added R15 to R24. R19, R22 and R24 belong to the comparator and the top cell and are
-added with them. Each finding is kept
+orders added R15 to R24. R19 and R22 came in with the comparator, and R24 belongs to the
+top cell and comes with it. Each finding is kept
 here with the case that fails, its severity, what the design now does about it, and the
 test or run that covers it. "Not yet covered" names the part of the work that will cover it.
 
@@ -84,7 +84,12 @@ Findings
      - medium
      - Measures that may find no edge go in may_fail, the frequency is counted from edges
        over a fixed window, and a start-up that never settles prints the transient length.
-     - Not yet covered: the osc and startup benches.
+     - The comp bench measures every edge on its own in may_fail, and its post script prints
+       0 MHz, 0 % duty and 1000 for t_d and the kick when an edge is missing. tests/comp.test
+       2.3 feeds it a run with a measure that found no edge. ``make comp-runs`` runs the loop with PWRUP
+       held low at all three corners, and every figure fails its row on a number without
+       voiding the run (record at commit 33753d5). Not yet covered: the osc and startup
+       benches.
    * - R8
      - The locked corners (ss with high passives, ff with low) are not a section of the
        kit's library, and loading two sections stops ngspice.
@@ -100,9 +105,14 @@ Findings
      - high
      - The osc and cal transients start from the core's operating point with the ramp held
        in reset, and only the startup bench measures start-up.
-     - Not yet covered: the osc and cal benches. Each issue records ``signoff run`` pinned to
-       two cores. With the core bench alone it took 16.4 s at commit 6e8b3cb, and with the
-       core and ramp benches and four drawn cells 34.3 s (54 s of CPU) at commit 9d4ed96.
+     - The comp bench starts from the core's operating point with the ramp held in reset and
+       the toggle cleared, and checks the core current. Its extracted loop costs about 8
+       CPU seconds for each microsecond of transient, four times the plan's 2 s/us (see the
+       comparator notes). Not yet covered: the osc and cal benches. Each issue records
+       ``signoff run`` pinned to two cores. With the core bench alone it took 16.4 s at
+       commit 6e8b3cb, with the core and ramp benches and four drawn cells 34.3 s (54 s of
+       CPU) at commit 9d4ed96, and with the comp bench and five drawn cells 172 s (264 s of CPU) at commit
+       4a60fa6.
    * - R10
      - A count taken from the edges inside the window stays within one count of Tw f for any
        periodic OSC, so a step the wrong way or OSC at half rate passes.
@@ -170,9 +180,10 @@ Findings
      - low
      - The sizer names the comparator's input range, VREF's extremes widened by 3 sigma of
        the mismatch run's 4.8 %: 1.024 to 1.392 V.
-     - ``thrsize size`` line (54), and the row vref_range (1.03 to 1.39 V). The mismatch run
-       gives 1.093 to 1.326 V (record at commit 13fcaa4). The comparator's own bench is not
-       yet covered.
+     - ``thrsize size`` line (67), and the row vref_range (1.03 to 1.39 V). The mismatch run
+       gives 1.093 to 1.326 V (record at commit 13fcaa4). Line (68) gives the pair 156.9 mV of
+       headroom at slow_cold with VREF at 1.392 V, against the budget's 150 mV. No bench runs
+       the comparator with VREF at the ends of the range yet.
    * - R18
      - The extracted core has a non-physical DC solution with no current.
      - low
@@ -181,6 +192,16 @@ Findings
        PG and the emitters near the live point.
      - benches/ramp_post.tcl, with tests/ramp.test at 29 and 31 % off in both directions.
        The ramp decks and the mismatch run read the current at every operating point.
+   * - R19
+     - A reset that fires once per comparator edge locks the loop with C_T charged past a VREF
+       that is still rising at power-up.
+     - high
+     - The reset re-fires from its own end for as long as the comparator reads the ramp above
+       VREF.
+     - ``make comp-runs`` holds VREF at VSS for 2 us and, in a second run, starts with C_T at
+       VDD, on the extracted cells at all three corners. The reset fires a third time within
+       25 ns while VREF is held, the full C_T is below 50 mV within 12 ns, and the loop then
+       runs at the comp bench's frequency and duty in both (record at commit 33753d5).
    * - R20
      - The trim-range rows were held at the corner temperatures, where a fixed code runs
        8 % faster at 125 C.
@@ -194,6 +215,15 @@ Findings
        card-TC frequencies stay inside the window. It picks 20 R1 (1.393 C, 0.64 % margin).
      - ``thrsize size`` lines (26) to (39). tests/equations.test 9.6 and 9.7 give the rule
        unequal budgets in both orders and a least budget outside the window.
+   * - R22
+     - The measured t_d ran to the reset's rising edge and the sizing summed the toggle,
+       so the bench could read two thirds of the real figure.
+     - medium
+     - comp.td_ns runs from the crossing to RST falling at half of VDD, and the sizer's t_d
+       is the comparator's delay, the logic to RST rising and the reset width.
+     - The comp bench's post script, with tests/comp.test 2.1 against a logged run worked
+       by hand. ``make comp-runs`` holds the sizer's t_d within 25 % of the extracted bench
+       at each corner (7.19 against 8.22 ns at tt) and probes its parts at the top code.
    * - S1
      - The frequency window is given up on silicon, though the client's devices can hold
        it: a charging current of dVBE/R1 + VBE/(18.6 R1) with a flat VREF spans 1.15

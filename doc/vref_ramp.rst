@@ -139,6 +139,13 @@ against 0.64 %, with f reaching 3.080 MHz at slow_cold and 125 C in the card mod
 rule has no margin term, so the thin margin is taken as it comes. The resistor TC study
 (pending) will show whether the card's figure holds.
 
+Since the comparator is sized, t_d comes from its sizing (7.19 ns at tt at commit 6927352,
+see the comparator notes) in place of the budget's 10 ns. C_T is then 1.451 pF at tt, the
+fixed part 84 units and the codes 48, 11 and 104. The shorter t_d widens f over
+temperature, and 20 R1 keeps only 0.12 % of card-TC margin, with f reaching 3.096 MHz at
+slow_cold and 125 C. The reset switch MRS is 16 um wide, so that a shorter reset empties
+C_T. The figures below this point are from commit 060e6d2 unless another is named.
+
 With M = 4 and t_d = 10 ns, C_T = M I (1 / (2 f) - t_d) / VREF = 1.433 pF for 2.2 MHz at
 tt, a ramp time of 217.3 ns. Trimmed at 27 C, f runs from 2.061 MHz at -40 C to 2.415 MHz
 at 125 C at every corner in the sign-off model, with a calibrated error of 0.42 C over 0
@@ -189,6 +196,11 @@ from ``signoff sim signoff/wake33.toml ramp`` at commit 060e6d2.
      - 4.439 MHz
      - 1.985 MHz
      - 0.80 mV
+
+With the comparator's sizing and the 16 um switch (``signoff sim signoff/wake33.toml ramp``
+at commit 5f3d767) the lowest code gives 3.126, 2.350 and 4.235 MHz and the top code
+1.393, 1.027 and 1.937 MHz at tt, slow_cold and fast_hot, and the kick is 0.49, 0.18 and
+0.90 mV. The lowest code at slow_cold keeps 1.7 % above its row.
 
 The core current lies within 0.5 % of the sizer at every run. The extraction couples RAMP
 to VC by 15 fF, because the router keeps the shielded nets PG, VC and RAMP side by side
