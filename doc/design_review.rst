@@ -111,8 +111,8 @@ Findings
        comparator notes). Not yet covered: the osc and cal benches. Each issue records
        ``signoff run`` pinned to two cores. With the core bench alone it took 16.4 s at
        commit 6e8b3cb, with the core and ramp benches and four drawn cells 34.3 s (54 s of
-       CPU) at commit 9d4ed96, and with the comp bench and five drawn cells 172 s (264 s of CPU) at commit
-       4a60fa6.
+       CPU) at commit 9d4ed96, and with the comp bench and five drawn cells 172 s (264 s
+       of CPU) at commit 4a60fa6.
    * - R10
      - A count taken from the edges inside the window stays within one count of Tw f for any
        periodic OSC, so a step the wrong way or OSC at half rate passes.
