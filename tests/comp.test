@@ -239,4 +239,11 @@ test comp-5.4 {the script writes the entry and its comment into a spec, and leav
         [string match "*from\n# $extracted at *" $text] $refused [string match {*holds 0 cmp_wiring entries, expected one*} $message] $kept
 } -result {{36.9 fF} 1 1 1 1 1}
 
+test comp-5.5 {a MOS line gives its W and diffusion, and a garbled parameter or a missing W fails} -body {
+    set good [thrsize::bench::mos_parameters x.spice {XM1 C A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 AD=0.29 PD=2.16}]
+    list [dict get $good w] [dict get $good ad] [dict get $good pd] [dict get $good as] \
+        [error_of {thrsize::bench::mos_parameters x.spice {XM1 C A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L}}] \
+        [error_of {thrsize::bench::mos_parameters x.spice {XM1 C A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 AD=0.29}}]
+} -result {0.5 0.29 2.16 0 {x.spice: XM1 has 'L'} {x.spice: XM1 has no W}}
+
 cleanupTests

@@ -747,6 +747,22 @@ namespace eval thrsize::bench {
     variable target_hz 2.2e6
 }
 
+# W, AD, PD, AS and PS of a MOS instance line (name, four nets, model, parameters)
+proc thrsize::bench::mos_parameters {netlist words} {
+    set name [lindex $words 0]
+    set parameters [dict create w {} ad 0 pd 0 as 0 ps 0]
+    foreach word [lrange $words 6 end] {
+        if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
+            error "$netlist: $name has '$word'"
+        }
+        dict set parameters [string tolower $key] [spice_number $value]
+    }
+    if {[dict get $parameters w] eq ""} {
+        error "$netlist: $name has no W"
+    }
+    return $parameters
+}
+
 # A SPICE number with its scale suffix
 proc thrsize::bench::spice_number {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
@@ -814,16 +830,7 @@ proc thrsize::bench::ramp_capacitance {netlist passives} {
         # schematic gives no diffusion areas or perimeters, so only the gate-side edge
         # and the overlap count there.
         if {[string match -nocase x* $name] && [llength $words] >= 6 && [regexp -nocase {(n|p)fet} [lindex $words 5] -> type]} {
-            set parameters [dict create w {} ad 0 pd 0 as 0 ps 0]
-            foreach word [lrange $words 6 end] {
-                if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                    error "$netlist: $name has '$word'"
-                }
-                dict set parameters [string tolower $key] [spice_number $value]
-            }
-            if {[dict get $parameters w] eq ""} {
-                error "$netlist: $name has no W"
-            }
+            set parameters [mos_parameters $netlist $words]
             dict with ::thrsize::kit::mos_junction [string tolower $type]fet {}
             set width [dict get $parameters w]
             foreach {net area perimeter} [list [lindex $words 1] ad pd [lindex $words 3] as ps] {
@@ -969,16 +976,7 @@ proc thrsize::bench::drawn_capacitance {netlist cell nets} {
                 || ![regexp -nocase {(n|p)fet} [lindex $words 5] -> type]} {
             continue
         }
-        set parameters [dict create w {} ad 0 pd 0 as 0 ps 0]
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                error "$netlist: $name has '$word'"
-            }
-            dict set parameters [string tolower $key] [spice_number $value]
-        }
-        if {[dict get $parameters w] eq ""} {
-            error "$netlist: $name has no W"
-        }
+        set parameters [mos_parameters $netlist $words]
         dict with ::thrsize::kit::mos_junction [string tolower $type]fet {}
         set width [dict get $parameters w]
         foreach {end area perimeter} [list [lindex $words 1] ad pd [lindex $words 3] as ps] {
