@@ -566,7 +566,7 @@ test equations-11.19 {A falls to a share of Vov2 on the parabola or on the slew}
         [within [thrsize::eq::fall_time 2.891896e16 2.282166e-9 1.319957e8 0.5] 4.929085e-9 1e-15]
 } -result {1 1}
 
-test equations-11.11 {wiring adds to a node, to a gate's load and to C's rise} -body {
+test equations-11.21 {wiring adds to a node, to a gate's load and to C's rise} -body {
     # the node of equations-11.4 with 50 fF of wiring: 2.789320 + 50 = 52.789320 fF.
     # D1 falls into 24.59 + 12 fF: 36.59 fF x 3.3 / (2 x 54.61534 uA) = 1.105431 ns.
     # C_C = 9 + 50 fF with the rest of equations-11.7: C is at 8 uA / 59 fF x 7/15 x 3.220841 ns
