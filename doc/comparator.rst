@@ -234,7 +234,8 @@ transient runs 7 us, which fits nine OSC rises at slow_cold.
      - 2.8698
      - 0.929
 
-The core current lies within 0.2 % of the sizer at every corner. The frequency from the
+The core current lies within 0.2 % of the sizer at every corner (0.16, 0.02 and 0.18 % in
+the comp bench of CI's ``signoff run`` at commit 1587784, which prints the same t_d). The frequency from the
 eight periods of OSC agrees with the one from eight ramp cycles of the same run within
 0.011 %, which holds the toggle to exactly one change a ramp. The duty and the kick meet
 their rows, and t_d meets the stretch row at every corner.
@@ -250,8 +251,9 @@ Speed
 -----
 
 The first drawing met every row but t_d, which was 34.5 ns at tt on the extracted loop
-against 8.3 ns on the schematic. The drawing's wiring, not the devices, set the delay: C
-carried 50 fF and was pulled up by 8 uA, and Q carried 76 fF. The table gives each step,
+against 8.27 ns on the schematic (the comp bench at commits 83bd620 and c89be4c). The
+drawing's wiring, not the devices, set the delay: C carried 53.5 fF and was pulled up by
+8 uA, and Q carried 77.8 fF (``make comp-wiring`` at commit a88917c). The table gives each step,
 each from the extracted comp bench at tt on its own commit.
 
 .. list-table:: Extracted t_d at tt through the speed work
@@ -427,7 +429,7 @@ Cost
 ----
 
 The extracted loop takes about 8 CPU seconds for each microsecond of transient on one
-thread: the comp bench, 7 us, 56 s at tt (356 s for the six comp runs of the record),
+thread: the comp bench, 7 us, about 59 s a run (356 s for the six comp runs of the record),
 against the plan's assumption of 2 s/us in its Simulation count in CI. The start runs take
 441 s for three 12 us runs and 197 s for three 8 us runs. The osc and cal benches of the top
 cell will run the same loop, so the cost of CI must be counted again with them (design
