@@ -9,17 +9,10 @@ package require thrsize
 
 set usage "usage: tclsh scripts/comp_runs.tcl ?-netlist extracted|schematic? ?-steps LIST? ?-record FILE?"
 set all_steps {off start temp hand probe}
-set options [dict create -netlist extracted -steps $all_steps -record {}]
-if {[llength $argv] % 2} {
-    puts stderr $usage
+set defaults [dict create -netlist extracted -steps $all_steps -record {}]
+if {[catch {thrsize::bench::script_options "comp runs" $usage $defaults $argv} options]} {
+    puts stderr $options
     exit 2
-}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "comp runs: unknown option '$key'\n$usage"
-        exit 2
-    }
-    dict set options $key $value
 }
 dict with options {}
 if {${-netlist} ni {extracted schematic}} {

@@ -7,17 +7,10 @@ lappend auto_path [file join $root thrsize]
 package require thrsize
 
 set usage "usage: tclsh scripts/comp_wiring.tcl ?-spec FILE? ?-netlist FILE? ?-write 0|1?"
-set options [dict create -spec specs/wake33.tcl -netlist build/extracted/comparator.spice -write 0]
-if {[llength $argv] % 2} {
-    puts stderr $usage
+set defaults [dict create -spec specs/wake33.tcl -netlist build/extracted/comparator.spice -write 0]
+if {[catch {thrsize::bench::script_options "comp wiring" $usage $defaults $argv} options]} {
+    puts stderr $options
     exit 2
-}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "comp wiring: unknown option '$key'\n$usage"
-        exit 2
-    }
-    dict set options $key $value
 }
 dict with options {}
 if {${-write} ni {0 1}} {

@@ -8,17 +8,10 @@ lappend auto_path [file join $root thrsize]
 package require thrsize
 
 set usage "usage: tclsh scripts/ramp_runs.tcl ?-netlist extracted|schematic? ?-samples N? ?-steps LIST? ?-record FILE?"
-set options [dict create -netlist extracted -samples 20 -steps {hand leak mismatch} -record {}]
-if {[llength $argv] % 2} {
-    puts stderr $usage
+set defaults [dict create -netlist extracted -samples 20 -steps {hand leak mismatch} -record {}]
+if {[catch {thrsize::bench::script_options "ramp runs" $usage $defaults $argv} options]} {
+    puts stderr $options
     exit 2
-}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "ramp runs: unknown option '$key'\n$usage"
-        exit 2
-    }
-    dict set options $key $value
 }
 dict with options {}
 if {${-netlist} ni {extracted schematic}} {

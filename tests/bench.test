@@ -339,4 +339,13 @@ test bench-9.3 {the sign-off model's current at -40 and 125 C is the sizer's wit
         [within [dict get [lindex [dict get $swept tt] 1] iptat_ua] $hot [expr {0.005 * $hot}]]
 } -output {*} -match glob -result {1 1}
 
+test bench-10.1 {a script's options over its defaults, and an odd count or an unknown key refused} -body {
+    set defaults {-netlist extracted -record {}}
+    list [thrsize::bench::script_options "x runs" usage $defaults {-record a.txt}] \
+        [thrsize::bench::script_options "x runs" usage $defaults {}] \
+        [error_of {thrsize::bench::script_options "x runs" usage $defaults {-record}}] \
+        [error_of {thrsize::bench::script_options "x runs" usage $defaults {-colour red}}]
+} -result {{-netlist extracted -record a.txt} {-netlist extracted -record {}} usage {x runs: unknown option '-colour'
+usage}}
+
 cleanupTests

@@ -246,4 +246,12 @@ test comp-5.5 {a MOS line gives its W and diffusion, and a garbled parameter or 
         [error_of {thrsize::bench::mos_parameters x.spice {XM1 C A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 AD=0.29}}]
 } -result {0.5 0.29 2.16 0 {x.spice: XM1 has 'L'} {x.spice: XM1 has no W}}
 
+test comp-6.1 {the design runs refuse an odd count, an unknown option, netlist and step, and a partial record before running} -body {
+    lmap arguments {{-netlist} {-colour red} {-netlist layout} {-steps {off drc}} {-steps off -record build/tests/comp/partial.txt}} {
+        list [catch {exec [info nameofexecutable] scripts/comp_runs.tcl {*}$arguments 2>@1} output] [lindex [split $output \n] 0]
+    }
+} -result {{1 {usage: tclsh scripts/comp_runs.tcl ?-netlist extracted|schematic? ?-steps LIST? ?-record FILE?}}\
+    {1 {comp runs: unknown option '-colour'}} {1 {comp runs: -netlist 'layout', expected extracted or schematic}}\
+    {1 {comp runs: unknown step 'drc'}} {1 {comp runs: a record needs every step}}}
+
 cleanupTests

@@ -747,6 +747,22 @@ namespace eval thrsize::bench {
     variable target_hz 2.2e6
 }
 
+# Options of a design-run script, -key value pairs over its defaults. An odd count or an
+# unknown key is an error whose message the script prints before it exits.
+proc thrsize::bench::script_options {name usage defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error $usage
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "$name: unknown option '$key'\n$usage"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
 # W, AD, PD, AS and PS of a MOS instance line (name, four nets, model, parameters)
 proc thrsize::bench::mos_parameters {netlist words} {
     set name [lindex $words 0]
