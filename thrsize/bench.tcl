@@ -733,6 +733,140 @@ proc thrsize::bench::comp_post {environment sizing} {
     comp_figures $values $predicted
 }
 
+# Post script of the startup crossing bench
+
+namespace eval thrsize::bench {
+    # one period of the microcontroller's 32768 Hz clock, and the band of a settled period
+    variable gate_window_s [expr {1.0 / 32768}]
+    variable settled_band 0.01
+}
+
+# Waveforms that the deck's wrdata wrote: time and value of each vector, one row a sample
+proc thrsize::bench::startup_read {file vectors} {
+    if {![file isfile $file]} {
+        error "no waveform file $file"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+
+    set columns [expr {2 * [llength $vectors]}]
+    set times {}
+    set values [lrepeat [llength $vectors] {}]
+    set row 0
+    foreach line [split [string trim $text] \n] {
+        incr row
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $columns} {
+            error "$file row $row holds [llength $words] numbers, expected $columns"
+        }
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                error "$file row $row reads '$word', not a number"
+            }
+        }
+        set time [lindex $words 0]
+        if {[llength $times] && $time <= [lindex $times end]} {
+            error "$file row $row: time [format %.6g $time] s does not advance"
+        }
+        lappend times $time
+        for {set k 0} {$k < [llength $vectors]} {incr k} {
+            lset values $k end+1 [lindex $words [expr {2 * $k + 1}]]
+        }
+    }
+    if {[llength $times] < 2} {
+        error "$file holds fewer than two samples"
+    }
+    set waveforms [dict create time $times]
+    foreach vector $vectors value $values {
+        dict set waveforms $vector $value
+    }
+    return $waveforms
+}
+
+# Times at which a waveform rises through a level, interpolated between samples
+proc thrsize::bench::rising_edges {times values level} {
+    set edges {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$previous < $level && $value >= $level} {
+            lappend edges [expr {$previous_time + ($level - $previous) / ($value - $previous) \
+                * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $edges
+}
+
+# Start-up from OSC's rises: the settled period is the mean of those that begin in the
+# last gate window, and start-up ends with the last period outside the band around it.
+# A run with no period in the window, or whose last period is outside, never settles and
+# reads the whole transient.
+proc thrsize::bench::startup_figures {rises kicks pwrup end} {
+    variable gate_window_s
+    variable settled_band
+    foreach name {pwrup end} {
+        if {![string is double -strict [set $name]]} {
+            error "$name time '[set $name]' is not a number"
+        }
+    }
+    if {$end - $pwrup <= $gate_window_s} {
+        error "the run ends [format %.4g [expr {1e6 * ($end - $pwrup)}]] us after PWRUP,\
+            within one gate window"
+    }
+
+    set rises [lmap time $rises {expr {$time > $pwrup ? $time : [continue]}}]
+    set figures [dict create kicks [llength [lmap time $kicks {expr {$time > $pwrup ? $time : [continue]}}]]]
+    set whole [format %.4g [expr {1e6 * ($end - $pwrup)}]]
+    set window [expr {$end - $gate_window_s}]
+    set periods {}
+    set settled {}
+    foreach start [lrange $rises 0 end-1] stop [lrange $rises 1 end] {
+        lappend periods [expr {$stop - $start}]
+        if {$start >= $window} {
+            lappend settled [expr {$stop - $start}]
+        }
+    }
+    if {![llength $settled]} {
+        return [dict merge $figures [dict create tstart_us $whole f_settled_mhz 0]]
+    }
+
+    set mean [expr {[::tcl::mathop::+ {*}$settled] / [llength $settled]}]
+    dict set figures f_settled_mhz [format %.5g [expr {1e-6 / $mean}]]
+    set last -1
+    for {set k 0} {$k < [llength $periods]} {incr k} {
+        if {abs([lindex $periods $k] / $mean - 1) > $settled_band} {
+            set last $k
+        }
+    }
+    if {$last == [llength $periods] - 1} {
+        dict set figures tstart_us $whole
+    } else {
+        dict set figures tstart_us [format %.4g [expr {1e6 * ([lindex $rises [expr {$last + 1}]] - $pwrup)}]]
+    }
+    return $figures
+}
+
+# Post script of the startup crossing bench: OSC's periods and the start-up kicks
+proc thrsize::bench::startup_post {environment} {
+    if {![dict exists $environment SIGNOFF_DIR] || ![dict exists $environment SIGNOFF_VDD]} {
+        error "SIGNOFF_DIR or SIGNOFF_VDD is not set"
+    }
+    set folder [dict get $environment SIGNOFF_DIR]
+    set vdd [dict get $environment SIGNOFF_VDD]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD is '$vdd'"
+    }
+    set pwrup [read_figure [file join $folder run.log] tpwrup_s]
+    set waveforms [startup_read [file join $folder startup_crossing.txt] {osc su}]
+    set times [dict get $waveforms time]
+    set level [expr {$vdd / 2.0}]
+    startup_figures [rising_edges $times [dict get $waveforms osc] $level] \
+        [rising_edges $times [dict get $waveforms su] $level] $pwrup [lindex $times end]
+}
+
 # Design runs of vref and ramp
 
 namespace eval thrsize::bench {
