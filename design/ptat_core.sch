@@ -124,15 +124,12 @@ N 1820 -1200 1920 -1200 {lab=VDD}
 N 2120 -1170 2120 -1150 {lab=VDD}
 N 2120 -1250 2120 -1230 {lab=VDD}
 N 2120 -1200 2220 -1200 {lab=VDD}
-N 2420 -1170 2420 -1150 {lab=SU}
+N 2420 -1170 2420 -1150 {lab=VDD}
 N 2420 -1250 2420 -1230 {lab=VDD}
 N 2420 -1200 2520 -1200 {lab=VDD}
-N 2720 -1170 2720 -1150 {lab=PDB}
+N 2720 -1170 2720 -1150 {lab=VDD}
 N 2720 -1250 2720 -1230 {lab=VDD}
 N 2720 -1200 2820 -1200 {lab=VDD}
-N 3020 -1170 3020 -1150 {lab=PG}
-N 3020 -1250 3020 -1230 {lab=VDD}
-N 3020 -1200 3120 -1200 {lab=VDD}
 N 20 -1370 20 -1350 {lab=VDD}
 N 20 -1450 20 -1430 {lab=VDD}
 N 20 -1400 120 -1400 {lab=VDD}
@@ -154,6 +151,15 @@ N 1520 -1400 1620 -1400 {lab=VDD}
 N 1820 -1370 1820 -1350 {lab=VDD}
 N 1820 -1450 1820 -1430 {lab=VDD}
 N 1820 -1400 1920 -1400 {lab=VDD}
+N 2120 -1370 2120 -1350 {lab=SU}
+N 2120 -1450 2120 -1430 {lab=VDD}
+N 2120 -1400 2220 -1400 {lab=VDD}
+N 2420 -1370 2420 -1350 {lab=PDB}
+N 2420 -1450 2420 -1430 {lab=VDD}
+N 2420 -1400 2520 -1400 {lab=VDD}
+N 2720 -1370 2720 -1350 {lab=PG}
+N 2720 -1450 2720 -1430 {lab=VDD}
+N 2720 -1400 2820 -1400 {lab=VDD}
 C {devices/iopin.sym} -300 -1440 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -1400 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -1360 0 0 {name=p3 lab=PWRUP}
@@ -622,7 +628,7 @@ C {devices/lab_pin.sym} 1820 -1150 0 1 {name=l153 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1780 -1200 0 0 {name=l154 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1820 -1250 0 1 {name=l155 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 -1200 0 1 {name=l156 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -1200 0 0 {name=MCC
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -1200 0 0 {name=MCC1
 model=pfet_g5v0d10v5
 W=12.0
 L=12.0
@@ -634,42 +640,30 @@ C {devices/lab_pin.sym} 2120 -1150 0 1 {name=l157 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2080 -1200 0 0 {name=l158 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 2120 -1250 0 1 {name=l159 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2220 -1200 0 1 {name=l160 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -1200 0 0 {name=MPU
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -1200 0 0 {name=MCC2
 model=pfet_g5v0d10v5
-W=0.42
-L=20.0
+W=12.0
+L=12.0
 nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 -1150 0 1 {name=l161 sig_type=std_logic lab=SU}
-C {devices/lab_pin.sym} 2380 -1200 0 0 {name=l162 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 2420 -1150 0 1 {name=l161 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 -1200 0 0 {name=l162 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 2420 -1250 0 1 {name=l163 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2520 -1200 0 1 {name=l164 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -1200 0 0 {name=MPI
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -1200 0 0 {name=MCC3
 model=pfet_g5v0d10v5
-W=1.0
-L=0.5
+W=12.0
+L=12.0
 nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -1150 0 1 {name=l165 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 2680 -1200 0 0 {name=l166 sig_type=std_logic lab=PWRUP}
+C {devices/lab_pin.sym} 2720 -1150 0 1 {name=l165 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2680 -1200 0 0 {name=l166 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 2720 -1250 0 1 {name=l167 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2820 -1200 0 1 {name=l168 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -1200 0 0 {name=MPG
-model=pfet_g5v0d10v5
-W=1.0
-L=0.5
-nf=1
-mult=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3020 -1150 0 1 {name=l169 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 2980 -1200 0 0 {name=l170 sig_type=std_logic lab=PWRUP}
-C {devices/lab_pin.sym} 3020 -1250 0 1 {name=l171 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3120 -1200 0 1 {name=l172 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -1400 0 0 {name=MPX1
 model=pfet_g5v0d10v5
 W=4.0
@@ -678,10 +672,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -1350 0 1 {name=l173 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 -1400 0 0 {name=l174 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -1450 0 1 {name=l175 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 -1400 0 1 {name=l176 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -1350 0 1 {name=l169 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -1400 0 0 {name=l170 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -1450 0 1 {name=l171 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 -1400 0 1 {name=l172 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -1400 0 0 {name=MP1A
 model=pfet_g5v0d10v5
 W=4.0
@@ -690,10 +684,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -1350 0 1 {name=l177 sig_type=std_logic lab=EA}
-C {devices/lab_pin.sym} 280 -1400 0 0 {name=l178 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 320 -1450 0 1 {name=l179 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 -1400 0 1 {name=l180 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 -1350 0 1 {name=l173 sig_type=std_logic lab=EA}
+C {devices/lab_pin.sym} 280 -1400 0 0 {name=l174 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 320 -1450 0 1 {name=l175 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -1400 0 1 {name=l176 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -1400 0 0 {name=MP2A
 model=pfet_g5v0d10v5
 W=4.0
@@ -702,10 +696,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -1350 0 1 {name=l181 sig_type=std_logic lab=EB}
-C {devices/lab_pin.sym} 580 -1400 0 0 {name=l182 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 620 -1450 0 1 {name=l183 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 -1400 0 1 {name=l184 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 -1350 0 1 {name=l177 sig_type=std_logic lab=EB}
+C {devices/lab_pin.sym} 580 -1400 0 0 {name=l178 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 620 -1450 0 1 {name=l179 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 -1400 0 1 {name=l180 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -1400 0 0 {name=MP3
 model=pfet_g5v0d10v5
 W=4.0
@@ -714,10 +708,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -1350 0 1 {name=l185 sig_type=std_logic lab=VS}
-C {devices/lab_pin.sym} 880 -1400 0 0 {name=l186 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 920 -1450 0 1 {name=l187 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 -1400 0 1 {name=l188 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -1350 0 1 {name=l181 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 880 -1400 0 0 {name=l182 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 920 -1450 0 1 {name=l183 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 -1400 0 1 {name=l184 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -1400 0 0 {name=MP2B
 model=pfet_g5v0d10v5
 W=4.0
@@ -726,10 +720,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -1350 0 1 {name=l189 sig_type=std_logic lab=EB}
-C {devices/lab_pin.sym} 1180 -1400 0 0 {name=l190 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1220 -1450 0 1 {name=l191 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 -1400 0 1 {name=l192 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 -1350 0 1 {name=l185 sig_type=std_logic lab=EB}
+C {devices/lab_pin.sym} 1180 -1400 0 0 {name=l186 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1220 -1450 0 1 {name=l187 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 -1400 0 1 {name=l188 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -1400 0 0 {name=MP1B
 model=pfet_g5v0d10v5
 W=4.0
@@ -738,10 +732,10 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -1350 0 1 {name=l193 sig_type=std_logic lab=EA}
-C {devices/lab_pin.sym} 1480 -1400 0 0 {name=l194 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1520 -1450 0 1 {name=l195 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1620 -1400 0 1 {name=l196 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 -1350 0 1 {name=l189 sig_type=std_logic lab=EA}
+C {devices/lab_pin.sym} 1480 -1400 0 0 {name=l190 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1520 -1450 0 1 {name=l191 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 -1400 0 1 {name=l192 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -1400 0 0 {name=MPX2
 model=pfet_g5v0d10v5
 W=4.0
@@ -750,7 +744,43 @@ nf=1
 mult=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -1350 0 1 {name=l197 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1780 -1400 0 0 {name=l198 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 -1450 0 1 {name=l199 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1920 -1400 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 -1350 0 1 {name=l193 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1780 -1400 0 0 {name=l194 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 -1450 0 1 {name=l195 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 -1400 0 1 {name=l196 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -1400 0 0 {name=MPU
+model=pfet_g5v0d10v5
+W=0.42
+L=20.0
+nf=1
+mult=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -1350 0 1 {name=l197 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 2080 -1400 0 0 {name=l198 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 2120 -1450 0 1 {name=l199 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2220 -1400 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -1400 0 0 {name=MPI
+model=pfet_g5v0d10v5
+W=1.0
+L=0.5
+nf=1
+mult=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -1350 0 1 {name=l201 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 2380 -1400 0 0 {name=l202 sig_type=std_logic lab=PWRUP}
+C {devices/lab_pin.sym} 2420 -1450 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 -1400 0 1 {name=l204 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -1400 0 0 {name=MPG
+model=pfet_g5v0d10v5
+W=1.0
+L=0.5
+nf=1
+mult=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -1350 0 1 {name=l205 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2680 -1400 0 0 {name=l206 sig_type=std_logic lab=PWRUP}
+C {devices/lab_pin.sym} 2720 -1450 0 1 {name=l207 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2820 -1400 0 1 {name=l208 sig_type=std_logic lab=VDD}

@@ -44,6 +44,7 @@ dict create \
         stage2_l {4.0 um}
         comp_w {12.0 um}
         comp_l {12.0 um}
+        comp_units 3
         sense_w {4.0 um}
         sense_l {1.0 um}
         pullup_w {0.42 um}

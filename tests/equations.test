@@ -144,11 +144,13 @@ test equations-4.5 {second stage width for equal VGS} -body {
 } -result {1.665 1 1}
 
 test equations-4.6 {compensation capacitor and bandwidth} -body {
-    # Cox = 3.9 x 8.8541878e-12 / 1.175e-8 = 2.938837e-3 F/m2, x 144 um2 = 423.193 fF,
-    # 6 uS / (2 pi x 423.193 fF) = 2.25649 MHz
-    set cc [thrsize::eq::compensation 6e-6 12 12]
-    list [within [dict get $cc value] 423.193e-15 1e-18] [within [dict get $cc bandwidth] 2.25649e6 10]
-} -result {1 1}
+    # Cox = 3.9 x 8.8541878e-12 / 1.175e-8 = 2.938837e-3 F/m2, x 144 um2 = 423.193 fF a
+    # unit, and three units 1.26958 pF; 6 uS / (2 pi x 1.26958 pF) = 752.16 kHz
+    set one [thrsize::eq::compensation 6e-6 12 12 1]
+    set three [thrsize::eq::compensation 6e-6 12 12 3]
+    list [within [dict get $one value] 423.193e-15 1e-18] [within [dict get $one bandwidth] 2.25649e6 10] \
+        [within [dict get $three value] 1.269579e-12 1e-17] [within [dict get $three bandwidth] 752.16e3 5]
+} -result {1 1 1 1}
 
 # start-up
 test equations-5.1 {sense string units and voltage} -body {

@@ -403,13 +403,13 @@ proc thrsize::eq::second_stage {unit tail load_width load_length length {process
         Vov [si [dict get $load vov] V] at [si $load_current A]"
 }
 
-proc thrsize::eq::compensation {gm width length} {
+proc thrsize::eq::compensation {gm width length units} {
     set cox [expr {$::thrsize::kit::epsrox * $::thrsize::kit::epsilon_0 / $::thrsize::kit::pfet_tox}]
-    set value [expr {$cox * $width * $length * 1e-12}]
+    set value [expr {$cox * $width * $length * $units * 1e-12}]
     set bandwidth [expr {$gm / (2 * acos(-1) * $value)}]
     dict create value $value bandwidth $bandwidth line \
-        "Cc = Cox W L = [si [expr {$cox * 1e-12}] F/um2] x [format %.2f $width] x [format %.2f $length]\
-        = [si $value F], GBW = gm / (2 pi Cc) = [si $bandwidth Hz]"
+        "Cc = Cox W L n = [si [expr {$cox * 1e-12}] F/um2] x [format %.2f $width] x [format %.2f $length]\
+        x $units = [si $value F], GBW = gm / (2 pi Cc) = [si $bandwidth Hz]"
 }
 
 proc thrsize::eq::sense_string {target unit resistor} {

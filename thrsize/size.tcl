@@ -26,7 +26,7 @@ namespace eval thrsize::size {
     # Keys that the cells read
     variable cell_keys {
         mirror_w mirror_l tail_w tail_l pair_w pair_l load_w load_l stage2_w stage2_l
-        comp_w comp_l sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l
+        comp_w comp_l comp_units sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l
         hold_l r1_units r1_l r3_units r3_l rs_units
         cascode_w cascode_l bias_w bias_l reset_w reset_l trim_switch_w trim_switch_l
         cmp_tail_w cmp_tail_l cmp_tail_units cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l
@@ -61,7 +61,7 @@ namespace eval thrsize::size {
 
     # Geometry that the spec chooses and the sizing passes on
     variable geometry_keys {
-        mirror_w mirror_l tail_w tail_l pair_w pair_l load_w load_l stage2_l comp_w comp_l
+        mirror_w mirror_l tail_w tail_l pair_w pair_l load_w load_l stage2_l comp_w comp_l comp_units
         sense_w sense_l pullup_w pullup_l kick_w kick_l switch_w switch_l hold_l
         cascode_w cascode_l bias_w bias_l reset_w reset_l trim_switch_w trim_switch_l
         cmp_tail_w cmp_tail_l cmp_tail_units cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l
@@ -266,7 +266,7 @@ proc thrsize::size::solve {spec {range {}}} {
     set stage [thrsize::eq::second_stage $unit $tail_current \
         [number $targets load_w] [number $targets load_l] [number $targets stage2_l] tt $kelvin]
     set cc [thrsize::eq::compensation [dict get $pair value] \
-        [number $targets comp_w] [number $targets comp_l]]
+        [number $targets comp_w] [number $targets comp_l] [dict get $targets comp_units]]
     lappend lines [dict get $mirror line] [dict get $tail line] [dict get $pair line] \
         [dict get $stage line] [dict get $cc line]
     dict set sizing stage2_w [format %.3f [dict get $stage value]]

@@ -49,6 +49,7 @@ namespace eval thrsize::spec {
             stage2_l {number um 0.5 20}
             comp_w {number um 0.42 100}
             comp_l {number um 0.5 20}
+            comp_units {integer 1 16}
             sense_w {number um 0.42 100}
             sense_l {number um 0.5 20}
             pullup_w {number um 0.42 100}

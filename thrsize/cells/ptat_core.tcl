@@ -24,11 +24,17 @@ proc thrsize::cells::ptat_core {sizing} {
     lappend devices [nmos MNL1 {d Y g Y s VSS b VSS} $load_w $load_l]
     lappend devices [nmos MNL2 {d X g Y s VSS b VSS} $load_w $load_l]
 
-    # OTA second stage into the mirror diode, compensation
+    # OTA second stage into the mirror diode. The other cells' mirror gates load PG
+    # with about 1 pF, which brings PG's pole down near the loop's crossover, so the
+    # compensation on X is sized for that load and not for the core's own.
     lappend devices [nmos MN2 {d PG g X s VSS b VSS} $stage2_w $stage2_l]
     lappend devices [pmos MPDA {d PG g PG s VDD b VDD} $mirror_w $mirror_l]
     lappend devices [pmos MPDB {d PG g PG s VDD b VDD} $mirror_w $mirror_l]
-    lappend devices [pmos MCC {d VDD g X s VDD b VDD} $comp_w $comp_l]
+    set compensation {}
+    for {set i 1} {$i <= $comp_units} {incr i} {
+        lappend devices [pmos MCC$i {d VDD g X s VDD b VDD} $comp_w $comp_l]
+        lappend compensation MCC$i
+    }
 
     # start-up: the kick pulls the OTA diode low until the sense copy clears the threshold
     lappend devices [nmos MS {d SU g VS s VSS b VSS} $sense_w $sense_l]
@@ -72,6 +78,6 @@ proc thrsize::cells::ptat_core {sizing} {
             {block pnp XARR} \
             {*}$strings \
             {row nmos {MNL1 MNL2 MN2 MS MNK MNI MNX MNS}} \
-            {row ota {MTAIL MIN1A MIN2A MIN2B MIN1B MPDA MPDB MCC MPU MPI MPG}} \
-            {row mirror {MPX1 MP1A MP2A MP3 MP2B MP1B MPX2}}]
+            [list row ota [list MTAIL MIN1A MIN2A MIN2B MIN1B MPDA MPDB {*}$compensation]] \
+            {row mirror {MPX1 MP1A MP2A MP3 MP2B MP1B MPX2 MPU MPI MPG}}]
 }
