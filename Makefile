@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := pnp_array ptat_core vref ramp comparator
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all install size design emit netlist layout check-layout characterise core-runs ramp-leak ramp-runs ramp-codes comp-runs comp-wiring bench bench-cost signoff test clean
+.PHONY: all install size design emit netlist layout check-layout characterise core-runs ramp-leak ramp-runs ramp-codes comp-runs crossing-runs comp-wiring bench bench-cost signoff test clean
 
 all: install signoff
 
@@ -82,6 +82,11 @@ ramp-runs: netlist layout
 # temperature and against the sizing, recorded in tests/cases
 comp-runs: netlist layout
 	tclsh scripts/comp_runs.tcl -record tests/cases/comp_runs.txt
+
+# the whole loop's start-up at the crossings of the ranges and with mismatch, recorded
+# in tests/cases
+crossing-runs: netlist layout
+	tclsh scripts/crossing_runs.tcl -record tests/cases/crossing_runs.txt
 
 # the drawn capacitance on the comparator's delay path, from the extracted comparator,
 # written into the spec's cmp_wiring

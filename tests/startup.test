@@ -192,4 +192,25 @@ test startup-2.4 {a missing or garbled supply fails} -body {
         [error_of {thrsize::bench::startup_post [dict create SIGNOFF_DIR $work SIGNOFF_VDD x]}]
 } -result {{SIGNOFF_DIR or SIGNOFF_VDD is not set} {SIGNOFF_VDD is 'x'}}
 
+test startup-3.1 {a start-up just past the limit, or a kick that fires again or never, is missed} -body {
+    list [thrsize::bench::startup_missed {tstart_us 10.0 kicks 1} 10] \
+        [thrsize::bench::startup_missed {tstart_us 10.01 kicks 1} 10] \
+        [thrsize::bench::startup_missed {tstart_us 3.5 kicks 2} 10] \
+        [thrsize::bench::startup_missed {tstart_us 40.5 kicks 0} 10]
+} -result {{} {{start-up 10.01 us against 10 us}} {{2 kicks}} {{start-up 40.5 us against 10 us} {0 kicks}}}
+
+test startup-3.2 {a missing or garbled figure or limit fails} -body {
+    list [error_of {thrsize::bench::startup_missed {kicks 1} 10}] \
+        [error_of {thrsize::bench::startup_missed {tstart_us 3.5 kicks x} 10}] \
+        [error_of {thrsize::bench::startup_missed {tstart_us 3.5 kicks 1} {}}]
+} -result {{tstart_us is missing or not a number} {kicks is missing or not a number} {start-up limit '' is not a number}}
+
+test startup-3.3 {the design runs refuse an odd count, an unknown option, and too few samples or jobs before running} -body {
+    lmap arguments {{-samples} {-colour red} {-samples 1} {-jobs 0}} {
+        list [catch {exec [info nameofexecutable] scripts/crossing_runs.tcl {*}$arguments 2>@1} output] [lindex [split $output \n] 0]
+    }
+} -result {{1 {usage: tclsh scripts/crossing_runs.tcl ?-samples N? ?-jobs N? ?-record FILE?}}\
+    {1 {crossing runs: unknown option '-colour'}} {1 {crossing runs: -samples '1' is not a whole number of at least 2}}\
+    {1 {crossing runs: -jobs '0' is not a whole number of at least 1}}}
+
 cleanupTests

@@ -867,6 +867,26 @@ proc thrsize::bench::startup_post {environment} {
         [rising_edges $times [dict get $waveforms su] $level] $pwrup [lindex $times end]
 }
 
+# What a start-up run misses: the time past the limit, or a kick that fired again
+proc thrsize::bench::startup_missed {figures limit} {
+    foreach name {tstart_us kicks} {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            error "$name is missing or not a number"
+        }
+    }
+    if {![string is double -strict $limit]} {
+        error "start-up limit '$limit' is not a number"
+    }
+    set problems {}
+    if {[dict get $figures tstart_us] > $limit} {
+        lappend problems "start-up [dict get $figures tstart_us] us against $limit us"
+    }
+    if {[dict get $figures kicks] != 1} {
+        lappend problems "[dict get $figures kicks] kicks"
+    }
+    return $problems
+}
+
 # Design runs of vref and ramp
 
 namespace eval thrsize::bench {
