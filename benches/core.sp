@@ -15,7 +15,7 @@ ehold dhold 0 xdut.ea 0 1
 bcore icore 0 v=-2e6*i(vcopy)
 
 * a core that never starts reads about 0, which the post script turns into a failing error
-.tran 10n 5u
-.meas tran iptat_ua avg v(icore) from=4u to=5u
+.tran 10n 10u
+.meas tran iptat_ua avg v(icore) from=9u to=10u
 
 .end

@@ -24,13 +24,13 @@ xpullup dpullup xdut.pdb vcopy vcopy sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 vpullup hpullup dpullup 0
 epullup hpullup 0 xdut.su 0 1
 
-.tran 10n 5u
-.meas tran iptat_ua avg par('-2e6*i(vmirror)') from=4u to=5u
-.meas tran itail_ua avg par('-1e6*i(vtail)') from=4u to=5u
-.meas tran ipullup_ua avg par('-1e6*i(vpullup)') from=4u to=5u
-.meas tran istage_ua avg par('-2e6*i(vdiode)') from=4u to=5u
-.meas tran isupply_ua avg par('-1e6*i(vdd)') from=4u to=5u
-.meas tran vx_v avg v(xdut.x) from=4u to=5u
-.meas tran vt_v avg v(xdut.t) from=4u to=5u
+.tran 10n 10u
+.meas tran iptat_ua avg par('-2e6*i(vmirror)') from=9u to=10u
+.meas tran itail_ua avg par('-1e6*i(vtail)') from=9u to=10u
+.meas tran ipullup_ua avg par('-1e6*i(vpullup)') from=9u to=10u
+.meas tran istage_ua avg par('-2e6*i(vdiode)') from=9u to=10u
+.meas tran isupply_ua avg par('-1e6*i(vdd)') from=9u to=10u
+.meas tran vx_v avg v(xdut.x) from=9u to=10u
+.meas tran vt_v avg v(xdut.t) from=9u to=10u
 
 .end
