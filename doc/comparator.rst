@@ -142,23 +142,23 @@ measured at 34.5 ns (commit 285a492).
      - 1.40 ns
      - 3.19 ns
      - 7.19 ns
-     - 8.22 ns
+     - 8.21 ns
    * - slow_cold
      - 3.13 ns
      - 1.42 ns
      - 3.19 ns
      - 7.73 ns
-     - 9.66 ns
+     - 9.64 ns
    * - fast_hot
      - 2.09 ns
      - 1.49 ns
      - 3.44 ns
      - 7.02 ns
-     - 6.55 ns
+     - 6.54 ns
 
-The sizer's t_d lies 12.5 % below the bench at tt, 20 % below at slow_cold and 7.2 % above
-at fast_hot (``make comp-runs``, below). The probe at the top code (below) gives 1.24 ns
-from CMP rising to RST rising and 3.51 ns of reset width at tt, close to the sizer's 1.40
+The sizer's t_d lies 12.4 % below the bench at tt, 19.8 % below at slow_cold and 7.4 % above
+at fast_hot (``make comp-runs``, below). The probe at the top code (below) gives 1.29 ns
+from CMP rising to RST rising and 3.45 ns of reset width at tt, close to the sizer's 1.40
 and 3.19 ns, so most of the difference is in the comparator. Its delay depends on where
 A stands at the crossing, which the sizer takes as B's level, and the extracted loop trips
 early at fast_hot and late at slow_cold.
@@ -169,7 +169,7 @@ model of the comparator does not reproduce.
 
 The reset must empty C_T. The switch is 16 um wide in the ramp cell, and line (80) gives a
 residual of 76 uV at slow_cold with the top code against the spec's 3 mV. The extracted
-loop leaves at most 1.32 mV (the probe below). A wider switch empties C_T in a shorter
+loop leaves at most 1.37 mV (the probe below). A wider switch empties C_T in a shorter
 reset, but injects more charge into RAMP as it opens.
 
 
@@ -206,7 +206,7 @@ periods and the kick on VREF. Each edge is its own measure in may_fail, so a dea
 oscillator prints failing figures and does not void the run (design review R7). The
 transient runs 7 us, which fits nine OSC rises at slow_cold.
 
-.. list-table:: Comp bench, extracted, code 64 (``make comp-runs``, record at commit 33753d5)
+.. list-table:: Comp bench, extracted, code 64 (``signoff sim`` of the comp bench on the cells of commit d936c66)
    :header-rows: 1
 
    * - Corner
@@ -216,28 +216,28 @@ transient runs 7 us, which fits nine OSC rises at slow_cold.
      - comp.freq_mhz
      - comp.vref_kick_mv (at most 1.2)
    * - tt
-     - 8.217
-     - 8.114
-     - 49.90
-     - 1.8811
-     - 0.760
+     - 8.214
+     - 8.128
+     - 49.88
+     - 1.8808
+     - 0.728
    * - slow_cold
-     - 9.662
-     - 9.589
+     - 9.640
+     - 9.590
      - 49.93
-     - 1.2979
-     - 0.515
+     - 1.2980
+     - 0.573
    * - fast_hot
-     - 6.548
-     - 6.521
-     - 49.81
-     - 2.8698
-     - 0.929
+     - 6.536
+     - 6.493
+     - 49.82
+     - 2.8703
+     - 0.890
 
-The core current lies within 0.2 % of the sizer at every corner (0.16, 0.02 and 0.18 % in
-the comp bench of CI's ``signoff run`` at commit 1587784, which prints the same t_d). The frequency from the
-eight periods of OSC agrees with the one from eight ramp cycles of the same run within
-0.011 %, which holds the toggle to exactly one change a ramp. The duty and the kick meet
+The core current lies within 0.2 % of the sizer at every corner (0.17, 0.02 and 0.18 % in
+the same runs), and ``make comp-runs`` prints the same t_d and f. The frequency from the
+eight periods of OSC agrees with the one from eight ramp cycles of the record's runs within
+0.018 %, which holds the toggle to exactly one change a ramp. The duty and the kick meet
 their rows, and t_d meets the stretch row at every corner.
 
 The kick is VREF at the crossing less VREF with the ramp held in reset. The pair's gate
@@ -317,31 +317,30 @@ Temperature and the hand calculation
      - comp.freq_mhz
      - comp.vref_kick_mv
    * - 0 C
-     - 8.245
-     - 8.171
-     - 1.8294
+     - 8.238
+     - 8.159
+     - 1.8302
      - 0.718
    * - 35 C
-     - 8.183
-     - 8.128
-     - 1.8967
-     - 0.770
+     - 8.177
+     - 8.092
+     - 1.8971
+     - 0.748
    * - 70 C
-     - 7.952
-     - 7.897
-     - 1.9664
-     - 0.807
+     - 7.968
+     - 7.908
+     - 1.9662
+     - 0.853
 
 The mean of the eight cycles is used, because the 0.5 ns step moves a single edge by some
-tenths of a nanosecond. t_d falls by 0.0039 ns/K, and its bow at 35 C is 0.094 ns against
+tenths of a nanosecond. t_d falls by 0.0036 ns/K, and its bow at 35 C is 0.059 ns against
 the budget's 0.1 ns. The sizer expects a rise of 0.0118 ns/K. The plan prefers a t_d that
 rises with temperature, and the measured slope has the other sign, but the change over 0
-to 70 C is 0.27 ns against the 4 ns of the plan's study, so its effect on f(T) is small.
-The bow is close to its budget.
+to 70 C is 0.25 ns against the 4 ns of the plan's study, so its effect on f(T) is small.
 
 ``make comp-runs`` also runs the comp bench at each corner beside the sizer's t_d and holds
-the two within 25 %: 8.217 against 7.193 ns at tt (12.5 %), 9.662 against 7.732 ns at
-slow_cold (20 %) and 6.548 against 7.020 ns at fast_hot (7.2 %). A doubled or halved delay
+the two within 25 %: 8.214 against 7.193 ns at tt (12.4 %), 9.640 against 7.732 ns at
+slow_cold (19.8 %) and 6.536 against 7.020 ns at fast_hot (7.4 %). A doubled or halved delay
 on either side falls outside. The probe below gives the parts.
 
 Design runs
@@ -350,7 +349,7 @@ Design runs
 ``make comp-runs`` (scripts/comp_runs.tcl) runs the power-down deck on the schematic, where
 the comparator's own nets can be probed, and the others on the extracted cells. It writes
 tests/cases/comp_runs.txt. The figures here are from that record, on the cells of commit
-33753d5.
+d936c66.
 
 With PWRUP held low (benches/comp_off.sp), every logic net sits at its rail at all three
 corners, OSC and RST stay below 0.2 uV, and every figure of the loop fails its row on a
@@ -367,7 +366,7 @@ and over while the ramp stays above VREF, so C_T can neither charge past VREF no
 loop (design review R19). The third reset comes within 25 ns at every corner, and the ramp
 stays under 24 mV during the hold. Once VREF is up, the loop runs as in the comp bench.
 With C_T charged to VDD at the start (benches/comp_full.sp), the reset empties the ramp
-below 50 mV within 12 ns and the loop runs.
+below 50 mV within 15 ns and the loop runs.
 
 .. list-table:: The loop after the two start-up states, extracted, edges from 4 us and from 0.5 us
    :header-rows: 1
@@ -376,14 +375,14 @@ below 50 mV within 12 ns and the loop runs.
      - VREF held low: f, duty, t_d
      - C_T full: f, duty, t_d
    * - tt
-     - 1.8818 MHz, 49.88 %, 8.202 ns
-     - 1.8831 MHz, 49.94 %, 8.211 ns
+     - 1.8822 MHz, 49.88 %, 8.227 ns
+     - 1.8774 MHz, 49.96 %, 8.231 ns
    * - slow_cold
-     - 1.2991 MHz, 49.92 %, 9.685 ns
-     - 1.2993 MHz, 49.87 %, 9.664 ns
+     - 1.2992 MHz, 49.91 %, 9.687 ns
+     - 1.2981 MHz, 49.95 %, 9.703 ns
    * - fast_hot
-     - 2.8706 MHz, 49.81 %, 6.545 ns
-     - 2.8710 MHz, 49.91 %, 6.526 ns
+     - 2.8718 MHz, 49.81 %, 6.556 ns
+     - 2.8601 MHz, 49.89 %, 6.610 ns
 
 The probe (benches/comp_probe.sp) runs the loop at the top code, the largest C_T, and times
 the third ramp's edges from its crossing.
@@ -399,28 +398,28 @@ the third ramp's edges from its crossing.
      - RAMP, switch on
      - RAMP as RST falls, and 2 ns later
    * - tt
-     - 1.81 ns
-     - 2.16 ns
+     - 1.82 ns
+     - 2.11 ns
      - 3.40 ns
-     - 6.91 ns
-     - 0.05 mV
-     - -8.67, -3.40 mV
+     - 6.85 ns
+     - 0.04 mV
+     - -9.11, -3.75 mV
    * - slow_cold
-     - 3.23 ns
-     - 3.57 ns
-     - 4.95 ns
-     - 8.36 ns
-     - 1.32 mV
-     - -6.35, -1.56 mV
+     - 3.22 ns
+     - 3.59 ns
+     - 4.88 ns
+     - 8.29 ns
+     - 1.37 mV
+     - -6.04, -1.81 mV
    * - fast_hot
      - -0.40 ns
-     - -0.06 ns
-     - 1.19 ns
-     - 5.02 ns
-     - -0.06 mV
-     - -11.1, -5.94 mV
+     - -0.10 ns
+     - 1.17 ns
+     - 4.98 ns
+     - -0.08 mV
+     - -10.6, -6.20 mV
 
-With RST still at 90 % of VDD the switch has emptied C_T to within 1.32 mV at every corner,
+With RST still at 90 % of VDD the switch has emptied C_T to within 1.37 mV at every corner,
 inside the spec's 3 mV. As the 16 um switch opens, its charge pulls RAMP below VSS by up to
 11 mV, and the ramp starts from there. That adds about 1 to 2 ns to each ramp, which the
 trim takes out at 27 C, and its drift over temperature is part of the loop's measured f.
@@ -429,9 +428,12 @@ Cost
 ----
 
 The extracted loop takes about 8 CPU seconds for each microsecond of transient on one
-thread: the comp bench, 7 us, about 59 s a run (356 s for the six comp runs of the record),
-against the plan's assumption of 2 s/us in its Simulation count in CI. The start runs take
-441 s for three 12 us runs and 197 s for three 8 us runs. The osc and cal benches of the top
+thread: the comp bench, 7 us, about 59 s a run (356 s for the six comp runs of the record
+at commit 33753d5), against the plan's assumption of 2 s/us in its Simulation count in CI.
+The start runs took 441 s for three 12 us runs and 197 s for three 8 us runs in that record.
+The record at d936c66 shares the machine with the crossing runs and reads about three
+times as much. The startup_crossing bench, 41 us, took 11.4 min of CPU at tt_cold_high
+alone (``signoff sim`` on the cells of commit e2d485c). The osc and cal benches of the top
 cell will run the same loop, so the cost of CI must be counted again with them (design
 review R9). ``signoff run`` pinned to two cores took 172 s (264 s of CPU) at commit 4a60fa6,
 with the comp bench at three corners among the core and ramp benches, and the whole of
@@ -444,4 +446,6 @@ Open points
 - Area. The single row is 15211 um2, and the top cell must still fit 50000 um2.
 - The early trip at fast_hot, -0.4 ns at the top code, and the sizer's t_d, which leaves
   out the comparator's offset and falls 20 % short at slow_cold.
-- VREF starts more slowly with three capacitors on it, which the startup bench will show.
+- VREF starts more slowly with three capacitors on it. The crossing runs put the whole
+  loop's start-up at 2.92 to 5.72 us (PTAT core notes, Crossing runs), and the startup row
+  waits for the startup bench.

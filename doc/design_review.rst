@@ -5,8 +5,8 @@ The design review of the plan looked for failures in ordinary operation, at limi
 changes, and in the budgets (R1 to R8). A second reading of the plan added three cases
 (S1 to S3). The review of the CTAT-leg revision and a second simulation of the drawn core
 added R9 to R14, and the study of the oscillator before its cells and a review of the work
-orders added R15 to R24. R19 and R22 came in with the comparator, and R24 belongs to the
-top cell and comes with it. Each finding is kept
+orders added R15 to R24. R19 and R22 came in with the comparator, R25 with the crossing
+runs, and R24 belongs to the top cell and comes with it. Each finding is kept
 here with the case that fails, its severity, what the design now does about it, and the
 test or run that covers it. "Not yet covered" names the part of the work that will cover it.
 
@@ -88,7 +88,7 @@ Findings
        0 MHz, 0 % duty and 1000 for t_d and the kick when an edge is missing. tests/comp.test
        2.3 feeds it a run with a measure that found no edge. ``make comp-runs`` runs the loop with PWRUP
        held low at all three corners, and every figure fails its row on a number without
-       voiding the run (record at commit 33753d5). Not yet covered: the osc and startup
+       voiding the run (record at commit d936c66). Not yet covered: the osc and startup
        benches.
    * - R8
      - The locked corners (ss with high passives, ff with low) are not a section of the
@@ -153,7 +153,7 @@ Findings
        held on the extracted netlist.
      - layout-4.1 in tests/layout.test extracts the drawn core and requires less than 2 fF
        from VS and the RS string to the OTA and mirror nets. The core's start-up run on the
-       extracted netlist gives 1.44 to 1.50 us at commit 6e8b3cb. The startup row waits for
+       extracted netlist gives 3.48 to 4.16 us at commit 3d6afab. The startup row waits for
        the startup bench on the extracted wake33.
    * - R15
      - The reset edge reaches PG and VREF through the ramp mirror's gate-drain capacitance,
@@ -200,8 +200,8 @@ Findings
        VREF.
      - ``make comp-runs`` holds VREF at VSS for 2 us and, in a second run, starts with C_T at
        VDD, on the extracted cells at all three corners. The reset fires a third time within
-       25 ns while VREF is held, the full C_T is below 50 mV within 12 ns, and the loop then
-       runs at the comp bench's frequency and duty in both (record at commit 33753d5).
+       25 ns while VREF is held, the full C_T is below 50 mV within 15 ns, and the loop then
+       runs at the comp bench's frequency and duty in both (record at commit d936c66).
    * - R20
      - The trim-range rows were held at the corner temperatures, where a fixed code runs
        8 % faster at 125 C.
@@ -223,7 +223,13 @@ Findings
        is the comparator's delay, the logic to RST rising and the reset width.
      - The comp bench's post script, with tests/comp.test 2.1 against a logged run worked
        by hand. ``make comp-runs`` holds the sizer's t_d within 25 % of the extracted bench
-       at each corner (7.19 against 8.22 ns at tt) and probes its parts at the top code.
+       at each corner (7.19 against 8.21 ns at tt) and probes its parts at the top code.
+   * - R25
+     - With every cell's mirror gates on PG, the core cycled at tt, 3.3 V, -40 C with high
+       passives.
+     - high
+     - Three compensation units on X.
+     - Row startup_crossing, ``make crossing-runs``.
    * - S1
      - The frequency window is given up on silicon, though the client's devices can hold
        it: a charging current of dVBE/R1 + VBE/(18.6 R1) with a flat VREF spans 1.15

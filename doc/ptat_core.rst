@@ -47,8 +47,8 @@ Circuit
      - tail, a long PMOS biased by PDB rather than by PG
    * - MN2, MPDA, MPDB
      - second stage. MN2 pulls PG down against the mirror's own diode
-   * - MCC
-     - compensation, a 12 x 12 um PMOS used as a capacitor from X to VDD
+   * - MCC1, MCC2, MCC3
+     - compensation, three 12 x 12 um PMOS used as capacitors from X to VDD
    * - MS, MPU, MNK, sense string RS
      - start-up
    * - MPI, MNI, MPG, MNX, MNS
@@ -58,6 +58,15 @@ The tail takes its bias from PDB because a tail on PG starves the OTA whenever t
 raises PG to cut an over-current. The first stage then cannot pull X back in time and the
 core collapses or cycles at -40 C.
 
+The loop's dominant pole is X, and the next one is PG, which the mirror diodes MPDA and
+MPDB hold at a low impedance. The other cells hang their own mirror gates on PG: eleven
+4/8 um units in vref and ramp and the comparator's thirteen short copies, 396 um2 of gate
+against the core's own 224 um2. With that load PG's pole falls close to the crossover, so
+the compensation is sized for the loaded PG and not for the core alone. Three units give
+1.27 pF and a GBW of 765 kHz at tt (``thrsize size`` line 14). With one unit the loaded
+loop rang hard enough after the start-up surge that the kick fired again, and at -40 C with
+high passives the core settled into a relaxation cycle (design review R25).
+
 Start-up
 --------
 
@@ -66,9 +75,11 @@ core runs, VS is about 1.85 V, nearly the same at every corner because the copie
 goes as 1/R. Until VS reaches the threshold of MS against the pull-up MPU, SU stays high and
 MNK pulls the OTA's diode node Y low. The first stage then drives X high, MN2 pulls PG down
 and the mirror turns on. The kick works on Y and not on PG, so the OTA can always override
-it, and a partly released kick cannot hold the loop in a wrong state. The release comes at
-about 0.47 of the final current, above the 0.41 that the CTAT legs carry while the PNPs are
-still off.
+it. The release comes at about 0.47 of the final current, above the 0.41 that the CTAT legs
+carry while the PNPs are still off, so a partly released kick cannot hold the loop in a
+wrong state. The kick stays released only while the loop does not ring back below that
+point after the surge. This holds with every cell on PG in the crossing runs below, at every
+crossing of the ranges and in the mismatch samples, each with a single kick.
 
 VS falls from near VDD to 1.86 V as the kick releases. In the first drawing its wire ran
 beside EB and Y and coupled about 20 fF into EB, which pushed charge into the OTA's input
@@ -128,9 +139,9 @@ Design runs
 ``make core-runs`` extracts ptat_core with ``signoff extract`` and runs three decks on the
 extracted netlist through ``thrsize bench run``. It writes their figures to
 tests/cases/core_runs.txt, which the tests read. The figures below are from that record,
-made at commit 6e8b3cb, and the sizer's from ``thrsize size`` at the same commit.
+made at commit 3d6afab, and the sizer's from ``thrsize size`` at the same commit.
 
-The operating point (benches/core_op.sp) powers the core up and averages from 4 to 5 us.
+The operating point (benches/core_op.sp) powers the core up and averages from 9 to 10 us.
 Like the core bench, it reads each internal current from a bench copy of the device, with
 the copy's gate and source on the original's and its drain held at the original's drain.
 The copies draw from their own supply, so I(VDD) is the core's alone.
@@ -143,7 +154,7 @@ The copies draw from their own supply, so I(VDD) is the core's alone.
      - slow_cold, 3.0 V, -40 C
      - fast_hot, 3.6 V, 125 C
    * - Branch current
-     - 2.0024 uA (sizer 1.9991)
+     - 2.0023 uA (sizer 1.9991)
      - 1.6299 uA (sizer 1.6302)
      - 2.5625 uA (sizer 2.5580)
    * - Tail current
@@ -169,7 +180,7 @@ the 20 % that the sizer must meet.
 The leakage run (benches/core_leak.sp) holds PWRUP low and sets gmin to 1e-15 S, because
 ngspice's default of 1e-12 S across every junction would carry most of the current at tt
 (design review R13).
-The core draws 0.11 pA at tt, 3.3 V and 27 C, and 50.0 pA at fast_hot, 3.6 V and 125 C.
+The core draws 0.10 pA at tt, 3.3 V and 27 C, and 50.0 pA at fast_hot, 3.6 V and 125 C.
 
 The start-up run (benches/core_startup.sp) raises PWRUP at 0.2 us and runs to 10 us. Its
 own control lines take the settled current from the last microsecond and the start-up time
@@ -182,26 +193,91 @@ from PWRUP rising to the last moment the branch current lies 1 % or more from it
      - Start-up time
      - Peak current against settled
    * - tt
-     - 1.45 us
-     - 5.9 times
+     - 3.49 us
+     - 3.2 times
    * - slow_cold
-     - 1.44 us
-     - 7.8 times
+     - 3.48 us
+     - 4.1 times
    * - fast_hot
-     - 1.50 us
-     - 4.2 times
+     - 4.16 us
+     - 2.2 times
 
-The branch current overshoots for a few hundred nanoseconds, so every cell that copies PG
-sees the surge (design review R14), and the cells after the core must tolerate it.
+The branch current overshoots for some hundred nanoseconds, so every cell that copies PG
+sees the surge (design review R14), and the cells after the core must tolerate it. This run
+loads PG with one bench copy of the unit only. The start-up of the loaded core, with every
+cell on PG, is the crossing runs' below.
 
-Not run yet on this drawing: mismatch samples, an OTA offset in series with an input, a
-current pulse out of PG, and the crossings of the ranges.
+Not run yet on this drawing: mismatch samples of the core alone, an OTA offset in series
+with an input, and a current pulse out of PG.
+
+Crossing runs
+-------------
+
+``make crossing-runs`` (scripts/crossing_runs.tcl) runs the startup_crossing deck on the
+extracted ptat_core, vref, ramp and comparator, wired as the top cell will wire them. PWRUP
+and the trim code (3) come from 3.3 V inverters, and OSC drives two inverter inputs and
+20 fF. The loop starts from the power-down state and runs to 10 us after PWRUP plus one gate
+window. The post script takes the settled period from the last gate window and the
+start-up time from PWRUP to the end of the last period outside 1 % of it, and counts the
+kicks (SU rising). The runs cover each process at both supply ends, both temperature ends
+and both passive corners, tt at 3.3 V and -40 C with high passives (the row
+startup_crossing), and 7 mismatch samples at tt_cold_high and at ff, 3.6 V, -40 C with high
+passives, the fastest of the cold crossings. A run misses when start-up exceeds 10 us or
+the kick fires other than once. The figures go to tests/cases/crossing_runs.txt, which
+tests/startup.test reads.
+
+.. list-table:: Start-up of the extracted loop at the crossings, code 3 (``make crossing-runs``, record at commit c91b3ff)
+   :header-rows: 1
+
+   * - Process, supply
+     - -40 C, low passives
+     - -40 C, high passives
+     - 125 C, low passives
+     - 125 C, high passives
+   * - tt, 3.0 V
+     - 3.81 us
+     - 3.88 us
+     - 4.83 us
+     - 5.43 us
+   * - tt, 3.6 V
+     - 2.92 us
+     - 3.35 us
+     - 4.12 us
+     - 4.58 us
+   * - ss, 3.0 V
+     - 3.91 us
+     - 4.13 us
+     - 5.10 us
+     - 5.72 us
+   * - ss, 3.6 V
+     - 3.27 us
+     - 3.53 us
+     - 4.44 us
+     - 4.59 us
+   * - ff, 3.0 V
+     - 3.42 us
+     - 3.90 us
+     - 4.71 us
+     - 4.98 us
+   * - ff, 3.6 V
+     - 2.92 us
+     - 3.44 us
+     - 4.07 us
+     - 4.21 us
+
+Every run fires the kick once. The code is fixed, so the settled frequency is not the
+trimmed one (2.03 to 2.43 MHz with high passives, 3.63 to 4.32 MHz with low). The slowest
+start-up is 5.72 us, at ss, 3.0 V and 125 C with high passives. At tt_cold_high, the row's case, the loop starts in
+3.61 us.
+
+The 7 mismatch samples start in 3.56 to 3.92 us at tt_cold_high and in 3.18 to 3.47 us at
+ff, 3.6 V, -40 C with high passives, each with a single kick. The 39 runs took 46081 s of CPU.
 
 Core bench
 ----------
 
 The core bench (benches/core.sp) powers ptat_core up from the power-down state, with
-PWRUP rising at 0.2 us, and averages the branch current from 4 to 5 us. PG is the cell's
+PWRUP rising at 0.2 us, and averages the branch current from 9 to 10 us. PG is the cell's
 only analog port, so the bench reads the current from its own copy of one mirror unit
 (pfet_g5v0d10v5, 4/8 um) with its gate on PG and its drain held at EA by an ideal
 follower, so that the copy sees the VDS of MP1A and MP1B. The copy carries I / 2 and the
@@ -214,7 +290,7 @@ temperature and passives, in the sign-off model (``thrsize size`` line 22 gives 
 figures beside the card-TC ones), and prints iptat_err_pct = 100 \|predicted -
 simulated\| / simulated. The row iptat_prediction holds it to 10 %.
 
-.. list-table:: Extracted ptat_core, ``signoff run signoff/wake33.toml`` at commit 6e8b3cb
+.. list-table:: Extracted ptat_core, ``signoff run signoff/wake33.toml`` at commit 57aa8a8 (.ci/run on a clean clone)
    :header-rows: 1
 
    * - Corner
@@ -222,25 +298,28 @@ simulated\| / simulated. The row iptat_prediction holds it to 10 %.
      - Sizer
      - Error
    * - tt (tt, 3.3 V, 27 C)
-     - 2.0024 uA
+     - 2.0023 uA
      - 1.9991 uA
      - 0.163 %
    * - slow_cold (ss, 3.0 V, -40 C, high passives)
      - 1.6299 uA
      - 1.6302 uA
-     - 0.016 %
+     - 0.017 %
    * - fast_hot (ff, 3.6 V, 125 C, low passives)
      - 2.5626 uA
      - 2.5580 uA
      - 0.179 %
+   * - tt_cold_high (tt, 3.3 V, -40 C, high passives)
+     - 1.6367 uA
+     - 1.6296 uA
+     - 0.435 %
 
 Two planted faults must fail this row. In the faults check of the same run, with
-celsius_kt (kT/q in Celsius, the package not rebuilt) the prediction is 91, 100 and 83 %
-off at tt, slow_cold and fast_hot. With pnp_ratio_1to1 (Q8 as one device in the schematic
-and the layout) the extracted core still runs, because the start-up kick and the OTA
-settle against each other, and the error is 0.06 % at tt, 14.8 % at slow_cold and 154 % at
-fast_hot. The fault is caught at slow_cold and fast_hot, and a core with a lost emitter
-ratio cannot be told from a good one by its current at tt.
+celsius_kt (kT/q in Celsius, the package not rebuilt) the prediction is 91, 100, 83 and
+100 % off at tt, slow_cold, fast_hot and tt_cold_high. With pnp_ratio_1to1 (Q8 as one
+device in the schematic and the layout) the error is 66, 38, 119 and 86 %, so the fault is
+caught at every corner. With one compensation unit and the window at 4 to 5 us it read
+0.06 % at tt (commit 6e8b3cb).
 
 ``thrsize bench run`` runs the same deck on any netlist over corners, supplies,
 temperatures and mismatch samples, with one ngspice run a corner (or sample) in its own

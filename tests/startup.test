@@ -213,4 +213,25 @@ test startup-3.3 {the design runs refuse an odd count, an unknown option, and to
     {1 {crossing runs: unknown option '-colour'}} {1 {crossing runs: -samples '1' is not a whole number of at least 2}}\
     {1 {crossing runs: -jobs '0' is not a whole number of at least 1}}}
 
+# The record of make crossing-runs
+test startup-4.1 {every crossing and mismatch sample of the record starts within the limit with one kick} -body {
+    set text [slurp tests/cases/crossing_runs.txt]
+    set header [lindex [split $text \n] 0]
+    set runs {}
+    set wrong {}
+    foreach line [split $text \n] {
+        if {![regexp {^(crossing \S+|mc \S+ sample \d+)[^:]*: tstart_us=(\S+) f_settled_mhz=(\S+) kicks=(\S+)$} \
+                $line -> run start frequency kicks]} {
+            continue
+        }
+        lappend runs $run
+        if {$start > 10 || $kicks != 1 || $frequency <= 0} {
+            lappend wrong $run
+        }
+    }
+    list [string match "# Written by make crossing-runs (scripts/crossing_runs.tcl) on the extracted cells at *" $header] \
+        [llength [lsearch -all $runs crossing*]] [llength [lsearch -all $runs mc*]] \
+        [expr {"crossing tt_cold_high" in $runs}] [regexp -line {MISSED} $text] $wrong
+} -result {1 25 14 1 0 {}}
+
 cleanupTests

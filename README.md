@@ -10,6 +10,7 @@ thrsize is a Tcl package that sizes, draws and characterises a duty-cycled tempe
     make ramp-leak     # the power-down current of the core, vref and ramp alone
     make ramp-codes    # the ramp time at every trim code of the extracted cells, into tests/cases
     make comp-runs     # power-down, start-up states and t_d over temperature of the loop with the comparator, into tests/cases
+    make crossing-runs # start-up of the whole loop at the crossings of the ranges and with mismatch, into tests/cases
     make comp-wiring   # the drawn capacitance on the comparator's delay path, from its extraction, into the spec's cmp_wiring
     make characterise  # the sizer's MOS fit at each locked corner and its temperature law, for thrsize/kit.tcl
 
@@ -34,7 +35,7 @@ The flow needs the machine's EDA tools on PATH (Magic, ngspice, xschem, netgen, 
 | design/ | schematics and symbols written by `thrsize emit` (`make design` rewrites them) |
 | signoff/ | the signoff configuration, the locked limits, the open items and the configuration of the design runs (wake33_runs.toml) |
 | tests/ | tcltest files, their inputs (cases), planted faults (faults) |
-| scripts/ | the install script, the bench-run benchmark (`make bench-cost`), the MOS characterisation and its fit (`make characterise`) and the design runs of the core (`make core-runs`) of vref and ramp (`make ramp-runs`, `make ramp-codes`) and of the loop with the comparator (`make comp-runs`), and the comparator's wiring for the spec (`make comp-wiring`) |
+| scripts/ | the install script, the bench-run benchmark (`make bench-cost`), the MOS characterisation and its fit (`make characterise`) and the design runs of the core (`make core-runs`) of vref and ramp (`make ramp-runs`, `make ramp-codes`) and of the loop with the comparator (`make comp-runs`, `make crossing-runs`), and the comparator's wiring for the spec (`make comp-wiring`) |
 | doc/ | design notes and the design review |
 | build/ | everything that make generates, never committed |
 
