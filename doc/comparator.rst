@@ -52,7 +52,7 @@ Circuit
    * - Devices
      - Role
    * - MT1 to MT10, dummies MTX1 and MTX2
-     - the tail, ten copies of the core's mirror unit on PG (5 I)
+     - the tail, ten 1/2 um PMOS on the core's mirror gate PG
    * - MI1A, MI1B (RAMP), MI2A, MI2B (VREF), dummies MIX1 and MIX2
      - the PMOS input pair, ABBA in its own n-well on the tail node T
    * - MLB, MLA
@@ -60,8 +60,7 @@ Circuit
    * - MCF1 to MCF3
      - NMOS gate capacitors on VREF against the pair's kickback
    * - MS1 to MS3, dummies MSX1 and MSX2, MN21
-     - the second stage, three PMOS copies on PG (6 I) into C against one small NMOS sink
-       on A
+     - the second stage, three 4/2 um PMOS on PG into C against one small NMOS sink on A
    * - CB, CM
      - inverters from C to CMP. CB trips low (NMOS 2.0 um against PMOS 0.42 um)
    * - N1, NQ, DL1 to DL4
@@ -77,7 +76,7 @@ While the ramp is below VREF, the RAMP side of the pair carries most of the tail
 into A, MLA sinks only the mirrored current of B, and A sits high. MN21 then holds C low, CB
 is high and CMP low. As RAMP comes up to VREF, A falls towards B's level. The sink is much
 weaker than the loads (0.50/0.50 um against 6.0/0.50 um), so with A at B's level it lets
-through only a few percent of the second stage's 12 uA, and C rises at nearly the full
+through only a few percent of the second stage's current, and C rises at nearly the full
 current from about the crossing. CB trips at about 1.1 V, so C needs to rise only a third
 of the supply before CMP goes high.
 
@@ -106,27 +105,30 @@ Sizing
 ``thrsize size`` sizes the comparator in lines (26) to (38) and (67) to (82). The figures
 are from commit 6927352.
 
-The tail and the second stage are copies of the core's mirror unit on PG, so their
-currents follow I over the corners. Ten tail copies give 5 I (10.0 uA) and three second
-stage copies of four times the unit's width give 6 I (12.0 uA). With the logic's switching
-current (375 fF over 30 nets, charged twice a period at 2.2 MHz, 5.4 uA), the comparator
-draws 27.4 uA, and vref, ramp and comparator together 38.4 uA of the budget's 40 uA.
+The tail and the second stage sit on PG, so their currents follow I over the corners. The
+sizer counts each device at its W/L share of the core's 4/8 um mirror unit. The tail's ten
+devices are 1/2 um and the second stage's three are 4/2 um. Being shorter than the unit,
+they carry more than that share at the same gate voltage. The comparator therefore draws
+more than the sizer's 27.4 uA (line 82, with 5.4 uA of switching current in the logic), and
+vref, ramp and comparator together more than the plan's 40 uA. No committed bench measures
+the cells' supply current yet. The osc bench will measure it for the whole sensor (row
+active_current).
 
 The pair must keep its current with VREF at the top of the comparator's input range, 1.392
 V (VREF's extremes widened by 3 sigma of the mismatch run's 4.8 %), at slow_cold. Line
 (68) gives 156.9 mV of headroom against the budget's 150 mV: 3.0 V less VREF, the pair's
-|VGS| at a quarter of the tail current (1.087 + 0.072 V) and the tail unit's overdrive
+VSG at a quarter of the tail current (1.087 + 0.072 V) and the tail unit's overdrive
 (291 mV). With the pair at 5.0 um the headroom was 137.7 mV, so the pair is 10.0 um wide.
 
 t_d is the comparator's delay at the ramp's slope, the logic to RST rising and the reset
 width (line 38). The comparator's part runs C from the crossing to CB's trip point (1.109
 V at tt, line 31). With A at B's level the small sink lets through 3.5 % of the second
-stage's current, so C rises at nearly 12 uA into its 25.6 fF from the crossing. Each gate
-of the reset path is C VDD / (2 Ieff) into its devices' capacitance and its drawn wiring.
-The wiring of every net on the path is the spec's cmp_wiring, read from the extracted
-comparator by ``make comp-wiring`` (22.8 fF on A, 16.1 fF on C and 31.9 fF on Q on the
-present layout). Without it the sizer gave 8.4 ns at tt for a drawing that the comp bench
-measured at 34.5 ns (commit 285a492).
+stage's current, so C rises at nearly the sizer's 12 uA into its 25.6 fF from the
+crossing. Each gate of the reset path is C VDD / (2 Ieff) into its devices' capacitance and
+its drawn wiring. The wiring of every net on the path is the spec's cmp_wiring, read from
+the extracted comparator by ``make comp-wiring`` (22.8 fF on A, 16.1 fF on C and 31.9 fF on
+Q on the present layout). Without it the sizer gave 8.4 ns at tt for a drawing that the
+comp bench measured at 34.5 ns (commit 285a492).
 
 .. list-table:: t_d by the sizer (lines 69 to 71) and in the comp bench, extracted
    :header-rows: 1
@@ -269,7 +271,7 @@ each from the extracted comp bench at tt on its own commit.
      - one row in the order of the signal, the path's nets on the lowest tracks, pair 10 um
      - 20.4 ns
    * - 7c01357
-     - CB skewed low, second stage 12 uA, tail 10 units, wider NQ and RB
+     - CB skewed low, second stage of three 4/2 um devices, tail 10 units, wider NQ and RB
      - 17.7 ns
    * - 3b3e40b
      - one small sink on C in place of the matched second-stage NMOS

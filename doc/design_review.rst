@@ -6,9 +6,10 @@ changes, and in the budgets (R1 to R8). A second reading of the plan added three
 (S1 to S3). The review of the CTAT-leg revision and a second simulation of the drawn core
 added R9 to R14, and the study of the oscillator before its cells and a review of the work
 orders added R15 to R24. R19 and R22 came in with the comparator, R25 with the crossing
-runs, and R24 belongs to the top cell and comes with it. Each finding is kept
-here with the case that fails, its severity, what the design now does about it, and the
-test or run that covers it. "Not yet covered" names the part of the work that will cover it.
+runs and R26 with the notes on the comparator's current, and R24 belongs to the top cell
+and comes with it. Each finding is kept here with the case that fails, its severity, what
+the design now does about it, and the test or run that covers it. "Not yet covered" names
+the part of the work that will cover it.
 
 Findings
 --------
@@ -133,8 +134,9 @@ Findings
      - The trim range is sized from 20 mismatch samples of the core with vref and ramp.
      - ``make ramp-runs`` (benches/ramp_mc.sp, 20 samples of the extracted cells at tt, record
        at commit 13fcaa4): I spreads by 6.4 % sigma and f before trim by 1.69 %. The bank is
-       sized for that 3 sigma (5.1 %) and 5 % to spare, and the ramp rows hold. The OTA and
-       mirror are kept. The osc and cal benches with mismatch samples are not yet covered.
+       sized for that 3 sigma (5.1 %) and 5 % to spare in the sizer's model, and the ramp
+       rows hold. R16 gives what the closed loop leaves at slow_cold. The OTA and mirror are
+       kept. The osc and cal benches with mismatch samples are not yet covered.
    * - R13
      - With PWRUP low, MNI at 0.5 um holds the whole supply and puts the core over 1 nA at ff,
        3.6 V and 125 C. At tt most of the quoted leakage was ngspice's default gmin.
@@ -167,14 +169,17 @@ Findings
    * - R16
      - The trim bank was narrower than the corners need, and six bits left +/-0.9 %.
      - medium
-     - The sizer spans the C_T that trims each corner at 27 C, with the mirror's gain and the
-       wiring on RAMP, widened by 3 sigma of mismatch and 5 %. Seven bits, 83 fixed units.
-       Each bank's switch stands at its pad, so no bank node runs in a routing channel.
+     - The sizer spans the C_T that trims each corner at 27 C in its model, with the mirror's
+       gain and the wiring on RAMP, widened by 3 sigma of mismatch and 5 %. Seven bits, 84
+       fixed units. Each bank's switch stands at its pad, so no bank node runs in a routing
+       channel.
      - The rows ramp_low_code and ramp_top_code hold on the extracted cells (2.446 MHz at
        slow_cold, 1.985 MHz at fast_hot, both at 27 C, ``signoff sim`` at commit 060e6d2).
        ``make ramp-codes`` at commit d5eca76 gives a greatest gap of 1.30 % between codes,
        which tests/ramp.test 8.4 holds to 1.4 %. One step, at code 64, is -0.7 of a mean
-       step.
+       step. The closed loop runs slower than the sizer's model, and at slow_cold its lowest
+       code leaves less than 3 sigma of mismatch above 2.2 MHz (reference and ramp notes,
+       Sizing). No bench trims the closed loop yet.
    * - R17
      - VREF follows the core current, so mismatch spreads it over the comparator's input.
      - low
@@ -230,6 +235,12 @@ Findings
      - high
      - Three compensation units on X.
      - Row startup_crossing, ``make crossing-runs``.
+   * - R26
+     - The sizer counts each PG device at its W/L share of the 4/8 um unit. The comparator's
+       shorter devices draw more than the sizer's 27.4 uA.
+     - low
+     - The notes call it the sizer's.
+     - Not yet covered: row active_current.
    * - S1
      - The frequency window is given up on silicon, though the client's devices can hold
        it: a charging current of dVBE/R1 + VBE/(18.6 R1) with a flat VREF spans 1.15

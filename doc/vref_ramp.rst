@@ -141,10 +141,11 @@ rule has no margin term, so the thin margin is taken as it comes. The resistor T
 
 Since the comparator is sized, t_d comes from its sizing (7.19 ns at tt at commit 6927352,
 see the comparator notes) in place of the budget's 10 ns. C_T is then 1.451 pF at tt, the
-fixed part 84 units and the codes 48, 11 and 104. The shorter t_d widens f over
-temperature, and 20 R1 keeps only 0.12 % of card-TC margin, with f reaching 3.096 MHz at
-slow_cold and 125 C. The reset switch MRS is 16 um wide, so that a shorter reset empties
-C_T. The figures below this point are from commit 060e6d2 unless another is named.
+fixed part 84 units and the sizer's trim codes 48, 11 and 104 at tt, slow_cold and fast_hot
+(line 66). The shorter t_d widens f over temperature, and 20 R1 keeps only 0.12 % of
+card-TC margin, with f reaching 3.096 MHz at slow_cold and 125 C. The reset switch MRS is
+16 um wide, so that a shorter reset empties C_T. The figures below this point are from
+commit 060e6d2 unless another is named.
 
 With M = 4 and t_d = 10 ns, C_T = M I (1 / (2 f) - t_d) / VREF = 1.433 pF for 2.2 MHz at
 tt, a ramp time of 217.3 ns. Trimmed at 27 C, f runs from 2.061 MHz at -40 C to 2.415 MHz
@@ -155,13 +156,23 @@ The ramp mirror delivers 0.977 of M I, because its drains sit near 2.2 V against
 mirror's 0.68 V. RAMP also carries wiring and device junctions. The trim bank is sized with
 both, from the extracted ramp bench at tt on the present drawing: C_eff(code) = W + C_off
 (127 - code) / 127 + u (F + code), with W = 270 fF at the top code and C_off = -109 fF,
-negative because an on bank brings its own node's wiring. The span covers the C_T that trims
-each corner at 27 C, widened by the mismatch run's 3 sigma of f (5.1 %) and 5 % to spare.
-Seven bits of a 2.00 um unit (9.245 fF, the least square of the MiM) leave a modelled
-residual of +/-0.55 % at slow_cold, where six would leave +/-1.00 %. The fixed part is 83
-units. The sizer's trim codes at 27 C are 47 (tt), 10 (slow_cold) and 103 (fast_hot). The
-comparator must take 1.024 to 1.392 V, VREF's extremes widened by 3 sigma of the mismatch
-run's 4.8 %.
+negative because an on bank brings its own node's wiring. The span was sized for the C_T
+that trims each corner at 27 C in the sizer's model, with a t_d of 10 ns at that commit,
+widened by the mismatch run's 3 sigma of f (5.1 %) and 5 % to spare. Seven bits of a 2.00
+um unit (9.245 fF, the least square of the MiM) leave a modelled residual of +/-0.55 % at
+slow_cold, where six would leave +/-1.00 %. The fixed part is 83 units. The sizer's trim
+codes at 27 C are 47 (tt), 10 (slow_cold) and 103 (fast_hot). The comparator must take
+1.024 to 1.392 V, VREF's extremes widened by 3 sigma of the mismatch run's 4.8 %.
+
+The closed loop runs slower than the sizer's model. At slow_cold the comparator and the
+reset take 9.64 ns at code 64 against the sizer's 7.73 ns (comp runs at commit d936c66, see
+the comparator notes), each ramp starts a few millivolts below VSS after the reset, and RAMP
+carries more than the sizer's capacitance at the lowest code. The closed loop therefore
+trims at lower codes than the sizer's at every corner. At slow_cold the lowest code leaves
+less than 3 sigma of mismatch above 2.2 MHz, so some slow_cold parts cannot be trimmed to
+2.2 MHz. The row ramp_low_code adds a fixed 10 ns to the ramp time and reads the lowest code
+faster than the loop runs. No committed bench trims the closed loop yet. The osc bench will,
+under the row frequency.
 
 Ramp bench
 ----------
